@@ -4,7 +4,7 @@
 * Count the lines with "exceeded" in the log for the operating-area check.
 
 .option warn=1
-.param duty=0.5 code=64 tstop=6n
+.param duty=0.5 code=128 tstop=6n
 .param tper=125p tedge=15p
 .param vamp=0.6                        $ 600 mVppd at the source, 300 mVppd at the pins
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
@@ -27,10 +27,10 @@ cpadp ckinp 0 100f                     $ pad and ESD
 cpadn ckinn 0 100f
 
 * DCC CODE
-* The code steps from 64 to the code under test at 100 ps, because the operating point
-* converges at code 64 but not at the ends of the range.
+* The code steps from 128 to the code under test at 100 ps, because the operating point
+* converges at code 128 but not at the ends of the range.
 .func bit(k) {floor(code/2**k)-2*floor(code/2**(k+1))}
-.func mid(k) {floor(64/2**k)-2*floor(64/2**(k+1))}
+.func mid(k) {floor(128/2**k)-2*floor(128/2**(k+1))}
 vc0 c0s 0 pwl(0 {vdd*mid(0)} 100p {vdd*mid(0)} 150p {vdd*bit(0)})
 vc1 c1s 0 pwl(0 {vdd*mid(1)} 100p {vdd*mid(1)} 150p {vdd*bit(1)})
 vc2 c2s 0 pwl(0 {vdd*mid(2)} 100p {vdd*mid(2)} 150p {vdd*bit(2)})
@@ -38,6 +38,7 @@ vc3 c3s 0 pwl(0 {vdd*mid(3)} 100p {vdd*mid(3)} 150p {vdd*bit(3)})
 vc4 c4s 0 pwl(0 {vdd*mid(4)} 100p {vdd*mid(4)} 150p {vdd*bit(4)})
 vc5 c5s 0 pwl(0 {vdd*mid(5)} 100p {vdd*mid(5)} 150p {vdd*bit(5)})
 vc6 c6s 0 pwl(0 {vdd*mid(6)} 100p {vdd*mid(6)} 150p {vdd*bit(6)})
+vc7 c7s 0 pwl(0 {vdd*mid(7)} 100p {vdd*mid(7)} 150p {vdd*bit(7)})
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
@@ -45,6 +46,7 @@ rc3 c3s c3 1k
 rc4 c4s c4 1k
 rc5 c5s c5 1k
 rc6 c6s c6 1k
+rc7 c7s c7 1k
 
 * CHIP RESET
 vrst rsts 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
@@ -52,7 +54,7 @@ rrst rsts rst_n 200
 
 * CLOCK PATH
 xckin ckinp ckinn ckap ckan vbn vcc 0 clock_input
-xdcc ckap ckan ckbp ckbn c0 c1 c2 c3 c4 c5 c6 vbn vcc vdd 0 dcc_buffer
+xdcc ckap ckan ckbp ckbn c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd 0 dcc_buffer
 xtree ckbp ckbn ckmuxp ckmuxn cksrp cksrn ckdivp ckdivn vbn vcc 0 clock_tree
 xreset rst_n ckdivp ckdivn rstp rstn ck16 rst16_n clk320 rst320_n vbn vcc vdd 0 reset_sync
 xdiv5h ckdivp ckdivn rstp rstn ldp ldn c16p c16n vbn vcc 0 div5_hbt
@@ -151,7 +153,7 @@ let ui = 125e-12
 
 * DAC RANGE AND SIGN
 * Even and odd UI are the high and low times of ckmuxp - ckmuxn, after 1.5 ns of settling.
-foreach c 0 127
+foreach c 0 255
   alterparam code=$c
   reset
   tran 0.25p 1.9n
@@ -165,8 +167,8 @@ foreach c 0 127
   echo "code $c high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch"
 end
 
-* CODE 64 WITH THE RESET SEQUENCE
-alterparam code=64
+* CODE 128 WITH THE RESET SEQUENCE
+alterparam code=128
 reset
 tran 0.25p 5n
 let dm = v(ckmuxp)-v(ckmuxn)

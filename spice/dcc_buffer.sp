@@ -1,4 +1,4 @@
-.subckt dcc_buffer inp inn outp outn c0 c1 c2 c3 c4 c5 c6 vbn vcc vdd vss
+.subckt dcc_buffer inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd vss
 
 * SKEW BUFFER
 * The load capacitors slow the output edges on purpose. The DAC offset moves the
@@ -25,7 +25,7 @@ xmbp dacp vbn vss vss sg13_lv_nmos w=0.88u l=0.5u   $ 22 uA keeps a cascode with
 xmbn dacn vbn vss vss sg13_lv_nmos w=0.88u l=0.5u   $ 22 uA, same on both sides
 
 * CODE INVERTERS
-xmi0n c0b c0 vss vss sg13_lv_nmos w=0.3u l=0.13u   $ static code, minimum inverters
+xmi0n c0b c0 vss vss sg13_lv_nmos w=0.3u l=0.13u   $ static code, minimum inverter
 xmi0p c0b c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ twice the nmos
 xmi1n c1b c1 vss vss sg13_lv_nmos w=0.3u l=0.13u   $ static code, minimum inverter
 xmi1p c1b c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ twice the nmos
@@ -39,31 +39,36 @@ xmi5n c5b c5 vss vss sg13_lv_nmos w=0.3u l=0.13u   $ static code, minimum invert
 xmi5p c5b c5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ twice the nmos
 xmi6n c6b c6 vss vss sg13_lv_nmos w=0.3u l=0.13u   $ static code, minimum inverter
 xmi6p c6b c6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ twice the nmos
+xmi7n c7b c7 vss vss sg13_lv_nmos w=0.3u l=0.13u   $ static code, minimum inverter
+xmi7p c7b c7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ twice the nmos
 
 * CURRENT DAC
 * A set bit sends its current into outn, so a higher code lengthens the high time
-* of outp - outn. The fixed unit into outp makes code 64 balanced.
-xsw0p dacp c0b s0 vss sg13_lv_nmos w=0.5u l=0.13u   $ switch pairs widen with the bit current
+* of outp - outn. The fixed half unit into outp makes code 128 balanced.
+xsw0p dacp c0b s0 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
 xsw0n dacn c0 s0 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
-xmu0 s0 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=1   $ 5.5 uA unit, scaled from the bias diode so it follows the tail
+xmu0 s0 vbn vss vss sg13_lv_nmos w=0.22u l=1u m=1   $ half unit, twice the unit's length
 xsw1p dacp c1b s1 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
 xsw1n dacn c1 s1 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
-xmu1 s1 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=2   $ 2 units
+xmu1 s1 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=1   $ 5.5 uA unit, scaled from the bias diode so it follows the tail
 xsw2p dacp c2b s2 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
 xsw2n dacn c2 s2 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
-xmu2 s2 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=4   $ 4 units
+xmu2 s2 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=2   $ 2 units
 xsw3p dacp c3b s3 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
 xsw3n dacn c3 s3 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
-xmu3 s3 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=8   $ 8 units
-xsw4p dacp c4b s4 vss sg13_lv_nmos w=1u l=0.13u   $ 88 uA
-xsw4n dacn c4 s4 vss sg13_lv_nmos w=1u l=0.13u   $ 88 uA
-xmu4 s4 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=16   $ 16 units
-xsw5p dacp c5b s5 vss sg13_lv_nmos w=2u l=0.13u   $ 176 uA
-xsw5n dacn c5 s5 vss sg13_lv_nmos w=2u l=0.13u   $ 176 uA
-xmu5 s5 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=32   $ 32 units
-xsw6p dacp c6b s6 vss sg13_lv_nmos w=4u l=0.13u   $ 352 uA
-xsw6n dacn c6 s6 vss sg13_lv_nmos w=4u l=0.13u   $ 352 uA
-xmu6 s6 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=64   $ 64 units
-xmfix dacp vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=1   $ fixed unit
+xmu3 s3 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=4   $ 4 units
+xsw4p dacp c4b s4 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
+xsw4n dacn c4 s4 vss sg13_lv_nmos w=0.5u l=0.13u   $ a few microamps, near minimum
+xmu4 s4 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=8   $ 8 units
+xsw5p dacp c5b s5 vss sg13_lv_nmos w=1u l=0.13u   $ 88 uA
+xsw5n dacn c5 s5 vss sg13_lv_nmos w=1u l=0.13u   $ 88 uA
+xmu5 s5 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=16   $ 16 units
+xsw6p dacp c6b s6 vss sg13_lv_nmos w=2u l=0.13u   $ 176 uA
+xsw6n dacn c6 s6 vss sg13_lv_nmos w=2u l=0.13u   $ 176 uA
+xmu6 s6 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=32   $ 32 units
+xsw7p dacp c7b s7 vss sg13_lv_nmos w=4u l=0.13u   $ 352 uA
+xsw7n dacn c7 s7 vss sg13_lv_nmos w=4u l=0.13u   $ 352 uA
+xmu7 s7 vbn vss vss sg13_lv_nmos w=0.22u l=0.5u m=64   $ 64 units
+xmfix dacp vbn vss vss sg13_lv_nmos w=0.22u l=1u m=1   $ fixed half unit
 
 .ends dcc_buffer

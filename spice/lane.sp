@@ -1,5 +1,5 @@
 .subckt lane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49
-+ c0 c1 c2 c3 c4 c5 c6 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5
++ c0 c1 c2 c3 c4 c5 c6 c7 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5
 + padp padn clk320 clk160 iref vbn vcc vdd vss
 
 * BIAS
@@ -7,7 +7,7 @@ xbias iref vbn vcc vss bias
 
 * 8 GHZ CLOCK PATH
 xckin ckinp ckinn cka_p cka_n vbn vcc vss clock_input
-xdcc cka_p cka_n ckb_p ckb_n c0 c1 c2 c3 c4 c5 c6 vbn vcc vdd vss dcc_buffer
+xdcc cka_p cka_n ckb_p ckb_n c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd vss dcc_buffer
 xtree ckb_p ckb_n ckmux_p ckmux_n cksr_p cksr_n ckdiv_p ckdiv_n vbn vcc vss clock_tree
 
 * DIVIDERS AND RESET CHAIN

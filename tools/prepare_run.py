@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write .spiceinit and header.spice for a hand-run ngspice folder at one corner of the locked limits."""
+"""Write .spiceinit and header.spice for a hand-run ngspice folder at a locked or crossed corner."""
 import os
 import sys
 import tomllib
@@ -7,16 +7,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "casel.limits.toml"
+CROSSED = ROOT / "tests" / "cases" / "crossed_corners.toml"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def corner(name):
-    with open(LIMITS, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
+    corners = []
+    for path in (LIMITS, CROSSED):
+        with open(path, "rb") as handle:
+            corners += tomllib.load(handle)["corner"]
     for entry in corners:
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"no corner named {name} in {LIMITS.name}")
+    raise SystemExit(f"no corner named {name} among the locked and crossed corners")
 
 
 def header(entry, kit):
