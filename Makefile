@@ -1,18 +1,26 @@
 PYTHON ?= python3
 CORNER ?= typ
+PIP_FLAGS := --quiet --disable-pip-version-check --root-user-action=ignore
 
 .PHONY: test lane eye channel ffe vvp signoff clean
 
-test:
+# PYTHON PACKAGES
+# The stamp is remade whenever the pinned list changes.
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
+	mkdir -p build
+	cp requirements.txt $@
+
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-lane:
+lane: build/requirements.stamp
 	signoff sim signoff/casel.toml lane --corner $(CORNER)
 
 eye: lane
 	$(PYTHON) bench/plot_eye.py build/signoff/casel.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
 
-channel:
+channel: build/requirements.stamp
 	$(PYTHON) model/channel.py
 
 ffe:
