@@ -2,7 +2,8 @@
 `timescale 1ps / 1ps
 
 module gearbox #(
-    parameter int CLOCK_TO_OUTPUT = 150
+    parameter int CLOCK_TO_OUTPUT = 150,
+    parameter logic [49:0] RESET_HALF = '0
 ) (
     input  logic        clk320,
     input  logic        rst_n,
@@ -11,7 +12,7 @@ module gearbox #(
     output logic [49:0] word50
 );
 
-  logic        seen_toggle;
+  logic        seen_toggle_q;
   logic [49:0] word50_q;
 
   // HALF SELECT
@@ -19,11 +20,11 @@ module gearbox #(
   // after clk320, so the toggle and word are sampled one clk320 period after they change.
   always_ff @(posedge clk320 or negedge rst_n) begin
     if (!rst_n) begin
-      seen_toggle <= 1'b0;
-      word50_q    <= '0;
-    end else if (word_toggle != seen_toggle) begin
-      seen_toggle <= word_toggle;
-      word50_q    <= word[49:0];
+      seen_toggle_q <= 1'b0;
+      word50_q      <= RESET_HALF;
+    end else if (word_toggle != seen_toggle_q) begin
+      seen_toggle_q <= word_toggle;
+      word50_q      <= word[49:0];
     end else begin
       word50_q <= word[99:50];
     end

@@ -1,10 +1,11 @@
 #!/bin/sh
-# Compile the word source for d_cosim, into the path given or build/word_source.vvp. ngspice loads
-# the image through its Icarus shim (simulation="ivlng"), which it finds as ivlng.so beside its
-# code models.
+# Compile the logic's lane top for d_cosim, into the path given or build/casel_lane_cosim.vvp.
+# ngspice loads the image through its Icarus shim (simulation="ivlng"), which it finds as
+# ivlng.so beside its code models. The package must come before the modules that import it.
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=${1:-$root/build/word_source.vvp}
+out=${1:-$root/build/casel_lane_cosim.vvp}
 mkdir -p "$(dirname "$out")"
-iverilog -g2012 -Wall -s word_source_cosim -o "$out" \
-    "$root/rtl/prbs7.sv" "$root/rtl/gearbox.sv" "$root/rtl/word_source.sv"
+sources=$(ls "$root"/rtl/*.sv | grep -v '/casel_pkg\.sv$')
+iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -s casel_lane_cosim -o "$out" \
+    "$root/rtl/casel_pkg.sv" $sources

@@ -1,35 +1,50 @@
-// Self-checking Icarus bench of the PRBS7 word source and its gearbox order.
+// Self-checking Icarus bench of the lane's co-simulation top, PRBS7 from the first load edge.
 `timescale 1ps / 1ps
 
-module word_source_tb;
+module lane_cosim_tb;
 
   localparam int PERIOD320 = 3125;
+  localparam int RESET_DELAY = 100;    // rst_lane_n rises this long after the first clk320 edge
   localparam int DIVIDER_DELAY = 180;  // clk160 rises this long after clk320, as from the divider
-  localparam int HALVES = 8;
+  localparam int HALVES = 12;
 
   // First 14 bits from seed 7'h7f in send order, 1111111 then 0000001, bit 0 first.
   localparam logic [13:0] KNOWN_START = 14'b10000001111111;
 
   logic        clk320 = 1'b0;
   logic        clk160 = 1'b0;
-  logic        rst_n;
+  logic        clocks_on = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        rst_lane_n = 1'b0;
+  logic [24:0] word50_upper;
+  logic [24:0] word50_lower;
   logic [49:0] word50;
 
   int errors = 0;
   int bits_checked = 0;
 
-  word_source dut (
-      .clk160(clk160),
-      .clk320(clk320),
-      .rst_n (rst_n),
-      .word50(word50)
+  casel_lane_cosim dut (
+      .clk160      (clk160),
+      .clk320      (clk320),
+      .rst_n       (rst_n),
+      .rst_lane_n  (rst_lane_n),
+      .word50_upper(word50_upper),
+      .word50_lower(word50_lower)
   );
 
-  // CLOCKS
-  always #(PERIOD320 / 2) clk320 = ~clk320;
+  assign word50 = {word50_upper, word50_lower};
+
+  // CLOCKS AND RESET CHAIN
+  // clk320 only starts once the dividers above it leave reset, rst_lane_n follows its first
+  // edge, and the divide-by-2 counts from the next one.
+  always begin
+    wait (clocks_on);
+    #(PERIOD320 / 2) clk320 = ~clk320;
+  end
 
   always @(posedge clk320) begin
-    if (rst_n) clk160 <= #(DIVIDER_DELAY) ~clk160;
+    if (!rst_lane_n) rst_lane_n <= #(RESET_DELAY) 1'b1;
+    else clk160 <= #(DIVIDER_DELAY) ~clk160;
   end
 
   // REFERENCE SEQUENCE
@@ -48,18 +63,19 @@ module word_source_tb;
   logic [49:0] expected;
 
   initial begin
-    rst_n = 1'b0;
-    #(4 * PERIOD320 + 300) rst_n = 1'b1;
+    #1000 rst_n = 1'b1;
+    #2000 clocks_on = 1'b1;
 
-    // The first two load edges after release still take the reset value.
-    repeat (2) begin
-      @(posedge clk320);
-      loaded = word50;
-      if (loaded !== '0) begin
-        $display("FAIL half after reset is %h, not zero", loaded);
-        errors++;
-      end
+    // The release edge loads the reset half, the lower half of the first word, and the next
+    // edge loads it again before the first launch arrives.
+    @(posedge clk320);
+    loaded = word50;
+    for (int k = 0; k < 50; k++) expected[k] = reference_bit();
+    if (loaded !== expected) begin
+      $display("FAIL release edge loads %h, expected the first PRBS7 half %h", loaded, expected);
+      errors++;
     end
+    reference_state = 7'h7f;
 
     for (int half = 0; half < HALVES; half++) begin
       @(posedge clk320);
@@ -85,14 +101,6 @@ module word_source_tb;
         $display("FAIL first 14 bits %b, expected %b (bit 0 on the right)", loaded[13:0], KNOWN_START);
         errors++;
       end
-    end
-
-    // RESET IN TRAFFIC
-    #700 rst_n = 1'b0;
-    #200;
-    if (word50 !== '0) begin
-      $display("FAIL word50 not cleared by asynchronous reset");
-      errors++;
     end
 
     $display("bits_checked %0d", bits_checked);

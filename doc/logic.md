@@ -1,44 +1,215 @@
-# Logic ports and rules
+# CASEL logic
 
-The SystemVerilog logic is not built yet. The lane is driven today by a PRBS7 word source and a
-gearbox (rtl/word_source.sv and the modules it uses), run in ngspice through d_cosim. This note
-holds the port table and the rules that the logic must keep when it is written, including those
-from the second review (S2 to S5 in doc/design_review.rst).
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with `casel_logic` at the
+top. It holds the word path (PRBS7 and PRBS15 generators, 8b/10b encoder with bypass, 100-to-50
+gearbox), the PRBS checker, the register block, the bring-up sequencer, the reg_clk watchdog and
+the duty-cycle loop. Three clock domains meet in it:
+
+- clk160 runs the word register, encoder, checker and duty-cycle loop, and clk320 the gearbox.
+  Both leave reset on rst_lane_n.
+- reg_clk (the 40 MHz host clock) runs the register block, sequencer and watchdog. They leave
+  reset on the raw rst_n through their own reset synchroniser, so a missing ckin, which keeps
+  rst_lane_n low, is still reported.
+
+The word path runs from rst_lane_n whatever the sequencer does. The sequencer only gates the
+FFE code load and tx_en, so the lane deck gets PRBS7 from the first load edge.
 
 ## Ports
 
-| port | dir | width | purpose |
+| port | dir | width | clock | purpose |
+|---|---|---|---|---|
+| clk160, clk320 | in | 1 | | from the lane's dividers |
+| rst_n | in | 1 | | raw chip reset, asserted asynchronously |
+| rst_lane_n | in | 1 | | rst_n after the divider chain, released on clk320 before clk160 starts |
+| reg_clk | in | 1 | | host clock, independent of ckin |
+| tx_valid | in | 1 | clk160 | the encoder sends K28.5 in all ten characters while low |
+| tx_data | in | 100 | clk160 | encoder on: character c in tx_data[8c+7:8c], bits 99:80 unused; bypass: the whole word, bit 0 sent first |
+| tx_k | in | 10 | clk160 | K flag of each character, encoder on |
+| rx_data | in | 100 | clk160 | receive word for the PRBS checker, bit 0 received first |
+| reg_addr, reg_wdata, reg_we, reg_re | in | 8, 16, 1, 1 | reg_clk | register bus |
+| reg_rdata | out | 16 | reg_clk | read data, registered |
+| word50 | out | 50 | clk320 | to the TSPC registers, bit k sent k UI after bit 0 |
+| ffe_pre, ffe_post | out | 4, 6 | reg_clk | tap codes, zero until the code load |
+| dcc_code | out | 8 | clk160 | DCC DAC code, 128 balanced, higher lengthens the high half at the DCC buffer's output |
+| dcd_strobe, dcd_swap | out | 1, 1 | clk160 | detector clock and input swap |
+| dcd_decision | in | 1 | | StrongARM output, level-shifted to 1.2 V |
+| tx_en, ready, error, dac_saturated | out | 1 | reg_clk | driver enable and status |
+
+The FFE codes and tx_en are static levels, so they come straight from reg_clk flops.
+
+## Registers
+
+Writes take effect on the reg_clk edge at which reg_we is high. reg_rdata takes the addressed
+register on the edge at which reg_re is high and holds it until the next read. The host must
+leave three reg_clk cycles after releasing rst_n before its first access, because the register
+block is still in reset until its synchroniser lets go.
+
+| address | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 start | RW | 0 | set by the host after it has written the FFE codes |
+| 0x01 | MODE | 1:0 mode, 2 checker PRBS15 | RW | 0 | mode 0 PRBS7, 1 PRBS15, 2 encoder, 3 bypass; checker PRBS7 when bit 2 is low |
+| 0x02 | FFE_POST | 5:0 | RW | 0 | a write above 44 stores 44 and sets CLAMP bit 0 |
+| 0x03 | FFE_PRE | 3:0 | RW | 0 | a write above 15 stores 15 and sets CLAMP bit 1 |
+| 0x04 | OFFSET_BOUND | 7:0 | RW | 80 | largest code difference of the two searches |
+| 0x05 | SEARCH_WAIT | 15:0 | RW | 8 | clk160 cycles the DAC holds a code before each dcd_strobe |
+| 0x06 | START_TIMEOUT | 15:0 | RW | 1000 | start-bit wait in units of 1024 reg_clk cycles (25.6 ms at reset) |
+| 0x08 | STATUS | 0 ready, 1 error, 2 dac_saturated, 3 tx_en, 6:4 state, 11:8 cause | RO | 0 | |
+| 0x09 | CLAMP | 0 post clamped, 1 pre clamped | RW1C | 0 | a one written clears the flag |
+| 0x0a | DCC_CODE | 7:0 | RO | 0 | frozen code, valid once calibration has ended |
+| 0x0b | DCC_SEARCHES | 7:0 a, 15:8 b | RO | 0 | end codes of the swap-low and swap-high searches |
+| 0x0c | CHECKER_COUNT | 15:0 | RO, write clears | 0 | bit errors since lock, saturating |
+| 0x0d | CHECKER_STATUS | 0 locked | RO | 0 | |
+
+## Bring-up sequencer
+
+The sequencer runs on reg_clk. Every wait has a time-out that ends in the error state with a
+cause code, and from calibration on a stopped clk160 ends in error with the no-clock cause.
+
+| state | code | leaves when | time-out |
 |---|---|---|---|
-| clk160, clk320 | in | 1 | from the lane's dividers |
-| rst_n | in | 1 | raw chip reset, asynchronous assert |
-| rst_lane_n | in | 1 | rst_n after the divider chain, released on clk320 |
-| tx_data | in | 100 | ten characters per clk160 cycle |
-| tx_k | in | 10 | K flag of each character, encoder on |
-| reg_clk | in | 1 | host clock (40 MHz), independent of ckin |
-| reg_addr, reg_wdata, reg_we, reg_re, reg_rdata | | 8, 16, 1, 1, 16 | register bus on reg_clk |
-| word50 | out | 50 | to the TSPC registers, on clk320 |
-| ffe_pre, ffe_post | out | 4, 6 | tap codes (pre 0 to 15, post 0 to 44) |
-| dcc_code | out | 7 | current DAC |
-| dcd_strobe, dcd_swap | out | 1, 1 | detector clock and swap |
-| dcd_decision | in | 1 | StrongARM output, level-shifted to 1.2 V |
-| tx_en, ready, error, dac_saturated | out | 1 | driver enable and status |
+| clock wait | 0 | the watchdog has counted 8 activity ticks (about 1.6 us of clk160) | 1024 reg_clk cycles, no clock |
+| calibrate | 1 | the loop is done and its result passes | 8 SEARCH_WAIT + 128 reg_clk cycles, calibration time-out |
+| start wait | 2 | the start bit is set | START_TIMEOUT x 1024 reg_clk cycles, start time-out |
+| load | 3 | next cycle; ffe_pre and ffe_post follow their registers from here on | |
+| enable | 4 | next cycle, with tx_en high | |
+| ready | 5 | | |
+| error | 6 | only by reset; tx_en and ready go low | |
 
-## Rules
+| cause | code | set when |
+|---|---|---|
+| none | 0 | |
+| no clock | 1 | clk160 never started in the clock wait, or stopped later |
+| calibration time-out | 2 | the loop did not finish in time |
+| detector | 3 | the two searches ended more than OFFSET_BOUND codes apart |
+| DAC saturated | 4 | a search ended at code 0 or 255 |
+| start time-out | 5 | the host never set the start bit |
 
-- In encoder bypass, tx_data carries the whole 100-bit word, bit 0 sent first. With the encoder
-  on, character c is tx_data[8c+7:8c] with its K flag in tx_k[c], and tx_data[99:80] is unused.
-- The register block and the reg_clk watchdog leave reset on reg_clk, from the raw rst_n through
-  their own two-flop synchroniser. rst_lane_n serves only the clk160 and clk320 domains, so a
-  missing ckin is still reported as a no-clock error.
-- The sequencer waits for a start bit in the register block, cleared by reset, before it loads
-  the FFE codes. The host writes the codes, then sets start. Later writes of ffe_pre and ffe_post
-  reach the driver at once, since the codes are static levels.
-- A higher dcc_code lengthens the high half of the DCC buffer's output (outp above outn). The
-  clock-path bench at fast moved the even/odd UI difference at the mux branch from -26.5 ps at
-  code 0 to +22.7 ps at code 127 (bench/clockpath.sp, schematic). Whether the clock tree keeps
-  that sense at the mux latches is to be shown by the clock-path bench with the loop closed.
+A stuck decision drives one search to 0 and the other to 255, so it ends as a detector error
+with dac_saturated also set. The detector cause is checked before the saturated one.
+
+The watchdog divides clk160 by 64 in its own domain and passes the top bit through a two-flop
+synchroniser to reg_clk. Each change is a tick. After the clock has been seen running, 32
+reg_clk cycles (800 ns) without a tick set the stopped flag.
+
+## Duty-cycle loop
+
+The loop runs two 8-step binary searches of dcc_code, one with dcd_swap low (a) and one with
+dcd_swap high (b), interleaved decision by decision. Both start at code 128. For each decision
+the DAC holds that search's trial code and dcd_swap takes that search's level for SEARCH_WAIT
+clk160 cycles. Then dcd_strobe is high for 4 cycles, and the synchronised decision is taken on
+the last of them. Only that search's code moves.
+
 - With dcd_swap low, dcd_decision = 1 means that the high half is the longer. With dcd_swap high
-  the StrongARM inputs are exchanged and the detector does not undo it, so dcd_decision = 1 then
-  means that the high half is the shorter. The logic undoes the exchange.
-- The model takes the detector's signed response for both swap states from the transistors, and
-  the model and the lane are also run with a 45% bench clock so that a sign error shows.
+  the StrongARM inputs are exchanged and the detector does not undo it, so the logic takes
+  `decision ^ dcd_swap` as "high half longer".
+- A longer high half clears the trial bit, because a higher code lengthens the high half.
+  Each search therefore ends on the last code below its trip point.
+- The frozen code is (a + b + 1)/2 rounded half up, which lies within one code of the balance
+  point. It stays on dcc_code until reset. With no detector offset both searches end on the
+  same code, so the frozen code is the first code at or above the balance point.
+- |a - b| above OFFSET_BOUND is a detector error. A search ending at 0 or 255 sets
+  dac_saturated and, unless the detector cause comes first, the DAC-saturated cause.
+
+With the reset SEARCH_WAIT of 8 cycles a decision takes 13 clk160 cycles, so the 16 decisions
+take 1.3 us.
+
+## Word path
+
+The mode register selects the source of the 100-bit word register on clk160. The gearbox on
+clk320 sends its lower half (bits 0 to 49) first, then the upper half. Characters sit at bits
+10c to 10c+9 with 8b/10b bit a first. The encoder keeps its running disparity from word to word
+and takes the disparity ahead of each character as a prefix XOR of the flips before it.
+
+PRBS7 uses x^7 + x^6 + 1 from seed 7'h7f and PRBS15 x^15 + x^14 + 1 from 15'h7fff, bit 0 of the
+word first. The word register leaves reset holding the first PRBS7 word and the gearbox holds
+its lower half, so the lane loads PRBS7 from the first clk320 edge on:
+
+| clk320 edge after rst_lane_n | word50 loaded |
+|---|---|
+| release edge E0 | first word, lower half (reset value) |
+| E1 | first word, lower half again, since clk160 has not risen yet |
+| E2 | first word, upper half |
+| E3, E4 | second word, registered on the first clk160 edge (E1 + divider delay) |
+
+Whether E0 is a TSPC load edge depends on the divider's load phase. Either way the bits loaded
+are PRBS7, and from E1 on they follow the sequence without a repeat.
+
+The checker hunts for a receive word that keeps the chosen recurrence in every bit and is not
+all zeros, seeds its reference from the last bits of that word and then runs free, counting
+every bit that differs. A word with more than 25 errors drops the lock. A change of the checker
+pattern or a write to CHECKER_COUNT clears the count and restarts the hunt.
+
+## Clock-domain crossings
+
+| signal | from, to | crossing |
+|---|---|---|
+| rst_n | pin, reg_clk | reset synchroniser |
+| mode, checker controls, SEARCH_WAIT | reg_clk, clk160 | control handshake (request and acknowledge through two-flop synchronisers) |
+| calibration request | reg_clk, clk160 | two-flop synchroniser |
+| calibration done, search codes, frozen code | clk160, reg_clk | two-flop synchroniser on done; the codes are read only once done is seen, when they no longer change |
+| checker count and lock | clk160, reg_clk | checker handshake |
+| clk160 activity | clk160, reg_clk | two-flop synchroniser |
+| dcd_decision | detector, clk160 | two-flop synchroniser |
+
+## Lane co-simulation top
+
+`casel_lane_cosim` (rtl/casel_lane_cosim.sv) holds the real `casel_logic` with the register bus
+idle, reg_clk low, tx_data and tx_k zero and dcd_decision low. tools/build_vvp.sh compiles it for
+ngspice's d_cosim (simulation="ivlng").
+
+| port | dir | width | bridge order |
+|---|---|---|---|
+| clk160, clk320, rst_n, rst_lane_n | in | 1 each | in this order |
+| word50_upper | out | 25 | word50[49] first |
+| word50_lower | out | 25 | word50[24] first |
+
+The Icarus shim passes at most 32 bits a port, hence the split. The top holds both resets high
+for its first picosecond, so a reset held low from time zero still reaches the flops.
+
+## Verification
+
+We check the logic with a cocotb bench in Icarus (tb/test_logic.py), run by bench/logic.py,
+which prints `failures` and `reset_unknown_outputs`. The bench closes the loop around the
+clock-path model of each corner (model/params), and its reference models (tb/reference.py) are
+the PRBS polynomials as bit-serial registers and the 8b/10b tables typed from the standard. A
+case that fails, does not run or leaves no result counts as a failure.
+
+The last run was `signoff sim signoff/casel.toml logic` (39 cases, about 35 CPU seconds), with
+the model parameters of all four corners as they stood in the tree:
+
+| case | runs | result |
+|---|---|---|
+| bring-up at 45, 50 and 55% duty on each corner's model | 12 | ready, dcc_code 0.18 to 1.00 code above the balance point |
+| duty of 30% and 70% at fast, beyond the DAC's range | 2 | error, dac_saturated, cause 4 read over the bus |
+| decision stuck low and high | 2 | error, cause 3, searches at 0 and 255 |
+| detector offset of -12, -6, +6 and +12 mV at slow, 45% | 4 | searches up to 37 codes apart, dcc_code 192 against a balance of 192.0 |
+| balance point at 0.25, 0.5 and 0.75 of a code (typ, 3 mV offset) | 3 | within 0.75 code |
+| ckin absent | 1 | error with cause 1 at 25.7 us |
+| clk160 stopped after ready | 1 | error with cause 1 after 0.75 us |
+| start bit written late, codes written after ready | 1 | codes zero until start, new codes at the outputs by the end of each write |
+| no start bit, START_TIMEOUT of 1 | 1 | error with cause 5 |
+| each bit of ffe_post and ffe_pre, clamps | 2 | pass |
+| PRBS7 from the first load edge, PRBS15 over a whole period | 2 | 2000 and 34000 bits without error |
+| bypass word, bit 0 first | 1 | pass |
+| encoder against the code tables, K28.5 idle, rules over 2000 random characters | 3 | pass |
+| checker with 26 injected errors, PRBS7 and PRBS15 | 2 | 26 counted in each |
+| reset in the middle of a search | 1 | code 128 in reset, ready after the next release |
+| reset with every data and bus input unknown, outputs sampled for 6 us | 1 | no unknown output over 1201 clock edges |
+
+The bring-up run for the lane and model benches is `python3 -m tb.bringup --params PARAMS.json
+--duty 0.45 --pre P --post Q --resets 20 --out RESULT.json`. It brings the logic up around the
+model, records dcc_code at each decision, then resets logic and model 20 times at random release
+phases and measures the latency from each word's clk160 edge to its first bit at the pad. The
+reset chain follows the architecture: rst_n is synchronised to the 8 GHz clock in two stages and
+each divider leaves reset on an edge of its own input clock. The pad time is the load edge plus
+the model's load_to_pad_ui.
+
+`make training-trace` runs it at slow and 45% duty (model/params/slow.json, pre 11 and post 33
+from the zero-forcing codes) and plots doc/training_trace.png. That run froze dcc_code at 193
+after every one of the 20 resets, and every latency was 114.156 UI (97.12 UI from the word's
+clk160 edge to its load edge with the bench's 180 ps divider delay, plus 17.036 UI from the
+model), so the spread was 0.
+
+`make logic-synth` reads the logic with read_slang (timing controls ignored, which drops only the
+gearbox's modelled clock-to-output) and synthesises it with Yosys. It gave 6690 generic cells,
+586 of them flops, and no latch.
