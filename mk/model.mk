@@ -1,0 +1,21 @@
+# MODEL
+# Block runs of the link model at each locked corner, two ngspice runs at a time. The
+# parameter files are committed, because the logic's bench reads them and has no corners.
+
+MODEL_CORNERS := typ slow slow_cold fast
+MODEL_JOBS ?= 2
+
+.PHONY: model-params model-evaluate model-test bathtub
+
+model-params:
+	for corner in $(MODEL_CORNERS); do $(PYTHON) model/blocks.py $$corner --jobs $(MODEL_JOBS) || exit 1; done
+
+model-evaluate:
+	for corner in $(MODEL_CORNERS); do $(PYTHON) model/evaluate.py $$corner || exit 1; done
+
+model-test:
+	$(PYTHON) -m pytest -q tests/test_model_blocks.py tests/test_model_clockpath.py tests/test_model_link.py
+
+bathtub:
+	$(PYTHON) model/evaluate.py slow
+	$(PYTHON) model/bathtub.py build/model/evaluate/slow/result.json doc/bathtub_slow.png

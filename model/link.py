@@ -1,0 +1,398 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.special import ndtr, ndtri
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bench.measure import eye as eye_measure  # noqa: E402
+from bench.measure.waveform import WaveformError  # noqa: E402
+from model import parameters  # noqa: E402
+
+UNITS = 128
+PRE_MAX = 15
+POST_MAX = 44
+TAPS = ("pre", "main", "post")
+SLOT = {"pre": -1, "main": 0, "post": 1}  # slot of bit n on each stream, relative to n
+
+BER = 1e-12
+RANDOM_JITTER_PS = 0.5
+Q_BER = float(-ndtri(BER))  # 7.03 at 1e-12
+
+COARSE_STEP_PS = 1.0
+FINE_STEP_PS = 0.1
+VOLTAGE_BINS = 2048
+SEARCH_STEP_PS = 2.0
+SEARCH_BINS = 1024
+
+
+class LinkError(RuntimeError):
+    pass
+
+
+# PULSE AND STEP RESPONSES
+
+def check_codes(pre, post):
+    if int(pre) != pre or not 0 <= pre <= PRE_MAX:
+        raise LinkError(f"pre code {pre!r} is outside 0 to {PRE_MAX}")
+    if int(post) != post or not 0 <= post <= POST_MAX:
+        raise LinkError(f"post code {post!r} is outside 0 to {POST_MAX}")
+
+
+def tap_units(pre, post):
+    check_codes(pre, post)
+    return {"pre": pre, "main": UNITS - pre - post, "post": post}
+
+
+class Responses:
+    """Step responses of the three taps at the receiver pins for one pair of codes.
+
+    Each tap's pulse response is taken per unit of tail current at the reference codes and
+    scaled by that tap's units. A step response is the sum of its pulse response delayed by
+    whole UI, so a slot of any length is s(t - start) - s(t - end).
+    """
+
+    def __init__(self, params, pre, post):
+        try:
+            parameters.check_pulse(params)
+        except parameters.ParamsError as error:
+            raise LinkError(str(error))
+        pulse = params["pulse"]
+        self.ui = float(params["ui_ps"])
+        self.step = float(pulse["step_ps"])
+        self.start = float(pulse.get("start_ps", 0.0))
+        units = tap_units(pre, post)
+        length = len(pulse["main"])
+        self.time = self.start + self.step * np.arange(length)
+        self.steps = {}
+        for tap in TAPS:
+            h = units[tap] * np.asarray(pulse[tap], dtype=float) / float(pulse["units"][tap])
+            delays = self.ui * np.arange(int((self.time[-1] - self.time[0]) / self.ui) + 1)
+            self.steps[tap] = sum(np.interp(self.time - delay, self.time, h, left=0.0) for delay in delays)
+        self.final = {tap: s[-1] for tap, s in self.steps.items()}
+        main = np.abs(np.asarray(pulse["main"], dtype=float))
+        if not np.any(main > 0):
+            raise LinkError("the main tap's pulse response is zero")
+        above = np.nonzero(main >= 0.5 * main.max())[0]
+        self.centre = float((self.time[above[0]] + self.time[above[-1]]) / 2)
+
+    def step_at(self, tap, t):
+        """Step response of one tap, settled before the run and held after its end."""
+        return np.interp(t, self.time, self.steps[tap], left=0.0, right=self.final[tap])
+
+
+def edges(count, ui, dcd_ps, first=0):
+    """Start of slots first .. first + count - 1: even slots last ui + dcd/2, odd ui - dcd/2."""
+    slots = np.arange(first, first + count)
+    return slots * ui + np.where(slots % 2 == 1, dcd_ps / 2.0, 0.0)
+
+
+def cursors(responses, phases, parity, dcd_ps, reach):
+    """Weight of bit n + j at the sample n ui + phase, for a bit n of the given parity.
+
+    Returns an array (len(reach), len(phases)). Bit n + j rides on slot n + j + SLOT[tap] of
+    each stream, which runs from edge(slot) to edge(slot + 1).
+    """
+    ui = responses.ui
+    table = np.zeros((len(reach), len(phases)))
+    for row, j in enumerate(reach):
+        for tap in TAPS:
+            slot = parity + j + SLOT[tap]
+            start, end = edges(2, ui, dcd_ps, first=slot) - parity * ui
+            table[row] += responses.step_at(tap, phases - start) - responses.step_at(tap, phases - end)
+    return table
+
+
+# STATISTICAL EYE
+
+def _reach(responses):
+    """Bits n + j that reach the sample of bit n: earlier ones by their tails, later by their fronts."""
+    earlier = int(math.ceil((responses.time[-1] - responses.centre) / responses.ui)) + 2
+    later = int(math.ceil((responses.centre - responses.time[0]) / responses.ui)) + 2
+    return np.arange(-earlier, later + 1)
+
+
+def _isi_cdf(weights, bins):
+    """Distribution of sum(b_j w_j) over equiprobable b_j = +-1, per phase.
+
+    weights is (cursors, phases). Returns the grid spacing per phase and P(isi <= level) on
+    the grid (level - centre bin) * spacing, shape (phases, bins). The grid leaves room for
+    every weight to round up by half a bin.
+    """
+    count, phases = weights.shape
+    centre = bins // 2
+    if centre <= count + 1:
+        raise LinkError(f"{bins} voltage bins are too few for {count} cursors")
+    spacing = (np.sum(np.abs(weights), axis=0) + 1e-15) / (centre - count - 1)
+    shifts = np.rint(np.abs(weights) / spacing).astype(int)
+
+    # Each cursor moves the distribution by +-shift bins, a factor cos(omega shift) on its
+    # transform. The grid leaves room for every shift, so the circular transform is exact.
+    omega = 2 * np.pi * np.fft.rfftfreq(bins)
+    transform = np.ones((phases, len(omega)))
+    for row in shifts[np.any(shifts != 0, axis=1)]:
+        transform *= np.cos(np.outer(row, omega))
+    pdf = np.fft.irfft(transform * np.exp(-1j * omega * centre)[None, :], n=bins, axis=1)
+    return spacing, np.cumsum(np.clip(pdf, 0.0, None), axis=1)
+
+
+def _below(cdf, spacing, level):
+    """P(isi < level) per phase."""
+    bins = cdf.shape[1]
+    index = np.ceil(level / spacing + bins // 2 - 1e-9).astype(int) - 1
+    rows = np.arange(cdf.shape[0])
+    return np.where(index < 0, 0.0, cdf[rows, np.clip(index, 0, bins - 1)])
+
+
+def _transition_error(responses, phases, dcd_ps, bins):
+    """Error probability of a bit after a transition, the worse side and parity, per phase.
+
+    The model is linear in the bits, so a 0 errs exactly as a 1 does. Each error is counted
+    per transition on that side, the convention of jitter budgets, so an ideal pulse loses
+    exactly 2 Q sigma of width to the random jitter.
+    """
+    reach = _reach(responses)
+    worst = np.zeros(len(phases))
+    for parity in (0, 1):
+        table = cursors(responses, phases, parity, dcd_ps, reach)
+        main, before, after = (table[reach == j][0] for j in (0, -1, 1))
+        spacing, cdf = _isi_cdf(table[np.abs(reach) > 1], bins)
+
+        def error(b_before, b_after):
+            return _below(cdf, spacing, -(main + b_before * before + b_after * after))
+
+        left = 0.5 * (error(-1, 1) + error(-1, -1))
+        right = 0.5 * (error(1, -1) + error(-1, -1))
+        worst = np.maximum(worst, np.maximum(left, right))
+    return worst
+
+
+def _with_jitter(rate, step, sigma, closed_outside):
+    """Average an error rate over Gaussian sampling jitter, the rate held constant in each bin.
+
+    With closed_outside, phases beyond the window count as errors, which holds when the
+    window spans the eye. Otherwise only phases 8 sigma inside the window are right.
+    """
+    count = len(rate)
+    offsets = (np.arange(count)[None, :] - np.arange(count)[:, None]) * step
+    weights = ndtr((offsets + step / 2) / sigma) - ndtr((offsets - step / 2) / sigma)
+    result = weights @ rate
+    if closed_outside:
+        result += ndtr((-np.arange(count) * step - step / 2) / sigma)
+        result += ndtr((-(count - 1 - np.arange(count)) * step - step / 2) / sigma)
+    return result
+
+
+def _q(rate):
+    return -ndtri(np.clip(rate, 1e-300, 0.5))
+
+
+def _crossings(phases, rate, ber):
+    """Phases where the rate crosses ber, interpolated on the Q scale: (falling, rising) lists."""
+    q = _q(rate) - float(_q(ber))
+    falling, rising = [], []
+    for i in range(len(q) - 1):
+        if (q[i] < 0) != (q[i + 1] < 0):
+            phase = phases[i] + q[i] / (q[i] - q[i + 1]) * (phases[i + 1] - phases[i])
+            (falling if q[i] < 0 else rising).append(float(phase))
+    return falling, rising
+
+
+def _open_span(phases, rate, ber):
+    """Start and end of the open phases about the lowest error rate, or None when closed."""
+    best = int(np.argmin(rate))
+    if rate[best] > ber:
+        return None
+    falling, rising = _crossings(phases, rate, ber)
+    start = max([phase for phase in falling if phase <= phases[best]], default=float(phases[0]))
+    end = min([phase for phase in rising if phase >= phases[best]], default=float(phases[-1]))
+    return start, end
+
+
+def _refine(responses, dcd_ps, edge, opening, sigma, ber, bins):
+    """Place one eye edge on a fine phase grid. opening is +1 for the left edge, -1 for the right."""
+    reach = COARSE_STEP_PS + 8 * sigma
+    phases = np.arange(edge - reach - 2 * COARSE_STEP_PS, edge + reach + 2 * COARSE_STEP_PS, FINE_STEP_PS)
+    rate = _with_jitter(_transition_error(responses, phases, dcd_ps, bins), FINE_STEP_PS, sigma, False)
+    valid = np.abs(phases - edge) <= 2 * COARSE_STEP_PS
+    falling, rising = _crossings(phases[valid], rate[valid], ber)
+    found = falling if opening > 0 else rising
+    if not found:
+        return edge
+    return min(found, key=lambda phase: abs(phase - edge))
+
+
+def statistical_eye(responses, dcd_ps, sigma=RANDOM_JITTER_PS, ber=BER, bins=VOLTAGE_BINS, fine=True,
+                    step=COARSE_STEP_PS):
+    """Eye width (UI) and inner height (V) at the given error rate, with Gaussian random jitter.
+
+    The window runs one UI either side of the middle of the main pulse at half its height,
+    on a 1 ps grid. With fine, each edge is then placed on a 0.1 ps grid. The height is taken
+    at the middle of the eye.
+    """
+    ui = responses.ui
+    phases = np.arange(responses.centre - ui, responses.centre + ui + step / 2, step)
+    rate = _with_jitter(_transition_error(responses, phases, dcd_ps, bins), step, sigma, True)
+    span = _open_span(phases, rate, ber)
+    if span is None:
+        return {"width_ui": 0.0, "height": 0.0, "centre_ps": float(phases[int(np.argmin(rate))])}
+    start, end = span
+    if fine:
+        start = _refine(responses, dcd_ps, start, 1, sigma, ber, bins)
+        end = _refine(responses, dcd_ps, end, -1, sigma, ber, bins)
+    level = _level(responses, (start + end) / 2, dcd_ps, sigma, ber, bins, FINE_STEP_PS if fine else 0.5)
+    height = max(2.0 * level, 0.0)
+    return {"width_ui": max(end - start, 0.0) / ui, "height": height, "centre_ps": (start + end) / 2}
+
+
+def bathtub(responses, dcd_ps, sigma=RANDOM_JITTER_PS, step=0.25, bins=VOLTAGE_BINS):
+    """Error rate against sampling phase over the window, with Gaussian random jitter."""
+    ui = responses.ui
+    phases = np.arange(responses.centre - ui, responses.centre + ui + step / 2, step)
+    return phases, _with_jitter(_transition_error(responses, phases, dcd_ps, bins), step, sigma, True)
+
+
+def _level(responses, centre, dcd_ps, sigma, ber, bins, step=FINE_STEP_PS):
+    """The level that a 1 falls below with probability ber at the centre, over every pattern."""
+    near = centre + step * np.arange(-round(4 * sigma / step), round(4 * sigma / step) + 1)
+    weights = ndtr((near - centre + step / 2) / sigma) - ndtr((near - centre - step / 2) / sigma)
+    weights = weights / weights.sum()
+    reach = _reach(responses)
+    levels = []
+    for parity in (0, 1):
+        table = cursors(responses, near, parity, dcd_ps, reach)
+        main = table[reach == 0][0]
+        spacing, cdf = _isi_cdf(table[reach != 0], bins)
+        grid = (np.arange(bins) - bins // 2)[None, :] * spacing[:, None] + main[:, None]
+        axis = np.linspace(grid.min(), grid.max(), 4 * bins)
+        mixture = sum(weights[row] * np.interp(axis, grid[row], cdf[row], left=0.0, right=1.0)
+                      for row in range(len(near)))
+        levels.append(axis[min(int(np.searchsorted(mixture, ber)), len(axis) - 1)])
+    return float(min(levels))
+
+
+# CODES
+
+def eye_width_ui(params, pre, post, dcd_ps):
+    """Estimated eye width at 1e-12 with 0.5 ps rms random jitter, model."""
+    return statistical_eye(Responses(params, pre, post), dcd_ps)["width_ui"]
+
+
+def eye_height_mv(params, pre, post, dcd_ps):
+    """Estimated inner eye height at 1e-12 with 0.5 ps rms random jitter, mV, model."""
+    return statistical_eye(Responses(params, pre, post), dcd_ps)["height"] * 1e3
+
+
+# The codes are chosen for the far-end rows that the transistor lane must meet at slow.
+ROW_WIDTH_UI = 0.45
+ROW_HEIGHT = 0.070
+
+
+def margin(width_ui, height):
+    """The smaller of the eye's width and height, each as a share of its far-end row."""
+    return min(width_ui / ROW_WIDTH_UI, height / ROW_HEIGHT)
+
+
+def _score(params, pre, post, dcd_ps, fine):
+    responses = Responses(params, pre, post)
+    if fine:
+        eye = statistical_eye(responses, dcd_ps)
+    else:
+        eye = statistical_eye(responses, dcd_ps, bins=SEARCH_BINS, fine=False, step=SEARCH_STEP_PS)
+    return eye["width_ui"], eye["height"]
+
+
+def best_of(scores):
+    """Codes of the largest margin; among equal margins, the wider eye. scores maps codes to (width, height)."""
+    if not scores:
+        raise LinkError("no codes were scored")
+    return max(scores, key=lambda codes: (round(margin(*scores[codes]), 4), scores[codes][0]))
+
+
+def choose_codes(params, dcd_ps):
+    """FFE codes that maximise the smaller of the eye's width and height at 1e-12 against the rows.
+
+    The width and height are those of the statistical eye with 0.5 ps rms random jitter, each
+    divided by its far-end row (0.45 UI, 70 mVppd). A coarse grid of codes is scored on a 2 ps
+    phase grid, then every code within three of the best on each axis, and the six best again
+    with their edges on the 0.1 ps grid.
+    """
+    scores = {}
+    for pre in range(0, PRE_MAX + 1, 3):
+        for post in range(0, POST_MAX + 1, 4):
+            scores[(pre, post)] = _score(params, pre, post, dcd_ps, False)
+    pre_best, post_best = best_of(scores)
+    for pre in range(max(pre_best - 3, 0), min(pre_best + 3, PRE_MAX) + 1):
+        for post in range(max(post_best - 3, 0), min(post_best + 3, POST_MAX) + 1):
+            if (pre, post) not in scores:
+                scores[(pre, post)] = _score(params, pre, post, dcd_ps, False)
+    finalists = sorted(scores, key=lambda codes: margin(*scores[codes]), reverse=True)[:6]
+    fine = {codes: _score(params, *codes, dcd_ps, True) for codes in finalists}
+    best = best_of(fine)
+    if fine[best][0] <= 0:
+        raise LinkError("no pair of FFE codes opens the eye at 1e-12")
+    return best
+
+
+# PRBS EYE
+
+def waveform(responses, pre, post, dcd_ps, bits, step=1.0):
+    """Receiver-pin voltage for the given bits, bit 0 in the slot from time 0, model."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or len(bits) < 2 or np.any((bits != 0) & (bits != 1)):
+        raise LinkError("the bits must be a sequence of 0 and 1, at least two long")
+    symbols = 2.0 * bits - 1.0
+    count = len(symbols)
+    ui = responses.ui
+    time = np.arange(-2 * ui, count * ui + responses.time[-1], step)
+    slot_edges = edges(count + 3, ui, dcd_ps, first=-1)
+    signal = np.zeros_like(time)
+    for tap in TAPS:
+        # stream of each tap, slots -1 .. count + 1, held at its end values outside
+        index = np.clip(np.arange(-1, count + 2) - SLOT[tap], 0, count - 1)
+        stream = symbols[index]
+        signal += stream[0] * responses.final[tap]
+        changes = np.diff(stream)
+        for k in np.nonzero(changes)[0]:
+            signal += changes[k] * responses.step_at(tap, time - slot_edges[k + 1])
+    return time, signal
+
+
+def prbs_eye(params, pre, post, dcd_ps, bits):
+    """Inner eye of the given bits at the receiver pins, no random jitter, model.
+
+    The height and width are those of bench/measure/eye.py, applied to the model's waveform.
+    """
+    responses = Responses(params, pre, post)
+    time, signal = waveform(responses, pre, post, dcd_ps, bits)
+    peak = responses.centre
+    try:
+        result = eye_measure.measure(time * 1e-12, signal, np.asarray(bits, dtype=int), 0.0, responses.ui * 1e-12,
+                                     ((peak - responses.ui) * 1e-12, (peak + responses.ui) * 1e-12),
+                                     min_bits=len(bits) // 2)
+    except WaveformError as error:
+        raise LinkError(f"the model's PRBS eye could not be measured: {error}")
+    return {"height_mv": result.height * 1e3, "width_ui": result.width_ui, "bit_errors": result.bit_errors,
+            "bits_compared": result.bits_compared}
+
+
+# LATENCY
+
+def load_to_pad_ui(params):
+    """UI from the TSPC load edge to the first bit at the pad, model.
+
+    model/blocks.py makes it from the divider's load phase (16 UI from the c16 edge of the
+    load), the 42.5 ps to the mux's CK-low half and the mux-to-pad delay of the main tap's
+    transistor run. The c16 to ck16 and clk320 delays are left out.
+    """
+    try:
+        value = params["load_to_pad_ui"]
+    except (KeyError, TypeError):
+        raise LinkError("the model parameters hold no load_to_pad_ui")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise LinkError(f"load_to_pad_ui is {value!r}, not a positive number")
+    return float(value)

@@ -1,0 +1,175 @@
+import numpy as np
+import pytest
+
+from model import link
+
+UI = 62.5
+STEP = 0.5
+
+
+def params_from(main, pre=None, post=None, lead=100.0, units=128):
+    zero = np.zeros_like(main)
+    return {
+        "ui_ps": UI,
+        "load_to_pad_ui": 18.0,
+        "pulse": {"step_ps": STEP, "start_ps": -lead, "units": {"main": units, "pre": 1, "post": 1},
+                  "main": list(main), "pre": list(zero if pre is None else pre),
+                  "post": list(zero if post is None else post)},
+    }
+
+
+def time_axis(lead=100.0, length=600.0):
+    return -lead + STEP * np.arange(int((lead + length) / STEP))
+
+
+def rectangle(amplitude=0.1):
+    t = time_axis()
+    return np.where((t >= 0) & (t < UI), amplitude, 0.0)
+
+
+def lossy(amplitude=0.1, tau=45.0):
+    # first-order channel: rise over one UI, then the tail
+    t = time_axis(length=900.0)
+    top = amplitude * (1 - np.exp(-UI / tau))
+    return np.where(t < 0, 0.0, np.where(t < UI, amplitude * (1 - np.exp(-np.maximum(t, 0) / tau)),
+                                         top * np.exp(-(t - UI) / tau)))
+
+
+# STATISTICAL EYE
+
+def test_q_at_1e12():
+    assert link.Q_BER == pytest.approx(7.034, abs=1e-3)
+
+
+def test_ideal_pulse_loses_two_q_sigma():
+    eye = link.statistical_eye(link.Responses(params_from(rectangle()), 0, 0), 0.0)
+    assert eye["width_ui"] * UI == pytest.approx(UI - 2 * 7.034 * 0.5, abs=0.2)
+    assert eye["height"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_jitter_scales_the_loss():
+    responses = link.Responses(params_from(rectangle()), 0, 0)
+    eye = link.statistical_eye(responses, 0.0, sigma=1.0)
+    assert eye["width_ui"] * UI == pytest.approx(UI - 2 * 7.034 * 1.0, abs=0.2)
+
+
+@pytest.mark.parametrize("mismatch", [8.0, -8.0])
+def test_even_odd_mismatch_narrows_by_half_its_amount(mismatch):
+    # an even UI 8 ps longer than the odd UI moves every other edge by 4 ps
+    responses = link.Responses(params_from(rectangle()), 0, 0)
+    clean = link.statistical_eye(responses, 0.0)["width_ui"] * UI
+    narrowed = link.statistical_eye(responses, mismatch)["width_ui"] * UI
+    assert clean - narrowed == pytest.approx(4.0, abs=0.2)
+
+
+def test_taps_ride_on_their_slots():
+    pre_unit = -rectangle(0.001)
+    post_unit = -rectangle(0.002)
+    responses = link.Responses(params_from(rectangle(), pre_unit, post_unit), 5, 9)
+    reach = np.array([-1, 0, 1])
+    table = link.cursors(responses, np.array([UI / 2]), 0, 0.0, reach)[:, 0]
+    # bit n - 1 reaches slot n through post, bit n + 1 through pre
+    assert table[0] == pytest.approx(-9 * 0.002)
+    assert table[1] == pytest.approx(0.1 * (128 - 5 - 9) / 128)
+    assert table[2] == pytest.approx(-5 * 0.001)
+
+
+def test_post_tap_of_the_wrong_sign_lowers_the_chosen_eye():
+    main = lossy()
+    tap = -lossy() / 128
+    right = params_from(main, tap, tap)
+    wrong = params_from(main, tap, -tap)
+
+    def chosen(params):
+        pre, post = link.choose_codes(params, 0.0)
+        eye = link.statistical_eye(link.Responses(params, pre, post), 0.0)
+        return post, link.margin(eye["width_ui"], eye["height"])
+
+    post, best = chosen(right)
+    assert post > 0
+    plain = link.statistical_eye(link.Responses(right, 0, 0), 0.0)
+    assert best > link.margin(plain["width_ui"], plain["height"])
+    assert chosen(wrong)[1] < best - 0.05
+
+
+def test_margin_is_the_smaller_share_of_the_rows():
+    assert link.margin(0.45, 0.140) == pytest.approx(1.0)
+    assert link.margin(0.90, 0.070) == pytest.approx(1.0)
+    assert link.margin(0.30, 0.035) == pytest.approx(0.5)
+
+
+def test_largest_margin_is_picked_in_both_orders():
+    # 0.60 UI and 50 mV give 0.71, 0.50 UI and 90 mV give 1.11
+    assert link.best_of({(1, 2): (0.60, 0.050), (3, 4): (0.50, 0.090)}) == (3, 4)
+    assert link.best_of({(3, 4): (0.50, 0.090), (1, 2): (0.60, 0.050)}) == (3, 4)
+
+
+def test_equal_margins_go_to_the_wider_in_both_orders():
+    assert link.best_of({(1, 2): (0.50, 0.070), (3, 4): (0.60, 0.070)}) == (3, 4)
+    assert link.best_of({(3, 4): (0.60, 0.070), (1, 2): (0.50, 0.070)}) == (3, 4)
+
+
+# PRBS EYE
+
+def prbs7(count):
+    state = 0x7F
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def test_waveform_of_known_bits():
+    responses = link.Responses(params_from(rectangle()), 0, 0)
+    bits = [1, 0, 0, 1, 1, 0]
+    time, signal = link.waveform(responses, 0, 0, 0.0, bits)
+    centres = np.interp((np.arange(6) + 0.5) * UI, time, signal)
+    assert np.allclose(centres, 0.1 * (2 * np.array(bits) - 1))
+
+
+def test_prbs_eye_of_an_ideal_pulse():
+    eye = link.prbs_eye(params_from(rectangle()), 0, 0, 0.0, prbs7(254))
+    assert eye["height_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert eye["bit_errors"] == 0
+    narrowed = link.prbs_eye(params_from(rectangle()), 0, 0, 8.0, prbs7(254))
+    assert (eye["width_ui"] - narrowed["width_ui"]) * UI == pytest.approx(4.0, abs=0.6)
+
+
+def test_prbs_eye_closes_with_heavy_loss():
+    eye = link.prbs_eye(params_from(lossy(tau=150.0)), 0, 0, 0.0, prbs7(254))
+    assert eye["height_mv"] < 50.0
+
+
+# BAD INPUT
+
+def test_missing_pulse_fails():
+    params = params_from(rectangle())
+    del params["pulse"]["post"]
+    with pytest.raises(link.LinkError, match="post"):
+        link.eye_width_ui(params, 0, 0, 0.0)
+
+
+def test_garbled_pulse_fails():
+    params = params_from(rectangle())
+    params["pulse"]["main"][10] = "nan"
+    with pytest.raises(link.LinkError):
+        link.eye_width_ui(params, 0, 0, 0.0)
+
+
+@pytest.mark.parametrize("pre, post", [(16, 0), (0, 45), (-1, 0), (2.5, 0)])
+def test_codes_out_of_range_fail(pre, post):
+    with pytest.raises(link.LinkError):
+        link.eye_width_ui(params_from(rectangle()), pre, post, 0.0)
+
+
+def test_latency_must_be_there():
+    params = params_from(rectangle())
+    assert link.load_to_pad_ui(params) == 18.0
+    del params["load_to_pad_ui"]
+    with pytest.raises(link.LinkError):
+        link.load_to_pad_ui(params)
+    params["load_to_pad_ui"] = "soon"
+    with pytest.raises(link.LinkError):
+        link.load_to_pad_ui(params)

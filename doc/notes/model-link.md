@@ -1,0 +1,55 @@
+# Link model
+
+The NumPy model in model/ stands for the lane in training, in the logic's bench and in the choice of the FFE codes. At each corner it takes its parameters from transistor runs of two block decks that it makes itself, through the corner's header and the netlist of every leaf cell. Nothing in it is fitted by hand.
+
+| deck | blocks as transistors | what the model takes | runs a corner |
+|---|---|---|---|
+| bench/model_clockpath.sp | clock input, DCC buffer with the 8-bit DAC, clock tree, the mux block with its predriver followers, the other branches loaded by their input pairs | even minus odd UI (high minus low time) at the mux block's local clock, settled, at codes 0, 64, 192 and 255 and 50% duty, at code 192 and 45% and at code 64 and 55%; the clock's swing | 6, plus one for the residual |
+| bench/model_driver.sp | three predrivers, driver, pads, bond wires, twinax macromodel, far-end pads and receiver | pulse response of each tap at the receiver pins, pre 8 and post 22 | 3 |
+
+The mux block's outputs are stood in for by a CML source per tap: vcc and vcc - 0.3 V open circuit behind the mux's collector loads (100 ohm main, 110 ohm taps), 15 ps 20-80 edges.
+
+## Equations
+
+With symbols b = +-1 and slot edges e_m, the receiver voltage is
+
+    v(t) = sum over taps and slots m of d_tap,m [s_tap(t - e_m) - s_tap(t - e_m+1)]
+
+where d_main,m = b_m, d_pre,m = b_m+1 and d_post,m = b_m-1. Each step response s_tap is the sum of its pulse response delayed by whole UI, scaled from the reference codes to the tap's units (main 128 - pre - post, pre, post). The pre and post pulses come out negative from the transistors, because those pairs are cross-wired, and the model keeps their measured sign. With an even/odd mismatch D (high minus low time of the mux clock), even slots last 62.5 + D/2 ps and odd slots 62.5 - D/2 ps, so every other edge moves by D/2 and the eye narrows by D/2.
+
+The clock path is `ClockPath` in model/clockpath.py: the skew against code interpolated linearly between the run codes, plus the share of the bench duty's high-minus-low time that reaches the mux clock. The detector is the architecture's until the transistor detector is characterised: the RC average gives swing/125 ps per ps of mismatch (2.55 mV/ps at the 319 mV measured at typ), the swap exchanges the inputs at the tap, and the offset sits behind the swap.
+
+## Statistical eye
+
+The eye is estimated at 1e-12 with 0.5 ps rms Gaussian random jitter on the sampling instant. No other noise is assumed. For every sampling phase the model builds the distribution of the intersymbol interference exactly over the bits that reach the sample (about 90 cursors, every pattern equally likely) on a voltage grid. The error rate at a phase is that of a bit following a transition, on the worse side and for the worse of even and odd bits. This is the convention of jitter budgets (a transition density of one), so an ideal pulse loses exactly 2 x 7.03 x 0.5 ps of width. The jitter is then averaged in.
+
+- Eye width is the span of phases about the best one whose error rate is at most 1e-12, with its edges placed on a 0.1 ps grid.
+- Eye height is twice the level that a 1 falls below with probability 1e-12 at the middle of that span, over every pattern and the jitter.
+- The codes maximise the smaller of the width and the height at 1e-12, each divided by its far-end row (0.45 UI, 70 mVppd), and among equal margins the width. A grid of every third pre and fourth post code is scored first, then every code within three of the best, then the six best on the fine grid.
+
+The PRBS eye for the comparison with the transistor lane uses bench/measure/eye.py on the model's waveform of the given bits, without random jitter. The line is taken as settled at the first bit before the sequence starts.
+
+## Latency
+
+load_to_pad_ui is made from the divider's load phase and one measured delay. The shift registers load the streams that a load edge launches on 8 GHz edge 3 of the next c16 cycle, 16 UI after the c16 edge of the load. The main mux passes E0 from the falling mux clock, 42.5 ps later. The delay from the mux output to the pad is taken from the main tap's driver run (16 to 22 ps, about 17.0 UI in all). The c16 to ck16 and clk320 delays are not in the model, so the figure overstates the transistor latency by them.
+
+## Limits
+
+- The driver is linear in its tap units and symmetric in the bits. Each tap's pulse is taken at pre 8 and post 22 and scaled.
+- The pulse responses end 10 ns into the run, about 5 ns after the main cursor. The tail there is 0.14 mV of a 114 mV cursor at typ.
+- A rate from the model is an estimate, with the 0.5 ps rms random jitter as its only random term.
+
+## Results
+
+The parameters come from `python3 model/blocks.py CORNER --jobs 2` (the command of `make model-params`, folders build/model/params/CORNER) and the figures from `python3 model/evaluate.py CORNER` (build/model/evaluate/CORNER), all on the schematic. The evaluation stands in for the logic at a 45% bench clock: it takes the code where the clock-path model balances, runs the clock path there as transistors for the DCD that is left, and chooses the codes with that DCD.
+
+| corner | DCC code | DCD left (ps) | pre | post | eye width at 1e-12 (UI) | eye height at 1e-12 (mV) | PRBS7 eye, 254 bits (mV, UI) | block runs (CPU s) | residual run and model (CPU s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 194 | -0.05 | 5 | 44 | 0.654 | 101 | 119, 0.78 | 178 | 72 |
+| slow | 192 | -0.05 | 6 | 44 | 0.617 | 98 | 117, 0.74 | 235 | 86 |
+| slow_cold | 209 | -0.07 | 6 | 40 | 0.634 | 98 | 113, 0.78 | 190 | 88 |
+| fast | 192 | +0.06 | 6 | 40 | 0.644 | 98 | 113, 0.79 | 198 | 83 |
+
+The rates are estimates with 0.5 ps rms random jitter and no other noise. The PRBS7 eye has no random jitter. The block runs stay under 5 CPU minutes at every corner. The residual run adds 25 to 35 s, and the code search about 45 s of Python.
+
+The post code sits at or near the top of its range. Maximising the width alone chose pre 11 and post 44 at slow, with 0.627 UI but only 68 mV at 1e-12 (84 mV in the PRBS7 eye), so we changed the measure to the smaller of the two margins. The transistor lane has not been run with these codes.
