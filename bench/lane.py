@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Whole transistor lane: PRBS7 from the logic through the lane, pads and channel."""
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,197 +13,181 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.measure import energy, eye, latency, soa  # noqa: E402
+from bench.measure import energy, eye, latency, prbs, settle, soa  # noqa: E402
 from bench.measure.waveform import WaveformError, read_wrdata, rising_crossings  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
+DECK = ROOT / "bench" / "lane.sp"
+IMAGE = "casel_lane_cosim.vvp"
 UI = 62.5e-12
-STOP = float(os.environ.get("LANE_STOP_NS", "32")) * 1e-9
-RESET_RELEASE = 4.0e-9
-RAMP = 100e-12
-PRECHARGE_END = 0.8e-9
-POWER_UP = 0.5e-9
-DCC_CODE = 64
 WORD_BITS = 50
+PRBS7_PERIOD = 127
+FAR_DELAYS = (1e-9, 12e-9)
+PAD_DELAYS = (0.2e-9, 4e-9)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+STATISTICS = {
+    "time_points": "Transient timepoints",
+    "rejected_points": "Rejected timepoints",
+    "newton_iterations": "Transient iterations",
+}
 
 
-def environment():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane"))
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?s?", text.strip().lower())
+    if not match:
+        raise SystemExit(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def deck_parameter(name):
+    found = re.findall(rf"^\.param\b.*?\b{name}=(\S+)", DECK.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"bench/lane.sp must set .param {name} exactly once")
+    return spice_number(found[0])
+
+
+# CODES
+
+def logic_codes():
+    """The codes the lane runs with, until the logic's outputs at ready are read here.
+
+    They are the zero-forcing taps of bench/ffe_codes.json and the balanced DAC code.
+    """
+    taps = json.loads((ROOT / "bench" / "ffe_codes.json").read_text())
+    return {"dcc_code": 128, "ffe_pre": int(taps["pre"]), "ffe_post": int(taps["post"]), "tx_en": 1}
+
+
+def write_codes(folder, codes):
+    ranges = {"dcc_code": 255, "ffe_pre": 15, "ffe_post": 44, "tx_en": 1}
+    for name, top in ranges.items():
+        if not 0 <= codes[name] <= top:
+            raise SystemExit(f"{name} = {codes[name]} lies outside 0 to {top}")
+    if codes["tx_en"] != 1:
+        raise SystemExit("tx_en is low at ready, so the driver would carry no traffic")
+    values = " ".join(f"{name}={codes[name]}" for name in ranges)
+    (folder / "codes.spice").write_text(f"* written by bench/lane.py\n.param {values}\n")
+
+
+# RUN FOLDER
+
+def library_cells():
+    with open(ROOT / "signoff" / "casel.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def include_file(path, target):
+    if path.exists() and path.resolve() == Path(target).resolve():
+        return
+    path.write_text(f".include {Path(target).resolve()}\n")
+
+
+def prepare(folder, header, netlist, codes):
     folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
-    return folder, Path(header), Path(netlist), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
+    include_file(folder / "header.spice", header)
+    include_file(folder / "cells.spice", netlist)
+    write_codes(folder, codes)
+    subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)
 
 
-def ffe_codes():
-    codes = json.loads((ROOT / "bench" / "ffe_codes.json").read_text())
-    return int(codes["pre"]), int(codes["post"])
+def prepare_by_hand(folder, corner_name):
+    """A folder in which `ngspice -b bench/lane.sp` runs at a locked or crossed corner."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = prepare_run.corner(corner_name)
+    (folder / "header.spice").write_text(prepare_run.header(entry, kit))
+    cells = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in library_cells())
+    (folder / "cells.spice").write_text(cells)
+    prepare(folder, folder / "header.spice", folder / "cells.spice", logic_codes())
+    record_run(folder, corner_name, entry["vdd"], entry["params"]["vcc"])
 
 
-def bits_of(value, count):
-    return [(value >> index) & 1 for index in range(count)]
+def record_run(folder, corner, vdd, vcc):
+    run = {"corner": corner, "vdd": vdd, "vcc": vcc, "stop": deck_parameter("stop")}
+    (folder / "lane_run.json").write_text(json.dumps(run, indent=2) + "\n")
 
 
-def bias_point(folder, header, netlist):
-    """vbn of the bias block alone at this corner, from its operating point."""
-    path = folder / "bias_point.sp"
-    path.write_text("\n".join([
-        "bias operating point",
-        f".include {header}",
-        f".include {netlist}",
-        "vvcc vcc 0 {vcc}",
-        "iref vcc iref 100u",
-        "xbias iref vbn vcc 0 bias",
-        ".control",
-        "op",
-        "echo bias_vbn $&v(vbn)",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    found = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("bias_vbn ")]
-    if result.returncode != 0 or len(found) != 1:
-        raise SystemExit("the bias block's operating point failed")
-    return float(found[0])
+def read_run(folder):
+    try:
+        return json.loads((Path(folder) / "lane_run.json").read_text())
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"lane_run.json in {folder} cannot be read: {error}") from None
 
 
-def deck(folder, header, netlist, vdd, vcc, vvp, vbn):
-    pre, post = ffe_codes()
-    words = " ".join(f"w{k}" for k in range(WORD_BITS))
-    lines = [
-        "CASEL lane, PRBS7 through pads and channel",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'lane.sp'}",
-        f".include {ROOT / 'spice' / 'package.sp'}",
-        f".include {ROOT / 'spice' / 'channel.sp'}",
-        ".option warn=1 maxwarns=100000",
-        "",
-        "* SUPPLIES AND REFERENCE",
-        "* No operating point of the whole lane converges (the npn13G2 self-heating node goes to",
-        "* nan), so the run starts from zero and ramps the supplies.",
-        f"vvcc vcc 0 pwl(0 0 {RAMP} {{vcc}})",
-        f"vvdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
-        "iref vcc iref 100u",
-        "",
-        "* BIAS PRECHARGE",
-        "* The tail gates put about 35 pF on vbn, which 100 uA would take some 200 ns to charge, so",
-        "* a bench switch precharges vbn to the bias block's own operating point at this corner and",
-        "* opens before reset is released.",
-        f"vprecharge precharge 0 {vbn:.4f}",
-        f"vprechargegate prechargegate 0 pwl(0 {vcc} {PRECHARGE_END} {vcc} {PRECHARGE_END + 100e-12} 0)",
-        "xprecharge precharge prechargegate vbn 0 sg13_hv_nmos w=400u l=0.45u ng=20",
-        "",
-        "* BENCH CLOCK, 8 GHZ, 600 MVPPD AT THE PINS FROM 50 OHM EACH SIDE, 15 PS EDGES (20-80)",
-        f"vckcm ckcm 0 pwl(0 0 {RAMP} {{0.9 * vcc}})",
-        "vckp ckp_source ckcm pulse(-0.3 0.3 0 25p 25p 37.5p 125p)",
-        "vckn ckn_source ckcm pulse(0.3 -0.3 0 25p 25p 37.5p 125p)",
-        "rckp ckp_source ckinp 50",
-        "rckn ckn_source ckinn 50",
-        "",
-        "* RESET FROM THE HOST",
-        "* Asserted at 0.1 ns rather than from time zero: the Icarus shim sets the logic's inputs",
-        "* before its always blocks wait on them, so a reset low from the start is never seen.",
-        f"vrst rst_source 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 30e-12} {vdd})",
-        "rrst rst_source rst_n 300",
-        "crst rst_n 0 10f",
-        "",
-        "* WORD SOURCE, PRBS7 AND GEARBOX IN ICARUS",
-        "abridge_in [clk160 clk320 rst_n] [clk160_d clk320_d rst_d] bridge_in",
-        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
-        "aword [clk160_d clk320_d rst_d] ["
-        + " ".join(f"w{k}_d" for k in reversed(range(WORD_BITS))) + "] null word_source",
-        f".model word_source d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p",
-        "abridge_out [" + " ".join(f"w{k}_d" for k in range(WORD_BITS)) + "] ["
-        + " ".join(f"w{k}_s" for k in range(WORD_BITS)) + "] bridge_out",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-    ]
-    for k in range(WORD_BITS):
-        lines.append(f"rword{k} w{k}_s w{k} 300")
-        lines.append(f"cword{k} w{k} 0 5f")
-    lines += ["", "* CODES, STATIC FROM THE REGISTER BLOCK"]
-    for index, bit in enumerate(bits_of(DCC_CODE, 7)):
-        lines.append(f"vc{index} c{index}_s 0 {vdd if bit else 0}")
-        lines.append(f"rc{index} c{index}_s c{index} 1k")
-    for index, bit in enumerate(bits_of(pre, 4)):
-        lines.append(f"vpre{index} pre{index}_s 0 {vdd if bit else 0}")
-        lines.append(f"rpre{index} pre{index}_s pre{index} 1k")
-    for index, bit in enumerate(bits_of(post, 6)):
-        lines.append(f"vpost{index} post{index}_s 0 {vdd if bit else 0}")
-        lines.append(f"rpost{index} post{index}_s post{index} 1k")
-    lines += [
-        "",
-        "* LANE",
-        f"xlane ckinp ckinn rst_n {words}",
-        "+ c0 c1 c2 c3 c4 c5 c6 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5",
-        "+ padp padn clk320 clk160 iref vbn vcc vdd 0 lane",
-        "",
-        "* PACKAGE, TWINAX AND FAR END",
-        "xbondp padp nearp bondwire",
-        "xbondn padn nearn bondwire",
-        "xchannel nearp nearn farp farn 0 channel",
-        "xfarbondp farp rxp bondwire",
-        "xfarbondn farn rxn bondwire",
-        "xreceiver rxp rxn receiver",
-        "",
-        f".tran 2p {STOP} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let rx = v(rxp) - v(rxn)",
-        "let pad = v(padp) - v(padn)",
-        "let load = v(clk320)",
-        "let ivcc = i(vvcc)",
-        "let ivdd = i(vvdd)",
-        "wrdata lane_fast.txt rx pad load ivcc ivdd",
-        "wrdata lane_words.txt load " + " ".join(f"v(w{k})" for k in range(WORD_BITS)),
-        "rusage totcputime",
-        ".endc",
-        ".end",
-    ]
-    path = folder / "lane_deck.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+# SIMULATION
 
-
-def build_word_source(folder):
-    vvp = folder / "word_source.vvp"
-    subprocess.run(["bash", str(ROOT / "tools" / "build_vvp.sh"), str(vvp)], check=True)
-    return vvp
-
-
-def simulate(folder, path):
+def simulate(folder):
+    for name in ("lane_fast.txt", "lane_words.txt"):
+        (folder / name).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = result.stdout + result.stderr
     (folder / "lane_ngspice.log").write_text(log)
-    if result.returncode != 0 or not (folder / "lane_fast.txt").exists():
+    if result.returncode != 0 or not (folder / "lane_words.txt").exists():
         raise SystemExit(f"ngspice failed (exit {result.returncode}); see {folder / 'lane_ngspice.log'}")
     return log, cpu
 
 
-def sent_words(folder, vdd):
+def statistics(log):
+    values = {}
+    for name, label in STATISTICS.items():
+        found = re.findall(rf"^{label} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise WaveformError(f"the ngspice log does not state its {label.lower()} once")
+        values[name] = int(float(found[0]))
+    return values
+
+
+# MEASUREMENT
+
+def sent_words(folder, vdd, after):
+    """Each word the TSPC registers load, sampled at every load edge after the given time."""
     names = [f"v(w{k})" for k in range(WORD_BITS)]
-    columns = read_wrdata(folder / "lane_words.txt", ["load", *names])
+    columns = read_wrdata(Path(folder) / "lane_words.txt", ["load", *names])
     edges = rising_crossings(columns["time"], columns["load"], vdd / 2)
-    edges = edges[edges > RESET_RELEASE]
+    edges = edges[edges > after]
     if len(edges) < 3:
-        raise WaveformError("fewer than three load edges: the dividers did not run")
+        raise WaveformError("fewer than three load edges after rst_lane_n: the dividers did not run")
     table = np.array([np.interp(edges, columns["time"], columns[name]) for name in names]).T
     return edges, (table > vdd / 2).astype(int)
 
 
-def figures(folder, log, vdd, vcc, cpu):
+def prbs_run(folder, vdd):
+    """Waveforms, and the load edges and words from the first PRBS7 word on."""
+    fast = read_wrdata(Path(folder) / "lane_fast.txt", ["rx", "pad", "common", "reset", "ivcc", "ivdd"])
+    release = rising_crossings(fast["time"], fast["reset"], vdd / 2)
+    if len(release) != 1:
+        raise WaveformError(f"rst_lane_n rose {len(release)} times, once expected")
+    edges, words = sent_words(folder, vdd, release[0])
+    first = prbs.first_word(words)
+    return fast, release[0], edges[first:], words[first:]
+
+
+def compared_bits(fast, edges, words):
+    """The PRBS7 bits that leave the pad after its common mode has settled, and the pad's eye.
+
+    The twinax model starts empty, so the pads sit low until the common-mode wave returns from
+    the far end, and the driver's taps saturate until then.
+    """
+    bits = words.reshape(-1)
+    near = eye.measure(fast["time"], fast["pad"], bits, edges[0], UI, PAD_DELAYS, min_bits=PRBS7_PERIOD)
+    settled = settle.settled_time(fast["time"], fast["common"])
+    skip = max(0, int(np.ceil((settled - edges[0] - near.delay) / UI)))
+    if skip >= len(bits):
+        raise WaveformError("no PRBS7 bit leaves the pad after its common mode settles")
+    return bits[skip:], edges[0] + skip * UI, near, settled
+
+
+def figures(folder, log, run, cpu):
     """The lane's figures, and the reason for each one that could not be measured."""
-    edges, words = sent_words(folder, vdd)
-    bits = eye.sent_bits(words)
-    fast = read_wrdata(folder / "lane_fast.txt", ["rx", "pad", "ivcc", "ivdd"])
-    far = eye.measure(fast["time"], fast["rx"], bits, edges[0], UI, (1e-9, 12e-9), min_bits=254)
-    near = eye.measure(fast["time"], fast["pad"], bits, edges[0], UI, (0.2e-9, 4e-9), min_bits=254)
+    fast, release, edges, words = prbs_run(folder, run["vdd"])
+    end = fast["time"][-1]
+    if end < run["stop"] - 1e-12:
+        raise WaveformError(f"the waveforms end at {end * 1e9:.3f} ns, before the deck's stop")
+    bits, start, near, settled = compared_bits(fast, edges, words)
+    far = eye.measure(fast["time"], fast["rx"], bits, start, UI, FAR_DELAYS, min_bits=PRBS7_PERIOD)
     values = {
         "bit_errors": far.bit_errors,
         "bits_compared": far.bits_compared,
@@ -218,32 +203,51 @@ def figures(folder, log, vdd, vcc, cpu):
         except WaveformError as error:
             missing["first_bit_ns"] = str(error)
     values["energy_pj_per_bit"] = energy.pj_per_bit(
-        fast["time"], [fast["ivcc"], fast["ivdd"]], [vcc, vdd], edges[0], STOP, UI
+        fast["time"], [fast["ivcc"], fast["ivdd"]], [run["vcc"], run["vdd"]], start, end, UI
     )
-    values["soa_warnings"] = soa.count_warnings(log, after=edges[0])
-    values["soa_power_up_warnings"] = soa.count_warnings(log) - values["soa_warnings"]
+    values["soa_warnings"] = soa.count_warnings(log, after=deck_parameter("ramp"))
     values["pad_bit_errors"] = near.bit_errors
-    values["cpu_s_per_bit"] = cpu / (STOP / UI)
+    values["lane_reset_ns"] = release * 1e9
+    values["first_prbs_load_ns"] = edges[0] * 1e9
+    values["pads_settled_ns"] = settled * 1e9
+    values["cpu_s_per_bit"] = cpu / (run["stop"] / UI)
+    values.update(statistics(log))
     return values, missing
 
 
-def main():
-    folder, header, netlist, vdd, vcc = environment()
-    vvp = build_word_source(folder)
-    (folder / ".spiceinit").write_text(prepare_run.spiceinit(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"))
-    vbn = bias_point(folder, header, netlist)
-    path = deck(folder, header, netlist, vdd, vcc, vvp, vbn)
-    log, cpu = simulate(folder, path)
+def run_lane():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / "run"))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
+    codes = logic_codes()
+    prepare(folder, Path(header), Path(netlist), codes)
+    record_run(folder, os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
+               float(os.environ["SIGNOFF_VCC"]))
+    log, cpu = simulate(folder)
     try:
-        values, missing = figures(folder, log, vdd, vcc, cpu)
-    except WaveformError as error:
+        values, missing = figures(folder, log, read_run(folder), cpu)
+    except (WaveformError, ValueError) as error:
         raise SystemExit(f"lane measurement failed: {error}")
-    pre, post = ffe_codes()
-    print(f"FFE codes pre {pre}, post {post} are fixed in the bench from model/zero_force.py; dcc_code {DCC_CODE}")
+    print("codes from bench/ffe_codes.json and the balanced DAC code: "
+          + ", ".join(f"{name} {value}" for name, value in codes.items()))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     for name, reason in missing.items():
         print(f"{name} not measured: {reason}")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode == "lane" and len(sys.argv) == 2:
+        run_lane()
+    elif mode == "model" and len(sys.argv) == 2:
+        raise SystemExit("bench model: the NumPy model is not wired into the lane script yet")
+    elif mode == "prepare" and len(sys.argv) == 4:
+        prepare_by_hand(Path(sys.argv[2]), sys.argv[3])
+    else:
+        raise SystemExit("usage: lane.py lane | lane.py model | lane.py prepare RUN_FOLDER CORNER")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 .subckt lane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49
 + c0 c1 c2 c3 c4 c5 c6 c7 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5
-+ padp padn clk320 clk160 iref vbn vcc vdd vss
++ padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd vss
 
 * BIAS
 xbias iref vbn vcc vss bias
@@ -11,11 +11,11 @@ xdcc cka_p cka_n ckb_p ckb_n c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd vss dcc_buffer
 xtree ckb_p ckb_n ckmux_p ckmux_n cksr_p cksr_n ckdiv_p ckdiv_n vbn vcc vss clock_tree
 
 * DIVIDERS AND RESET CHAIN
-xreset rst_n ckdiv_p ckdiv_n rst8_p rst8_n ck16 rst16_n clk320 rst320_n vbn vcc vdd vss reset_sync
+xreset rst_n ckdiv_p ckdiv_n rst8_p rst8_n ck16 rst16_n clk320 rst_lane_n vbn vcc vdd vss reset_sync
 xdiv5h ckdiv_p ckdiv_n rst8_p rst8_n ld_p ld_n c16_p c16_n vbn vcc vss div5_hbt
 xtoclk c16_p c16_n ck16 ck16b vbn vcc vdd vss cml_to_cmos
 xdiv5c ck16 rst16_n clk320 ld320 vdd vss div5_cmos
-xdiv2 clk320 rst320_n clk160 vdd vss div2_cmos
+xdiv2 clk320 rst_lane_n clk160 vdd vss div2_cmos
 
 * TSPC 5:1 REGISTERS AND STREAM CONVERTERS
 xtspc0 w0 w10 w20 w30 w40 ld320 ck16 s0 sb0 vdd vss tspc_sr5
@@ -97,7 +97,7 @@ cw_ld320 ld320 vss 40f
 cw_clk320 clk320 vss 10f
 cw_clk160 clk160 vss 10f
 cw_rst16_n rst16_n vss 5f
-cw_rst320_n rst320_n vss 5f
+cw_rst_lane_n rst_lane_n vss 5f
 cw_s0 s0 vss 10f
 cw_sb0 sb0 vss 10f
 cw_s1 s1 vss 10f

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench.measure import energy, eye, latency, soa
+from bench.measure import energy, eye, latency, prbs, settle, soa
 from bench.measure.waveform import WaveformError, read_wrdata
 
 UI = 62.5e-12
@@ -167,3 +167,120 @@ def test_soa_counter_after_power_up():
     assert soa.count_warnings("\n".join([late, early]), after=0.5e-9) == 1
     with pytest.raises(ValueError):
         soa.count_warnings("|Vce|=1.7 has exceeded Vce_max=1.6", after=0.5e-9)
+
+
+# PRBS7 START
+
+# K28.5 with running disparity negative, then positive, bit a first (the 8b/10b code's comma).
+K28_5 = [0, 0, 1, 1, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 0, 0, 0, 1, 0, 1]
+IDLE = np.array(K28_5 * 5).reshape(2, 50)
+ZERO = np.zeros((3, 50), int)
+
+
+def test_prbs7_from_the_first_word():
+    assert prbs.first_word(WORDS) == 0
+
+
+@pytest.mark.parametrize("state", [0x01, 0x40, 0x55])
+def test_prbs7_from_any_state(state):
+    assert prbs.first_word(prbs7(400, state).reshape(8, 50)) == 0
+
+
+@pytest.mark.parametrize("lead, count", [(ZERO, 3), (IDLE, 2), (np.vstack([ZERO, IDLE]), 5)])
+def test_leading_idle_words_never_count(lead, count):
+    assert prbs.first_word(np.vstack([lead, WORDS])) == count
+
+
+def test_stream_that_never_becomes_prbs7_fails():
+    noise = np.random.default_rng(7).integers(0, 2, (8, 50))
+    for words in [np.zeros((8, 50), int), np.vstack([IDLE] * 4), noise]:
+        with pytest.raises(WaveformError, match="never"):
+            prbs.first_word(words)
+
+
+@pytest.mark.parametrize("flipped", [130, 230, 399])
+def test_flipped_bit_after_the_start_fails(flipped):
+    bits = BITS.copy()
+    bits[flipped] ^= 1
+    with pytest.raises(WaveformError, match=f"bit {flipped} "):
+        prbs.first_word(bits.reshape(8, 50))
+
+
+@pytest.mark.parametrize("flipped", [3, 20, 49])
+def test_flipped_bit_in_the_first_prbs_word_fails(flipped):
+    for lead in [np.zeros((0, 50), int), ZERO]:
+        words = np.vstack([lead, WORDS])
+        words[len(lead), flipped] ^= 1
+        with pytest.raises(WaveformError, match="bits wrong"):
+            prbs.first_word(words)
+
+
+def test_prbs7_followed_by_zero_words_fails():
+    with pytest.raises(WaveformError, match="leaves"):
+        prbs.first_word(np.vstack([WORDS, ZERO]))
+
+
+def test_prbs_start_refuses_garbage():
+    for words in [[], [[0, 1, 2] * 10], np.ones(50, int), np.ones((3, 5), int)]:
+        with pytest.raises(WaveformError):
+            prbs.first_word(words)
+
+
+def test_eye_counts_only_prbs7_bits_after_leading_words():
+    words = np.vstack([ZERO, IDLE, WORDS])
+    bits = eye.sent_bits(words)
+    time, signal = nrz(bits, EDGE0, 3.3e-9)
+    first = prbs.first_word(words)
+    start = EDGE0 + first * 50 * UI
+    result = eye.measure(time, signal, bits[first * 50:], start, UI, (0.5e-9, 6e-9), min_bits=127)
+    assert first == 5
+    assert result.bits_compared == 400
+    assert result.bit_errors == 0
+    assert result.delay == pytest.approx(3.3e-9 + 10e-12, abs=3e-12)
+
+
+# PAD COMMON MODE SETTLING
+
+
+def common_mode(steps):
+    """1.1 V from the start, then each (time, level) from its time on."""
+    time = np.arange(0, 30e-9, 10e-12)
+    level = np.full_like(time, 1.1)
+    for start, value in steps:
+        level[time >= start] = value
+    return time, level
+
+
+def test_settled_time_of_a_late_step():
+    time, level = common_mode([(9.6e-9, 2.0)])
+    assert settle.settled_time(time, level) == pytest.approx(9.6e-9, abs=10e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settled_time_takes_the_last_excursion_either_order(order):
+    excursions = [(12e-9, 1.7), (12.5e-9, 2.0), (19e-9, 2.35), (19.4e-9, 2.0)]
+    if order:
+        excursions = [(12e-9, 2.35), (12.5e-9, 2.0), (19e-9, 1.7), (19.4e-9, 2.0)]
+    time, level = common_mode([(9.6e-9, 2.0), *excursions])
+    assert settle.settled_time(time, level) == pytest.approx(19.4e-9, abs=10e-12)
+
+
+def test_settled_from_the_start_and_small_ripple():
+    time = np.arange(0, 30e-9, 10e-12)
+    level = 2.0 + 0.15 * np.sin(2 * np.pi * time / 3e-9)
+    assert settle.settled_time(time, level) == 0.0
+
+
+def test_settled_time_refuses_a_signal_that_never_settles():
+    time = np.arange(0, 30e-9, 10e-12)
+    for level in [1.0 + time / 10e-9, np.full_like(time, -0.5), np.zeros_like(time)]:
+        with pytest.raises(WaveformError):
+            settle.settled_time(time, level)
+
+
+def test_settled_time_refuses_garbage():
+    time, level = common_mode([(9.6e-9, 2.0)])
+    level[100] = np.nan
+    for args in [(time, level), (time[:10], level[:9]), ([], [])]:
+        with pytest.raises(WaveformError):
+            settle.settled_time(*args)

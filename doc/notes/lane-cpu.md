@@ -1,0 +1,69 @@
+# Lane CPU time
+
+The lane bench simulates the whole transistor lane (1,392 sg13_lv MOS, 416 npn13G2 and 237 kit resistors in the blocks of the g runs below) with the logic's word path in Icarus, the pads, the twinax model and the receiver. The first lane cost 4.34 CPU s per simulated bit at typ, and it sets the length of CI. Every run below is at typ, schematic, in its own folder under build/lane/. CPU is the user time of the ngspice process. The machine was shared with other benches while these ran, so we compare time points and Newton iterations as well, which do not depend on the load.
+
+## Where the time goes
+
+The first lane's deck (run before_typ, 32 ns, Sparse, every node saved) took 19,158 time points and 73,458 Newton iterations, so each point needed 3.8 iterations. Device evaluation (the load) took 74% of the analysis, factoring 14% and solving 6%. The step never exceeded 2 ps, because `.tran 2p` with no maximum step sets the maximum to 2 ps, and three quarters of the steps sat at that limit (run f0_klu_5n).
+
+We timed one Newton iteration of 200 copies of each kit device (folder micro) and counted the devices of each block:
+
+| block | MOS | npn | resistors | device time per iteration (ms) | share |
+|---|---|---|---|---|---|
+| TSPC 5:1 registers (10) | 940 | 0 | 0 | 12.05 | 57% |
+| CML SR5 (2) | 30 | 180 | 60 | 1.85 | 9% |
+| driver | 103 | 6 | 2 | 1.34 | 6% |
+| reset chain | 76 | 29 | 19 | 1.22 | 6% |
+| CMOS divide-by-5 | 76 | 0 | 0 | 0.97 | 5% |
+| mux block | 10 | 86 | 18 | 0.81 | 4% |
+| CMOS-to-CML converters (10) | 30 | 20 | 60 | 0.63 | 3% |
+| HBT divide-by-5 | 11 | 56 | 23 | 0.60 | 3% |
+| DCC buffer | 44 | 4 | 7 | 0.59 | 3% |
+| other blocks | 72 | 35 | 48 | 1.26 | 6% |
+
+An sg13_lv MOS (PSP 103 through OSDI) costs 12 to 14 us per iteration, an npn13G2 7.7 us and a resistor 1.8 us. The ten TSPC registers alone took 11.8 ms per iteration (folder tspc_alone) against 17.7 ms for the whole lane (run f0_klu_5n), so they carry two thirds of the device time. The logic in d_cosim with its bridges took 1.5 CPU s for 28 ns on its own (folder cosim_alone), which is nothing. Its one effect is that ngspice lowers trtol from 7 to 1 for the whole circuit, and at a 2 ps maximum step that changes nothing (run f1_klu_trtol7_5n, with `set xtrtol=7` to keep trtol at 7, took 2,978 time points against 3,005).
+
+## Settings tried
+
+Each short run covers the first 5 ns of the lane bench (start-up, reset release at 2 ns and the dividers starting). Runs e0 to e2 still had the bench precharge of vbn, and the f and h runs the bias block's own start-up.
+
+| run | settings | time points | iterations | CPU (s) | result |
+|---|---|---|---|---|---|
+| e0_default_5n | Sparse, 2 ps | 3,004 | 11,882 | 344 | reference |
+| e1_klu_5n | KLU, 2 ps | 3,004 | 11,882 | 262 | same steps, factor and solve 22.7 s against 70.6 s |
+| e2_klu_tmax5_5n | KLU, 5 ps, trtol 1 | 2,744 | 11,751 | 259 | 509 steps rejected |
+| f0_klu_5n | KLU, 2 ps | 3,005 | 11,751 | 251 | reference for the f runs |
+| f2_klu_trtol7_tmax5_5n | KLU, 5 ps, trtol 7 | 1,504 | 6,981 | 166 | half the points |
+| f3_klu_trtol7_tmax10_5n | KLU, 10 ps, trtol 7 | | | | nan at 2.07 ns |
+| f4_klu_trtol7_tmax5_gear_5n | as f2, gear | | | | nan at 0.70 ns |
+| f6_klu_trtol7_tmax5_bclock_5n | as f2, clock without breakpoints | | | | nan at 2.82 ns |
+| f7_sparse_trtol7_tmax5_bclock_5n | as f6, Sparse | | | | nan at 2.82 ns |
+| f5_klu_saveall_5n | as f0, every node saved | 3,005 | 11,751 | 315 | 422 MB against 228 MB |
+| h0_klu_bclock_5n | KLU, 2 ps, clock without breakpoints | 2,550 | 10,556 | 263 | 15% fewer points |
+
+Every failure is the same. The self-heating node of the driver's pre tap (xqpren) gets a nan, ngspice reports "The temperature limiting function received NaN", and the step collapses to 1e-23 s. KLU and Sparse fail at the same instant, so the solver is not the cause. A whole run at the f2 settings (g1_klu_trtol7_tmax5_28n) failed the same way at 5.32 ns. Giving the twinax's T lines an initial state, which brings the pads to their common mode from 0.2 ns, did not stop it either (k0_lineic_klu_trtol7_tmax5_12n, nan at 2.20 ns). We therefore keep the 2 ps maximum step, and trtol stays where XSPICE puts it.
+
+The bench clock's pulse sources made ngspice restart with a short step at each of their four corners per period, a quarter of all steps. A function of time gives the same trapezoid (within 1e-15 V of the pulse over 1 ns, in a deck of the source alone) with no breakpoints.
+
+## Comparison over a whole run
+
+We kept KLU and the clock without breakpoints, and compared them with the default settings over a whole run of the new deck on the same copy of the blocks:
+
+| run | settings | bit errors | bits compared | eye height (mV) | eye width (UI) | first bit (ns) | energy (pJ/bit) | time points | iterations | CPU s per bit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| g0_default_28n | Sparse, pulse clock | 0 | 210 | 107.13 | 0.60 | 0.549 | 19.37 | 17,233 | 68,130 | 4.32 |
+| g2_klu_bclock_28n | KLU, clock function | 0 | 210 | 107.22 | 0.60 | 0.549 | 19.37 | 14,576 | 61,095 | 3.17 |
+
+Both sets of figures come from the bench's final measurement, which compares only the bits sent after the pads settle. Both runs compare the same bits with no error, and the eye height moves by 0.08%. Both runs are 28 ns long, which gives 210 compared bits, so the deck now runs 32 ns (doc/notes/lane-run-length.md). Saving only the nets the bench reads cut the memory from 1.44 GB to 0.23 GB but not the CPU (4.32 s per bit in g0 against 4.34 in before_typ).
+
+## Result
+
+| run | deck and blocks | simulated (ns) | time points | iterations | peak memory | CPU s per simulated bit |
+|---|---|---|---|---|---|---|
+| before_typ | first deck, Sparse, every node saved, committed blocks with the 8-bit DCC DAC | 32 | 19,158 | 73,458 | 1.44 GB | 4.34 |
+| after_typ | bench/lane.sp, KLU, clock function, blocks as they stood at the run | 32 | 16,885 | 70,234 | 0.23 GB | 3.01 |
+| signoff sim, typ | the same, run by `signoff sim signoff/casel.toml lane --corner typ` | 32 | 16,839 | 70,136 | | 2.89 |
+
+Run after_typ (`python3 bench/lane.py lane`, typ, schematic) carried PRBS7 with no error in 271 compared bits, with a far-end eye of 100.3 mV and 0.62 UI, the first bit 0.548 ns after the load edge and 19.07 pJ/bit. The signoff sim run (folder build/signoff/casel.sim.lane/spec/lane/typ) gave 272 bits, no error, 99.7 mV, 0.61 UI, 0.548 ns and 19.10 pJ/bit. Several blocks had changed since the g runs (bias start-up, clock input and tree, converters, driver, predrivers, mux block, reset chain), so only the g runs compare settings on one circuit.
+
+The lane now costs 2.9 to 3.2 CPU s per simulated bit at typ against 4.3, which misses the 2.0 aimed for. The device evaluation of the TSPC registers at a 2 ps step sets that floor. The step could only grow if the npn13G2 self-heating stopped failing at longer steps, and we have found no setting for that.
