@@ -13,6 +13,6 @@ xrln vcc outn vss rppd w=2u l=1.674u   $ 250 ohm
 xq1 outn inp tail vss npn13G2 Nx=2   $ 1.2 mA, two emitters near peak speed
 xq2 outp inn tail vss npn13G2 Nx=2   $ 1.2 mA
 xre tail sink vss rppd w=2u l=4.92u   $ 670 ohm drops 0.8 V so the tail sees less than 1.2 V at fast
-xmt sink vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8   $ 1.2 mA tail, 12 x the bias diode
+xmt sink vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 .ends clock_input

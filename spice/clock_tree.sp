@@ -6,15 +6,15 @@ xrmn vcc mn vss rppd w=2u l=1.674u   $ 250 ohm
 xqm1 mn inp mt vss npn13G2 Nx=2   $ 1.2 mA
 xqm2 mp inn mt vss npn13G2 Nx=2   $ 1.2 mA
 xrme mt ms vss rppd w=2u l=4.92u   $ 670 ohm keeps the lv tail below 1.2 V
-xmmt ms vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8   $ 1.2 mA tail
+xmmt ms vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * MUX BRANCH FOLLOWERS
 xqfmp vcc mp muxp vss npn13G2 Nx=2   $ 1.5 mA into the mux block's clock buffer
 xqfmn vcc mn muxn vss npn13G2 Nx=2   $ 1.5 mA
-xrfmp muxp fmp vss rppd w=2u l=2.32u   $ 333 ohm takes 0.5 V off the follower sink
-xrfmn muxn fmn vss rppd w=2u l=2.32u   $ 333 ohm
-xmfmp fmp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=10   $ 1.5 mA
-xmfmn fmn vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=10   $ 1.5 mA
+xrfmp muxp fmp vss rppd w=2u l=3.49u   $ 480 ohm puts the follower sink drain near 0.75 V
+xrfmn muxn fmn vss rppd w=2u l=3.49u   $ 480 ohm
+xmfmp fmp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=15   $ 1.5 mA
+xmfmn fmn vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=15   $ 1.5 mA
 
 * SHIFT REGISTER BRANCH FIRST STAGE
 xrap vcc ap vss rppd w=2u l=1.674u   $ 250 ohm
@@ -22,7 +22,7 @@ xran vcc an vss rppd w=2u l=1.674u   $ 250 ohm
 xqa1 an inp at vss npn13G2 Nx=2   $ 1.2 mA
 xqa2 ap inn at vss npn13G2 Nx=2   $ 1.2 mA
 xrae at as vss rppd w=2u l=4.92u   $ 670 ohm
-xmat as vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8   $ 1.2 mA tail
+xmat as vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * SHIFT REGISTER BRANCH TRIM
 * This load slows the first stage so that the SR clock lags the mux branch by about
@@ -36,7 +36,7 @@ xrbn vcc bn vss rppd w=2u l=1.674u   $ 250 ohm
 xqb1 bn ap bt vss npn13G2 Nx=2   $ 1.2 mA
 xqb2 bp an bt vss npn13G2 Nx=2   $ 1.2 mA
 xrbe bt bs vss rppd w=2u l=4.92u   $ 670 ohm
-xmbt bs vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8   $ 1.2 mA tail
+xmbt bs vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * SHIFT REGISTER BRANCH THIRD STAGE
 xrcp vcc cp vss rppd w=2u l=1.674u   $ 250 ohm
@@ -44,23 +44,23 @@ xrcn vcc cn vss rppd w=2u l=1.674u   $ 250 ohm
 xqc1 cn bp ct vss npn13G2 Nx=2   $ 1.2 mA
 xqc2 cp bn ct vss npn13G2 Nx=2   $ 1.2 mA
 xrce ct cs vss rppd w=2u l=4.92u   $ 670 ohm
-xmct cs vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8   $ 1.2 mA tail
+xmct cs vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * SHIFT REGISTER FOLLOWERS
 xqfsp vcc cp srp vss npn13G2 Nx=3   $ 3 mA into about 30 lower-pair bases and the clock line
 xqfsn vcc cn srn vss npn13G2 Nx=3   $ 3 mA
-xrfsp srp fsp vss rppd w=4u l=2.33u   $ 167 ohm takes 0.5 V off the follower sink
-xrfsn srn fsn vss rppd w=4u l=2.33u   $ 167 ohm
-xmfsp fsp vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=20   $ 3 mA
-xmfsn fsn vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=20   $ 3 mA
+xrfsp srp fsp vss rppd w=4u l=3.45u   $ 240 ohm puts the follower sink drain near 0.75 V
+xrfsn srn fsn vss rppd w=4u l=3.45u   $ 240 ohm
+xmfsp fsp vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA
+xmfsn fsn vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA
 
 * DIVIDER FOLLOWERS
 xqfdp vcc cp divp vss npn13G2 Nx=1   $ 0.8 mA into the divider and reset flops
 xqfdn vcc cn divn vss npn13G2 Nx=1   $ 0.8 mA
-xrfdp divp fdp vss rppd w=1u l=2.16u   $ 625 ohm takes 0.5 V off the follower sink
-xrfdn divn fdn vss rppd w=1u l=2.16u   $ 625 ohm
-xmfdp fdp vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4   $ 0.8 mA
-xmfdn fdn vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4   $ 0.8 mA
+xrfdp divp fdp vss rppd w=1u l=3.18u   $ 890 ohm puts the follower sink drain near 0.75 V
+xrfdn divn fdn vss rppd w=1u l=3.18u   $ 890 ohm
+xmfdp fdp vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8   $ 0.8 mA
+xmfdn fdn vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8   $ 0.8 mA
 
 * CLOCK LINES
 cwmp mp vss 10f   $ wire estimate

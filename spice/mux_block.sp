@@ -30,43 +30,43 @@ xemitter20 c b e vss npn13G2 Nx=1
 * MAIN MUX
 * Passes a while selp is high, otherwise b.
 .subckt mux_main ap an bp bn selp seln qp qn vbn vcc vss
-xloadp vcc qp vss rppd w=4u l=1.28u   $ 100 ohm, 300 mV at the 3 mA that the tail gives at 0.78 V drain
-xloadn vcc qn vss rppd w=4u l=1.28u   $ 100 ohm, 300 mV at the 3 mA that the tail gives at 0.78 V drain
+xloadp vcc qp vss rppd w=4u l=1.28u   $ 100 ohm, 300 mV at 3 mA
+xloadn vcc qn vss rppd w=4u l=1.28u   $ 100 ohm, 300 mV at 3 mA
 xap qn ap aside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xan qp an aside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xbp qn bp bside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xbn qp bn bside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xselecta aside selp tail vss mux_clockside
 xselectb bside seln tail vss mux_clockside
-xtail tail vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=8   $ 2.7 to 3 mA at 0.7 to 0.78 V drain, into a predriver input
+xtail tail vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA, thirty 4 um fingers at 0.79 V drain
 .ends mux_main
 
 * TAP MUX
 * Same as the main mux with one clock device a side.
 .subckt mux_tap ap an bp bn selp seln qp qn vbn vcc vss
-xloadp vcc qp vss rppd w=4u l=1.43u   $ 110 ohm, 300 mV at the 2.7 mA that the tail gives
-xloadn vcc qn vss rppd w=4u l=1.43u   $ 110 ohm, 300 mV at the 2.7 mA that the tail gives
+xloadp vcc qp vss rppd w=4u l=1.43u   $ 110 ohm, 300 mV at 2.7 mA
+xloadn vcc qn vss rppd w=4u l=1.43u   $ 110 ohm, 300 mV at 2.7 mA
 xap qn ap aside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xan qp an aside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xbp qn bp bside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xbn qp bn bside vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xselecta aside selp tail vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
 xselectb bside seln tail vss npn13G2 Nx=2   $ 2.7 mA, 1.35 mA an emitter near peak fT
-xtail tail vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=8   $ 2.7 to 3 mA at 0.7 to 0.78 V drain, into a predriver input
+xtail tail vbn vss vss sg13_lv_nmos w=108u l=0.5u ng=27   $ 2.7 mA at 0.7 V drain
 .ends mux_tap
 
 * LATCH
 * Transparent while trackp is above trackn.
 .subckt mux_latch dp dn trackp trackn qp qn vbn vcc vss
-xloadp vcc qp vss rppd w=2u l=1.47u   $ 225 ohm, 300 mV at the 1.3 mA that the tail gives
-xloadn vcc qn vss rppd w=2u l=1.47u   $ 225 ohm, 300 mV at the 1.3 mA that the tail gives
+xloadp vcc qp vss rppd w=2u l=1.47u   $ 225 ohm, 300 mV at 1.3 mA
+xloadn vcc qn vss rppd w=2u l=1.47u   $ 225 ohm, 300 mV at 1.3 mA
 xdatap qn dp track vss npn13G2 Nx=1   $ 1.3 mA, near peak fT
 xdatan qp dn track vss npn13G2 Nx=1   $ 1.3 mA, near peak fT
 xholdp qn qp hold vss npn13G2 Nx=1    $ 1.3 mA, near peak fT
 xholdn qp qn hold vss npn13G2 Nx=1    $ 1.3 mA, near peak fT
 xtrack track trackp tail vss npn13G2 Nx=1   $ 1.3 mA, near peak fT
 xhold hold trackn tail vss npn13G2 Nx=1     $ 1.3 mA, near peak fT
-xtail tail vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=4   $ 1.3 mA at 0.68 V drain
+xtail tail vbn vss vss sg13_lv_nmos w=52u l=0.5u ng=13   $ 1.3 mA at 0.69 V drain
 .ends mux_latch
 
 * CLOCK BUFFER
@@ -77,16 +77,16 @@ xcascp bufn vcc inp vss npn13G2 Nx=2   $ 3 mA, 1.5 mA an emitter
 xcascn bufp vcc inn vss npn13G2 Nx=2   $ 3 mA, 1.5 mA an emitter
 xinp inp ckp buftail vss npn13G2 Nx=2   $ 3 mA, 1.5 mA an emitter
 xinn inn ckn buftail vss npn13G2 Nx=2   $ 3 mA, 1.5 mA an emitter
-xbuftail buftail vbn vss vss sg13_lv_nmos w=108u l=0.5u ng=12   $ 3 mA at 0.65 V drain, fast edges into the followers
+xbuftail buftail vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA at 0.71 V drain, fast edges into the followers
 
 * CLOCK FOLLOWERS
-* The series rppd drops 0.6 V, so the sink's sg13_lv drain stays below 1.3 V at fast.
+* The series rppd drops 0.76 V, which puts the sink drains near the 0.75 V of the bias reference.
 xfollowp vcc bufp lckp vss npn13G2 Nx=2   $ 3 mA into 200 fF of clock pairs
 xfollown vcc bufn lckn vss npn13G2 Nx=2   $ 3 mA into 200 fF of clock pairs
-xdropp lckp sinkp vss rppd w=6u l=4.4u   $ 200 ohm, 0.6 V at 3 mA
-xdropn lckn sinkn vss rppd w=6u l=4.4u   $ 200 ohm, 0.6 V at 3 mA
-xsinkp sinkp vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10   $ 3 mA at 0.75 V drain
-xsinkn sinkn vbn vss vss sg13_lv_nmos w=100u l=0.5u ng=10   $ 3 mA at 0.75 V drain
+xdropp lckp sinkp vss rppd w=6u l=5.64u   $ 253 ohm, 0.76 V at 3 mA
+xdropn lckn sinkn vss rppd w=6u l=5.64u   $ 253 ohm, 0.76 V at 3 mA
+xsinkp sinkp vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA
+xsinkn sinkn vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA
 
 * LATCHES
 xhalfcycle o0p o0n lckn lckp o1p o1n vbn vcc vss mux_latch

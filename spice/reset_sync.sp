@@ -18,12 +18,13 @@ xqap arstp cbase dp vss npn13G2 Nx=1   $ cascode, keeps the lv switches below 1.
 xqan arstn cbase dn vss npn13G2 Nx=1   $ cascode
 xrbt vcc cbase vss rhigh w=1u l=10.4u   $ 15.6 kohm
 xrbb cbase vss vss rhigh w=1u l=31.2u   $ 46.9 kohm puts the cascode base at 0.75 vcc
-xcb cbase vss cap_cmim w=4u l=4u   $ 25 fF, small so the base follows vcc at power-up
+xcbt vcc cbase cap_cmim w=8u l=8u   $ 96 fF, with the cascode collectors three times the lower side
+xcbb cbase vss cap_cmim w=4.3u l=4.3u   $ 28 fF
 xrlp dp vss vss rhigh w=1u l=33u   $ 50 kohm bleed holds the off emitter below 1.6 V of Vce
 xrln dn vss vss rhigh w=1u l=33u   $ 50 kohm bleed
 xswp dp rst_n st vss sg13_lv_nmos w=2u l=0.13u   $ full switching from a 1.14 V gate
 xswn dn clr st vss sg13_lv_nmos w=2u l=0.13u   $ same as the other switch
-xmst st vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2   $ 0.3 mA tail
+xmst st vbn vss vss sg13_lv_nmos w=14u l=0.5u ng=3   $ 0.3 mA at the 0.31 V that the switches leave
 
 * 8 GHZ SYNCHRONISER
 xrm1p vcc m1p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
@@ -34,7 +35,7 @@ xqm1h1 m1n m1p m1h vss npn13G2 Nx=1   $ 0.6 mA hold pair
 xqm1h2 m1p m1n m1h vss npn13G2 Nx=1   $ 0.6 mA
 xqm1c1 m1u ckn m1t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm1c2 m1h ckp m1t vss npn13G2 Nx=1   $ 0.6 mA
-xmm1t m1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xmm1t m1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
 xrs1p vcc q1p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
 xrs1n vcc q1n vss rppd w=1u l=1.674u   $ 500 ohm
 xqs1d1 q1n m1p s1u vss npn13G2 Nx=1   $ 0.6 mA track pair
@@ -43,7 +44,7 @@ xqs1h1 q1n q1p s1h vss npn13G2 Nx=1   $ 0.6 mA hold pair
 xqs1h2 q1p q1n s1h vss npn13G2 Nx=1   $ 0.6 mA
 xqs1c1 s1u ckp s1t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs1c2 s1h ckn s1t vss npn13G2 Nx=1   $ 0.6 mA
-xms1t s1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xms1t s1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
 xrm2p vcc m2p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
 xrm2n vcc m2n vss rppd w=1u l=1.674u   $ 500 ohm
 xqm2d1 m2n q1p m2u vss npn13G2 Nx=1   $ 0.6 mA track pair
@@ -52,7 +53,7 @@ xqm2h1 m2n m2p m2h vss npn13G2 Nx=1   $ 0.6 mA hold pair
 xqm2h2 m2p m2n m2h vss npn13G2 Nx=1   $ 0.6 mA
 xqm2c1 m2u ckn m2t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm2c2 m2h ckp m2t vss npn13G2 Nx=1   $ 0.6 mA
-xmm2t m2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xmm2t m2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
 xrs2p vcc q2p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
 xrs2n vcc q2n vss rppd w=1u l=1.674u   $ 500 ohm
 xqs2d1 q2n m2p s2u vss npn13G2 Nx=1   $ 0.6 mA track pair
@@ -61,7 +62,7 @@ xqs2h1 q2n q2p s2h vss npn13G2 Nx=1   $ 0.6 mA hold pair
 xqs2h2 q2p q2n s2h vss npn13G2 Nx=1   $ 0.6 mA
 xqs2c1 s2u ckp s2t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs2c2 s2h ckn s2t vss npn13G2 Nx=1   $ 0.6 mA
-xms2t s2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xms2t s2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
 
 * RESET OR
 * rst is arst OR q2, so it rises with rst_n at once and falls one 8 GHz edge after q2.
@@ -74,7 +75,7 @@ xqoa rstn arstp ou vss npn13G2 Nx=1   $ 0.6 mA
 xqob rstn q2p ou vss npn13G2 Nx=1   $ 0.6 mA
 xqor rstp vref ou vss npn13G2 Nx=1   $ reference side
 xroe ou os vss rppd w=1u l=4.92u   $ 1.33 kohm keeps the lv tail below 1.2 V
-xmot os vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xmot os vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
 cwrp rstp vss 10f   $ wire estimate
 cwrn rstn vss 10f   $ wire estimate
 

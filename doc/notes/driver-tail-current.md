@@ -10,3 +10,5 @@ Every tail is the bias block's reference device scaled in width at l=0.5u, with 
 | slow_cold | 17.5 mA | 5.2 mA | 903 mVppd | |
 
 The last column is the architecture's driver figure for the nominal 16 mA. The ratio between units is kept, because every sink of the driver sits on a tap emitter at nearly the same voltage, so the de-emphasis steps are not affected. The lane draws about 3 to 5 mA more than its power table shows. We left the widths as the bias rule gives them. A cascoded reference or a longer channel would bring the units back to 0.125 mA.
+
+The units now carry 0.125 mA at typ, with the bias reference at the tails' drain voltage and the units behind steering switches (see the notes on tail currents at nominal and on the driver's steering switches).
