@@ -4,13 +4,22 @@
 * Count the lines with "exceeded" in the log for the operating-area check.
 
 .option warn=1
-.param duty=0.5 code=128 tstop=6n
+.param duty=0.5 tstop=6n
+.param sweep_codes=0                   $ 1 steps through every code, 0 through code_a, code_b and code_c
+.param code_a=0 code_b=128 code_c=255
+.param dwell=1.5n                      $ at each code; a sweep of every code takes 625p
+.param sweep_start=150p
+.param code_first=0 code_count=256         $ a sweep may cover part of the range, code_first 0 or 128
+.param reset_sequence=1                $ 0 stops after the codes
 .param tper=125p tedge=15p
 .param vamp=0.6                        $ 600 mVppd at the source, 300 mVppd at the pins
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
 .param trel=0.6n                       $ rst_n release
 
 * SUPPLIES AND BIAS
+* The guess for the bias line helps the operating point converge. At fast it still takes
+* source stepping, which costs a few minutes.
+.nodeset v(vbn)=0.6
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
@@ -27,18 +36,46 @@ cpadp ckinp 0 100f                     $ pad and ESD
 cpadn ckinn 0 100f
 
 * DCC CODE
-* The code steps from 128 to the code under test at 100 ps, because the operating point
-* converges at code 128 but not at the ends of the range.
-.func bit(k) {floor(code/2**k)-2*floor(code/2**(k+1))}
-.func mid(k) {floor(128/2**k)-2*floor(128/2**(k+1))}
-vc0 c0s 0 pwl(0 {vdd*mid(0)} 100p {vdd*mid(0)} 150p {vdd*bit(0)})
-vc1 c1s 0 pwl(0 {vdd*mid(1)} 100p {vdd*mid(1)} 150p {vdd*bit(1)})
-vc2 c2s 0 pwl(0 {vdd*mid(2)} 100p {vdd*mid(2)} 150p {vdd*bit(2)})
-vc3 c3s 0 pwl(0 {vdd*mid(3)} 100p {vdd*mid(3)} 150p {vdd*bit(3)})
-vc4 c4s 0 pwl(0 {vdd*mid(4)} 100p {vdd*mid(4)} 150p {vdd*bit(4)})
-vc5 c5s 0 pwl(0 {vdd*mid(5)} 100p {vdd*mid(5)} 150p {vdd*bit(5)})
-vc6 c6s 0 pwl(0 {vdd*mid(6)} 100p {vdd*mid(6)} 150p {vdd*bit(6)})
-vc7 c7s 0 pwl(0 {vdd*mid(7)} 100p {vdd*mid(7)} 150p {vdd*bit(7)})
+* The operating point converges at code 128 but not at the ends of the range, so every
+* code line starts at 128 and leaves it at 100 ps. A code line is a list source in series
+* with a counter source, and sweep_codes chooses which of the two moves. The counter's
+* bit k is a square wave of period 2^(k+1) dwell, so the code counts up by one every dwell
+* from code_first.
+.func bitof(value, k) {floor(value/2**k)-2*floor(value/2**(k+1))}
+.func mid(k) {bitof(128, k)}
+.func listed(k, n) {(1 - sweep_codes)*bitof(n < 1 ? code_a : (n < 2 ? code_b : code_c), k)}
+vc0 c0s c0m pwl(0 {vdd*mid(0)} 100p {vdd*mid(0)} 150p {vdd*listed(0,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(0,0)} {sweep_start + dwell + 10p} {vdd*listed(0,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(0,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(0,2)})
+vc1 c1s c1m pwl(0 {vdd*mid(1)} 100p {vdd*mid(1)} 150p {vdd*listed(1,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(1,0)} {sweep_start + dwell + 10p} {vdd*listed(1,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(1,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(1,2)})
+vc2 c2s c2m pwl(0 {vdd*mid(2)} 100p {vdd*mid(2)} 150p {vdd*listed(2,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(2,0)} {sweep_start + dwell + 10p} {vdd*listed(2,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(2,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(2,2)})
+vc3 c3s c3m pwl(0 {vdd*mid(3)} 100p {vdd*mid(3)} 150p {vdd*listed(3,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(3,0)} {sweep_start + dwell + 10p} {vdd*listed(3,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(3,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(3,2)})
+vc4 c4s c4m pwl(0 {vdd*mid(4)} 100p {vdd*mid(4)} 150p {vdd*listed(4,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(4,0)} {sweep_start + dwell + 10p} {vdd*listed(4,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(4,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(4,2)})
+vc5 c5s c5m pwl(0 {vdd*mid(5)} 100p {vdd*mid(5)} 150p {vdd*listed(5,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(5,0)} {sweep_start + dwell + 10p} {vdd*listed(5,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(5,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(5,2)})
+vc6 c6s c6m pwl(0 {vdd*mid(6)} 100p {vdd*mid(6)} 150p {vdd*listed(6,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(6,0)} {sweep_start + dwell + 10p} {vdd*listed(6,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(6,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(6,2)})
+vc7 c7s c7m pwl(0 {vdd*mid(7)} 100p {vdd*mid(7)} 150p {vdd*listed(7,0)}
++ {sweep_start + dwell - 10p} {vdd*listed(7,0)} {sweep_start + dwell + 10p} {vdd*listed(7,1)}
++ {sweep_start + 2*dwell - 10p} {vdd*listed(7,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(7,2)})
+vk0 c0m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 1*dwell - 10p} 20p 20p {1*dwell - 20p} {2*dwell})
+vk1 c1m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 2*dwell - 10p} 20p 20p {2*dwell - 20p} {4*dwell})
+vk2 c2m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 4*dwell - 10p} 20p 20p {4*dwell - 20p} {8*dwell})
+vk3 c3m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 8*dwell - 10p} 20p 20p {8*dwell - 20p} {16*dwell})
+vk4 c4m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 16*dwell - 10p} 20p 20p {16*dwell - 20p} {32*dwell})
+vk5 c5m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 32*dwell - 10p} 20p 20p {32*dwell - 20p} {64*dwell})
+vk6 c6m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 64*dwell - 10p} 20p 20p {64*dwell - 20p} {128*dwell})
+vk7 c7m 0 pulse(0 {vdd*sweep_codes} {sweep_start + (128 - code_first)*dwell - 10p} 20p 20p {128*dwell - 20p} {256*dwell})
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
@@ -147,28 +184,83 @@ cwck16 ck16 0 20f                      $ wire estimate
 cwck16l ck16l 0 30f
 cwck16b ck16b 0 5f
 
+.csparam sweep_codes={sweep_codes} code_a={code_a} code_b={code_b} code_c={code_c}
+.csparam dwell={dwell} sweep_start={sweep_start} reset_sequence={reset_sequence}
+.csparam code_first={code_first} code_count={code_count}
 .control
 set wr_singlescale
 let ui = 125e-12
+save ckmuxp ckmuxn lckp lckn cksrp cksrn rstp rstn c16p c16n ckdivp ckdivn ldp ldn
++ rst_n ck16 rst16_n clk320 rst320_n clk160
 
 * DAC RANGE AND SIGN
-* Even and odd UI are the high and low times of ckmuxp - ckmuxn, after 1.5 ns of settling.
-foreach c 0 255
-  alterparam code=$c
-  reset
-  tran 0.25p 1.9n
-  let dm = v(ckmuxp)-v(ckmuxn)
-  meas tran tr1 when dm=0 rise=12
+* Even and odd UI are the high and low times of ckmuxp - ckmuxn. Each code is read over
+* the last two whole clock periods of its dwell, and the difference between the two
+* shows whether the code had settled.
+let dwell_time = dwell
+let start_time = sweep_start
+if sweep_codes
+  let count = code_count
+else
+  let count = 3
+end
+let stop_time = start_time + count * dwell_time + 2 * ui
+tran 1p $&stop_time 0 1p
+let dm = v(ckmuxp)-v(ckmuxn)
+let n = 0
+while n lt count
+  if sweep_codes
+    let code = code_first + n
+  else
+    if n eq 0
+      let code = code_a
+    end
+    if n eq 1
+      let code = code_b
+    end
+    if n eq 2
+      let code = code_c
+    end
+  end
+  let first = start_time + (n + 1) * dwell_time - 3.25 * ui
+  let tr3 = 0
+  meas tran tr1 when dm=0 rise=1 td=$&first
   meas tran tf1 when dm=0 fall=1 td=$&tr1
   meas tran tr2 when dm=0 rise=1 td=$&tf1
-  let high = (tf1-tr1)*1e12
-  let low = (tr2-tf1)*1e12
+  meas tran tf2 when dm=0 fall=1 td=$&tr2
+  meas tran tr3 when dm=0 rise=1 td=$&tf2
+  * A measured time keeps about seven digits, 0.1 ps late in a long sweep, so the widths come
+  * from trigger and target pairs, which keep the digits of the width itself.
+  let start1 = tr1 - 10p
+  let start2 = tr2 - 10p
+  let start3 = tf2 - 10p
+  meas tran high1 trig dm val=0 rise=1 td=$&start1 targ dm val=0 fall=1 td=$&start1
+  meas tran low1 trig dm val=0 fall=1 td=$&start1 targ dm val=0 rise=1 td=$&tf1
+  meas tran high2 trig dm val=0 rise=1 td=$&start2 targ dm val=0 fall=1 td=$&start2
+  meas tran low2 trig dm val=0 fall=1 td=$&start3 targ dm val=0 rise=1 td=$&start3
+  let high = high2*1e12
+  let low = low2*1e12
   let mismatch = high-low
-  echo "code $c high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch"
+  let settle = mismatch - (high1-low1)*1e12
+  * A failed measurement keeps its old value, so a last edge that is not after the first
+  * one marks the code as failed.
+  if tr3 gt first
+    echo "code $&code high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch settle_ps $&settle"
+  else
+    echo "code $&code failed"
+  end
+  let n = n + 1
+end
+
+if reset_sequence eq 0
+  quit
 end
 
 * CODE 128 WITH THE RESET SEQUENCE
-alterparam code=128
+alterparam sweep_codes=0
+alterparam code_a=128
+alterparam code_b=128
+alterparam code_c=128
 reset
 tran 0.25p 5n
 let dm = v(ckmuxp)-v(ckmuxn)
@@ -178,7 +270,7 @@ meas tran tr2 when dm=0 rise=1 td=$&tf1
 let high = (tf1-tr1)*1e12
 let low = (tr2-tf1)*1e12
 let mismatch = high-low
-echo "code 64 high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch"
+echo "code 128 after reset high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch"
 
 * BRANCH SKEW
 * The mux block's latches see lck, the shift registers' flops see cksr.

@@ -13,8 +13,8 @@
 * SUPPLIES AND BIAS
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-iref vcc vbn 100u
-xreference vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u
+iref vcc iref 100u
+xbias iref vbn vcc 0 bias
 
 * CLOCK AND LOAD SOURCES
 * Each source swings at C level through 50 ohm into a follower copy, which gives the E level
@@ -170,7 +170,7 @@ cpostn postn 0 10f   $ wire estimate
 * on the fixed mux clock, from slot 1 after the first load edge.
 .csparam sample_first=1590p
 .control
-tran 0.5p 8n
+tran 0.5p 8n 0 2p
 linearize v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn)
 let main = v(mainp) - v(mainn)
 let pre = v(prep) - v(pren)

@@ -1,10 +1,10 @@
 * CMOS side of the lane with the PRBS7 word source
 * A wrapper beside the run includes the corner header, then spice/tspc_sr5.sp, spice/div5_cmos.sp
-* and spice/div2_cmos.sp, then this deck. ngspice must run where build/word_source.vvp resolves,
-* in the repository root or in a run folder that links build/ from it. tools/build_vvp.sh
-* compiles that image with iverilog. d_cosim with simulation="ivlng" loads ivlng.so from the
-* lib/ngspice folder of the ngspice installation, beside the code models, and ivlng.so loads
-* libvvp.so and the VPI module ivlng.vpi from that folder.
+* and spice/div2_cmos.sp, then this deck. ngspice must run where build/casel_lane_cosim.vvp
+* resolves, in the repository root or in a run folder that links build/ from it.
+* tools/build_vvp.sh compiles that image with iverilog. d_cosim with simulation="ivlng" loads
+* ivlng.so from the lib/ngspice folder of the ngspice installation, beside the code models, and
+* ivlng.so loads libvvp.so and the VPI module ivlng.vpi from that folder.
 
 .option warn=1
 
@@ -32,14 +32,15 @@ Cclk160 clk160 0 10f $ wire estimate
 * WORD SOURCE
 Aclocks [clk160 clk320 rst_n] [clk160_d clk320_d rst_n_d] logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-* word50_upper then word50_lower of word_source_cosim, each most significant bit first
-Asource [clk160_d clk320_d rst_n_d]
+* word50_upper then word50_lower of casel_lane_cosim, each most significant bit first. The
+* lane reset of the word path is the bench reset here.
+Asource [clk160_d clk320_d rst_n_d rst_n_d]
 + [word49_d word48_d word47_d word46_d word45_d word44_d word43_d word42_d word41_d word40_d
 +  word39_d word38_d word37_d word36_d word35_d word34_d word33_d word32_d word31_d word30_d
 +  word29_d word28_d word27_d word26_d word25_d word24_d word23_d word22_d word21_d word20_d
 +  word19_d word18_d word17_d word16_d word15_d word14_d word13_d word12_d word11_d word10_d
 +  word9_d word8_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d] null word_source
-.model word_source d_cosim simulation="ivlng" sim_args=["build/word_source.vvp"] delay=1p
+.model word_source d_cosim simulation="ivlng" sim_args=["build/casel_lane_cosim.vvp"] delay=1p
 Awords
 + [word0_d word1_d word2_d word3_d word4_d word5_d word6_d word7_d word8_d word9_d
 +  word10_d word11_d word12_d word13_d word14_d word15_d word16_d word17_d word18_d word19_d
@@ -222,8 +223,9 @@ end
 let bits_compared = 50 * halves
 
 * PRBS7 ORDER OF THE SENT BITS
-* Halves that still carry the reset value are skipped. The rest must start with the seed
-* (seven ones) and follow b[n+7] = b[n] xor b[n+1].
+* Halves that still carry the reset value are skipped. The word path may load its first half
+* twice after reset, and a repeat of the first half is skipped as well. The rest must start
+* with the seed (seven ones) and follow b[n+7] = b[n] xor b[n+1].
 let start = 0
 let found = 0
 while found eq 0
@@ -236,6 +238,21 @@ while found eq 0
       let start = start + 1
     end
   end
+end
+let first_prbs = start
+let repeated = 0
+if start + 100 le bits_compared
+  let repeated = 1
+  let n = 0
+  while n lt 50
+    if serial[start + n] ne serial[start + 50 + n]
+      let repeated = 0
+    end
+    let n = n + 1
+  end
+end
+if repeated
+  let start = start + 50
 end
 let prbs_bits = bits_compared - start
 let prbs_errors = 0
@@ -259,7 +276,7 @@ end
 * FIRST STREAM BIT
 * The first one on stream 0 is bit 0 of the first word, so its load edge is the one at the
 * first half that is not the reset value.
-let first_half = floor(start / 50)
+let first_half = floor(first_prbs / 50)
 let first_load = load_times[first_half]
 let settle_level = 1.8 * threshold
 meas tran first_bit_cross when v(q0)=$&threshold rise=1 td=$&first_load

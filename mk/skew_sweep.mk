@@ -3,14 +3,15 @@
 # ngspice run of bench/cmlcore.sp at one corner. The centre steps run first.
 
 SKEW_ROOT := $(CURDIR)
+SKEW_BUILD ?= build/skew_sweep
 SKEW_CORNERS := fast slow_cold
 SKEW_STEPS := -15 -10 -5 0 5 10 15
 SKEW_ORDER := 0 -15 15 -10 10 -5 5
-SKEW_CELLS := spice/cmos_to_cml.sp spice/cml_sr5.sp spice/mux_block.sp
+SKEW_CELLS := spice/bias.sp spice/cmos_to_cml.sp spice/cml_sr5.sp spice/mux_block.sp
 skew_corner = $(patsubst %/,%,$(dir $*))
 skew_step = $(patsubst skew%,%,$(notdir $*))
-SKEW_RESULTS := $(foreach corner,$(SKEW_CORNERS),$(foreach step,$(SKEW_STEPS),build/skew_sweep/$(corner)/skew$(step)/result.txt))
-SKEW_RUNS := $(foreach step,$(SKEW_ORDER),$(foreach corner,$(SKEW_CORNERS),build/skew_sweep/$(corner)/skew$(step)/result.txt))
+SKEW_RESULTS := $(foreach corner,$(SKEW_CORNERS),$(foreach step,$(SKEW_STEPS),$(SKEW_BUILD)/$(corner)/skew$(step)/result.txt))
+SKEW_RUNS := $(foreach step,$(SKEW_ORDER),$(foreach corner,$(SKEW_CORNERS),$(SKEW_BUILD)/$(corner)/skew$(step)/result.txt))
 
 .PHONY: skew-sweep
 skew-sweep: $(SKEW_RUNS)
@@ -21,13 +22,15 @@ skew-sweep: $(SKEW_RUNS)
 	  echo; \
 	  echo 'The shift registers, converters and mux block run as transistors (schematic, deck bench/cmlcore.sp) with the SR clock moved about its centre, 20 ps behind the mux latch clock, while the mux clock stays fixed. A positive shift delays the SR clock. Each run compares 100 UI on each of main, pre and post.'; \
 	  echo; \
+	  echo "Schematics, as git blob names (make reruns every step whose schematic is newer than its result):$(foreach cell,$(SKEW_CELLS), $(cell) $$(git hash-object $(cell) | cut -c1-10))."; \
+	  echo; \
 	  echo '| corner | SR clock shift (ps) | main wrong | pre wrong | post wrong | SOA warnings | smallest sample (mV differential) | result |'; \
 	  echo '|---|---|---|---|---|---|---|---|'; \
 	  cat $(SKEW_RESULTS); \
 	} > doc/skew_sweep.md
 	@! grep -q 'fail' $(SKEW_RESULTS)
 
-build/skew_sweep/%/result.txt: $(SKEW_CELLS) bench/cmlcore.sp tools/prepare_run.py
+$(SKEW_BUILD)/%/result.txt: $(SKEW_CELLS) bench/cmlcore.sp tools/prepare_run.py
 	python3 tools/prepare_run.py $(@D) $(skew_corner)
 	printf '%s\n' 'cmlcore skew sweep' '.include header.spice' \
 	  $(foreach cell,$(SKEW_CELLS),'.include $(SKEW_ROOT)/$(cell)') \

@@ -4,14 +4,19 @@
 * Three flops count 000, 100, 110, 011, 001 with D1 = NOR(Q2, Q3, rst). A held rst
 * clears the ring within three 8 GHz cycles and keeps it at 000 while the clock runs.
 * Unused states fall into the count. The gate takes rstp single-ended, so rstn is left open.
-* Flop 4 registers Q1 AND NOT Q2, so ld is high in the 8 GHz cycle that follows
-* state 100. c16 is Q1 OR M2, and M2 is Q1 half a cycle late, so c16 is high for
+* Flop 4 registers Q1 AND Q2, so ld is high in the 8 GHz cycle that follows
+* state 110. c16 is Q1 OR M2, and M2 is Q1 half a cycle late, so c16 is high for
 * 2.5 cycles.
 
 * LOAD PHASE
-* Call the rising ckp edge that starts c16 edge 0. ld rises after edge 1 and falls
-* after edge 2, so it covers the second 8 GHz cycle of the c16 high time, and the
-* shift registers load on edge 2.
+* Call the rising ckp edge that starts c16 edge 0. ld rises after edge 2 and falls
+* after edge 3, so the shift registers load on edge 3, half a cycle after c16 falls.
+* The streams that ck16 launches in one c16 cycle reach the load inputs 0.43 ns (fast)
+* to 0.93 ns (slow_cold) after that cycle's edge 0, and they are loaded on edge 3 of
+* the next cycle, 1.0 ns after it. Decoding state 100 loaded them on edge 2, while the
+* slow_cold streams were still changing. Edge 3 still leaves only 18 ps of setup at
+* slow_cold and 70 to 95 ps of hold at fast, because that spread takes 0.5 ns of the
+* 0.625 ns bit.
 
 * GATE REFERENCE
 * The gates compare single-ended C-level inputs with vcc - 0.15 V, the middle of the swing.
@@ -85,7 +90,7 @@ xms3t s3t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
 xrm4p vcc m4p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
 xrm4n vcc m4n vss rppd w=1u l=1.674u   $ 500 ohm
 xqm4g0 m4p q1n m4u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
-xqm4g1 m4p q2p m4u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
+xqm4g1 m4p q2n m4u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
 xqm4r m4n vref m4u vss npn13G2 Nx=1   $ reference side of the gate
 xqm4h1 m4n m4p m4h vss npn13G2 Nx=1   $ 0.6 mA hold pair
 xqm4h2 m4p m4n m4h vss npn13G2 Nx=1   $ 0.6 mA

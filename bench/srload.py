@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+"""Setup and hold of the SR load against the converted streams, by a fixed-count search of load_shift."""
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench.measure import soa, srload  # noqa: E402
+from bench.measure.waveform import WaveformError, read_wrdata  # noqa: E402
+from tools import prepare_run  # noqa: E402
+
+BUILD = ROOT / "build" / "srload"
+CELLS = ["bias", "div5_hbt", "cml_to_cmos", "div5_cmos", "div2_cmos", "tspc_sr5", "cmos_to_cml", "cml_sr5", "mux_block"]
+COLUMNS = ["cksr", "ldb", "c16a", "c16b", "e0", "o0", "ck16_level", "ld320_level"] + [f"cs{m}" for m in range(10)]
+LOCKED = ["typ", "slow", "slow_cold", "fast"]
+CROSSED = [
+    "slow_cold_high", "fast_hot_low", "fastmos_slowpass_cold",
+    "fastmos_slowpass_hot", "slowmos_fastpass_hot", "slowmos_fastpass_cold",
+]
+TARGET_PS = 100
+SETTLE = 5e-9  # bench/srload.sp's settle; warnings before it belong to the start from zero
+STEPS = {"locked": 2, "crossed": 0}  # search runs on each side; crossed corners run once
+PAST_CROSSING = 30  # ps; a load this far past the last stream crossing cannot take the right bit
+FIRST_PROBE = 30    # ps inside the raw distance, and never under the target
+
+
+def cell_path(cell):
+    """spice/CELL.sp, or the copy in the folder that SRLOAD_CELLS names when it holds one."""
+    folder = os.environ.get("SRLOAD_CELLS")
+    if folder and (Path(folder) / f"{cell}.sp").exists():
+        return Path(folder).resolve() / f"{cell}.sp"
+    return ROOT / "spice" / f"{cell}.sp"
+
+
+ATTEMPTS = [(False, None, None), (True, None, None), (True, "1n", None), (True, "1n", "2p")]  # gear, ramp, largest step
+
+
+def deck_text(shift_ps, gear=False, ramp=None, step=None):
+    lines = ["CASEL SR load window", ".include header.spice"]
+    if gear:
+        # A run that stops with "timestep too small" is run again with gear, then with a
+        # slower supply ramp.
+        lines.append(".option method=gear")
+    lines += [f".include {cell_path(cell)}" for cell in CELLS]
+    lines += [f".param load_shift={shift_ps}p", f".include {ROOT / 'bench' / 'srload.sp'}"]
+    if ramp:
+        lines.append(f".param ramp={ramp}")
+    if step:
+        lines.append(f".param tmax={step}")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def corner_supply(corner):
+    entry = prepare_run.corner(corner)
+    return float(entry["vdd"])
+
+
+def simulate(folder, shift_ps, gear, ramp, step):
+    (folder / "deck.sp").write_text(deck_text(shift_ps, gear, ramp, step))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    return result, log, cpu
+
+
+def run(folder, corner, shift_ps):
+    """One srload run at one load_shift, measured; the figures are also kept in figures.json."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
+    (folder / "header.spice").write_text(prepare_run.header(prepare_run.corner(corner), kit))
+    for gear, ramp, step in ATTEMPTS:
+        result, log, cpu = simulate(folder, shift_ps, gear, ramp, step)
+        if result.returncode == 0 or "Timestep too small" not in log:
+            break
+    if result.returncode != 0 or not (folder / "srload.txt").exists():
+        trouble = [line.split("trouble with ")[-1].split(":")[0] for line in log.splitlines() if "trouble with" in line]
+        cause = f", timestep too small at {trouble[-1]}" if trouble else ""
+        raise SystemExit(f"ngspice failed at {corner}, shift {shift_ps} ps{cause} (exit {result.returncode}); "
+                         f"see {folder / 'deck.log'}")
+    try:
+        columns = read_wrdata(folder / "srload.txt", COLUMNS)
+        settled = columns["time"] >= SETTLE
+        columns = {name: values[settled] for name, values in columns.items()}
+        check, (delay_min, delay_max), (raw_before, raw_after) = srload.measure(
+            columns, corner_supply(corner), shift_ps * 1e-12)
+        warnings = soa.count_warnings(log, after=SETTLE)
+        vbn_start, vbn_end = logged_value(log, "vbn_start"), logged_value(log, "vbn_end")
+        c16_to_ck16 = srload.clock_delay(columns["time"], columns["c16a"], columns["ck16_level"], corner_supply(corner))
+    except (WaveformError, ValueError) as error:
+        raise SystemExit(f"srload measurement failed at {corner}, shift {shift_ps} ps: {error}")
+    figures = {
+        "corner": corner,
+        "shift_ps": shift_ps,
+        "schematics": schematic_versions(),
+        "loads_compared": check.loads_compared,
+        "bits_compared": check.bits_compared,
+        "wrong_bits": check.wrong_bits,
+        "ld_setup_ps": check.enable_setup * 1e12,
+        "ld_hold_ps": check.enable_hold * 1e12,
+        "smallest_sample_mv": check.smallest_sample * 1e3,
+        "c16_to_ck16_ps": c16_to_ck16 * 1e12,
+        "stream_delay_min_ps": delay_min * 1e12,
+        "stream_delay_max_ps": delay_max * 1e12,
+        "raw_setup_ps": raw_before * 1e12,
+        "raw_hold_ps": raw_after * 1e12,
+        "soa_warnings": warnings,
+        "integration": "gear" if gear else "trapezoidal",
+        "supply_ramp": ramp or "100p",
+        "largest_step": step or "10p",
+        "bench": "capacitive mux load",
+        "vbn_start_mv": vbn_start * 1e3,
+        "vbn_end_mv": vbn_end * 1e3,
+        "cpu_s": cpu,
+    }
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return figures
+
+
+def schematic_versions():
+    """Git blob name of each schematic the deck includes, as it stood for the run."""
+    names = {}
+    for cell in CELLS:
+        result = subprocess.run(["git", "hash-object", str(cell_path(cell))], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit(f"cannot read {cell_path(cell)}")
+        names[cell] = result.stdout.strip()[:10]
+    return names
+
+
+def logged_value(log, name):
+    """A value that the deck prints as "name = value"."""
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0] == name and parts[1] == "=":
+            return float(parts[2])
+    raise WaveformError(f"the log holds no {name}")
+
+
+def steps(corner):
+    """Search runs on each side; SRLOAD_STEPS overrides the count for a shorter search."""
+    if os.environ.get("SRLOAD_STEPS"):
+        return int(os.environ["SRLOAD_STEPS"])
+    return STEPS["locked" if corner in LOCKED else "crossed"]
+
+
+def passes(figures):
+    return figures["wrong_bits"] == 0
+
+
+def search(corner):
+    """Centre run, then STEPS runs on each side; the margin is the largest passing shift."""
+    folder = BUILD / corner
+    runs = []
+
+    def probe(shift_ps):
+        place = folder / f"shift{shift_ps:+d}"
+        kept = place / "figures.json"
+        figures = None
+        decks = [deck_text(shift_ps, *attempt) for attempt in ATTEMPTS]
+        if kept.exists() and (place / "deck.sp").exists() and (place / "deck.sp").read_text() in decks:
+            figures = json.loads(kept.read_text())
+            if figures.get("schematics") != schematic_versions():
+                figures = None
+        if figures is None:
+            figures = run(place, corner, shift_ps)
+        runs.append(figures)
+        print(f"{corner} shift {shift_ps:+d} ps: {figures['wrong_bits']} wrong bits in {figures['bits_compared']}", flush=True)
+        return passes(figures)
+
+    try:
+        centre_passes = probe(0)
+    except SystemExit as error:
+        # A centre run that cannot finish is kept as a failed row, never as a pass.
+        result = {"corner": corner, "failed": str(error), "runs": []}
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "search.json").write_text(json.dumps(result, indent=1) + "\n")
+        print(f"{corner}: {error}", flush=True)
+        return result
+    centre = runs[0]
+    sides = {}
+    for side, sign, raw in (("setup", -1, centre["raw_setup_ps"]), ("hold", 1, centre["raw_hold_ps"])):
+        if not centre_passes:
+            sides[side] = {"margin_ps": None, "failing_ps": 0, "bound": "centre fails"}
+            continue
+        if steps(corner) == 0:
+            sides[side] = {"margin_ps": None, "failing_ps": None, "bound": "not swept"}
+            continue
+        low, high, tested_high = 0, int(round(raw)) + PAST_CROSSING, False
+        for step in range(steps(corner)):
+            first = max(int(round(raw)) - FIRST_PROBE, TARGET_PS)
+            shift = first if step == 0 and first < high else (low + high) // 2
+            if shift <= low or shift >= high:
+                break
+            if probe(sign * shift):
+                low = shift
+            else:
+                high, tested_high = shift, True
+        sides[side] = {"margin_ps": low, "failing_ps": high if tested_high else None,
+                       "bound": "found" if tested_high else "lower bound"}
+    result = {"corner": corner, "centre": centre, "sides": sides, "runs": runs}
+    (folder / "search.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def margin_text(side):
+    if side["bound"] == "not swept":
+        return "not swept"
+    if side["margin_ps"] is None:
+        return "none"
+    if side["margin_ps"] == 0 and side["failing_ps"] is not None:
+        return f"under {side['failing_ps']}"
+    text = f"{side['margin_ps']}"
+    if side["bound"] == "lower bound":
+        text = "at least " + text
+    else:
+        text += f" (fails at {side['failing_ps']})"
+    return text
+
+
+def table(corners):
+    """doc/srload_window.md from the searches of every corner; a miss is written down and counted."""
+    results = []
+    for corner in corners:
+        path = BUILD / corner / "search.json"
+        if not path.exists():
+            raise SystemExit(f"no search for {corner}: run make srload")
+        results.append(json.loads(path.read_text()))
+    schematics = {}
+    for run_figures in (run for result in results for run in result["runs"]):
+        for cell, name in run_figures["schematics"].items():
+            if schematics.setdefault(cell, name) != name:
+                raise SystemExit(f"the runs used different versions of spice/{cell}.sp: rerun make srload")
+    first = sorted({result["corner"] for result in results for run in result["runs"] if run.get("bench") != "capacitive mux load"})
+    example = ""
+    for result in results:
+        if "failed" in result:
+            continue
+        hold, raw = result["sides"]["hold"], result["centre"]["raw_hold_ps"]
+        if hold["margin_ps"] is not None and hold["margin_ps"] > raw:
+            example = (f" (at {result['corner']} the registers still load right {hold['margin_ps']} ps late with "
+                       f"{raw:.0f} ps of raw distance)")
+            break
+    lines = [
+        "Generated by `make srload`. Do not edit by hand.",
+        "",
+        "# SR load window",
+        "",
+        "The CML shift registers load on the SR clock's rising edge while ld is high. ld comes from the "
+        "HBT divide-by-5, which decodes state 110 (Q1 AND Q2), so the registers load on the third 8 GHz "
+        "edge after c16 rises and take the stream bits that ck16 launched in the c16 cycle before.",
+        "",
+        "The figures come from bench/srload.sp (schematic, transistors): the ten TSPC registers on ck16 and "
+        "ld320, div5_cmos and div2_cmos, cml_to_cmos from divider A's c16, the ten CMOS-to-CML converters, both "
+        "CML shift registers with ld from divider B, and the mux block as their load. The SR clock, mux clock and divider B run load_shift later than divider A, so ld and the load "
+        "edge move together against the streams. Each run compares ten bits in every load that carries the "
+        "word (at least five loads, fifty bits) with the stream bit that the load phase intends.",
+        "",
+        f"Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/CORNER/shiftN, N the "
+        f"load shift in ps). At a locked corner a centre run is followed by up to {STEPS['locked']} runs on each "
+        "side (the runs column gives the count). "
+        f"The first probe sits {FIRST_PROBE} ps inside the raw distance from the load edge to the nearest stream "
+        f"crossing, or at the {TARGET_PS} ps target if that is further out, and the next halves the interval "
+        f"between the largest passing shift and the smallest failing one (or {PAST_CROSSING} ps past the crossing). "
+        "The margin is the largest shift with no wrong bit, with the failing shift next to it. A crossed corner "
+        "runs once at the centre, so only its raw distances are given. The setup margin is always smaller than "
+        "the raw distance before the load edge, while the hold margin can exceed the raw distance after it"
+        + example + ". The target is "
+        f"{TARGET_PS} ps each way at every corner.",
+        "",
+        ("The runs took every cell that SRLOAD_CELLS's folder holds from there, a copy made when they began, "
+         "so that every corner saw the same versions while those blocks were being changed. "
+         if os.environ.get("SRLOAD_CELLS") else "")
+        + "Schematics (git blob names at the time of the runs): "
+        + ", ".join(f"spice/{cell}.sp {name}" for cell, name in schematics.items()) + ".",
+        "",
+    ]
+    if first:
+        lines += [
+            f"The runs at {', '.join(first)} come from the first revision of the bench, which loaded the mux "
+            "block's outputs with copies of the predriver input pair. Those copies, and the transistor "
+            "predrivers after them, stopped the start from zero at slow and fast_hot_low, so the later runs "
+            "load each mux output with 25 fF for the predriver's input follower and wire. The mux block's "
+            "outputs lie after the shift registers, so that load does not enter the load window.",
+            "",
+        ]
+    lines += [
+        "| corner | setup margin (ps) | hold margin (ps) | c16 to ck16 (ps) | ck16 to stream at the SR, earliest and latest (ps) "
+        "| raw distance before and after the load edge (ps) | ld before and after the load edge (ps) "
+        "| bits compared at the centre | SOA warnings | runs | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    misses = 0
+    for result in results:
+        if "failed" in result:
+            misses += 1
+            lines.append(f"| {result['corner']} | | | | | | | | | 0 | miss, the centre run did not finish: "
+                         f"{result['failed'].split(' (exit')[0]} |")
+            continue
+        centre, sides = result["centre"], result["sides"]
+        # taken again from the centre waveforms, so every row uses the same measure
+        columns = read_wrdata(BUILD / result["corner"] / "shift+0" / "srload.txt", COLUMNS)
+        settled = columns["time"] >= SETTLE
+        centre["c16_to_ck16_ps"] = 1e12 * srload.clock_delay(
+            columns["time"][settled], columns["c16a"][settled], columns["ck16_level"][settled],
+            corner_supply(result["corner"]))
+        warnings = max(run["soa_warnings"] for run in result["runs"])
+        swept = all(side["bound"] != "not swept" for side in sides.values())
+        if swept:
+            ok = all(side["margin_ps"] is not None and side["margin_ps"] >= TARGET_PS for side in sides.values())
+        else:
+            # The setup margin is smaller than the raw distance before the load edge, because the
+            # stream must also cross the load select before the latch closes. The hold margin can
+            # be larger than its raw distance for the same reason, so it proves nothing alone.
+            ok = centre["raw_setup_ps"] >= TARGET_PS and centre["wrong_bits"] == 0
+        ok = ok and warnings == 0
+        misses += not ok
+        short = [name for name, side in sides.items()
+                 if side["bound"] == "lower bound" and side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS]
+        if swept and not ok and short and all(
+                side["margin_ps"] >= TARGET_PS for name, side in sides.items() if name not in short):
+            verdict = f"{' and '.join(short)} shown only to {', '.join(str(sides[name]['margin_ps']) for name in short)} ps"
+        elif swept or not ok:
+            verdict = "pass" if ok else "miss"
+        else:
+            verdict = "setup not swept, raw distance over the target; hold not swept"
+        lines.append(
+            f"| {result['corner']} | {margin_text(sides['setup'])} | {margin_text(sides['hold'])} "
+            f"| {centre['c16_to_ck16_ps']:.0f} "
+            f"| {centre['stream_delay_min_ps']:.0f} to {centre['stream_delay_max_ps']:.0f} "
+            f"| {centre['raw_setup_ps']:.0f} and {centre['raw_hold_ps']:.0f} "
+            f"| {centre['ld_setup_ps']:.0f} and {centre['ld_hold_ps']:.0f} "
+            f"| {centre['bits_compared']} ({centre['wrong_bits']} wrong) | {warnings} | {len(result['runs'])} "
+            f"| {verdict} |"
+        )
+    by_corner = {result["corner"]: result["centre"] for result in results if "centre" in result}
+    if "fast" in by_corner and "slow_cold" in by_corner:
+        slow, fast = by_corner["slow_cold"], by_corner["fast"]
+        spread = slow["stream_delay_max_ps"] - fast["stream_delay_min_ps"]
+        whole = slow["stream_delay_max_ps"] + slow["c16_to_ck16_ps"] - fast["stream_delay_min_ps"] - fast["c16_to_ck16_ps"]
+        lines += [
+            "",
+            f"The converter plus TSPC delay (ck16 at half supply to the converted stream's crossing at the SR "
+            f"input) spreads by {spread:.0f} ps from the earliest edge at fast to the latest at slow_cold, "
+            f"against 300 ps. With cml_to_cmos (c16 to ck16) the path from c16 to the stream spreads by "
+            f"{whole:.0f} ps of the 625 ps stream bit"
+            + (f", which leaves less than {TARGET_PS} ps for each side." if whole > 625 - 2 * TARGET_PS else "."),
+        ]
+        misses += spread >= 300
+    return "\n".join(lines) + "\n", misses
+
+
+def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "table":
+        text, misses = table(LOCKED + CROSSED)
+        Path(sys.argv[2]).write_text(text)
+        if misses:
+            raise SystemExit(f"{misses} rows miss their target; see {sys.argv[2]}")
+        return
+    if len(sys.argv) == 5 and sys.argv[1] == "run":
+        figures = run(Path(sys.argv[2]), sys.argv[3], int(sys.argv[4]))
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+    elif len(sys.argv) == 3 and sys.argv[1] == "search":
+        search(sys.argv[2])
+    else:
+        raise SystemExit("usage: srload.py run FOLDER CORNER SHIFT_PS | search CORNER | table DOC")
+
+
+if __name__ == "__main__":
+    main()

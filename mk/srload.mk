@@ -1,0 +1,15 @@
+# SR LOAD WINDOW
+# Each corner's search runs its ngspice decks one after the other, so make -j2 srload keeps
+# two corners, and two cores, busy.
+
+SRLOAD_CORNERS := typ slow slow_cold fast slow_cold_high fast_hot_low fastmos_slowpass_cold \
+	fastmos_slowpass_hot slowmos_fastpass_hot slowmos_fastpass_cold
+SRLOAD_INPUTS := $(foreach cell,bias div5_hbt cml_to_cmos div5_cmos div2_cmos tspc_sr5 cmos_to_cml cml_sr5 mux_block,spice/$(cell).sp) \
+	bench/srload.sp bench/srload.py bench/measure/srload.py tools/prepare_run.py tests/cases/crossed_corners.toml
+
+.PHONY: srload
+srload: $(foreach corner,$(SRLOAD_CORNERS),build/srload/$(corner)/search.json)
+	python3 bench/srload.py table doc/srload_window.md
+
+build/srload/%/search.json: $(SRLOAD_INPUTS)
+	python3 bench/srload.py search $*
