@@ -14,7 +14,7 @@ CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 * KLU takes the same steps as Sparse here and factors the matrix three times faster. It can fail
 * an HBT operating point, but the lane has none (uic).
 .option klu
-.param stop=32n
+.param stop=30.5n
 .param ramp=100p
 .param reset_release=2n
 .param period=125p edge=25p duty=0.45
@@ -155,18 +155,26 @@ xlane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w1
 + post0 post1 post2 post3 post4 post5 padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd 0 lane
 
 * PACKAGE, TWINAX AND FAR END
+* The twinax and the far-end pins start at the pads' common mode (vcc less half the driver's
+* 18 mA in each 55 ohm load). Started empty, the line held the pads near 1.1 V until the
+* common-mode wave came back from the open far end 9.5 ns later.
+.param line_common={vcc - 0.5}
 xbondp padp nearp bondwire
 xbondn padn nearn bondwire
-xchannel nearp nearn farp farn 0 channel
+xchannel nearp nearn farp farn 0 channel common={line_common}
 xfarbondp farp rxp bondwire
 xfarbondn farn rxn bondwire
 xreceiver rxp rxn receiver
+.ic v(rxp)={line_common} v(rxn)={line_common}
 
-* The step is held at 2 ps. Longer steps with trtol back at 7 take half the time points, but the
-* driver's pre tap then meets a nan in its self-heating node within a few ns.
-.tran 2p {stop} 0 2p uic
+* The step is held at 4 ps with trtol put back to 7, where d_cosim would leave it at 1. A 10 ps
+* step meets a nan in the self-heating node of the pre tap's off device (xqpren) within 0.4 ns.
+* After a rejected step the Icarus shim may print "time reversal"; the logic's clocks then move by
+* less than one step, far inside the word path's 3.1 ns of setup.
+.tran 2p {stop} 0 4p uic
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(rxp) v(rxn) v(padp) v(padn) v(clk320) v(rst_lane_n) i(vvcc) i(vvdd)

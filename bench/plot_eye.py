@@ -21,12 +21,11 @@ def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     run = lane.read_run(folder)
     fast, _, edges, words = lane.prbs_run(folder, run["vdd"])
-    bits, first_edge, _, _ = lane.compared_bits(fast, edges, words)
     result = eye.measure(
-        fast["time"], fast["rx"], bits, first_edge, lane.UI, lane.FAR_DELAYS, min_bits=lane.PRBS7_PERIOD
+        fast["time"], fast["rx"], words.reshape(-1), edges[0], lane.UI, lane.FAR_DELAYS, min_bits=lane.PRBS7_PERIOD
     )
 
-    start = first_edge + result.delay - lane.UI
+    start = edges[0] + result.delay + (result.first_bit - 1) * lane.UI
     stop = start + lane.UI * (result.bits_compared - 2)
     grid = np.arange(start, stop, 0.5e-12)
     values = np.interp(grid, fast["time"], fast["rx"]) * 1e3

@@ -156,18 +156,63 @@ def model_sdd21(vf, f):
     return sdd21(skrf.network.connect(fitted, 2, delay, 0, num=2).s)
 
 
+# DC STATE
+
+def dc_response(vf):
+    s = np.zeros((4, 4))
+    for i in range(4):
+        for j in range(4):
+            s[i, j] = vf.get_model_response(i, j, np.array([0.0]))[0].real
+    return s
+
+
+def dc_waves(vf):
+    """Incident wave at each port of the fit per volt of common mode on the near-end ports.
+
+    The far end is open to the common mode, so at DC the delay lines and the fit's inner ports
+    carry no current.
+    """
+    s = dc_response(vf)
+    root = np.sqrt(PORT_IMPEDANCE)
+    identity = np.eye(4)
+    matrix = np.array([root * (identity[0] + s[0]), root * (identity[1] + s[1]),
+                       identity[2] - s[2], identity[3] - s[3]])
+    return np.linalg.solve(matrix, np.array([1.0, 1.0, 0.0, 0.0]))
+
+
+def inner_port_levels(vf):
+    """Voltage of the fit's inner ports m1 and m2 per volt of common mode."""
+    waves = dc_waves(vf)
+    return 2 * np.sqrt(PORT_IMPEDANCE) * waves[2:]
+
+
+def dc_states(pole, wave):
+    """State node voltages at DC for one pole driven by one incident wave: (real,) or (real, imaginary)."""
+    if pole.imag == 0.0:
+        return (abs(pole) / -pole.real * wave,)
+    return (-2 * pole.real / abs(pole) * wave, -2 * pole.imag / abs(pole) * wave)
+
+
+def start_value(per_volt):
+    if abs(per_volt) < 1e-9:
+        return "0"
+    return f"{{common*{per_volt:.10e}}}"
+
+
 # NETLIST
 
-def coupled_line_elements():
+def coupled_line_elements(levels):
     # Three lossless lines of equal delay make the coupled pair exactly: one from each wire to
     # ref at the even-mode impedance and one between the wires that lowers the odd mode.
     even = high_frequency_impedance(Z_EVEN)
     odd = high_frequency_impedance(Z_ODD)
     between = 2 / (1 / odd - 1 / even)
+    first, second = (start_value(level) for level in levels)
+    across = start_value(levels[0] - levels[1])
     return [
-        f"tp m1 ref out1 ref z0={even:.6g} td={DELAY:.6e} rel=10",
-        f"tn m2 ref out2 ref z0={even:.6g} td={DELAY:.6e} rel=10",
-        f"tpn m1 m2 out1 out2 z0={between:.6g} td={DELAY:.6e} rel=10",
+        f"tp m1 ref out1 ref z0={even:.6g} td={DELAY:.6e} rel=10 ic={first},0,{first},0",
+        f"tn m2 ref out2 ref z0={even:.6g} td={DELAY:.6e} rel=10 ic={second},0,{second},0",
+        f"tpn m1 m2 out1 out2 z0={between:.6g} td={DELAY:.6e} rel=10 ic={across},0,{across},0",
     ]
 
 
@@ -178,6 +223,7 @@ def macromodel_elements(vf):
     incident_i = root / 2
     reflected = 2 / root
     cs = STATE_CAPACITANCE
+    waves = dc_waves(vf)
     lines = ["", "* PORT NETWORKS"]
 
     for i, port in enumerate(ports):
@@ -207,21 +253,22 @@ def macromodel_elements(vf):
         for k, pole in enumerate(vf.poles):
             gain = cs * abs(pole) * (1 if pole.imag == 0.0 else 2)
             damping = -1 / (cs * pole.real)
+            start = [start_value(value) for value in dc_states(pole, waves[j])]
             if pole.imag == 0.0:
                 node = f"x{k + 1}_{m}"
-                lines.append(f"cx{k + 1}_{m} {node} ref {cs:.3e}")
+                lines.append(f"cx{k + 1}_{m} {node} ref {cs:.3e} ic={start[0]}")
                 lines.append(f"gx{k + 1}_{m} ref {node} {port} ref {gain * incident_v:.10e}")
                 lines.append(f"fx{k + 1}_{m} ref {node} vs{m} {gain * incident_i:.10e}")
                 lines.append(f"rx{k + 1}_{m} {node} ref {damping:.10e}")
             else:
                 real = f"x{k + 1}r_{m}"
                 imaginary = f"x{k + 1}i_{m}"
-                lines.append(f"cx{k + 1}r_{m} {real} ref {cs:.3e}")
+                lines.append(f"cx{k + 1}r_{m} {real} ref {cs:.3e} ic={start[0]}")
                 lines.append(f"gx{k + 1}r_{m} ref {real} {port} ref {gain * incident_v:.10e}")
                 lines.append(f"fx{k + 1}r_{m} ref {real} vs{m} {gain * incident_i:.10e}")
                 lines.append(f"rx{k + 1}r_{m} {real} ref {damping:.10e}")
                 lines.append(f"gy{k + 1}r_{m} ref {real} {imaginary} ref {cs * pole.imag:.10e}")
-                lines.append(f"cx{k + 1}i_{m} {imaginary} ref {cs:.3e}")
+                lines.append(f"cx{k + 1}i_{m} {imaginary} ref {cs:.3e} ic={start[1]}")
                 lines.append(f"gy{k + 1}i_{m} ref {imaginary} {real} ref {-cs * pole.imag:.10e}")
                 lines.append(f"rx{k + 1}i_{m} {imaginary} ref {damping:.10e}")
     return lines
@@ -233,11 +280,13 @@ def write_netlist(vf):
         f"* 1 m twinax, odd mode {Z_ODD:g} ohm, even mode {Z_EVEN:g} ohm, SDD21 {-TARGET_LOSS_DB:.1f} dB "
         f"at {TARGET_FREQUENCY / 1e9:g} GHz, flight delay {DELAY * 1e12:.1f} ps",
         f"* Passive vector fit of {len(vf.poles)} poles with the delay taken out, then lossless T lines",
-        ".subckt channel in1 in2 out1 out2 ref",
+        "* Under uic every state starts where the line rests with both wires at common volts to ref",
+        "* and the far end open to the common mode. Without uic the operating point sets them.",
+        ".subckt channel in1 in2 out1 out2 ref common=0",
         *macromodel_elements(vf),
         "",
         "* FLIGHT DELAY",
-        *coupled_line_elements(),
+        *coupled_line_elements(inner_port_levels(vf)),
         ".ends channel",
         "",
     ]

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import subprocess
 from pathlib import Path
 
@@ -46,7 +47,7 @@ def load(name, path):
 
 channel_model = load("channel_model", "model/channel.py")
 channel_bench = load("channel_bench", "bench/channel.py")
-zero_force = load("zero_force", "model/zero_force.py")
+prepare_run = load("prepare_run", "tools/prepare_run.py")
 
 
 def spectrum_pulse(t):
@@ -84,6 +85,51 @@ def test_pulse_response_matches_spectrum(tmp_path):
     assert np.max(abs(spice - reference)) < 0.03 * peak_reference
 
 
+START_DECK = """channel started at its DC state
+.include {channel}
+
+* NEAR END AT THE COMMON MODE
+vcommon source 0 {common}
+rsp source in1 {source}
+rsn source in2 {source}
+
+xchannel in1 in2 out1 out2 0 channel common={start}
+rterm out1 out2 100
+
+.control
+tran 10p 20n 0 10p uic
+let near = vecmax(abs(v(in1) - {common}))
+let far = vecmax(abs(v(out2) - {common}))
+echo start_near $&near
+echo start_far $&far
+.endc
+.end
+"""
+
+
+def start_deviation(folder, start, common=2.0):
+    deck = START_DECK.format(channel=ROOT / "spice" / "channel.sp", common=common, start=start, source=SOURCE)
+    (folder / "start.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "start.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=120)
+    values = {line.split()[0]: float(line.split()[1]) for line in result.stdout.splitlines()
+              if line.startswith("start_")}
+    assert result.returncode == 0 and len(values) == 2, result.stdout + result.stderr
+    return values["start_near"], values["start_far"]
+
+
+def test_channel_starts_at_its_dc_state(tmp_path):
+    # The fit leaks about 56 uA per volt at DC, 5.6 mV through the 50 ohm sources at 2 V.
+    near, far = start_deviation(tmp_path, 2.0)
+    assert near < 0.01 and far < 0.01
+
+
+@pytest.mark.parametrize("start", [0.0, 1.0, 4.0, -2.0])
+def test_channel_started_elsewhere_moves(tmp_path, start):
+    near, far = start_deviation(tmp_path, start)
+    assert max(near, far) > 0.3
+
+
 def test_loss_parser_reads_ngspice_line():
     assert channel_bench.parse_loss("Circuit: x\nchannel_sdd21_loss 14.0021\nNote: done\n") == pytest.approx(14.0021)
 
@@ -117,38 +163,12 @@ echo pad_capacitance $&capacitance
 
 
 def test_pad_is_200_ff_at_its_dc_level(tmp_path):
-    zero_force.prepare(tmp_path, "typ")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (tmp_path / ".spiceinit").write_text(prepare_run.spiceinit(kit))
+    (tmp_path / "header.spice").write_text(prepare_run.header(prepare_run.corner("typ"), kit))
     (tmp_path / "pad.sp").write_text(PAD_DECK.format(pad=ROOT / "spice" / "pad.sp"))
     result = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     values = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("pad_capacitance")]
     assert result.returncode == 0 and len(values) == 1, result.stdout + result.stderr
     assert float(values[0]) == pytest.approx(200e-15, rel=0.02)
-
-
-def test_zero_forcing_nulls_both_neighbours():
-    h = {-1: 0.1, 0: 1.0, 1: 0.4, 2: 0.2, 3: 0.1}
-    taps = zero_force.zero_force(h)
-    g = {n: taps[0] * h.get(n + 1, 0) + taps[1] * h.get(n, 0) + taps[2] * h.get(n - 1, 0) for n in (-1, 0, 1)}
-    assert g[-1] == pytest.approx(0, abs=1e-12)
-    assert g[0] == pytest.approx(1)
-    assert g[1] == pytest.approx(0, abs=1e-12)
-
-
-@pytest.mark.parametrize("h, larger", [
-    ({-1: 0.02, 0: 1.0, 1: 0.1}, "post"),
-    ({-1: 0.1, 0: 1.0, 1: 0.02}, "pre"),
-])
-def test_codes_follow_the_larger_neighbour(h, larger):
-    pre, main, post = zero_force.codes(zero_force.zero_force(h))
-    assert pre + main + post == 128
-    assert (post > pre) == (larger == "post")
-    g = zero_force.equalise(h, pre, main, post)
-    assert abs(g[1]) < 0.02 * g[0] and abs(g[-1]) < 0.02 * g[0]
-
-
-def test_codes_clamp_to_the_driver_range():
-    pre, main, post = zero_force.codes(np.array([-0.3, 1.0, -0.9]))
-    assert (pre, post) == (15, 44)
-    assert main == 128 - 15 - 44
-    assert zero_force.codes(np.array([0.1, 1.0, 0.2]))[::2] == (0, 0)

@@ -1,9 +1,8 @@
-import numpy as np
 import pytest
 
 from bench import lane
 from bench.measure.waveform import WaveformError
-from tests.test_lane_measure import EDGE0, UI, WORDS, nrz
+from model.clockpath import ClockPath
 
 LOG = """Transient iterations = 61095
 Transient timepoints = 14576
@@ -24,7 +23,7 @@ def test_spice_number_refuses_garbage():
 
 
 def test_deck_parameters():
-    assert lane.deck_parameter("stop") == pytest.approx(32e-9)
+    assert lane.deck_parameter("stop") == pytest.approx(30.5e-9)
     assert lane.deck_parameter("ramp") == pytest.approx(100e-12)
     with pytest.raises(SystemExit):
         lane.deck_parameter("nokit")
@@ -38,27 +37,70 @@ def test_statistics_of_the_log():
 
 
 def test_codes_file(tmp_path):
-    lane.write_codes(tmp_path, {"dcc_code": 128, "ffe_pre": 11, "ffe_post": 33, "tx_en": 1})
-    assert ".param dcc_code=128 ffe_pre=11 ffe_post=33 tx_en=1" in (tmp_path / "codes.spice").read_text()
+    lane.write_codes(tmp_path, {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1})
+    assert ".param dcc_code=193 ffe_pre=5 ffe_post=44 tx_en=1" in (tmp_path / "codes.spice").read_text()
     for name, value in [("dcc_code", 256), ("ffe_pre", 16), ("ffe_post", 45), ("ffe_post", -1), ("tx_en", 0)]:
         codes = {"dcc_code": 128, "ffe_pre": 11, "ffe_post": 33, "tx_en": 1, name: value}
         with pytest.raises(SystemExit):
             lane.write_codes(tmp_path, codes)
 
 
-@pytest.mark.parametrize("settled", [0.0, 5e-9, 9e-9])
-def test_compared_bits_start_after_the_pads_settle(settled):
-    bits = WORDS.reshape(-1)
-    time, pad = nrz(bits, EDGE0, 0.6e-9)
-    common = np.where(time < settled, 1.1, 2.0)
-    fast = {"time": time, "pad": pad, "common": common}
-    edges = EDGE0 + 50 * UI * np.arange(len(WORDS))
-    chosen, start, near, found = lane.compared_bits(fast, edges, WORDS)
-    skip = len(bits) - len(chosen)
-    assert found == pytest.approx(max(settled, 0.0), abs=1e-12)
-    assert start == pytest.approx(EDGE0 + skip * UI)
-    assert np.array_equal(chosen, bits[skip:])
-    if settled > EDGE0 + near.delay:
-        assert start + near.delay >= settled > start + near.delay - UI
-    else:
-        assert skip == 0
+# MODEL AND LOGIC
+
+READY = {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1, "ready": 1, "error": 0,
+         "dac_saturated": 0, "cause": 0, "state": 5}
+
+
+def test_codes_are_taken_at_a_clean_ready():
+    assert lane.check_ready(READY) == {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1}
+
+
+@pytest.mark.parametrize("name, value", [("ready", 0), ("error", 1), ("dac_saturated", 1), ("tx_en", 0)])
+def test_a_failed_bring_up_stops_the_bench(name, value):
+    with pytest.raises(SystemExit):
+        lane.check_ready({**READY, name: value})
+
+
+@pytest.mark.parametrize("name", ["ffe_post", "ready", "dac_saturated"])
+def test_a_missing_output_stops_the_bench(name):
+    outputs = dict(READY)
+    del outputs[name]
+    with pytest.raises(SystemExit, match=name):
+        lane.check_ready(outputs)
+
+
+def test_balance_code_of_the_clock_path_model():
+    # 45% takes 12.5 ps from the high half, given back at code 128 + 12.5/25.5 x 127, and 55%
+    # adds it, taken away at code 128 - 12.5/30 x 128
+    clock = {"dac_codes": [0, 128, 255], "dac_mismatch_ps": [-30.0, 0.0, 25.5],
+             "duty_share": {"0.45": 1.0, "0.55": 1.0}, "detector_gain_mv_per_ps": 2.4}
+    assert lane.balance_code(ClockPath(clock, 0.5)) == 128
+    assert lane.balance_code(ClockPath(clock, 0.45)) == 190
+    assert lane.balance_code(ClockPath(clock, 0.55)) == 75
+
+
+@pytest.mark.parametrize("model_mv, lane_mv, error", [(120.0, 100.0, 20.0), (80.0, 100.0, 20.0), (100.0, 50.0, 100.0)])
+def test_model_error_is_a_share_of_the_lane_eye(model_mv, lane_mv, error):
+    assert lane.model_error_pct(model_mv, lane_mv) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("model_mv, lane_mv", [
+    (100.0, 0.0), (100.0, -20.0), (float("nan"), 100.0), (100.0, float("nan")),
+])
+def test_model_error_needs_an_open_lane_eye(model_mv, lane_mv):
+    with pytest.raises(WaveformError):
+        lane.model_error_pct(model_mv, lane_mv)
+
+
+@pytest.mark.parametrize("first, sign", [(0, -1), (37, 1), (120, -1)])
+def test_model_eye_takes_the_dcd_of_the_first_slot(monkeypatch, first, sign):
+    seen = {}
+
+    def prbs_eye(params, pre, post, dcd_ps, bits):
+        seen.update(pre=pre, post=post, dcd=dcd_ps, bits=list(bits))
+        return {"height_mv": 100.0, "width_ui": 0.7, "bit_errors": 0, "bits_compared": len(bits)}
+
+    monkeypatch.setattr(lane.link, "prbs_eye", prbs_eye)
+    model = {"params": {}, "codes": {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1}, "dcd_ps": 0.8}
+    lane.model_agreement(model, [1, 0, 1, 1], first)
+    assert seen == {"pre": 5, "post": 44, "dcd": sign * 0.8, "bits": [1, 0, 1, 1]}

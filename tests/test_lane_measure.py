@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench.measure import energy, eye, latency, prbs, settle, soa
+from bench.measure import energy, eye, latency, prbs, soa
 from bench.measure.waveform import WaveformError, read_wrdata
 
 UI = 62.5e-12
@@ -80,6 +80,20 @@ def test_truncated_waveform_fails():
     time, signal = nrz(BITS, EDGE0, 3.3e-9, stop=EDGE0 + 3.3e-9 + 100 * UI)
     with pytest.raises(WaveformError):
         eye.measure(time, signal, BITS, EDGE0, UI, (0.5e-9, 6e-9), min_bits=254)
+
+
+@pytest.mark.parametrize("flipped, errors", [(21, 0), (22, 1)])
+def test_eye_names_its_first_compared_bit(flipped, errors):
+    # bit n is centred 3.31 ns + n UI after the first edge; the record starts 20.5 UI after bit 0,
+    # so bit 22 is the first with a whole UI of record before its centre
+    sent = BITS.copy()
+    sent[flipped] ^= 1
+    time, signal = nrz(sent, EDGE0, 3.3e-9)
+    late = time >= EDGE0 + 3.3e-9 + 20.5 * UI
+    result = eye.measure(time[late], signal[late], BITS, EDGE0, UI, (0.5e-9, 6e-9), min_bits=254)
+    assert result.first_bit == 22
+    assert result.bits_compared == len(BITS) - 22
+    assert result.bit_errors == errors
 
 
 def test_constant_words_fail():
@@ -237,50 +251,3 @@ def test_eye_counts_only_prbs7_bits_after_leading_words():
     assert result.bits_compared == 400
     assert result.bit_errors == 0
     assert result.delay == pytest.approx(3.3e-9 + 10e-12, abs=3e-12)
-
-
-# PAD COMMON MODE SETTLING
-
-
-def common_mode(steps):
-    """1.1 V from the start, then each (time, level) from its time on."""
-    time = np.arange(0, 30e-9, 10e-12)
-    level = np.full_like(time, 1.1)
-    for start, value in steps:
-        level[time >= start] = value
-    return time, level
-
-
-def test_settled_time_of_a_late_step():
-    time, level = common_mode([(9.6e-9, 2.0)])
-    assert settle.settled_time(time, level) == pytest.approx(9.6e-9, abs=10e-12)
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_settled_time_takes_the_last_excursion_either_order(order):
-    excursions = [(12e-9, 1.7), (12.5e-9, 2.0), (19e-9, 2.35), (19.4e-9, 2.0)]
-    if order:
-        excursions = [(12e-9, 2.35), (12.5e-9, 2.0), (19e-9, 1.7), (19.4e-9, 2.0)]
-    time, level = common_mode([(9.6e-9, 2.0), *excursions])
-    assert settle.settled_time(time, level) == pytest.approx(19.4e-9, abs=10e-12)
-
-
-def test_settled_from_the_start_and_small_ripple():
-    time = np.arange(0, 30e-9, 10e-12)
-    level = 2.0 + 0.15 * np.sin(2 * np.pi * time / 3e-9)
-    assert settle.settled_time(time, level) == 0.0
-
-
-def test_settled_time_refuses_a_signal_that_never_settles():
-    time = np.arange(0, 30e-9, 10e-12)
-    for level in [1.0 + time / 10e-9, np.full_like(time, -0.5), np.zeros_like(time)]:
-        with pytest.raises(WaveformError):
-            settle.settled_time(time, level)
-
-
-def test_settled_time_refuses_garbage():
-    time, level = common_mode([(9.6e-9, 2.0)])
-    level[100] = np.nan
-    for args in [(time, level), (time[:10], level[:9]), ([], [])]:
-        with pytest.raises(WaveformError):
-            settle.settled_time(*args)

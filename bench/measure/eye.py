@@ -12,6 +12,7 @@ class Eye:
     bits_compared: int
     height: float          # inner eye height at the best phase, signal units
     width_ui: float        # open phases around the best one, zero height
+    first_bit: int         # index of the first compared bit in the bits given
 
 
 def sent_bits(words):
@@ -56,7 +57,7 @@ def measure(time, signal, bits, first_edge, ui, delays, step=0.5e-12, min_bits=1
             return None
         values = np.interp(centres[inside], time, signal)
         errors = int(np.count_nonzero((values > 0) != (chosen == 1)))
-        return errors, _inner(values, chosen), len(chosen)
+        return errors, _inner(values, chosen), len(chosen), int(np.argmax(inside))
 
     coarse = []
     for delay in np.arange(lowest, highest, ui / 8):
@@ -86,7 +87,7 @@ def measure(time, signal, bits, first_edge, ui, delays, step=0.5e-12, min_bits=1
     else:
         width = 0.0
         best = int(np.argmin([result[0] + 1e-9 * index for index, result in enumerate(scored)]))
-    errors, height, compared = scored[best]
+    errors, height, compared, first = scored[best]
     if compared < min_bits:
         raise WaveformError(f"only {compared} bits compared, fewer than {min_bits}")
-    return Eye(float(fine[best]), errors, compared, float(inner[best]), float(width))
+    return Eye(float(fine[best]), errors, compared, float(inner[best]), float(width), first)

@@ -41,9 +41,35 @@ Each short run covers the first 5 ns of the lane bench (start-up, reset release 
 | f5_klu_saveall_5n | as f0, every node saved | 3,005 | 11,751 | 315 | 422 MB against 228 MB |
 | h0_klu_bclock_5n | KLU, 2 ps, clock without breakpoints | 2,550 | 10,556 | 263 | 15% fewer points |
 
-Every failure is the same. The self-heating node of the driver's pre tap (xqpren) gets a nan, ngspice reports "The temperature limiting function received NaN", and the step collapses to 1e-23 s. KLU and Sparse fail at the same instant, so the solver is not the cause. A whole run at the f2 settings (g1_klu_trtol7_tmax5_28n) failed the same way at 5.32 ns. Giving the twinax's T lines an initial state, which brings the pads to their common mode from 0.2 ns, did not stop it either (k0_lineic_klu_trtol7_tmax5_12n, nan at 2.20 ns). We therefore keep the 2 ps maximum step, and trtol stays where XSPICE puts it.
+Every failure is the same. The self-heating node of the driver's pre tap (xqpren) gets a nan, ngspice reports "The temperature limiting function received NaN", and the step collapses to 1e-23 s. KLU and Sparse fail at the same instant, so the solver is not the cause. A whole run at the f2 settings (g1_klu_trtol7_tmax5_28n) failed the same way at 5.32 ns. Giving the twinax's T lines an initial state, which brings the pads to their common mode from 0.2 ns, did not stop it either (k0_lineic_klu_trtol7_tmax5_12n, nan at 2.20 ns). We kept the 2 ps maximum step until the runs below.
 
 The bench clock's pulse sources made ngspice restart with a short step at each of their four corners per period, a quarter of all steps. A function of time gives the same trapezoid (within 1e-15 V of the pulse over 1 ns, in a deck of the source alone) with no breakpoints.
+
+## Steps of 3 and 4 ps
+
+With the channel started at its DC state (see the note on the lane operating point) we tried the step once more. Every run below is at typ on one copy of the blocks (build/integration/snap1), with the codes that the logic held at ready around the typ model (dcc_code 185, pre 4, post 44). The 5 ns runs are in build/integration/t3_*, the whole runs in build/integration/w_*.
+
+| run | settings | time points | rejected | iterations | CPU (s) | result |
+|---|---|---|---|---|---|---|
+| t3_2p_5n | KLU, 2 ps, trtol 1 | 2,540 | 7 | 10,401 | 231 | reference |
+| t3_3p_5n | KLU, 3 ps, trtol 1 | 2,233 | 361 | 9,819 | 237 | no gain, pad within 8 mV of the reference |
+| t3_4p_5n | KLU, 4 ps, trtol 1 | 2,351 | 622 | 10,436 | 243 | no gain |
+| t3_3p_trtol7_5n | KLU, 3 ps, trtol 7 | 1,693 | 0 | 7,807 | 174 | pad within 12 mV of the reference |
+| t3_4p_trtol7_5n | KLU, 4 ps, trtol 7 | 1,279 | 1 | 6,351 | 155 | |
+| p4_slow_cold_5n, p4_fast_5n | as t3_4p_trtol7_5n at slow_cold and fast | 1,278, 1,281 | | 7,527, 8,095 | 141, 162 | no nan |
+| nan_10p_trtol7_3n | KLU, 10 ps, trtol 7 | | | | | nan at 0.32 ns |
+
+With trtol left at 1 a longer step is rejected as often as it is taken, so only trtol 7 gains. Three whole runs of 30 ns then compared the settings:
+
+| run | bit errors | bits compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | time points | iterations | CPU s per bit |
+|---|---|---|---|---|---|---|---|---|
+| w_2p_30n | 0 | 268 | 128.36 | 0.80 | 18.83 | 15,668 | 65,607 | 3.20 |
+| w_3p_trtol7_30n | 0 | 268 | 128.40 | 0.80 | 18.83 | 10,070 | 48,007 | 2.16 |
+| w_4p_trtol7_30n | 0 | 268 | 128.45 | 0.80 | 18.83 | 7,602 | 38,741 | 1.90 |
+
+Both longer steps compared the same 268 bits as the 2 ps run, with the same decision on every bit, and moved the eye height by 0.04% and 0.07%. Every far-end sample stayed within 1.0 mV of the 2 ps run. The lane deck therefore runs a 4 ps maximum step with `set xtrtol=7`. At 4 ps the Icarus shim printed "Error: time reversal" six times, each 0.15 ns after a rising clk320 edge from 7.97 to 29.85 ns, after ngspice had rejected a step that the logic had already been advanced through. The shim carries on, and the logic's inputs then lag by less than one step (1.9 ps in the first case), which its 3.1 ns word timing does not notice. The 3 ps setting gave no such message and is the one to fall back to if another corner meets the nan.
+
+The nan was looked at once, in two 1 ns runs at 10 ps and trtol 7 that saved the pre tap's nodes (nan2_pre4 with pre 4, nan2_pre0 with pre 0). Both failed at 0.32 and 0.36 ns, while vbn was still rising (0.48 V against 0.545 V). At the last accepted point xqpren was the off side of its pair, with 1.2 uA of collector current, a base current of -9 uA (the falling base discharging its junctions), Vbe of 0.57 V, Vce of 0.82 V and a temperature rise of only 0.039 K. The nan is therefore not a state the device reaches. It comes from a Newton iterate of a long trial step, on the smallest device (Nx = 2) while it is nearly off and its emitter node (10 fF of wire) is held only by its partner. The keep-alive sink does not cause it, because the run at pre 4, where the tail carries 0.51 mA, failed as the run at pre 0 did, where it carries only the 10 uA.
 
 ## Comparison over a whole run
 
@@ -63,7 +89,8 @@ Both sets of figures come from the bench's final measurement, which compares onl
 | before_typ | first deck, Sparse, every node saved, committed blocks with the 8-bit DCC DAC | 32 | 19,158 | 73,458 | 1.44 GB | 4.34 |
 | after_typ | bench/lane.sp, KLU, clock function, blocks as they stood at the run | 32 | 16,885 | 70,234 | 0.23 GB | 3.01 |
 | signoff sim, typ | the same, run by `signoff sim signoff/casel.toml lane --corner typ` | 32 | 16,839 | 70,136 | | 2.89 |
+| signoff sim, typ, 4 ps | bench/lane.sp with the channel at its DC state, 4 ps and trtol 7, codes from the logic at ready | 30.5 | 7,727 | 39,381 | 0.15 GB | 1.76 |
 
 Run after_typ (`python3 bench/lane.py lane`, typ, schematic) carried PRBS7 with no error in 271 compared bits, with a far-end eye of 100.3 mV and 0.62 UI, the first bit 0.548 ns after the load edge and 19.07 pJ/bit. The signoff sim run (folder build/signoff/casel.sim.lane/spec/lane/typ) gave 272 bits, no error, 99.7 mV, 0.61 UI, 0.548 ns and 19.10 pJ/bit. Several blocks had changed since the g runs (bias start-up, clock input and tree, converters, driver, predrivers, mux block, reset chain), so only the g runs compare settings on one circuit.
 
-The lane now costs 2.9 to 3.2 CPU s per simulated bit at typ against 4.3, which misses the 2.0 aimed for. The device evaluation of the TSPC registers at a 2 ps step sets that floor. The step could only grow if the npn13G2 self-heating stopped failing at longer steps, and we have found no setting for that.
+With a 2 ps step the lane cost 2.9 to 3.2 CPU s per simulated bit at typ against 4.3. The device evaluation of the TSPC registers at that step set the floor. The 4 ps step with trtol 7 brings a whole typ run to 1.90 CPU s per bit (w_4p_trtol7_30n) and 1.76 under signoff sim (857 CPU s of ngspice for 30.5 ns, folder build/signoff/casel.sim.lane/spec/lane/typ), under the 2.0 aimed for. The whole lane bench, with its block runs, bring-up and measurement, took 1,064 CPU s and 16 min 52 s of wall time there. Only typ has been run whole with it, and slow_cold and fast only for their first 5 ns.

@@ -33,6 +33,17 @@ The PRBS eye for the comparison with the transistor lane uses bench/measure/eye.
 
 load_to_pad_ui is made from the divider's load phase and one measured delay. The shift registers load the streams that a load edge launches on 8 GHz edge 3 of the next c16 cycle, 16 UI after the c16 edge of the load. The main mux passes E0 from the falling mux clock, 42.5 ps later. The delay from the mux output to the pad is taken from the main tap's driver run (16 to 22 ps, about 17.0 UI in all). The c16 to ck16 and clk320 delays are not in the model, so the figure overstates the transistor latency by them.
 
+## Model and lane benches
+
+bench/lane.py serves both command benches. At the corner it runs these steps, and any step that fails stops the bench with its reason:
+
+1. The two block decks above, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two runs at a time. The parameters are written to blocks/params.json in the run folder.
+2. The clock-path model's own balance code at the deck's 45% bench duty, and the DCD that the model predicts there. The model chooses its FFE codes with that DCD, because the transistor DCD at the logic's code is only known after the logic has run.
+3. The cocotb bring-up (tb/bringup.py): the logic in Icarus around the clock-path model, the model's codes written over the register bus, start set, and dcc_code, ffe_pre, ffe_post, tx_en, ready, error, dac_saturated and the cause read at ready. Then 20 resets at random release phases give latency_spread_ui. A bring-up that ends with ready low, error or dac_saturated set, or tx_en low stops the bench.
+4. A transistor run of the clock path at the logic's dcc_code, whose DCD and the logic's ffe_pre and ffe_post give the statistical eye at 1e-12.
+
+The model bench prints eye_width_ui and latency_spread_ui for its rows, with the codes at ready, the codes the model proposed, both DCDs, the eye height at 1e-12 and cpu_s. The lane bench prints the same figures with the eye under model_eye_width_ui and model_eye_height_mv, runs the transistor deck with the codes at ready, and then takes the model's PRBS7 eye over exactly the bits that its far-end eye compared, with the DCD of the transistor clock-path run. model_error_pct is the difference of the two eye heights as a share of the transistor eye height. Word bit 0 rides on the even stream, which the mux passes while its clock is low, and the model's first slot is a high-half slot, so the DCD changes sign when the first compared bit is even.
+
 ## Limits
 
 - The driver is linear in its tap units and symmetric in the bits. Each tap's pulse is taken at pre 8 and post 22 and scaled.
@@ -52,4 +63,19 @@ The parameters come from `python3 model/blocks.py CORNER --jobs 2` (the command 
 
 The rates are estimates with 0.5 ps rms random jitter and no other noise. The PRBS7 eye has no random jitter. The block runs stay under 5 CPU minutes at every corner. The residual run adds 25 to 35 s, and the code search about 45 s of Python.
 
-The post code sits at or near the top of its range. Maximising the width alone chose pre 11 and post 44 at slow, with 0.627 UI but only 68 mV at 1e-12 (84 mV in the PRBS7 eye), so we changed the measure to the smaller of the two margins. The transistor lane has not been run with these codes.
+The post code sits at or near the top of its range. Maximising the width alone chose pre 11 and post 44 at slow, with 0.627 UI but only 68 mV at 1e-12 (84 mV in the PRBS7 eye), so we changed the measure to the smaller of the two margins.
+
+Both benches were then run at typ through the lane script (`signoff sim signoff/casel.toml model --corner typ` and `... lane --corner typ`, folders build/signoff/casel.sim.model/spec/model/typ and build/signoff/casel.sim.lane/spec/lane/typ, schematic, blocks as they stood in the tree at the run). Both gave the same model figures:
+
+| figure | value |
+|---|---|
+| model's balance code and predicted DCD | 184, -0.045 ps |
+| codes proposed by the model | pre 4, post 44 |
+| codes at ready | dcc_code 185, ffe_pre 4, ffe_post 44, tx_en 1 |
+| DCD of the transistor clock path at code 185 | +0.210 ps |
+| eye width at 1e-12 (model_eye_width row, at least 0.3 UI) | 0.648 UI |
+| eye height at 1e-12 | 100.7 mV |
+| latency spread over 20 resets (latency_repeat row, at most 0) | 0 UI |
+| CPU of the model bench | 240 s (2 min 48 s wall) |
+
+The lane bench's transistor run with those codes compared 276 PRBS7 bits with no error and gave a far-end eye of 128.4 mV and 0.80 UI. The model's PRBS7 eye over the same 276 bits, with the +0.210 ps DCD and no random jitter, was 118.4 mV and 0.80 UI, so model_error_pct was 7.8% against the 20% row. The rates are estimates with 0.5 ps rms random jitter and no other noise, and 276 bits prove no low error rate.
