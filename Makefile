@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typ
 PIP_FLAGS := --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: test lane eye channel ffe vvp signoff clean
+.PHONY: test lane eye channel vvp signoff clean
 
 # PYTHON PACKAGES
 # The stamp is remade whenever the pinned list changes.
@@ -23,11 +23,8 @@ eye: lane
 channel: build/requirements.stamp
 	$(PYTHON) model/channel.py
 
-ffe:
-	$(PYTHON) model/zero_force.py
-
 vvp:
-	bash tools/build_vvp.sh build/word_source.vvp
+	bash tools/build_vvp.sh build/casel_lane_cosim.vvp
 
 signoff:
 	signoff run signoff/casel.toml

@@ -23,9 +23,14 @@ logic-synth:
 	yosys -q -l build/logic/synth/synth.log -p "read_slang --ignore-timing $(LOGIC_SYNTH_SOURCES) --top casel_logic; synth -top casel_logic; stat" > /dev/null
 	@latches=$$(grep -cE '[$$]_DLATCH|[$$]dlatch' build/logic/synth/synth.log); echo "latches = $$latches"; test $$latches -eq 0
 
+# The trace runs with the FFE codes that the model picks at slow, as the model bench does.
 training-trace: $(TRACE_PARAMS)
+	mkdir -p build/logic/trace
+	$(PYTHON) -c 'from model import clockpath, link, parameters; \
+	  params = parameters.read("$(TRACE_PARAMS)"); path = clockpath.ClockPath.from_params(params, 0.45); \
+	  balance = min(range(256), key=lambda code: abs(path.mismatch_ps(code))); \
+	  print(*link.choose_codes(params, path.mismatch_ps(balance)))' > build/logic/trace/codes.txt
 	$(PYTHON) -m tb.bringup --params $(TRACE_PARAMS) --duty 0.45 \
-	  --pre $$($(PYTHON) -c 'import json; print(json.load(open("bench/ffe_codes.json"))["pre"])') \
-	  --post $$($(PYTHON) -c 'import json; print(json.load(open("bench/ffe_codes.json"))["post"])') \
+	  --pre $$(cut -d' ' -f1 build/logic/trace/codes.txt) --post $$(cut -d' ' -f2 build/logic/trace/codes.txt) \
 	  --resets 20 --out build/logic/trace/result.json --folder build/logic/trace/run
 	$(PYTHON) tb/plot_training_trace.py build/logic/trace/result.json doc/training_trace.png --corner slow
