@@ -4,78 +4,86 @@
 * Count the lines with "exceeded" in the log for the operating-area check.
 
 .option warn=1
-.param duty=0.5 tstop=6n
+.param duty=0.5
 .param sweep_codes=0                   $ 1 steps through every code, 0 through code_a, code_b and code_c
 .param code_a=0 code_b=128 code_c=255
-.param dwell=1.5n                      $ at each code; a sweep of every code takes 625p
-.param sweep_start=150p
-.param code_first=0 code_count=256         $ a sweep may cover part of the range, code_first 0 or 128
+.param dwell=1.5n                      $ at each code
+.param sweep_start=4n                  $ first code, after the bias and the DAC have settled
+.param code_first=0 code_count=256     $ a sweep may cover part of the range, code_first 0 or 128
+.param count_down=0                    $ 1 counts down from code_first, which must then be 127
 .param reset_sequence=1                $ 0 stops after the codes
+.param ramp=100p                       $ supply ramp
+.param max_step_ps=1
 .param tper=125p tedge=15p
 .param vamp=0.6                        $ 600 mVppd at the source, 300 mVppd at the pins
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
-.param trel=0.6n                       $ rst_n release
+.param trel=4n                         $ rst_n release in the reset sequence
+.param hold_reset=1                    $ in seconds, keeps rst_n low through the code runs
+.param down={sweep_codes*count_down}
 
 * SUPPLIES AND BIAS
-* The guess for the bias line helps the operating point converge. At fast it still takes
-* source stepping, which costs a few minutes.
-.nodeset v(vbn)=0.6
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-iref vcc iref 100u
+* The run starts from zero and ramps the supplies, as the lane does, and the bias starts itself.
+* No solver finds the operating point of this deck at every corner (KLU fails at typ, Sparse at
+* slow, both with NaN in npn13G2's self-heating), and the ramp needs no guess or forced net.
+vcc vcc 0 pwl(0 0 {ramp} {vcc})
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+iref vcc iref pwl(0 0 {ramp} 100u)
 xbias iref vbn vcc 0 bias
 
 * BENCH CLOCK
-* 15 ps 20-80 edges from 50 ohm on each side.
-vckcm ckcm 0 {vcm}
-vckp sp ckcm pulse({-vamp/2} {vamp/2} 0 {tedge/0.6} {tedge/0.6} {duty*tper-tedge/0.6} {tper})
-vckn sn ckcm pulse({vamp/2} {-vamp/2} 0 {tedge/0.6} {tedge/0.6} {duty*tper-tedge/0.6} {tper})
+* 15 ps 20-80 edges from 50 ohm on each side, running from the end of the ramp. Each side is
+* the sum of a high and a low pulse on the common mode.
+vckcm ckcm 0 pwl(0 0 {ramp} {vcm})
+vckph sp ckpmid pulse(0 {vamp/2} {ramp} {tedge/0.6} {tedge/0.6} {duty*tper-tedge/0.6} {tper})
+vckpl ckpmid ckcm pulse(0 {-vamp/2} {ramp+duty*tper} {tedge/0.6} {tedge/0.6} {(1-duty)*tper-tedge/0.6} {tper})
+vcknh sn cknmid pulse(0 {-vamp/2} {ramp} {tedge/0.6} {tedge/0.6} {duty*tper-tedge/0.6} {tper})
+vcknl cknmid ckcm pulse(0 {vamp/2} {ramp+duty*tper} {tedge/0.6} {tedge/0.6} {(1-duty)*tper-tedge/0.6} {tper})
 rckp sp ckinp 50
 rckn sn ckinn 50
 cpadp ckinp 0 100f                     $ pad and ESD
 cpadn ckinn 0 100f
 
 * DCC CODE
-* The operating point converges at code 128 but not at the ends of the range, so every
-* code line starts at 128 and leaves it at 100 ps. A code line is a list source in series
-* with a counter source, and sweep_codes chooses which of the two moves. The counter's
-* bit k is a square wave of period 2^(k+1) dwell, so the code counts up by one every dwell
-* from code_first.
+* Every code line rises with the supply to code 128 and leaves it for the first code 50 ps
+* before sweep_start. A code line is a list source in series with a counter source, and
+* sweep_codes chooses which of the two moves. The counter's bit k is a square wave of period
+* 2^(k+1) dwell, so the code counts up by one every dwell from code_first. With count_down the
+* counter's low bits are inverted and the code counts down from 127.
 .func bitof(value, k) {floor(value/2**k)-2*floor(value/2**(k+1))}
 .func mid(k) {bitof(128, k)}
 .func listed(k, n) {(1 - sweep_codes)*bitof(n < 1 ? code_a : (n < 2 ? code_b : code_c), k)}
-vc0 c0s c0m pwl(0 {vdd*mid(0)} 100p {vdd*mid(0)} 150p {vdd*listed(0,0)}
+vc0 c0s c0m pwl(0 0 {ramp} {vdd*(mid(0) - down)} {sweep_start - 50p} {vdd*(mid(0) - down)} {sweep_start - 20p} {vdd*listed(0,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(0,0)} {sweep_start + dwell + 10p} {vdd*listed(0,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(0,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(0,2)})
-vc1 c1s c1m pwl(0 {vdd*mid(1)} 100p {vdd*mid(1)} 150p {vdd*listed(1,0)}
+vc1 c1s c1m pwl(0 0 {ramp} {vdd*(mid(1) - down)} {sweep_start - 50p} {vdd*(mid(1) - down)} {sweep_start - 20p} {vdd*listed(1,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(1,0)} {sweep_start + dwell + 10p} {vdd*listed(1,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(1,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(1,2)})
-vc2 c2s c2m pwl(0 {vdd*mid(2)} 100p {vdd*mid(2)} 150p {vdd*listed(2,0)}
+vc2 c2s c2m pwl(0 0 {ramp} {vdd*(mid(2) - down)} {sweep_start - 50p} {vdd*(mid(2) - down)} {sweep_start - 20p} {vdd*listed(2,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(2,0)} {sweep_start + dwell + 10p} {vdd*listed(2,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(2,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(2,2)})
-vc3 c3s c3m pwl(0 {vdd*mid(3)} 100p {vdd*mid(3)} 150p {vdd*listed(3,0)}
+vc3 c3s c3m pwl(0 0 {ramp} {vdd*(mid(3) - down)} {sweep_start - 50p} {vdd*(mid(3) - down)} {sweep_start - 20p} {vdd*listed(3,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(3,0)} {sweep_start + dwell + 10p} {vdd*listed(3,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(3,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(3,2)})
-vc4 c4s c4m pwl(0 {vdd*mid(4)} 100p {vdd*mid(4)} 150p {vdd*listed(4,0)}
+vc4 c4s c4m pwl(0 0 {ramp} {vdd*(mid(4) - down)} {sweep_start - 50p} {vdd*(mid(4) - down)} {sweep_start - 20p} {vdd*listed(4,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(4,0)} {sweep_start + dwell + 10p} {vdd*listed(4,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(4,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(4,2)})
-vc5 c5s c5m pwl(0 {vdd*mid(5)} 100p {vdd*mid(5)} 150p {vdd*listed(5,0)}
+vc5 c5s c5m pwl(0 0 {ramp} {vdd*(mid(5) - down)} {sweep_start - 50p} {vdd*(mid(5) - down)} {sweep_start - 20p} {vdd*listed(5,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(5,0)} {sweep_start + dwell + 10p} {vdd*listed(5,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(5,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(5,2)})
-vc6 c6s c6m pwl(0 {vdd*mid(6)} 100p {vdd*mid(6)} 150p {vdd*listed(6,0)}
+vc6 c6s c6m pwl(0 0 {ramp} {vdd*(mid(6) - down)} {sweep_start - 50p} {vdd*(mid(6) - down)} {sweep_start - 20p} {vdd*listed(6,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(6,0)} {sweep_start + dwell + 10p} {vdd*listed(6,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(6,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(6,2)})
-vc7 c7s c7m pwl(0 {vdd*mid(7)} 100p {vdd*mid(7)} 150p {vdd*listed(7,0)}
+vc7 c7s c7m pwl(0 0 {ramp} {vdd*(mid(7))} {sweep_start - 50p} {vdd*(mid(7))} {sweep_start - 20p} {vdd*listed(7,0)}
 + {sweep_start + dwell - 10p} {vdd*listed(7,0)} {sweep_start + dwell + 10p} {vdd*listed(7,1)}
 + {sweep_start + 2*dwell - 10p} {vdd*listed(7,1)} {sweep_start + 2*dwell + 10p} {vdd*listed(7,2)})
-vk0 c0m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 1*dwell - 10p} 20p 20p {1*dwell - 20p} {2*dwell})
-vk1 c1m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 2*dwell - 10p} 20p 20p {2*dwell - 20p} {4*dwell})
-vk2 c2m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 4*dwell - 10p} 20p 20p {4*dwell - 20p} {8*dwell})
-vk3 c3m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 8*dwell - 10p} 20p 20p {8*dwell - 20p} {16*dwell})
-vk4 c4m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 16*dwell - 10p} 20p 20p {16*dwell - 20p} {32*dwell})
-vk5 c5m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 32*dwell - 10p} 20p 20p {32*dwell - 20p} {64*dwell})
-vk6 c6m 0 pulse(0 {vdd*sweep_codes} {sweep_start + 64*dwell - 10p} 20p 20p {64*dwell - 20p} {128*dwell})
-vk7 c7m 0 pulse(0 {vdd*sweep_codes} {sweep_start + (128 - code_first)*dwell - 10p} 20p 20p {128*dwell - 20p} {256*dwell})
+vk0 c0m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 1*dwell - 10p} 20p 20p {1*dwell - 20p} {2*dwell})
+vk1 c1m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 2*dwell - 10p} 20p 20p {2*dwell - 20p} {4*dwell})
+vk2 c2m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 4*dwell - 10p} 20p 20p {4*dwell - 20p} {8*dwell})
+vk3 c3m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 8*dwell - 10p} 20p 20p {8*dwell - 20p} {16*dwell})
+vk4 c4m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 16*dwell - 10p} 20p 20p {16*dwell - 20p} {32*dwell})
+vk5 c5m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 32*dwell - 10p} 20p 20p {32*dwell - 20p} {64*dwell})
+vk6 c6m 0 pulse({vdd*down} {vdd*(sweep_codes - down)} {sweep_start + 64*dwell - 10p} 20p 20p {64*dwell - 20p} {128*dwell})
+vk7 c7m 0 pulse(0 {vdd*(sweep_codes - down)} {sweep_start + (128 - code_first)*dwell - 10p} 20p 20p {128*dwell - 20p} {256*dwell})
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
@@ -86,7 +94,9 @@ rc6 c6s c6 1k
 rc7 c7s c7 1k
 
 * CHIP RESET
-vrst rsts 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
+* rst_n holds the dividers through the code runs, so that their five-period load pattern on the
+* clock tree does not reach the two periods that each code is read over.
+vrst rsts 0 pwl(0 0 {trel + hold_reset} 0 {trel + hold_reset + 50p} {vdd})
 rrst rsts rst_n 200
 
 * CLOCK PATH
@@ -185,8 +195,8 @@ cwck16l ck16l 0 30f
 cwck16b ck16b 0 5f
 
 .csparam sweep_codes={sweep_codes} code_a={code_a} code_b={code_b} code_c={code_c}
-.csparam dwell={dwell} sweep_start={sweep_start} reset_sequence={reset_sequence}
-.csparam code_first={code_first} code_count={code_count}
+.csparam dwell={dwell} sweep_start={sweep_start} reset_sequence={reset_sequence} max_step_ps={max_step_ps}
+.csparam code_first={code_first} code_count={code_count} count_down={count_down} trel={trel}
 .control
 set wr_singlescale
 let ui = 125e-12
@@ -205,12 +215,16 @@ else
   let count = 3
 end
 let stop_time = start_time + count * dwell_time + 2 * ui
-tran 1p $&stop_time 0 1p
+let max_step = max_step_ps * 1e-12
+tran 1p $&stop_time 0 $&max_step uic
 let dm = v(ckmuxp)-v(ckmuxn)
 let n = 0
 while n lt count
   if sweep_codes
     let code = code_first + n
+    if count_down
+      let code = code_first - n
+    end
   else
     if n eq 0
       let code = code_a
@@ -261,10 +275,13 @@ alterparam sweep_codes=0
 alterparam code_a=128
 alterparam code_b=128
 alterparam code_c=128
+alterparam hold_reset=0
 reset
-tran 0.25p 5n
+let reset_stop = trel + 4.4e-9
+tran 0.25p $&reset_stop uic
 let dm = v(ckmuxp)-v(ckmuxn)
-meas tran tr1 when dm=0 rise=12
+let reset_start = trel - 0.4e-9
+meas tran tr1 when dm=0 rise=1 td=$&reset_start
 meas tran tf1 when dm=0 fall=1 td=$&tr1
 meas tran tr2 when dm=0 rise=1 td=$&tf1
 let high = (tf1-tr1)*1e12
@@ -276,9 +293,9 @@ echo "code 128 after reset high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch
 * The mux block's latches see lck, the shift registers' flops see cksr.
 let dl = v(lckp)-v(lckn)
 let ds = v(cksrp)-v(cksrn)
-meas tran tl when dl=0 rise=12
+meas tran tl when dl=0 rise=1 td=$&reset_start
 meas tran ts when ds=0 rise=1 td=$&tl
-meas tran tm when dm=0 rise=12
+meas tran tm when dm=0 rise=1 td=$&reset_start
 let skew_latch = (ts-tl)*1e12
 let skew_tree = (ts-tm)*1e12
 let mux_buffer = (tl-tm)*1e12

@@ -46,8 +46,13 @@ Vpost3 post3 0 0
 Vpost4 post4 0 0
 Vpost5 post5 0 0
 
+* ENABLE
+* high from 1 kohm, as the logic holds tx_en at ready
+Vtxen tx_ens 0 {vdd}
+Rtxen tx_ens tx_en 1k
+
 * DRIVER
-Xdriver mainp mainn prep pren postp postn pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 padp padn vbn vcc vdd 0 driver
+Xdriver mainp mainn prep pren postp postn pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 tx_en padp padn vbn vcc vdd 0 driver
 
 * PADS AND PACKAGE
 Xpadp padp vcc 0 pad
@@ -130,6 +135,20 @@ meas tran settledhigh avg differential from=0.40n to=0.59n
 meas tran settledlow avg differential from=0.90n to=1.09n
 let swing = (settledhigh - settledlow) * 1000
 echo swing_mvppd = $&swing
+
+* DRIVER DISABLED
+* With tx_en low the pads rest at vcc, with only the keep-alive sinks' few microamps in the loads.
+alter @vtxen[dc] = 0
+tran 1p 1.25n 0 2p
+let differential = v(padp) - v(padn)
+let drop = @vcc[dc] - (v(padp) + v(padn)) / 2
+meas tran disabledhigh avg differential from=0.40n to=0.59n
+meas tran disabledlow avg differential from=0.90n to=1.09n
+meas tran disableddrop avg drop from=0.40n to=1.09n
+let disabled_swing = (disabledhigh - disabledlow) * 1000
+let disabled_drop = disableddrop * 1000
+echo disabled_swing_mvppd = $&disabled_swing
+echo disabled_pad_drop_mv = $&disabled_drop
 .endc
 
 .end

@@ -57,6 +57,8 @@ rpost2 post2s post2 1k
 rpost3 post3s post3 1k
 rpost4 post4s post4 1k
 rpost5 post5s post5 1k
+vtxen tx_ens 0 {vdd}                    $ the driver enabled, as at ready
+rtxen tx_ens tx_en 1k
 
 * PREDRIVERS AND DRIVER
 xpdmain mainp mainn dmainp dmainn vbn vcc 0 predriver
@@ -69,7 +71,7 @@ cwdpren dpren 0 20f
 cwdpostp dpostp 0 20f
 cwdpostn dpostn 0 20f
 xdriver dmainp dmainn dprep dpren dpostp dpostn pre0 pre1 pre2 pre3
-+ post0 post1 post2 post3 post4 post5 padp padn vbn vcc vdd 0 driver
++ post0 post1 post2 post3 post4 post5 tx_en padp padn vbn vcc vdd 0 driver
 xpadp padp vcc 0 pad
 xpadn padn vcc 0 pad
 

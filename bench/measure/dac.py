@@ -62,3 +62,31 @@ def sweep_figures(codes, mismatch, settle):
         smallest_step=float(np.min(steps)),
         largest_settle=float(np.max(np.abs(settle))),
     )
+
+
+@dataclass
+class EndFigures:
+    low_end: float
+    centre: float
+    high_end: float
+    reach: float
+    largest_settle: float
+
+
+def end_figures(codes, mismatch, settle):
+    """Codes 0, 128 and 255 of an end-point run; reach is the smaller of the two ends' distance from zero."""
+    found = {}
+    for code, value, late in zip(codes, mismatch, settle):
+        if code in found:
+            raise ValueError(f"code {code} appears twice")
+        found[int(code)] = (float(value), float(late))
+    if sorted(found) != [0, 128, 255]:
+        raise ValueError(f"an end-point run holds codes 0, 128 and 255, not {sorted(found)}")
+    low, centre, high = (found[code][0] for code in (0, 128, 255))
+    return EndFigures(
+        low_end=low,
+        centre=centre,
+        high_end=high,
+        reach=min(-low, high),
+        largest_settle=max(abs(found[code][1]) for code in found),
+    )
