@@ -1,12 +1,13 @@
 .subckt cml_to_cmos inp inn out outb vbn vcc vdd vss
 
 * LEVEL SHIFT
-* A follower and a 2.5 kohm drop bring the C-level pair to about 0.8 V common mode.
+* A follower and a 1.7 kohm drop bring the C-level pair to about 0.95 V common mode at typ, which
+* keeps the comparator tails out of triode at slow_cold.
 * The bypass capacitors carry the edges past the drop resistors.
 xqfp vcc inp ep vss npn13G2 Nx=1   $ 0.3 mA follower
 xqfn vcc inn en vss npn13G2 Nx=1   $ 0.3 mA follower
-xrsp ep xp vss rppd w=1u l=9.46u   $ 2.5 kohm, 0.75 V drop at 0.3 mA
-xrsn en xn vss rppd w=1u l=9.46u   $ 2.5 kohm
+xrsp ep xp vss rppd w=1u l=6.43u   $ 1.7 kohm, 0.51 V drop at 0.3 mA
+xrsn en xn vss rppd w=1u l=6.43u   $ 1.7 kohm
 xcsp ep xp cap_cmim w=6u l=6u   $ 55 fF against about 8 fF at the pair gates
 xcsn en xn cap_cmim w=6u l=6u   $ 55 fF
 xmsp xp vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2   $ 0.3 mA
