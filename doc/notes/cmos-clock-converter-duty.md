@@ -26,4 +26,4 @@ keep their current. ck16 is high for 281 to 317 ps at every locked and crossed c
 all ten corners, against 194 to 502 ps before, which also moves the shift registers' load
 window. With the new level shift the lane at slow_cold compares 276 PRBS7 bits with no error
 (`signoff sim signoff/casel.toml lane --corner slow_cold`, schematic, eye 124.8 mVppd and
-0.808 UI), and clk320's rising edges follow ck16's by a steady delay.
+0.808 UI), and clk320's rising edges come every 3.125 ns to within 1 ps from the first one.
