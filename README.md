@@ -5,77 +5,103 @@ a particle-detector front end. It takes ten 8b/10b characters as a 100-bit word 
 drives 1 m of 100 ohm twinax. The data path is a dual-phase serialiser carried to HBT CML: ten
 sg13_lv TSPC 5:1 registers, two npn13G2 5-bit shift registers on the 8 GHz half-rate clock, and a
 mux block of four latches and three 2:1 muxes that gives the pre, main and post streams of the
-driver. The 8 GHz clock comes from outside, and a skew buffer with a 7-bit current DAC sets its
-duty cycle.
+driver. The 8 GHz clock comes from outside, and a skew buffer with an 8-bit current DAC, set by
+the logic's duty-cycle loop, corrects its duty cycle.
 
 ```
- word50 ──► 10 x TSPC 5:1 ──► 10 x CMOS-to-CML ──► 2 x CML SR5 ──E0,O0,En──► MUX BLOCK ──pre/main/post──► 3 predrivers ──► DRIVER ──► pad ► 1 nH ► twinax ► 1 nH ► RX
- (logic, 320 MHz)  1.6 Gb/s, 1.2 V       2.5 V           8 Gb/s                 4 latches, 3 muxes              128 x 0.125 mA, rsil 55 ohm
-     ▲ clk320, clk160    ▲ ck16, ld320                    ▲ ld, ck8 (SR)         ▲ ck8 (mux, leads by 20 ps)
- CMOS ÷2 ◄── CMOS ÷5 ◄── CML-to-CMOS ◄── HBT ÷5 ◄────── CLOCK TREE ◄── DCC skew buffer + 7-bit DAC ◄── clock input ◄── ckin 8 GHz
-                  reset chain: rst_n released on 8 GHz, then 1.6 GHz, then 320 MHz
+ tx_data ──► LOGIC: 8b/10b, PRBS7/15, gearbox ──word50──► 10 x TSPC 5:1 ──► 10 x CMOS-to-CML ──► 2 x CML SR5 ──E0,O0,En──► MUX BLOCK ──pre/main/post──► 3 predrivers ──► DRIVER ──► pad ► 1 nH ► twinax ► 1 nH ► RX
+  (clk160, clk320, reg_clk)        ▲ dcc_code, ffe_pre/post, tx_en     1.6 Gb/s, 1.2 V      2.5 V       8 Gb/s                 4 latches, 3 muxes              128 x 0.125 mA, rsil 55 ohm
+            ▲ clk320, clk160                      ▲ ck16, ld320                           ▲ ld, ck8 (SR)         ▲ ck8 (mux, leads by 20 ps)
+ CMOS ÷2 ◄── CMOS ÷5 ◄── CML-to-CMOS ◄── HBT ÷5 ◄────── CLOCK TREE ◄── DCC skew buffer + 8-bit DAC ◄── clock input ◄── ckin 8 GHz
+                  reset chain: rst_n released on 8 GHz, then 1.6 GHz, then 320 MHz (rst_lane_n)
 ```
 
-The blocks, their ports and signal levels are in doc/blocks.md, the review of the plan in
-doc/design_review.rst and the design notes in doc/notes/.
+The blocks, their ports and signal levels are in doc/blocks.md, the logic in doc/logic.md, the
+pins and results in doc/datasheet.md, the review of the plan in doc/design_review.rst and the
+design notes in doc/notes/.
+
+## How the lane is checked
+
+Every bench runs at the typical, slow, slow_cold and fast corners of the specification.
+
+- The model bench runs the blocks as transistors (pulse responses of the three taps through the
+  predrivers, driver, pads, package, channel and receiver, and the DCC buffer's skew against
+  code), builds the statistical eye at 1e-12 with 0.5 ps rms random jitter in model/, picks the
+  FFE codes that maximise it, and then brings the logic up in Icarus around that model: the
+  two duty-cycle searches, the host's code writes, the start bit and ready. The detector in the
+  model is still the architecture's RC average, because the transistor detector comes later.
+- The lane bench does the same and then runs the whole transistor lane (bench/lane.sp, a plain
+  ngspice deck) with dcc_code, ffe_pre, ffe_post and tx_en taken from the logic's outputs at
+  ready in that run, a 45% duty bench clock from 50 ohm, the logic's word path in d_cosim and a
+  supply ramp from zero. It counts PRBS7 bits at the far-end pins and compares the transistor
+  eye with the model's.
+- The driver bench sweeps every post code, and the logic bench runs the cocotb cases of the
+  logic (bring-up, searches, watchdog, encoder, PRBS, registers, resets).
 
 ## Results
 
-All figures come from the schematic (transistors, no layout extracted), with the FFE codes fixed
-at pre 11 and post 33 by model/zero_force.py and dcc_code at 64. Typ and slow lane figures and
-all driver and channel figures are from `signoff run signoff/casel.toml` on a clean clone
-(2026-12-20). The lane at fast and slow_cold timed out in that run and comes from hand runs of
-bench/lane.py the same day, with reset released at 2 ns instead of 4 ns, so 352 bits were
-compared there against 320. No row comes from the model or an extracted layout yet.
+Every figure below comes from one clean-clone run of .ci/run on commit c02b291 (2026-12-20,
+`signoff run signoff/casel.toml`, verdict SIGNOFF OPEN with only the pending rows failing). The
+source column says what made each figure: the schematic means transistors with no layout
+extracted, the model means the NumPy link model built from transistor block runs of the same
+CI run.
 
-| row | limit | typ | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 53 | 0 |
-| bits compared | at least 254 | 320 | 320 | 342 | 352 |
-| far-end eye height (mVppd) | at least 70 at slow and slow_cold | 108 | 101 | closed | 99 |
-| far-end eye width (UI) | at least 0.45 at slow and slow_cold | 0.75 | 0.71 | 0 | 0.75 |
-| first bit after the load edge (ns) | at most 2.0 (stretch 1.5) | 0.43 | 0.26 | not measured | 0.54 |
-| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.6 | 16.5 | 16.5 | 20.9 |
-| lane operating-area warnings over the PRBS run | 0 | 0 | 0 | 0 to 19 ns | 0 |
-| launch swing, FFE off (mVppd) | at least 650 | 939 | 981 | 903 | 865 |
-| de-emphasis at post code 44 (dB) | at least 9 | 10.09 | 10.09 | 10.08 | 10.11 |
-| largest de-emphasis step (dB) | at most 1.0 | 0.42 | 0.41 | 0.41 | 0.42 |
-| de-emphasis at code 0 (dB) | at most 0.1 | 0.010 | 0.011 | 0.009 | 0.011 |
-| de-emphasis reversals | 0 | 0 | 0 | 0 | 0 |
-| driver operating-area warnings | 0 | 0 | 0 | 0 | 0 |
-| twinax loss at 8 GHz, macromodel (dB) | 13.8 to 14.2 | 14.00 | | | |
+| row | limit | typ | slow | slow_cold | fast | source |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 0 | 0 | schematic, bench lane |
+| PRBS7 bits compared | at least 254 | 276 | 276 | 276 | 277 | schematic, bench lane |
+| far-end eye height (mVppd) | at least 70 at slow | 126.8 | 123.2 | 124.8 | 123.5 | schematic, bench lane |
+| far-end eye width (UI) | at least 0.45 at slow | 0.800 | 0.768 | 0.808 | 0.816 | schematic, bench lane |
+| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.555 | 0.400 | 0.416 | 0.657 | schematic, bench lane |
+| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.84 | 16.90 | 16.41 | 20.75 | schematic, bench lane |
+| lane operating-area warnings after the supply ramp | 0 | 0 | 0 | 0 | 0 | schematic, bench lane |
+| codes at ready: dcc_code, ffe_pre, ffe_post | | 184, 5, 43 | 178, 6, 44 | 178, 5, 41 | 186, 6, 39 | logic around the model, bench lane |
+| model eye width at 1e-12 (UI) | at least 0.3 | 0.647 | 0.635 | 0.633 | 0.634 | model, bench model |
+| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench model |
+| model against transistor PRBS7 eye height (%) | at most 20 | 7.9 | 6.8 | 8.9 | 8.7 | model and schematic, bench lane |
+| lane CPU per simulated bit (s) | | 1.22 | 1.14 | 1.38 | 1.42 | bench lane |
+| launch swing, FFE off (mVppd) | at least 650 | 830 | 898 | 766 | 743 | schematic, bench driver |
+| de-emphasis at post code 44 (dB) | at least 9 | 10.15 | 10.15 | 10.15 | 10.15 | schematic, bench driver |
+| largest de-emphasis step (dB) | at most 1.0 | 0.425 | 0.424 | 0.425 | 0.426 | schematic, bench driver |
+| de-emphasis at code 0 (dB) | at most 0.1 | 0.015 | 0.020 | 0.016 | 0.016 | schematic, bench driver |
+| de-emphasis reversals | 0 | 0 | 0 | 0 | 0 | schematic, bench driver |
+| driver operating-area warnings | 0 | 0 | 0 | 0 | 0 | schematic, bench driver |
+| swing with tx_en low (mVppd) | | -1.5 | -1.8 | -1.4 | -1.3 | schematic, bench driver |
+| twinax loss at 8 GHz (dB) | 13.8 to 14.2 | 14.00 | | | | macromodel, bench channel |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
 
-The slow_cold warning count is from a 19 ns hand run with reset released at 4 ns, as the bench now does. The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The lane at
-slow_cold makes errors because the shift registers load while the TSPC streams change
-(doc/notes/lane-slow-cold-errors.md). The lane costs about 4.3 CPU seconds per simulated bit at
-typ, against the plan's 1 second, and a whole CI run takes about 55 minutes on 8 cores.
+The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The
+far-end eye rows are met on the schematic; the specification binds them with the mux block
+extracted, which waits for its layout. The duty-cycle loop is closed around the model only, so
+dcc_ui_mismatch, dcc_ui_mismatch_samples and detector_error wait for the transistor detector and
+clock-path bench, and the flow rows for the logic's OpenROAD flow (signoff/pending).
 
-The far-end eye at typ (doc/eye_typ.png, from a hand run of bench/lane.py at typ with reset
-released at 2 ns, plotted by bench/plot_eye.py):
+The whole .ci/run took 29.0 minutes of wall time on the 8-core machine while four SR load runs
+and four start-up runs shared its cores; the lane, the longest bench, took 761 to 882 CPU
+seconds a corner.
+
+The far-end eye at typ from the same run's lane (doc/eye_typ.png, `make eye`, schematic), and
+the duty-cycle training of the logic around the model at slow (doc/training_trace.png,
+`make training-trace`, model):
 
 ![far-end eye at typ](doc/eye_typ.png)
 
-The twinax macromodel's loss (doc/channel_loss.png, from model/channel.py):
-
-![twinax loss](doc/channel_loss.png)
-
-
-Every row of the specification is held by the sign-off configuration signoff/casel.toml. The rows
-not met yet, and every part of the specification not built yet, are listed in signoff/pending,
-which CI prints.
+![duty-cycle training at slow](doc/training_trace.png)
 
 ## Tools
 
 The project needs ngspice 45 with its Icarus shim (d_cosim), Icarus Verilog, Python 3.11 with
-numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, the IHP SG13G2 kit under $PDK_ROOT, and
-`signoff`, the sign-off command of this machine. `signoff run signoff/casel.toml` runs every bench
-at the typical, slow, slow_cold and fast corners and holds each figure to the specification. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is on the pending list.
+the packages pinned in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, cocotb, pytest),
+the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine.
+`signoff run signoff/casel.toml` runs every bench at every corner and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that all that failed is on the pending list, signoff/pending, which CI prints. That list
+also holds every part of the specification not built yet.
 
 ## Commands
 
-Run the transistor lane at the typical corner and plot its far-end eye (doc/eye_typ.png):
+Run the transistor lane at the typical corner, with its model and logic bring-up, and plot its
+far-end eye (doc/eye_typ.png):
 
     make eye
 
@@ -83,6 +109,8 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, `make channel` regenerates the twinax macromodel and its
-loss plot, `make ffe` the zero-forcing FFE codes, and `make skew-sweep` the SR-to-mux clock skew
-sweep at fast and slow_cold (results in doc/skew_sweep.md).
+Both install the pinned Python packages first. `make signoff` runs the whole sign-off,
+`make model-params` remakes the model's committed block parameters, `make bathtub` the
+model's bathtub at slow (doc/bathtub_slow.png), `make converter-duty` the clock converter table,
+`make srload` the SR load window, `make startup-corners` the start-up runs and `make skew-sweep`
+the SR-to-mux clock skew sweep.
