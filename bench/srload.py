@@ -2,6 +2,7 @@
 """Setup and hold of the SR load against the converted streams, by a fixed-count search of load_shift."""
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure import soa, srload  # noqa: E402
-from bench.measure.waveform import WaveformError, read_wrdata  # noqa: E402
+from bench.measure.waveform import WaveformError  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
 BUILD = ROOT / "build" / "srload"
@@ -24,6 +25,7 @@ CROSSED = [
 ]
 TARGET_PS = 100
 SETTLE = 5e-9  # bench/srload.sp's settle; warnings before it belong to the start from zero
+LARGEST_STEP = "2p"  # bench/srload.sp's tmax
 STEPS = {"locked": 2, "crossed": 0}  # search runs on each side; crossed corners run once
 PAST_CROSSING = 30  # ps; a load this far past the last stream crossing cannot take the right bit
 FIRST_PROBE = 30    # ps inside the raw distance, and never under the target
@@ -37,10 +39,17 @@ def cell_path(cell):
     return ROOT / "spice" / f"{cell}.sp"
 
 
-ATTEMPTS = [(False, None, None), (True, None, None), (True, "1n", None), (True, "1n", "2p")]  # gear, ramp, largest step
+ATTEMPTS = [(False, None), (True, None), (True, "1n")]  # gear, supply ramp
+STOPPED = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with ([^:\s]+)")
 
 
-def deck_text(shift_ps, gear=False, ramp=None, step=None):
+class RunFailed(SystemExit):
+    def __init__(self, message, attempts):
+        super().__init__(message)
+        self.attempts = attempts
+
+
+def deck_text(shift_ps, gear=False, ramp=None):
     lines = ["CASEL SR load window", ".include header.spice"]
     if gear:
         # A run that stops with "timestep too small" is run again with gear, then with a
@@ -50,9 +59,17 @@ def deck_text(shift_ps, gear=False, ramp=None, step=None):
     lines += [f".param load_shift={shift_ps}p", f".include {ROOT / 'bench' / 'srload.sp'}"]
     if ramp:
         lines.append(f".param ramp={ramp}")
-    if step:
-        lines.append(f".param tmax={step}")
     return "\n".join(lines + [".end"]) + "\n"
+
+
+def spaced(value):
+    """2p as 2 ps, 1n as 1 ns."""
+    return f"{value[:-1]} {value[-1]}s"
+
+
+def attempt_text(attempt):
+    return (f"{attempt['integration']}, {spaced(attempt['largest_step'])} largest step, "
+            f"{spaced(attempt['supply_ramp'])} supply ramp: {attempt['outcome']}")
 
 
 def corner_supply(corner):
@@ -60,14 +77,26 @@ def corner_supply(corner):
     return float(entry["vdd"])
 
 
-def simulate(folder, shift_ps, gear, ramp, step):
-    (folder / "deck.sp").write_text(deck_text(shift_ps, gear, ramp, step))
+def simulate(folder, shift_ps, gear, ramp, number):
+    (folder / "deck.sp").write_text(deck_text(shift_ps, gear, ramp))
+    (folder / "srload.txt").unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
+    (folder / f"attempt{number}.log").write_text(log)
     return result, log, cpu
+
+
+def outcome(result, log, folder):
+    if result.returncode == 0 and (folder / "srload.txt").exists():
+        return "finished"
+    stops = STOPPED.findall(log)
+    if stops:
+        time, device = stops[-1]
+        return f"timestep too small at {float(time) * 1e9:.4g} ns, {device}"
+    return f"ngspice exit {result.returncode}"
 
 
 def run(folder, corner, shift_ps):
@@ -76,17 +105,26 @@ def run(folder, corner, shift_ps):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
     (folder / "header.spice").write_text(prepare_run.header(prepare_run.corner(corner), kit))
-    for gear, ramp, step in ATTEMPTS:
-        result, log, cpu = simulate(folder, shift_ps, gear, ramp, step)
+    for old in folder.glob("attempt*.log"):
+        old.unlink()
+    attempts = []
+    for number, (gear, ramp) in enumerate(ATTEMPTS, 1):
+        versions = schematic_versions()
+        result, log, cpu = simulate(folder, shift_ps, gear, ramp, number)
+        attempts.append({"integration": "gear" if gear else "trapezoidal", "supply_ramp": ramp or "100p",
+                         "largest_step": LARGEST_STEP, "outcome": outcome(result, log, folder),
+                         "log": str(folder / f"attempt{number}.log")})
         if result.returncode == 0 or "Timestep too small" not in log:
             break
-    if result.returncode != 0 or not (folder / "srload.txt").exists():
-        trouble = [line.split("trouble with ")[-1].split(":")[0] for line in log.splitlines() if "trouble with" in line]
-        cause = f", timestep too small at {trouble[-1]}" if trouble else ""
-        raise SystemExit(f"ngspice failed at {corner}, shift {shift_ps} ps{cause} (exit {result.returncode}); "
-                         f"see {folder / 'deck.log'}")
+    # ngspice reads the cells when it starts, so a cell that changed during the run leaves its
+    # version in doubt and the run is not used.
+    if schematic_versions() != versions:
+        raise SystemExit(f"a schematic changed during the run at {corner}, shift {shift_ps} ps: rerun make srload")
+    if attempts[-1]["outcome"] != "finished":
+        raise RunFailed(f"ngspice failed at {corner}, shift {shift_ps} ps, in {len(attempts)} attempts ("
+                        + "; ".join(attempt_text(attempt) for attempt in attempts) + ")", attempts)
     try:
-        columns = read_wrdata(folder / "srload.txt", COLUMNS)
+        columns = srload.read_run(folder / "srload.txt", COLUMNS)
         settled = columns["time"] >= SETTLE
         columns = {name: values[settled] for name, values in columns.items()}
         check, (delay_min, delay_max), (raw_before, raw_after) = srload.measure(
@@ -99,7 +137,7 @@ def run(folder, corner, shift_ps):
     figures = {
         "corner": corner,
         "shift_ps": shift_ps,
-        "schematics": schematic_versions(),
+        "schematics": versions,
         "loads_compared": check.loads_compared,
         "bits_compared": check.bits_compared,
         "wrong_bits": check.wrong_bits,
@@ -114,7 +152,9 @@ def run(folder, corner, shift_ps):
         "soa_warnings": warnings,
         "integration": "gear" if gear else "trapezoidal",
         "supply_ramp": ramp or "100p",
-        "largest_step": step or "10p",
+        "largest_step": LARGEST_STEP,
+        "attempts": attempts,
+        "bench_version": bench_version(),
         "bench": "capacitive mux load",
         "vbn_start_mv": vbn_start * 1e3,
         "vbn_end_mv": vbn_end * 1e3,
@@ -133,6 +173,14 @@ def schematic_versions():
             raise SystemExit(f"cannot read {cell_path(cell)}")
         names[cell] = result.stdout.strip()[:10]
     return names
+
+
+def bench_version():
+    result = subprocess.run(["git", "hash-object", str(ROOT / "bench" / "srload.sp")], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit("cannot read bench/srload.sp")
+    return result.stdout.strip()[:10]
 
 
 def logged_value(log, name):
@@ -158,7 +206,7 @@ def passes(figures):
 def search(corner):
     """Centre run, then STEPS runs on each side; the margin is the largest passing shift."""
     folder = BUILD / corner
-    runs = []
+    runs, unfinished = [], []
 
     def probe(shift_ps):
         place = folder / f"shift{shift_ps:+d}"
@@ -167,7 +215,7 @@ def search(corner):
         decks = [deck_text(shift_ps, *attempt) for attempt in ATTEMPTS]
         if kept.exists() and (place / "deck.sp").exists() and (place / "deck.sp").read_text() in decks:
             figures = json.loads(kept.read_text())
-            if figures.get("schematics") != schematic_versions():
+            if figures.get("schematics") != schematic_versions() or figures.get("bench_version") != bench_version():
                 figures = None
         if figures is None:
             figures = run(place, corner, shift_ps)
@@ -179,7 +227,7 @@ def search(corner):
         centre_passes = probe(0)
     except SystemExit as error:
         # A centre run that cannot finish is kept as a failed row, never as a pass.
-        result = {"corner": corner, "failed": str(error), "runs": []}
+        result = {"corner": corner, "failed": str(error), "attempts": getattr(error, "attempts", []), "runs": []}
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "search.json").write_text(json.dumps(result, indent=1) + "\n")
         print(f"{corner}: {error}", flush=True)
@@ -193,19 +241,29 @@ def search(corner):
         if steps(corner) == 0:
             sides[side] = {"margin_ps": None, "failing_ps": None, "bound": "not swept"}
             continue
-        low, high, tested_high = 0, int(round(raw)) + PAST_CROSSING, False
+        low, high, tested_high, stopped = 0, int(round(raw)) + PAST_CROSSING, False, None
         for step in range(steps(corner)):
             first = max(int(round(raw)) - FIRST_PROBE, TARGET_PS)
             shift = first if step == 0 and first < high else (low + high) // 2
             if shift <= low or shift >= high:
                 break
-            if probe(sign * shift):
+            try:
+                passed = probe(sign * shift)
+            except SystemExit as error:
+                # A side run that cannot finish or be measured ends that side's search, and the
+                # row shows it as a miss.
+                unfinished.append({"shift_ps": sign * shift, "failed": str(error),
+                                   "attempts": getattr(error, "attempts", [])})
+                print(f"{corner}: {error}", flush=True)
+                stopped = sign * shift
+                break
+            if passed:
                 low = shift
             else:
                 high, tested_high = shift, True
         sides[side] = {"margin_ps": low, "failing_ps": high if tested_high else None,
-                       "bound": "found" if tested_high else "lower bound"}
-    result = {"corner": corner, "centre": centre, "sides": sides, "runs": runs}
+                       "bound": "found" if tested_high else "lower bound", "unfinished_ps": stopped}
+    result = {"corner": corner, "centre": centre, "sides": sides, "runs": runs, "unfinished": unfinished}
     (folder / "search.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -225,6 +283,26 @@ def margin_text(side):
     return text
 
 
+def settings_note(result):
+    """The runs of the row that needed a retry, grouped by the attempt that finished."""
+    groups = {}
+    for run_figures in result["runs"]:
+        attempts = run_figures.get("attempts", [])
+        if len(attempts) > 1:
+            last = attempts[-1]
+            setting = f"{last['integration']} and a {spaced(last['supply_ramp'])} ramp at attempt {len(attempts)}"
+            groups.setdefault(setting, []).append(f"{run_figures['shift_ps']:+d}")
+    return [f"shift{'s' if len(shifts) > 1 else ''} {', '.join(shifts)} ps finished with {setting}"
+            for setting, shifts in groups.items()]
+
+
+def unfinished_text(entry):
+    attempts = entry.get("attempts", [])
+    if not attempts:
+        return entry["failed"]
+    return "; ".join(f"attempt {number}, {attempt_text(attempt)}" for number, attempt in enumerate(attempts, 1))
+
+
 def table(corners):
     """doc/srload_window.md from the searches of every corner; a miss is written down and counted."""
     results = []
@@ -233,18 +311,21 @@ def table(corners):
         if not path.exists():
             raise SystemExit(f"no search for {corner}: run make srload")
         results.append(json.loads(path.read_text()))
-    schematics = {}
+    schematics, benches = {}, set()
     for run_figures in (run for result in results for run in result["runs"]):
         for cell, name in run_figures["schematics"].items():
             if schematics.setdefault(cell, name) != name:
                 raise SystemExit(f"the runs used different versions of spice/{cell}.sp: rerun make srload")
+        benches.add(run_figures.get("bench_version", "unknown"))
+    if len(benches) > 1:
+        raise SystemExit("the runs used different versions of bench/srload.sp: rerun make srload")
     first = sorted({result["corner"] for result in results for run in result["runs"] if run.get("bench") != "capacitive mux load"})
     example = ""
     for result in results:
         if "failed" in result:
             continue
         hold, raw = result["sides"]["hold"], result["centre"]["raw_hold_ps"]
-        if hold["margin_ps"] is not None and hold["margin_ps"] > raw:
+        if hold["margin_ps"] is not None and hold["margin_ps"] > round(raw):
             example = (f" (at {result['corner']} the registers still load right {hold['margin_ps']} ps late with "
                        f"{raw:.0f} ps of raw distance)")
             break
@@ -264,8 +345,8 @@ def table(corners):
         "word (at least five loads, fifty bits) with the stream bit that the load phase intends.",
         "",
         f"Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/CORNER/shiftN, N the "
-        f"load shift in ps). At a locked corner a centre run is followed by up to {STEPS['locked']} runs on each "
-        "side (the runs column gives the count). "
+        f"load shift in ps, listed in the shifts column in the order they ran). At a locked corner a centre run "
+        f"is followed by up to {STEPS['locked']} runs on each side. "
         f"The first probe sits {FIRST_PROBE} ps inside the raw distance from the load edge to the nearest stream "
         f"crossing, or at the {TARGET_PS} ps target if that is further out, and the next halves the interval "
         f"between the largest passing shift and the smallest failing one (or {PAST_CROSSING} ps past the crossing). "
@@ -275,11 +356,17 @@ def table(corners):
         + example + ". The target is "
         f"{TARGET_PS} ps each way at every corner.",
         "",
+        f"Every run starts from zero with trapezoidal integration, a {spaced(LARGEST_STEP)} largest "
+        "step and a 100 ps supply ramp. A run that stops with \"timestep too small\" is repeated with gear, then "
+        "with gear and a 1 ns ramp, and the result column names any run that needed a retry. A run that does "
+        "not finish after all three is a miss, and its row gives each attempt.",
+        "",
         ("The runs took every cell that SRLOAD_CELLS's folder holds from there, a copy made when they began, "
          "so that every corner saw the same versions while those blocks were being changed. "
          if os.environ.get("SRLOAD_CELLS") else "")
         + "Schematics (git blob names at the time of the runs): "
-        + ", ".join(f"spice/{cell}.sp {name}" for cell, name in schematics.items()) + ".",
+        + ", ".join(f"spice/{cell}.sp {name}" for cell, name in schematics.items())
+        + (f", bench/srload.sp {benches.pop()}." if benches else "."),
         "",
     ]
     if first:
@@ -294,19 +381,19 @@ def table(corners):
     lines += [
         "| corner | setup margin (ps) | hold margin (ps) | c16 to ck16 (ps) | ck16 to stream at the SR, earliest and latest (ps) "
         "| raw distance before and after the load edge (ps) | ld before and after the load edge (ps) "
-        "| bits compared at the centre | SOA warnings | runs | result |",
+        "| bits compared at the centre | SOA warnings | shifts run (ps) | result |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    misses = 0
+    missed = []
     for result in results:
         if "failed" in result:
-            misses += 1
-            lines.append(f"| {result['corner']} | | | | | | | | | 0 | miss, the centre run did not finish: "
-                         f"{result['failed'].split(' (exit')[0]} |")
+            missed.append(f"{result['corner']} (centre run did not finish)")
+            lines.append(f"| {result['corner']} | | | | | | | | | 0 (did not finish) | miss, the centre run did not "
+                         f"finish in {len(result.get('attempts', []))} attempts: {unfinished_text(result)} |")
             continue
         centre, sides = result["centre"], result["sides"]
         # taken again from the centre waveforms, so every row uses the same measure
-        columns = read_wrdata(BUILD / result["corner"] / "shift+0" / "srload.txt", COLUMNS)
+        columns = srload.read_run(BUILD / result["corner"] / "shift+0" / "srload.txt", COLUMNS)
         settled = columns["time"] >= SETTLE
         centre["c16_to_ck16_ps"] = 1e12 * srload.clock_delay(
             columns["time"][settled], columns["c16a"][settled], columns["ck16_level"][settled],
@@ -320,41 +407,68 @@ def table(corners):
             # stream must also cross the load select before the latch closes. The hold margin can
             # be larger than its raw distance for the same reason, so it proves nothing alone.
             ok = centre["raw_setup_ps"] >= TARGET_PS and centre["wrong_bits"] == 0
-        ok = ok and warnings == 0
-        misses += not ok
+        unfinished = result.get("unfinished", [])
+        ok = ok and warnings == 0 and not unfinished
         short = [name for name, side in sides.items()
                  if side["bound"] == "lower bound" and side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS]
-        if swept and not ok and short and all(
+        if unfinished:
+            verdict = "miss, " + ", ".join(
+                f"the run at shift {entry['shift_ps']:+d} ps "
+                + ("did not finish" if entry.get("attempts") else "gave no figures") + f" ({unfinished_text(entry)})"
+                for entry in unfinished)
+        elif swept and not ok and short and all(
                 side["margin_ps"] >= TARGET_PS for name, side in sides.items() if name not in short):
             verdict = f"{' and '.join(short)} shown only to {', '.join(str(sides[name]['margin_ps']) for name in short)} ps"
         elif swept or not ok:
             verdict = "pass" if ok else "miss"
         else:
-            verdict = "setup not swept, raw distance over the target; hold not swept"
+            verdict = "setup not swept, raw distance over the target; hold not swept" + (
+                ", raw distance under the target" if centre["raw_hold_ps"] < TARGET_PS else "")
+        if not ok:
+            reasons = [f"{name} margin {side['margin_ps']} ps, failing at {side['failing_ps']} ps"
+                       for name, side in sides.items()
+                       if swept and side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS
+                       and side["failing_ps"] is not None]
+            reasons += [f"{centre['wrong_bits']} wrong bits at the centre"] if centre["wrong_bits"] else []
+            reasons += [f"{warnings} SOA warnings"] if warnings else []
+            missed.append(f"{result['corner']} ({', '.join(reasons) if reasons and verdict == 'miss' else verdict})")
+        notes = settings_note(result)
+        if notes:
+            verdict += "; " + ", ".join(notes)
+        shifts = ", ".join(f"{run_figures['shift_ps']:+d}".replace("+0", "0") for run_figures in result["runs"])
         lines.append(
             f"| {result['corner']} | {margin_text(sides['setup'])} | {margin_text(sides['hold'])} "
             f"| {centre['c16_to_ck16_ps']:.0f} "
             f"| {centre['stream_delay_min_ps']:.0f} to {centre['stream_delay_max_ps']:.0f} "
             f"| {centre['raw_setup_ps']:.0f} and {centre['raw_hold_ps']:.0f} "
             f"| {centre['ld_setup_ps']:.0f} and {centre['ld_hold_ps']:.0f} "
-            f"| {centre['bits_compared']} ({centre['wrong_bits']} wrong) | {warnings} | {len(result['runs'])} "
+            f"| {centre['bits_compared']} ({centre['wrong_bits']} wrong) | {warnings} | {shifts} "
             f"| {verdict} |"
         )
     by_corner = {result["corner"]: result["centre"] for result in results if "centre" in result}
-    if "fast" in by_corner and "slow_cold" in by_corner:
-        slow, fast = by_corner["slow_cold"], by_corner["fast"]
-        spread = slow["stream_delay_max_ps"] - fast["stream_delay_min_ps"]
-        whole = slow["stream_delay_max_ps"] + slow["c16_to_ck16_ps"] - fast["stream_delay_min_ps"] - fast["c16_to_ck16_ps"]
+    if by_corner:
+        earliest = min(by_corner, key=lambda corner: by_corner[corner]["stream_delay_min_ps"])
+        latest = max(by_corner, key=lambda corner: by_corner[corner]["stream_delay_max_ps"])
+        spread = by_corner[latest]["stream_delay_max_ps"] - by_corner[earliest]["stream_delay_min_ps"]
+        path_early = min(by_corner, key=lambda corner: by_corner[corner]["stream_delay_min_ps"] + by_corner[corner]["c16_to_ck16_ps"])
+        path_late = max(by_corner, key=lambda corner: by_corner[corner]["stream_delay_max_ps"] + by_corner[corner]["c16_to_ck16_ps"])
+        whole = (by_corner[path_late]["stream_delay_max_ps"] + by_corner[path_late]["c16_to_ck16_ps"]
+                 - by_corner[path_early]["stream_delay_min_ps"] - by_corner[path_early]["c16_to_ck16_ps"])
         lines += [
             "",
             f"The converter plus TSPC delay (ck16 at half supply to the converted stream's crossing at the SR "
-            f"input) spreads by {spread:.0f} ps from the earliest edge at fast to the latest at slow_cold, "
+            f"input) spreads by {spread:.0f} ps from the earliest edge at {earliest} to the latest at {latest}, "
             f"against 300 ps. With cml_to_cmos (c16 to ck16) the path from c16 to the stream spreads by "
-            f"{whole:.0f} ps of the 625 ps stream bit"
+            f"{whole:.0f} ps of the 625 ps stream bit, from {path_early} to {path_late}"
             + (f", which leaves less than {TARGET_PS} ps for each side." if whole > 625 - 2 * TARGET_PS else "."),
         ]
-        misses += spread >= 300
-    return "\n".join(lines) + "\n", misses
+        if spread >= 300:
+            missed.append(f"the converter plus TSPC spread ({spread:.0f} ps)")
+    lines += [
+        "",
+        ("Misses: " + ", ".join(missed) + "." if missed else "No row misses its target."),
+    ]
+    return "\n".join(lines) + "\n", len(missed)
 
 
 def main():

@@ -12,7 +12,9 @@
 .param period=125p
 .param settle=5n
 .param ramp=100p
-.param tmax=10p
+* A 10 ps largest step stopped the hot bcs crossings at a tap mux select device, whose
+* self-heating temperature turned NaN in a step across a clock edge or the ramp.
+.param tmax=2p
 .param first_edge={settle + 100p}
 .param shift_phase={load_shift - period*floor(load_shift/period)}
 .param load_edge={first_edge + shift_phase}

@@ -1,6 +1,6 @@
 # SR LOAD WINDOW
-# Each corner's search runs its ngspice decks one after the other, so make -j2 srload keeps
-# two corners, and two cores, busy.
+# Each corner's search runs its ngspice decks one after the other, so make -j4 srload keeps
+# four corners, and four cores, busy. A run takes about 7 CPU minutes with the 2 ps step.
 
 SRLOAD_CORNERS := typ slow slow_cold fast slow_cold_high fast_hot_low fastmos_slowpass_cold \
 	fastmos_slowpass_hot slowmos_fastpass_hot slowmos_fastpass_cold

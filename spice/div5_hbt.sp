@@ -11,12 +11,11 @@
 * LOAD PHASE
 * Call the rising ckp edge that starts c16 edge 0. ld rises after edge 2 and falls
 * after edge 3, so the shift registers load on edge 3, half a cycle after c16 falls.
-* The streams that ck16 launches in one c16 cycle reach the load inputs 0.43 ns (fast)
-* to 0.93 ns (slow_cold) after that cycle's edge 0, and they are loaded on edge 3 of
+* The streams that ck16 launches in one c16 cycle reach the load inputs 0.44 ns (fast)
+* to 0.81 ns (slow MOS, hot) after that cycle's edge 0, and they are loaded on edge 3 of
 * the next cycle, 1.0 ns after it. Decoding state 100 loaded them on edge 2, while the
-* slow_cold streams were still changing. Edge 3 still leaves only 18 ps of setup at
-* slow_cold and 70 to 95 ps of hold at fast, because that spread takes 0.5 ns of the
-* 0.625 ns bit.
+* slow_cold streams were still changing. Edge 3 leaves at least 151 ps of setup, at slow,
+* and 50 ps of hold, at fast, because that spread takes 0.39 ns of the 0.625 ns bit.
 
 * GATE REFERENCE
 * The gates compare single-ended C-level inputs with vcc - 0.15 V, the middle of the swing.

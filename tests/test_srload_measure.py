@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bench import srload as window_bench
 from bench.measure import srload
 from bench.measure.waveform import WaveformError
 
@@ -180,3 +181,61 @@ def test_clock_delay_without_ck16_fails():
     columns = bench_waves()
     with pytest.raises(WaveformError):
         srload.clock_delay(columns["time"], columns["c16a"], np.zeros_like(columns["time"]), VDD)
+
+
+# RUN OUTCOME
+STOPPED_LOG = """The temperature limiting function received NaN.
+doAnalyses: TRAN:  Timestep too small; time = 5.0745e-09, timestep = 1.25e-23: trouble with xmux.xpostcursor.xselectb:npn13g2_nx_vbic-instance q.xmux.xpostcursor.xselectb.qnpn13g2
+tran simulation(s) aborted
+"""
+
+
+class Exit:
+    def __init__(self, code):
+        self.returncode = code
+
+
+def test_stopped_run_names_time_and_device(tmp_path):
+    text = window_bench.outcome(Exit(1), STOPPED_LOG, tmp_path)
+    assert text == "timestep too small at 5.075 ns, xmux.xpostcursor.xselectb"
+
+
+def test_run_without_waveforms_is_not_finished(tmp_path):
+    assert window_bench.outcome(Exit(0), "", tmp_path) == "ngspice exit 0"
+    (tmp_path / "srload.txt").write_text("time cksr\n")
+    assert window_bench.outcome(Exit(0), "", tmp_path) == "finished"
+    assert window_bench.outcome(Exit(1), "", tmp_path) == "ngspice exit 1"
+
+
+# RUN FILE
+def write_run_file(path, times):
+    lines = ["time cksr ldb"]
+    lines += [f"{time} {0.1 * index} {-0.1 * index}" for index, time in enumerate(times)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_repeated_printed_time_keeps_the_last_row(tmp_path):
+    path = write_run_file(tmp_path / "srload.txt", ["1.0000000000e-09", "1.0000000000e-09", "2.0000000000e-09"])
+    columns = srload.read_run(path, ["cksr", "ldb"])
+    assert list(columns["time"]) == [1e-9, 2e-9]
+    assert columns["cksr"][0] == pytest.approx(0.1)
+    assert columns["ldb"][1] == pytest.approx(-0.2)
+
+
+def test_falling_time_fails(tmp_path):
+    path = write_run_file(tmp_path / "srload.txt", ["2.0000000000e-09", "1.0000000000e-09"])
+    with pytest.raises(WaveformError):
+        srload.read_run(path, ["cksr"])
+
+
+def test_garbled_run_file_fails(tmp_path):
+    path = tmp_path / "srload.txt"
+    path.write_text("time cksr ldb\n1e-9 0.1\n")
+    with pytest.raises(WaveformError):
+        srload.read_run(path, ["cksr"])
+    write_run_file(path, ["1e-9", "2e-9"])
+    with pytest.raises(WaveformError):
+        srload.read_run(path, ["cksr", "e0"])
+    with pytest.raises(WaveformError):
+        srload.read_run(tmp_path / "absent.txt", ["cksr"])
