@@ -1,6 +1,6 @@
 # SR load runs stopped at two hot crossings
 
-The SR load bench did not finish at fast_hot_low and slowmos_fastpass_hot. Both runs stopped with "timestep too small" at xmux.xpostcursor.xselectb, the b-side select device of the postcursor tap mux, with trapezoidal integration, with gear and with gear and a 1 ns supply ramp. These are the only crossings with bcs HBTs at 85 C. Every other corner finished with the same deck.
+The SR load bench did not finish at fast_hot_low and slowmos_fastpass_hot. Both runs stopped with "timestep too small" at xmux.xpostcursor.xselectb, the b-side select device of the postcursor tap mux, with trapezoidal integration, with gear and with gear and a 1 ns supply ramp (10 ps largest step in each). These are the only crossings with bcs HBTs at 85 C. Every other corner finished with the same deck.
 
 ## What the logs show
 
@@ -8,13 +8,13 @@ We reran the centre deck at both crossings with the bench as it stood (trapezoid
 
 | crossing | stop | state just before the stop |
 |---|---|---|
-| fast_hot_low | 5.0745 ns, step cut to 1.25e-23 s | 7 ps into the first mux clock edge, 5 ns after the ramp. vbn 0.4995 V and settled, every tail on. The select device is off (Vbe 0.57 V, Vce 1.12 V) and its self-heating node is at 0.013 K. The accepted steps had grown 1, 2 and 4 ps into the edge, and the 8 ps step after them failed. |
+| fast_hot_low | 5.0745 ns, step cut to 1.25e-23 s | 7 ps into the first mux clock edge, 5 ns after the ramp. vbn 0.4995 V and settled, every tail on. The select device is off (Vbe 0.57 V, Vce 1.12 V) and its self-heating node is at 0.013 K. The accepted steps had grown 1, 2 and 4 ps into the edge, and the next step failed. |
 | slowmos_fastpass_hot | 78.3 ps, step cut to 1.25e-23 s | Inside the ramp (vcc 1.86 V, vbn 0.13 V), after 10 ps steps all the way up, where the mux clock buffer starts to steer (bufp 1.79 V, bufn 1.85 V). |
 
 In both logs ngspice prints "The temperature limiting function received NaN" just before the stop. After that no shorter step recovers, so the step falls to 1.25e-23 s and the run ends.
 
 - Operating point. The deck starts from zero (uic), and at both stops every node sits where it should. Nothing is out of range before the failing step.
-- Ramp. At fast_hot_low the stop comes 5 ns after the ramp has ended, and the 1 ns ramp failed the same way. The ramp is not the cause.
+- Ramp. At fast_hot_low the stop comes 5 ns after the ramp has ended, and the earlier attempt with a 1 ns ramp stopped as well. The ramp is not the cause.
 - Supply order. vcc and vdd rise together, and the clock sources hang from vcc. The fast_hot_low stop is long after both supplies and vbn have settled, so the order is not the cause either.
 
 The cause is the step length. A step of 8 to 10 ps across a fast transition (a 15 ps clock edge, or the clock buffer starting to steer during the ramp) takes the Newton iteration of the select device far enough that its self-heating temperature comes out as NaN. With a 2 ps step neither run stops. We did not trace why only this device, and only the bcs HBTs at 85 C, reach the NaN.
