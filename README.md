@@ -80,6 +80,22 @@ The whole .ci/run took 29.0 minutes of wall time on the 8-core machine while fou
 and four start-up runs shared its cores; the lane, the longest bench, took 761 to 882 CPU
 seconds a corner.
 
+Hand runs outside CI, all on the schematic, add these figures and findings:
+
+- The shift registers' load window (`make srload`, doc/srload_window.md) is positive at every
+  locked and crossed corner: setup at least 151 ps (slow), hold 50 ps at fast, against our
+  target of 100 ps each way.
+- Every tail reaches 2% of its current 0.62 to 1.80 ns after the supply ramp at every locked and
+  crossed corner, with no operating-area warning (`make startup-corners`,
+  doc/crossed_corners.md). The shift registers' select pairs and the mux block's main pairs
+  sit at 0.24 to 0.37 V of Vce there, under the 0.4 V floor that no warning counts.
+- The DCC DAC steps by at most 0.367 ps at slow and reaches 28.8 ps either way at fast, but only
+  23.6 ps at the slowmos_fastpass_hot crossing (doc/notes/clock-dac-8bit-range.md,
+  doc/crossed_corners.md).
+- The mux block draws about 22 mA against the 20 mA of its budget.
+
+These stay on signoff/pending as findings until they are mended.
+
 The far-end eye at typ from the same run's lane (doc/eye_typ.png, `make eye`, schematic), and
 the duty-cycle training of the logic around the model at slow (doc/training_trace.png,
 `make training-trace`, model):
