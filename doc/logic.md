@@ -204,11 +204,11 @@ reset chain follows the architecture: rst_n is synchronised to the 8 GHz clock i
 each divider leaves reset on an edge of its own input clock. The pad time is the load edge plus
 the model's load_to_pad_ui.
 
-`make training-trace` runs it at slow and 45% duty (model/params/slow.json, pre 11 and post 33
-from the zero-forcing codes) and plots doc/training_trace.png. That run froze dcc_code at 193
-after every one of the 20 resets, and every latency was 114.156 UI (97.12 UI from the word's
-clk160 edge to its load edge with the bench's 180 ps divider delay, plus 17.036 UI from the
-model), so the spread was 0.
+`make training-trace` runs it at slow and 45% duty (model/params/slow.json, with the FFE codes
+that the model picks there, pre 6 and post 44) and plots doc/training_trace.png. That run froze
+dcc_code at 178 after every one of the 20 resets, and every latency was 114.154 UI (97.12 UI from
+the word's clk160 edge to its load edge with the bench's 180 ps divider delay, plus 17.034 UI
+from the model), so the spread was 0.
 
 `make logic-synth` reads the logic with read_slang (timing controls ignored, which drops only the
 gearbox's modelled clock-to-output) and synthesises it with Yosys. It gave 6690 generic cells,

@@ -94,3 +94,11 @@ Both sets of figures come from the bench's final measurement, which compares onl
 Run after_typ (`python3 bench/lane.py lane`, typ, schematic) carried PRBS7 with no error in 271 compared bits, with a far-end eye of 100.3 mV and 0.62 UI, the first bit 0.548 ns after the load edge and 19.07 pJ/bit. The signoff sim run (folder build/signoff/casel.sim.lane/spec/lane/typ) gave 272 bits, no error, 99.7 mV, 0.61 UI, 0.548 ns and 19.10 pJ/bit. Several blocks had changed since the g runs (bias start-up, clock input and tree, converters, driver, predrivers, mux block, reset chain), so only the g runs compare settings on one circuit.
 
 With a 2 ps step the lane cost 2.9 to 3.2 CPU s per simulated bit at typ against 4.3. The device evaluation of the TSPC registers at that step set the floor. The 4 ps step with trtol 7 brings a whole typ run to 1.90 CPU s per bit (w_4p_trtol7_30n) and 1.76 under signoff sim (857 CPU s of ngspice for 30.5 ns, folder build/signoff/casel.sim.lane/spec/lane/typ), under the 2.0 aimed for. The whole lane bench, with its block runs, bring-up and measurement, took 1,064 CPU s and 16 min 52 s of wall time there. Only typ has been run whole with it, and slow_cold and fast only for their first 5 ns.
+
+## After the driver enable, the equal-element DAC and the converter's level shift
+
+The clean-clone CI run of commit c02b291 ran the lane whole at every corner with the 4 ps step:
+1.22 CPU s per simulated bit at typ, 1.14 at slow, 1.38 at slow_cold and 1.42 at fast (761 to
+882 CPU s of ngspice a corner), against 3.0 to 4.3 for the first lane. The DCC cascodes no longer
+see a Vce excursion after the ramp, and every corner compares 276 or 277 PRBS7 bits. That CI run took 29.0 minutes of wall time on 8 cores shared with eight
+other ngspice runs.
