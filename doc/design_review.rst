@@ -150,8 +150,8 @@ part is not built yet stays open here and in signoff/pending.
      - A light deck with the other branches loaded by their input stages, each run within 5 CPU
        minutes, its cost printed.
      - clock-path bench cost per run, CI wall time
-     - open: clock-path bench not built; the lane, the longest run, costs 1.31 to 1.63 CPU s per
-       simulated bit (bench lane)
+     - open: clock-path bench not built; the lane, the longest run, costs 1.00 to 1.33 CPU s per
+       simulated bit, and .ci/run took 13.6 minutes on 8 cores (bench lane)
    * - T2
      - blocker
      - With the sequencer in the transistor lane, traffic would start only after the whole

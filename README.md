@@ -40,7 +40,7 @@ Every bench runs at the typical, slow, slow_cold and fast corners of the specifi
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run on commit c02b291 (2026-12-20,
+Every figure below comes from one clean-clone run of .ci/run on commit ea9faba (2026-12-20,
 `signoff run signoff/casel.toml`, verdict SIGNOFF OPEN with only the pending rows failing). The
 source column says what made each figure: the schematic means transistors with no layout
 extracted, the model means the NumPy link model built from transistor block runs of the same
@@ -59,7 +59,7 @@ CI run.
 | model eye width at 1e-12 (UI) | at least 0.3 | 0.647 | 0.635 | 0.633 | 0.634 | model, bench model |
 | latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench model |
 | model against transistor PRBS7 eye height (%) | at most 20 | 7.9 | 6.8 | 8.9 | 8.7 | model and schematic, bench lane |
-| lane CPU per simulated bit (s) | | 1.22 | 1.14 | 1.38 | 1.42 | bench lane |
+| lane CPU per simulated bit (s) | | 1.06 | 1.00 | 1.26 | 1.33 | bench lane |
 | launch swing, FFE off (mVppd) | at least 650 | 830 | 898 | 766 | 743 | schematic, bench driver |
 | de-emphasis at post code 44 (dB) | at least 9 | 10.15 | 10.15 | 10.15 | 10.15 | schematic, bench driver |
 | largest de-emphasis step (dB) | at most 1.0 | 0.425 | 0.424 | 0.425 | 0.426 | schematic, bench driver |
@@ -76,9 +76,10 @@ extracted, which waits for its layout. The duty-cycle loop is closed around the 
 dcc_ui_mismatch, dcc_ui_mismatch_samples and detector_error wait for the transistor detector and
 clock-path bench, and the flow rows for the logic's OpenROAD flow (signoff/pending).
 
-The whole .ci/run took 29.0 minutes of wall time on the 8-core machine while four SR load runs
-and four start-up runs shared its cores; the lane, the longest bench, took 761 to 882 CPU
-seconds a corner.
+The whole .ci/run took 13.6 minutes of wall time on an otherwise idle 8-core machine; the lane,
+the longest bench, took 653 to 792 CPU seconds of ngspice a corner. An earlier clean-clone run of
+commit c02b291, with the same circuits and the same figures, took 29.0 minutes while eight other
+ngspice runs shared the cores.
 
 Hand runs outside CI, all on the schematic, add these figures and findings:
 

@@ -102,3 +102,4 @@ The clean-clone CI run of commit c02b291 ran the lane whole at every corner with
 882 CPU s of ngspice a corner), against 3.0 to 4.3 for the first lane. The DCC cascodes no longer
 see a Vce excursion after the ramp, and every corner compares 276 or 277 PRBS7 bits. That CI run took 29.0 minutes of wall time on 8 cores shared with eight
 other ngspice runs.
+A second clean-clone run, of commit ea9faba on an otherwise idle machine, gave the same figures at 1.06, 1.00, 1.26 and 1.33 CPU s per bit (653 to 792 CPU s a corner), and the whole .ci/run took 13.6 minutes.
