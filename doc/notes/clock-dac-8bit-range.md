@@ -33,16 +33,16 @@ side. The cascode base divider also gained capacitors in the ratio of its resist
 28 fF), so that vcas follows the supply ramp; before, the cascodes saw up to 1.70 V of Vce for
 about 0.1 ns after the ramp and the lane counted 26 to 45 operating-area warnings there.
 
-The end points at fast (`python3 bench/dac_sweep.py ends build/lead/dac_fast fast`) are
+The end points at fast (`python3 bench/dac_sweep.py ends build/hand/dac_fast fast`) are
 -29.01 ps at code 0, +0.01 ps at code 128 and +28.76 ps at code 255, so the range covers the
 loop's 25 ps either way. A sweep of every code at slow with 0.5 ns at each code, counting up
-from 128 and down from 127 (`python3 bench/dac_sweep.py sweep build/lead/dac_slow slow
+from 128 and down from 127 (`python3 bench/dac_sweep.py sweep build/hand/dac_slow slow
 --dwell 500p`) runs from -36.12 to +35.44 ps. Twelve codes had not settled within their 0.5 ns
 (a reading moved by more than 0.3 ps across the dwell): the first code of each run and the
 carries into c4 and above, where npn13G2's self-heating follows the step. Between the 244
 settled codes every step rises, by 0.266 to 0.367 ps (median 0.279 ps). The four largest
 carries, run again with 1.5 ns at each code (codes 30 to 32, 62 to 64, 94 to 96 and 126 to
-128, folders build/lead/carry_slow/), step by 0.257 to 0.304 ps, except 127 to 128 at 0.144 ps,
+128, folders build/hand/carry_slow/), step by 0.257 to 0.304 ps, except 127 to 128 at 0.144 ps,
 and every step rises. The carries into c5 and c6 in the upper half (codes 158 to 160, 190 to 192
 and 222 to 224) step by 0.275 to 0.308 ps. The DAC is therefore monotonic at slow with a
 largest step of 0.367 ps against 0.375 ps, from the schematic. In the upper half the carries

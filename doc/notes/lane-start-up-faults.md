@@ -35,6 +35,6 @@ The same deck gives a step of 32 mA at slow_cold, 22 mA at slow and 46 mA at fas
 
 The step is a property of the bench, not of the IP, since on silicon the supplies rise over microseconds and the line charges with them. It does harm in the lane run, though: for the first 9.5 ns the pads sit 0.9 V low, the driver's pairs are near saturation, and the extra 34 mA enters the energy figure if its window starts before the step. The lane bench should start the channel at its DC state, for example with initial conditions on the channel's lossless lines and its fitted port networks taken from an operating point of the channel, pads and package at the pads' common mode (not tried here), or leave the first 10 ns out of every figure.
 
-The start-up bench avoids the issue by loading the bond wires with 100 ohm across, which is what the line presents to a differential signal within one round trip once it is charged.
+The start-up bench avoids the problem by loading the bond wires with 100 ohm across, which is what the line presents to a differential signal within one round trip once it is charged.
 
 The lane deck now starts the twinax and the far-end pins at the pads' common mode (see the note on the lane operating point). In the first typ run with that start (build/integration/s0_start_typ_12n, schematic) the pads sat at 2.03 V from 1 ns on, and the vcc current had no step: its mean over 1 to 9 ns, 9 to 10.5 ns and 10.5 to 12 ns was 119.3, 119.0 and 118.4 mA.
