@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked cases
-through the plan by hand and with short arithmetic on the kit's model parameters. A second reading
-of the plan and the specification added cases S1 to S5, and a review of the first lane's cost
-and plan added T1 to T6. Each fault below keeps its failing case,
-its severity, the fix, the test or run that covers it and its status in this tree. A fault whose
-part is not built yet stays open here and in signoff/pending.
+The faults below were found in the plan before design work, by working cases through it with
+short arithmetic on the kit's model parameters. A second reading of the plan and the
+specification added cases S1 to S5, and a reading of the first lane's cost and plan added T1 to
+T6. Each fault keeps its failing case, its severity, the fix, the test or run that covers it and
+its status in this tree. A fault whose part is not built yet stays open here and in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
