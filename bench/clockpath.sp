@@ -18,7 +18,7 @@
 .param vamp=0.6                        $ 600 mVppd at the source, 300 mVppd at the pins
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
 .param trel=4n                         $ rst_n release in the reset sequence
-.param hold_reset=1                    $ in seconds, keeps rst_n low through the code runs
+.param release_reset=0                 $ 1 releases rst_n at trel, for the reset sequence
 .param down={sweep_codes*count_down}
 
 * SUPPLIES AND BIAS
@@ -96,7 +96,7 @@ rc7 c7s c7 1k
 * CHIP RESET
 * rst_n holds the dividers through the code runs, so that their five-period load pattern on the
 * clock tree does not reach the two periods that each code is read over.
-vrst rsts 0 pwl(0 0 {trel + hold_reset} 0 {trel + hold_reset + 50p} {vdd})
+vrst rsts 0 pwl(0 0 {trel} 0 {trel + 50p} {vdd*release_reset})
 rrst rsts rst_n 200
 
 * CLOCK PATH
@@ -275,7 +275,7 @@ alterparam sweep_codes=0
 alterparam code_a=128
 alterparam code_b=128
 alterparam code_c=128
-alterparam hold_reset=0
+alterparam release_reset=1
 reset
 let reset_stop = trel + 4.4e-9
 tran 0.25p $&reset_stop uic

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """DCC DAC figures from bench/clockpath.sp: every code, the three end points, or logs already run."""
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -30,10 +29,7 @@ ENDS_RUN = {"ends": "sweep_codes=0 code_a=0 code_b=128 code_c=255"}
 
 
 def write_run(folder, corner, parameters):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
-    (folder / "header.spice").write_text(prepare_run.header(prepare_run.corner(corner), kit))
+    prepare_run.prepare(folder, corner)
     lines = ["CASEL clock path, DAC run", ".include header.spice"]
     lines += [f".include {ROOT / 'spice' / cell}.sp" for cell in CELLS]
     lines += [f".include {DECK}", f".param reset_sequence=0 {parameters}", ".end"]

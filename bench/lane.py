@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure import energy, eye, latency, prbs, soa  # noqa: E402
+from bench.measure.netlist import deck_parameter as deck_text, spice_number  # noqa: E402
 from bench.measure.waveform import WaveformError, read_wrdata, rising_crossings  # noqa: E402
 from model import blocks, link, parameters  # noqa: E402
 from model.clockpath import ClockPath  # noqa: E402
@@ -31,7 +32,6 @@ PAD_DELAYS = (0.2e-9, 4e-9)
 RESETS = 20
 BLOCK_JOBS = 2
 CODE_RANGES = {"dcc_code": 255, "ffe_pre": 15, "ffe_post": 44, "tx_en": 1}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 STATISTICS = {
     "time_points": "Transient timepoints",
     "rejected_points": "Rejected timepoints",
@@ -39,18 +39,8 @@ STATISTICS = {
 }
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?s?", text.strip().lower())
-    if not match:
-        raise SystemExit(f"cannot read {text!r} as a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 def deck_parameter(name):
-    found = re.findall(rf"^\.param\b.*?\b{name}=(\S+)", DECK.read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise SystemExit(f"bench/lane.sp must set .param {name} exactly once")
-    return spice_number(found[0])
+    return spice_number(deck_text(DECK, name))
 
 
 def cpu_seconds():

@@ -155,9 +155,10 @@ xlane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w1
 + post0 post1 post2 post3 post4 post5 tx_en padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd 0 lane
 
 * PACKAGE, TWINAX AND FAR END
-* The twinax and the far-end pins start at the pads' common mode (vcc less half the driver's
-* 18 mA in each 55 ohm load). Started empty, the line held the pads near 1.1 V until the
-* common-mode wave came back from the open far end 9.5 ns later.
+* The twinax and the far-end pins start near the pads' common mode, vcc less 0.5 V (half the
+* driver's 16 mA in each load drops 0.44 V at typ, 0.33 V at fast and 0.6 V at slow). Started
+* empty, the line held the pads near 1.1 V until the common-mode wave came back from the open
+* far end 9.5 ns later.
 .param line_common={vcc - 0.5}
 xbondp padp nearp bondwire
 xbondn padn nearn bondwire

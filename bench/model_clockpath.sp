@@ -6,9 +6,10 @@ CASEL model clock path, DCC skew against code and bench duty
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
 
 * OPERATING POINT
-* Guesses for the bias line and the DAC's cascode nodes let the operating point converge at slow,
-* where gmin and source stepping fail on the clock input pair and the bias.
-.nodeset v(vbn)=0.6 v(xdcc.vcas)=1.8 v(xdcc.dacp)=1.0 v(xdcc.dacn)=1.0
+* A guess for the bias line and KLU let the operating point converge at every corner. With
+* Sparse 1.3, gmin and source stepping fail at slow on the clock input pair and the bias.
+.nodeset v(vbn)=0.6
+.option klu
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}

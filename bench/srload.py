@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.measure import soa, srload  # noqa: E402
+from bench.measure import netlist, soa, srload  # noqa: E402
 from bench.measure.waveform import WaveformError  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
@@ -24,8 +24,9 @@ CROSSED = [
     "fastmos_slowpass_hot", "slowmos_fastpass_hot", "slowmos_fastpass_cold",
 ]
 TARGET_PS = 100
-SETTLE = 5e-9  # bench/srload.sp's settle; warnings before it belong to the start from zero
-LARGEST_STEP = "2p"  # bench/srload.sp's tmax
+DECK = ROOT / "bench" / "srload.sp"
+SETTLE = netlist.spice_number(netlist.deck_parameter(DECK, "settle"))  # warnings before it belong to the start
+LARGEST_STEP = netlist.deck_parameter(DECK, "tmax")
 STEPS = {"locked": 2, "crossed": 0}  # search runs on each side; crossed corners run once
 PAST_CROSSING = 30  # ps; a load this far past the last stream crossing cannot take the right bit
 FIRST_PROBE = 30    # ps inside the raw distance, and never under the target
@@ -101,10 +102,7 @@ def outcome(result, log, folder):
 
 def run(folder, corner, shift_ps):
     """One srload run at one load_shift, measured; the figures are also kept in figures.json."""
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
-    (folder / "header.spice").write_text(prepare_run.header(prepare_run.corner(corner), kit))
+    prepare_run.prepare(folder, corner)
     for old in folder.glob("attempt*.log"):
         old.unlink()
     attempts = []

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -95,9 +94,7 @@ def lane_nets():
 
 
 def write_run(folder, corner, texts, release):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
-    (folder / "header.spice").write_text(prepare_run.header(prepare_run.corner(corner), kit))
+    prepare_run.prepare(folder, corner)
     lane_text = (ROOT / "spice" / "lane.sp").read_text()
     cells = netlist.subcircuits(texts + [lane_text])
     ports = cells["lane"][0]

@@ -17,13 +17,13 @@ xmt sink vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=10   $ 1 mA tail, ten 4 um fin
 * DAC CASCODES
 * Each DAC side enters its load at the 150 ohm tap through an npn whose base sits 0.6 V under vcc.
 * That keeps the lv switches below 1.2 V and the cascodes below 1.6 V of Vce. The divider's
-* capacitors have the ratio of its resistors, so vcas follows the supply ramp.
+* capacitors, sized as on the converters' cascode bases, make vcas follow the supply ramp.
 xrbt vcc vcas vss rppd w=1u l=23.1u   $ 6 kohm
 xrbb vcas vss vss rppd w=1u l=73.7u   $ 19 kohm, 100 uA divider
 xcbt vcc vcas cap_cmim w=8u l=8u   $ 96 fF
-xcbb vcas vss cap_cmim w=4.3u l=4.3u   $ 28 fF, resistor ratio
-xqcp tapp vcas dacp vss npn13G2 Nx=1   $ up to 0.9 mA
-xqcn tapn vcas dacn vss npn13G2 Nx=1   $ up to 0.9 mA
+xcbb vcas vss cap_cmim w=4.3u l=4.3u   $ 28 fF, as on the converters' base dividers, also near 0.75 vcc
+xqcp tapp vcas dacp vss npn13G2 Nx=1   $ up to 0.72 mA, full scale and keep-alive
+xqcn tapn vcas dacn vss npn13G2 Nx=1   $ up to 0.72 mA
 xmbp dacp vbn vss vss sg13_lv_nmos w=0.88u l=0.5u   $ 22 uA keeps a cascode with no DAC current on
 xmbn dacn vbn vss vss sg13_lv_nmos w=0.88u l=0.5u   $ 22 uA, same on both sides
 

@@ -251,3 +251,16 @@ def test_eye_counts_only_prbs7_bits_after_leading_words():
     assert result.bits_compared == 400
     assert result.bit_errors == 0
     assert result.delay == pytest.approx(3.3e-9 + 10e-12, abs=3e-12)
+
+
+def test_wrdata_repeated_time_merged_only_when_asked(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-12 2\n 1e-12 3\n 2e-12 4\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["v(a)"])
+    columns = read_wrdata(path, ["v(a)"], merge_repeated_times=True)
+    assert list(columns["v(a)"]) == [1, 3, 4]
+    falling = tmp_path / "falling.txt"
+    falling.write_text(" time v(a)\n 0 1\n 2e-12 2\n 1e-12 3\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(falling, ["v(a)"], merge_repeated_times=True)

@@ -51,14 +51,19 @@ def spiceinit(kit):
     return "\n".join(lines) + "\n"
 
 
+def prepare(folder, corner_name):
+    """A run folder with the kit's .spiceinit and the corner's header.spice."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    (folder / "header.spice").write_text(header(corner(corner_name), kit))
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: prepare_run.py RUN_FOLDER CORNER")
-    folder = Path(sys.argv[1])
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(kit))
-    (folder / "header.spice").write_text(header(corner(sys.argv[2]), kit))
+    prepare(sys.argv[1], sys.argv[2])
 
 
 if __name__ == "__main__":

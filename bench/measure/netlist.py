@@ -1,6 +1,25 @@
+import re
+from pathlib import Path
+
 from bench.measure.waveform import WaveformError
 
 NPN = "npn13g2"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?s?", text.strip().lower())
+    if not match:
+        raise SystemExit(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def deck_parameter(deck, name):
+    """The text of the one .param NAME=VALUE that a bench deck sets."""
+    found = re.findall(rf"^\.param\b.*?\b{name}=(\S+)", Path(deck).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"{Path(deck).name} must set .param {name} exactly once")
+    return found[0]
 
 
 def logical_lines(text):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError, crossings, rising_crossings
+from .waveform import WaveformError, crossings, read_wrdata, rising_crossings
 
 PERIOD = 125e-12
 BITS_PER_STREAM = 5
@@ -20,38 +20,8 @@ class LoadCheck:
 
 
 def read_run(path, names):
-    """Columns of srload.txt, written by wrdata with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error}") from error
-    if not header or not rows:
-        raise WaveformError(f"{path} is empty")
-    if any(len(row) != len(header) for row in rows):
-        raise WaveformError(f"{path} has rows of the wrong width")
-    # After some breakpoints ngspice takes steps near 1e-20 s, which ten digits print as one
-    # time. The last row of such a group is kept, and a time that falls is still an error.
-    kept = []
-    for row in rows:
-        if kept and row[0] == kept[-1][0]:
-            kept[-1] = row
-        else:
-            kept.append(row)
-    try:
-        table = np.array(kept, dtype=float)
-    except ValueError as error:
-        raise WaveformError(f"{path} holds a value that is not a number") from error
-    if not np.all(np.isfinite(table)):
-        raise WaveformError(f"{path} holds nan or inf")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path} has a time axis that does not rise")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise WaveformError(f"{path} lacks {', '.join(missing)}")
-    return {"time": table[:, 0], **{name: columns[name.lower()] for name in names}}
+    """Columns of srload.txt; the bench's 2 ps step leaves repeated printed times."""
+    return read_wrdata(path, names, merge_repeated_times=True)
 
 
 def bench_word():

@@ -5,8 +5,12 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, merge_repeated_times=False):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    After some breakpoints ngspice takes steps near 1e-20 s, which ten digits print as one time.
+    merge_repeated_times keeps the last row of such a group; a time that falls is still an error.
+    """
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -18,6 +22,14 @@ def read_wrdata(path, names):
     width = len(header)
     if any(len(row) != width for row in rows):
         raise WaveformError(f"{path} has rows of the wrong width")
+    if merge_repeated_times:
+        kept = []
+        for row in rows:
+            if kept and row[0] == kept[-1][0]:
+                kept[-1] = row
+            else:
+                kept.append(row)
+        rows = kept
     try:
         table = np.array(rows, dtype=float)
     except ValueError as error:

@@ -6,10 +6,11 @@ stopped at the operating point: dynamic gmin, true gmin and source stepping all 
 transient operating point ended with "timestep too small" at the bias block's level follower.
 The same deck with the earlier DAC converged, and the ratioed vcas capacitors made no difference.
 
-Fix: the deck's nodeset now also guesses the DAC's cascode base (vcas, 1.8 V) and the two
-cascode emitters (dacp and dacn, 1.0 V). The slow run at code 0 then converges by true gmin
-stepping and gives -50.42 ps, the same as a run of the unchanged deck with KLU, which converged
-without the guesses. The circuit is unchanged.
+First fix: the deck's nodeset also guessed the DAC's cascode base and emitters. That made the
+runs converge, but it put guesses on nets inside the DCC buffer, so it was replaced. The deck now
+keeps only the guess for vbn and solves with KLU, which converges at every corner without them.
+The clock parameters of all four corners moved by at most 0.03 ps against the runs with the
+internal guesses (`make model-params`). The circuit is unchanged.
 
 ## Code inverters too weak for the rebuilt DAC
 
