@@ -18,7 +18,7 @@ The runs and what they take:
 - CML core: the wrapper of `make skew-sweep` (corner header, spice/bias.sp, spice/cmos_to_cml.sp, spice/cml_sr5.sp, spice/mux_block.sp, sr_skew=0p, bench/cmlcore.sp) in build/crossed/cmlcore/CROSSING, run as `ngspice -b deck.sp` there. The three rows run earlier (slow_cold_high, fastmos_slowpass_cold and fastmos_slowpass_hot) ran again on the current bias, converter and mux block.
 - DCC DAC end points: `python3 bench/dac_sweep.py ends build/crossed/dac_CROSSING CROSSING`, which runs bench/clockpath.sp with reset_sequence=0 and codes 0, 128 and 255 at 1.5 ns each from 4 ns. The target is the loop's 25 ps either way.
 
-Every run used the cells of spice/ as in commit b2a2c41 (git blob names of the cells changed since the previous table: spice/cml_to_cmos.sp 3bf287a9f6, spice/dcc_buffer.sp 397ad443cd, spice/driver.sp 52a3e2ccb9, spice/lane.sp 868c902c7c, spice/div5_hbt.sp d674f5abd3). The only later change, to spice/div5_hbt.sp, is in its comments. The logic image was compiled from rtl/ as in commit 29d91f1.
+Every run used the cells of spice/ as in commit b2a2c41 (git blob names of the cells changed since the previous table: spice/cml_to_cmos.sp 3bf287a9f6, spice/dcc_buffer.sp 397ad443cd, spice/driver.sp 52a3e2ccb9, spice/lane.sp 868c902c7c, spice/div5_hbt.sp d674f5abd3). The later changes, to spice/div5_hbt.sp and spice/dcc_buffer.sp, are in their comments only. The logic image was compiled from rtl/ as in commit 29d91f1.
 
 | bench | crossing | figures | result | run |
 |---|---|---|---|---|
