@@ -81,7 +81,10 @@ clock-path bench, and the flow rows for the logic's OpenROAD flow (signoff/pendi
 The whole .ci/run took 13.6 minutes of wall time on an otherwise idle 8-core machine; the lane,
 the longest bench, took 653 to 792 CPU seconds of ngspice a corner. An earlier clean-clone run of
 commit c02b291, with the same circuits and the same figures, took 29.0 minutes while eight other
-ngspice runs shared the cores.
+ngspice runs shared the cores. The last clean-clone run, of commit 331c48b after a review of the
+benches and readers, gave every figure above again to the last digit in 17.3 minutes; its lane
+took the same 7,705 to 7,722 time points but 1.24 to 1.69 CPU s per bit, so CPU time on this
+machine varies by about a quarter from run to run, and time points are the steadier measure.
 
 The far-end eye at typ (eye_typ.png, from the transistor lane at typ, `make eye`, schematic):
 

@@ -103,3 +103,4 @@ The clean-clone CI run of commit c02b291 ran the lane whole at every corner with
 see a Vce excursion after the ramp, and every corner compares 276 or 277 PRBS7 bits. That CI run took 29.0 minutes of wall time on 8 cores shared with eight
 other ngspice runs.
 A second clean-clone run, of commit ea9faba on an otherwise idle machine, gave the same figures at 1.06, 1.00, 1.26 and 1.33 CPU s per bit (653 to 792 CPU s a corner), and the whole .ci/run took 13.6 minutes.
+A third, of commit 331c48b, ran the same 7,708 time points at typ (7,722 at fast) with the same figures, but at 1.24 to 1.69 CPU s per bit and 17.3 minutes in all, so the machine's speed varies by about a quarter between runs.
