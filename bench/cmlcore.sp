@@ -139,7 +139,7 @@ conp onp 0 10f   $ wire estimate
 conn onn 0 10f   $ wire estimate
 
 * MUX BLOCK
-xmux e0p e0n o0p o0n enp enn muxckp muxckn mainp mainn prep pren postp postn vbn vcc 0 mux_block
+xmux e0p e0n o0p o0n enp enn muxckp muxckn mainp mainn prep pren postp postn tapp tapn vbn vcc 0 mux_block
 
 * PREDRIVER INPUTS
 * Each tap drives a copy of a predriver input pair, Nx=4 at 4 mA.

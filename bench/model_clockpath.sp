@@ -77,7 +77,7 @@ ro0p dlow o0p 300
 ro0n dhigh o0n 300
 renp dhigh enp 300
 renn dlow enn 300
-xmux e0p e0n o0p o0n enp enn ckmuxp ckmuxn mainp mainn prep pren postp postn vbn vcc 0 mux_block
+xmux e0p e0n o0p o0n enp enn ckmuxp ckmuxn mainp mainn prep pren postp postn tapp tapn vbn vcc 0 mux_block
 
 * PREDRIVER INPUTS
 * Each mux output sees the predriver's input follower pair and its 0.5 mA sinks.
@@ -134,7 +134,7 @@ cwdivn ckdivn 0 15f
 * Two windows of four periods each, from 0.35 ns and from 0.85 ns, show the thermal drift
 * that is left.
 tran 1p 1.52n
-let lck = v(xmux.lckp)-v(xmux.lckn)
+let lck = v(tapp)-v(tapn)
 meas tran ea1 when lck=0 rise=1 td=0.35n
 meas tran ea2 when lck=0 rise=2 td=0.35n
 meas tran ea3 when lck=0 rise=3 td=0.35n
@@ -153,8 +153,8 @@ meas tran lf1 when lck=0 fall=1 td=$&la1
 meas tran lf2 when lck=0 fall=2 td=$&la1
 meas tran lf3 when lck=0 fall=3 td=$&la1
 meas tran lf4 when lck=0 fall=4 td=$&la1
-meas tran top max v(xmux.lckp) from=0.85n to=1.35n
-meas tran bottom min v(xmux.lckp) from=0.85n to=1.35n
+meas tran top max v(tapp) from=0.85n to=1.35n
+meas tran bottom min v(tapp) from=0.85n to=1.35n
 
 * high minus low over four periods is the mean of 2 tf - tr - tr next
 let early = (2*(ef1+ef2+ef3+ef4)-ea1-2*(ea2+ea3+ea4)-ea5)/4*1e12

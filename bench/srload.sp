@@ -208,7 +208,7 @@ xsrodd cs1_p cs1_n cs3_p cs3_n cs5_p cs5_n cs7_p cs7_n cs9_p cs9_n
 + ldb_p ldb_n cksrp cksrn o0_p o0_n on_p on_n vbn vcc 0 cml_sr5
 
 * MUX BLOCK
-xmux e0_p e0_n o0_p o0_n en_p en_n ckmuxp ckmuxn mainp mainn prep pren postp postn vbn vcc 0 mux_block
+xmux e0_p e0_n o0_p o0_n en_p en_n ckmuxp ckmuxn mainp mainn prep pren postp postn tapp tapn vbn vcc 0 mux_block
 
 * PREDRIVER INPUTS
 * The mux block's outputs lie after the shift registers and only need their load. Each

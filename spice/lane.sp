@@ -46,7 +46,7 @@ xsrodd cs1_p cs1_n cs3_p cs3_n cs5_p cs5_n cs7_p cs7_n cs9_p cs9_n
 + ld_p ld_n cksr_p cksr_n o0_p o0_n on_p on_n vbn vcc vss cml_sr5
 
 * MUX BLOCK, PREDRIVERS, DRIVER, PADS
-xmux e0_p e0_n o0_p o0_n en_p en_n ckmux_p ckmux_n main_p main_n pre_p pre_n post_p post_n vbn vcc vss mux_block
+xmux e0_p e0_n o0_p o0_n en_p en_n ckmux_p ckmux_n main_p main_n pre_p pre_n post_p post_n tap_p tap_n vbn vcc vss mux_block
 xpdmain main_p main_n dmain_p dmain_n vbn vcc vss predriver
 xpdpre pre_p pre_n dpre_p dpre_n vbn vcc vss predriver
 xpdpost post_p post_n dpost_p dpost_n vbn vcc vss predriver

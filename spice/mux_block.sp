@@ -1,4 +1,4 @@
-.subckt mux_block e0p e0n o0p o0n enp enn ckp ckn mainp mainn prep pren postp postn vbn vcc vss
+.subckt mux_block e0p e0n o0p o0n enp enn ckp ckn mainp mainn prep pren postp postn lckp lckn vbn vcc vss
 
 * MAIN CLOCK PAIR HALF
 * Twenty separate emitters per side. The kit gives each device a 10% emitter area sigma,
