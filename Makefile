@@ -14,7 +14,7 @@ build/requirements.stamp: requirements.txt
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-lane: build/requirements.stamp
+lane: build/requirements.stamp build/layout/mux_block.gds
 	signoff sim signoff/casel.toml lane --corner $(CORNER)
 
 eye: lane
@@ -26,7 +26,8 @@ channel: build/requirements.stamp
 vvp:
 	bash tools/build_vvp.sh build/casel_lane_cosim.vvp
 
-signoff:
+signoff: build/layout/mux_block.gds
+	signoff run signoff/mux_block.toml
 	signoff run signoff/casel.toml
 
 clean:

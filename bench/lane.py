@@ -183,7 +183,7 @@ def prepare_by_hand(folder, corner_name):
     folder.mkdir(parents=True, exist_ok=True)
     entry = prepare_run.corner(corner_name)
     (folder / "header.spice").write_text(prepare_run.header(entry, kit))
-    cells = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in library_cells())
+    cells = "".join(f".include {path}\n" for path in prepare_run.cell_netlists())
     (folder / "cells.spice").write_text(cells)
     vdd, vcc = float(entry["vdd"]), float(entry["params"]["vcc"])
     model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name)

@@ -113,12 +113,15 @@ xpost3 post3 code_pin level=0
 xpost4 post4 code_pin level=0
 xpost5 post5 code_pin level={vdd}
 xtxen tx_en code_pin level={vdd}
+xstrobe strobe code_pin level=0
+xswap swap code_pin level=0
+cdecision decision 0 3f
 
 * LANE
 xlane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19
 + w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42
 + w43 w44 w45 w46 w47 w48 w49 c0 c1 c2 c3 c4 c5 c6 c7 pre0 pre1 pre2 pre3
-+ post0 post1 post2 post3 post4 post5 tx_en padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd 0 lane
++ post0 post1 post2 post3 post4 post5 tx_en strobe swap decision padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd 0 lane
 
 * PACKAGE AND LINE
 * Within 4 ns no reflection returns from the far end of the twinax, so the pads see the line's

@@ -8,7 +8,7 @@ LANE_HAND := build/lane/hand/$(CORNER)
 
 .PHONY: lane-deck lane-hand
 
-lane-deck:
+lane-deck: build/extracted/mux_block.spice
 	$(PYTHON) bench/lane.py prepare $(LANE_HAND) $(CORNER)
 
 lane-hand: lane-deck

@@ -7,15 +7,15 @@ MODEL_JOBS ?= 2
 
 .PHONY: model-params model-evaluate model-test bathtub
 
-model-params:
+model-params: build/extracted/mux_block.spice
 	for corner in $(MODEL_CORNERS); do $(PYTHON) model/blocks.py $$corner --jobs $(MODEL_JOBS) || exit 1; done
 
-model-evaluate:
+model-evaluate: build/extracted/mux_block.spice
 	for corner in $(MODEL_CORNERS); do $(PYTHON) model/evaluate.py $$corner || exit 1; done
 
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model_blocks.py tests/test_model_clockpath.py tests/test_model_link.py
 
-bathtub:
+bathtub: build/extracted/mux_block.spice
 	$(PYTHON) model/evaluate.py slow
 	$(PYTHON) model/bathtub.py build/model/evaluate/slow/result.json doc/bathtub_slow.png

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,10 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench.measure import detector as detector_measure  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
 CLOCK_DECK = ROOT / "bench" / "model_clockpath.sp"
 DRIVER_DECK = ROOT / "bench" / "model_driver.sp"
+DETECTOR_DECK = ROOT / "bench" / "detector.sp"
 PARAMS = ROOT / "model" / "params"
 COMMAND = "make model-params"
 
@@ -44,15 +45,10 @@ class ModelError(RuntimeError):
 
 # RUNS
 
-def _cells():
-    with open(ROOT / "signoff" / "casel.toml", "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
-
-
 def hand_netlist(folder):
     """The leaf cells in one file, as signoff gives them in $SIGNOFF_NETLIST."""
     path = Path(folder) / "cells.sp"
-    path.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in _cells()))
+    path.write_text("".join(cell.read_text() + "\n" for cell in prepare_run.cell_netlists()))
     return path
 
 
@@ -164,7 +160,6 @@ def clock_params(folder, header, netlist, jobs=1):
                       for duty, code in DUTY_CODES.items()},
         "duty_share": shares,
         "swing_mv": round(swing, 2),
-        "detector_gain_mv_per_ps": round(swing / PERIOD_PS, 4),
         "thermal_tau_ns": THERMAL_TAU_NS,
         "warnings": int(sum(result["warnings"] for result in results.values())),
         "cpu_s": round(sum(result["cpu_s"] for result in results.values()), 1),
@@ -177,6 +172,37 @@ def residual_dcd_ps(folder, header, netlist, vdd, vcc, dcc_code, duty):
         raise ModelError(f"dcc_code {dcc_code} is outside 0 to 255")
     figures = clock_run(Path(folder) / f"residual_code{int(dcc_code)}", header, netlist, int(dcc_code), duty)
     return float(figures["mismatch_ps"])
+
+
+# DETECTOR
+
+def detector_params(folder, header, netlist):
+    """Gain and trip points of the transistor detector, from the detector bench at this corner.
+
+    The trips are the tap mismatch at which the decision turns over with swap low and with swap
+    high. The gain is the averaged difference at the comparator input per ps of mismatch.
+    """
+    folder = Path(folder) / "detector"
+    names = ["trip_straight_ps", "trip_swapped_ps", "search_failures", "supply_ma"]
+    figures = _run_deck(folder, DETECTOR_DECK, header, netlist, {}, names)
+    if figures["search_failures"] != 0:
+        raise ModelError(f"{int(figures['search_failures'])} decisions of the detector run in {folder} were not read")
+    try:
+        settling = detector_measure.figures(folder)
+    except detector_measure.MeasureError as error:
+        raise ModelError(f"the detector run in {folder}: {error}") from error
+    if settling["gain_mv_per_ps"] <= 0:
+        raise ModelError(f"the detector run in {folder} gave a gain of {settling['gain_mv_per_ps']} mV/ps")
+    return {
+        "detector_gain_mv_per_ps": round(settling["gain_mv_per_ps"], 4),
+        "detector_trip_straight_ps": round(figures["trip_straight_ps"], 4),
+        "detector_trip_swapped_ps": round(figures["trip_swapped_ps"], 4),
+        "detector_settle_ns": round(settling["settle_ns"], 3),
+        "detector_ripple_mv": round(settling["ripple_mv"], 4),
+        "detector_supply_ma": round(figures["supply_ma"], 4),
+        "detector_warnings": int(figures["warnings"]),
+        "detector_cpu_s": round(figures["cpu_s"], 1),
+    }
 
 
 # DRIVER AND CHANNEL
@@ -261,18 +287,25 @@ def load_to_pad_ui(mux_to_pad_ps):
 def measure(folder, header, netlist, vdd, vcc, jobs=1, corner=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # The detector run is the longest, so it runs beside the others.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        detector = side.submit(detector_params, folder, header, netlist)
+        clock = clock_params(folder, header, netlist, jobs)
+        pulse = driver_params(folder, header, netlist, jobs)
+        clock.update(detector.result())
+    clock["warnings"] += clock["detector_warnings"]
     params = {
         "generated_by": COMMAND,
         "corner": corner or os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "source": "schematic transistor runs of bench/model_clockpath.sp and bench/model_driver.sp",
+        "source": "schematic transistor runs of bench/model_clockpath.sp, bench/detector.sp and bench/model_driver.sp",
         "vdd": vdd,
         "vcc": vcc,
         "ui_ps": UI_PS,
-        "clock": clock_params(folder, header, netlist, jobs),
-        "pulse": driver_params(folder, header, netlist, jobs),
+        "clock": clock,
+        "pulse": pulse,
     }
     params["load_to_pad_ui"] = round(load_to_pad_ui(params["pulse"]["mux_to_pad_ps"]), 3)
-    params["cpu_s"] = round(params["clock"]["cpu_s"] + params["pulse"]["cpu_s"], 1)
+    params["cpu_s"] = round(clock["cpu_s"] + clock["detector_cpu_s"] + pulse["cpu_s"], 1)
     (folder / "params.json").write_text(dumps(params))
     return params
 

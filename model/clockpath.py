@@ -24,6 +24,9 @@ class ClockPath:
         # the share measured on the same side of 50% as the bench duty
         self.duty_share = float(clock["duty_share"]["0.45" if duty < 0.5 else "0.55"])
         self.gain_mv_per_ps = float(clock["detector_gain_mv_per_ps"])
+        # a clock section without the detector's runs stands for an ideal decision
+        self.trip_straight_ps = float(clock.get("detector_trip_straight_ps", 0.0))
+        self.trip_swapped_ps = float(clock.get("detector_trip_swapped_ps", 0.0))
         self.duty = float(duty)
         self.detector_offset_mv = float(detector_offset_mv)
         self.stuck = stuck
@@ -50,13 +53,17 @@ class ClockPath:
         return float(skew + self.duty_share * self.source_mismatch_ps())
 
     # DETECTOR
-    # The architecture's detector, until the transistor detector is characterised: an RC
-    # average of the mux clock, swing/125 ps per ps of mismatch (2.4 mV/ps at 300 mV), the
-    # swap at the tap, the offset behind the swap and an ideal StrongARM decision.
+    # The transistor detector's runs give its gain and the mismatch at which it trips with swap
+    # low and high. With swap low a one means the high half is the longer, so the averaged
+    # difference is the gain times the mismatch beyond the straight trip. With swap high the
+    # inputs are exchanged and the sign turns over about the swapped trip. An added offset sits
+    # behind the swap, so it moves both trips apart.
 
     def averaged_mv(self, code, swap):
-        difference = self.gain_mv_per_ps * self.mismatch_ps(code)
-        return -difference if swap else difference
+        mismatch = self.mismatch_ps(code)
+        if swap:
+            return -self.gain_mv_per_ps * (mismatch - self.trip_swapped_ps)
+        return self.gain_mv_per_ps * (mismatch - self.trip_straight_ps)
 
     def decision(self, code, swap):
         if self.stuck is not None:

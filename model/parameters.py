@@ -4,6 +4,7 @@ from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent / "params"
 CORNERS = ("typ", "slow", "slow_cold", "fast")
+TRIP_LIMIT_PS = 15.9  # a trip at the end of the detector run's +-16 ps search is no trip
 
 
 class ParamsError(ValueError):
@@ -44,7 +45,8 @@ def check_clock(params, where="params"):
     if not isinstance(params, dict) or not isinstance(params.get("clock"), dict):
         raise ParamsError(f"{where} has no clock section")
     clock = params["clock"]
-    for key in ("dac_codes", "dac_mismatch_ps", "duty_share", "detector_gain_mv_per_ps"):
+    for key in ("dac_codes", "dac_mismatch_ps", "duty_share", "detector_gain_mv_per_ps",
+                "detector_trip_straight_ps", "detector_trip_swapped_ps"):
         if key not in clock:
             raise ParamsError(f"{where}: clock.{key} is missing")
     codes = _series(params, "clock", "dac_codes", where)
@@ -60,6 +62,9 @@ def check_clock(params, where="params"):
         _number(value, f"{where}: clock.duty_share.{key}")
     if _number(clock["detector_gain_mv_per_ps"], f"{where}: clock.detector_gain_mv_per_ps") <= 0:
         raise ParamsError(f"{where}: clock.detector_gain_mv_per_ps must be positive")
+    for key in ("detector_trip_straight_ps", "detector_trip_swapped_ps"):
+        if abs(_number(clock[key], f"{where}: clock.{key}")) > TRIP_LIMIT_PS:
+            raise ParamsError(f"{where}: clock.{key} lies beyond the detector run's search span")
 
 
 def check_pulse(params, where="params"):

@@ -1,6 +1,6 @@
 .subckt lane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49
 + c0 c1 c2 c3 c4 c5 c6 c7 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 post5 tx_en
-+ padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd vss
++ strobe swap decision padp padn clk320 clk160 rst_lane_n iref vbn vcc vdd vss
 
 * BIAS
 xbias iref vbn vcc vss bias
@@ -47,6 +47,9 @@ xsrodd cs1_p cs1_n cs3_p cs3_n cs5_p cs5_n cs7_p cs7_n cs9_p cs9_n
 
 * MUX BLOCK, PREDRIVERS, DRIVER, PADS
 xmux e0_p e0_n o0_p o0_n en_p en_n ckmux_p ckmux_n main_p main_n pre_p pre_n post_p post_n tap_p tap_n vbn vcc vss mux_block
+
+* DUTY-CYCLE DETECTOR
+xdetector tap_p tap_n strobe swap decision vbn vcc vdd vss detector
 xpdmain main_p main_n dmain_p dmain_n vbn vcc vss predriver
 xpdpre pre_p pre_n dpre_p dpre_n vbn vcc vss predriver
 xpdpost post_p post_n dpost_p dpost_n vbn vcc vss predriver

@@ -57,3 +57,44 @@ def test_params_text_reads_back():
     text = blocks.dumps(params)
     assert json.loads(text) == params
     assert '"dac_codes": [0, 255]' in text
+
+
+def fake_detector_run(monkeypatch, figures, settling):
+    monkeypatch.setattr(blocks, "_run_deck", lambda *arguments, **keywords: dict(figures))
+    monkeypatch.setattr(blocks.detector_measure, "figures", lambda folder: dict(settling))
+
+
+DETECTOR_FIGURES = {"trip_straight_ps": -1.25, "trip_swapped_ps": 0.75, "search_failures": 0.0,
+                    "supply_ma": 0.2, "warnings": 0, "cpu_s": 150.0}
+DETECTOR_SETTLING = {"gain_mv_per_ps": 2.31, "settle_ns": 6.1, "ripple_mv": 0.05}
+
+
+def test_detector_trips_and_gain_reach_the_clock_section(monkeypatch, tmp_path):
+    fake_detector_run(monkeypatch, DETECTOR_FIGURES, DETECTOR_SETTLING)
+    result = blocks.detector_params(tmp_path, "header", "netlist")
+    assert result["detector_trip_straight_ps"] == pytest.approx(-1.25)
+    assert result["detector_trip_swapped_ps"] == pytest.approx(0.75)
+    assert result["detector_gain_mv_per_ps"] == pytest.approx(2.31)
+
+
+def test_unread_detector_decision_fails(monkeypatch, tmp_path):
+    fake_detector_run(monkeypatch, {**DETECTOR_FIGURES, "search_failures": 1.0}, DETECTOR_SETTLING)
+    with pytest.raises(blocks.ModelError, match="not read"):
+        blocks.detector_params(tmp_path, "header", "netlist")
+
+
+def test_reversed_detector_gain_fails(monkeypatch, tmp_path):
+    fake_detector_run(monkeypatch, DETECTOR_FIGURES, {**DETECTOR_SETTLING, "gain_mv_per_ps": -2.31})
+    with pytest.raises(blocks.ModelError, match="gain"):
+        blocks.detector_params(tmp_path, "header", "netlist")
+
+
+def test_failed_detector_settling_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "_run_deck", lambda *arguments, **keywords: dict(DETECTOR_FIGURES))
+
+    def unsettled(folder):
+        raise blocks.detector_measure.MeasureError("the average has not settled")
+
+    monkeypatch.setattr(blocks.detector_measure, "figures", unsettled)
+    with pytest.raises(blocks.ModelError, match="not settled"):
+        blocks.detector_params(tmp_path, "header", "netlist")

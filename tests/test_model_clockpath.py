@@ -6,10 +6,11 @@ from model import parameters
 from model.clockpath import ClockPath
 
 
-def clock_params(share=1.0, gain=2.4, share_high=None):
+def clock_params(share=1.0, gain=2.4, share_high=None, straight=0.0, swapped=0.0):
     shares = {"0.45": share, "0.55": share if share_high is None else share_high}
     return {"clock": {"dac_codes": [0, 128, 255], "dac_mismatch_ps": [-30.0, 0.0, 25.5],
-                      "duty_share": shares, "detector_gain_mv_per_ps": gain}}
+                      "duty_share": shares, "detector_gain_mv_per_ps": gain,
+                      "detector_trip_straight_ps": straight, "detector_trip_swapped_ps": swapped}}
 
 
 def test_skew_is_interpolated_between_run_codes():
@@ -60,6 +61,40 @@ def test_detector_gain_scales_the_trip():
     code = 128 - round(0.5 * 128 / 30)
     assert ClockPath.from_params(clock_params(gain=2.4), 0.5, detector_offset_mv=1.0).decision(code, 0) == 0
     assert ClockPath.from_params(clock_params(gain=1.2), 0.5, detector_offset_mv=1.0).decision(code, 0) == 1
+
+
+def test_trips_move_each_swap_state_on_its_own():
+    # code 130 is +0.40 ps and code 126 is -0.47 ps
+    path = ClockPath.from_params(clock_params(straight=1.0, swapped=-1.0), 0.5)
+    assert path.decision(130, 0) == 0
+    assert path.decision(130, 1) == 0
+    assert path.decision(126, 0) == 0
+    assert path.decision(126, 1) == 0
+    assert path.decision(135, 0) == 1
+    assert path.decision(121, 1) == 1
+    flipped = ClockPath.from_params(clock_params(straight=-1.0, swapped=1.0), 0.5)
+    assert flipped.decision(130, 0) == 1
+    assert flipped.decision(126, 1) == 1
+    assert flipped.decision(126, 0) == 1
+    assert flipped.decision(130, 1) == 1
+
+
+def test_averaged_difference_about_each_trip():
+    path = ClockPath.from_params(clock_params(gain=2.0, straight=0.5, swapped=-0.25), 0.5)
+    mismatch = path.mismatch_ps(140)
+    assert path.averaged_mv(140, 0) == pytest.approx(2.0 * (mismatch - 0.5))
+    assert path.averaged_mv(140, 1) == pytest.approx(-2.0 * (mismatch + 0.25))
+
+
+def test_missing_or_railed_trip_fails():
+    params = clock_params()
+    del params["clock"]["detector_trip_swapped_ps"]
+    with pytest.raises(parameters.ParamsError, match="detector_trip_swapped_ps"):
+        ClockPath.from_params(params, 0.5)
+    with pytest.raises(parameters.ParamsError, match="search span"):
+        ClockPath.from_params(clock_params(straight=-15.98), 0.5)
+    with pytest.raises(parameters.ParamsError, match="detector_trip_straight_ps"):
+        ClockPath.from_params(clock_params(straight="0.1"), 0.5)
 
 
 def test_stuck_forces_the_output():

@@ -51,6 +51,24 @@ def spiceinit(kit):
     return "\n".join(lines) + "\n"
 
 
+def cell_netlists():
+    """Each leaf cell's netlist for a hand run, as signoff gives them: the extracted netlist of
+    a drawn cell, the schematic of the others."""
+    with open(ROOT / "signoff" / "casel.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
+    paths = []
+    for cell in config["library"]["cells"]:
+        if cell in drawn:
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not path.exists():
+                raise SystemExit(f"{cell} is drawn, and {path} is missing: run make {path.relative_to(ROOT)}")
+        else:
+            path = ROOT / "spice" / f"{cell}.sp"
+        paths.append(path)
+    return paths
+
+
 def prepare(folder, corner_name):
     """A run folder with the kit's .spiceinit and the corner's header.spice."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
