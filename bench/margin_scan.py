@@ -41,11 +41,15 @@ def base_folder(build, corner):
     return folder, model["codes"], vdd, vcc
 
 
-def scan_run(build, base, corner, codes, post, vdd, vcc):
+def scan_run(build, base, corner, codes, post, vdd, vcc, keep=False):
     folder = build / f"post{post}"
+    chosen = {**codes, "ffe_post": post}
+    if keep and (folder / "result.json").exists():
+        kept = json.loads((folder / "result.json").read_text())
+        if kept.get("codes") == chosen:
+            return kept
     if folder.exists():
         shutil.rmtree(folder)
-    chosen = {**codes, "ffe_post": post}
     lane.prepare(folder, base / "header.spice", base / "cells.spice", chosen)
     lane.record_run(folder, corner, vdd, vcc)
     log, cpu = lane.simulate(folder)
@@ -116,6 +120,7 @@ def main():
     parser.add_argument("corner")
     parser.add_argument("posts", type=int, nargs="+")
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--keep", action="store_true", help="reuse a finished run with the same codes")
     parser.add_argument("--doc", type=Path, help="markdown table to write")
     parser.add_argument("--png", type=Path, help="plot to write")
     args = parser.parse_args()
@@ -124,7 +129,7 @@ def main():
     base, codes, vdd, vcc = base_folder(build, args.corner)
     posts = sorted(set(args.posts) | {codes["ffe_post"]})
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        list(pool.map(lambda post: scan_run(build, base, args.corner, codes, post, vdd, vcc), posts))
+        list(pool.map(lambda post: scan_run(build, base, args.corner, codes, post, vdd, vcc, args.keep), posts))
 
     results = read_results(build, posts)
     source = "mux block extracted, the rest schematic"

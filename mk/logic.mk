@@ -3,7 +3,7 @@
 
 LOGIC_PACKAGE := rtl/casel_pkg.sv
 LOGIC_SOURCES := $(LOGIC_PACKAGE) $(filter-out $(LOGIC_PACKAGE),$(sort $(wildcard rtl/*.sv)))
-LOGIC_SYNTH_SOURCES := $(filter-out rtl/casel_lane_cosim.sv,$(LOGIC_SOURCES))
+LOGIC_SYNTH_SOURCES := $(filter-out rtl/casel_lane_cosim.sv rtl/casel_clockpath_cosim.sv,$(LOGIC_SOURCES))
 TRACE_PARAMS := model/params/slow.json
 
 .PHONY: logic-bench logic-cosim logic-synth training-trace

@@ -51,14 +51,14 @@ def spiceinit(kit):
     return "\n".join(lines) + "\n"
 
 
-def cell_netlists():
+def cell_netlists(cells=None):
     """Each leaf cell's netlist for a hand run, as signoff gives them: the extracted netlist of
-    a drawn cell, the schematic of the others."""
+    a drawn cell, the schematic of the others. All of the library's cells unless named."""
     with open(ROOT / "signoff" / "casel.toml", "rb") as handle:
         config = tomllib.load(handle)
     drawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
     paths = []
-    for cell in config["library"]["cells"]:
+    for cell in cells or config["library"]["cells"]:
         if cell in drawn:
             path = ROOT / "build" / "extracted" / f"{cell}.spice"
             if not path.exists():

@@ -36,6 +36,9 @@ sit on the lower pair and take E level; the block that drives a clock has the fo
 switching npn keeps Vce of at least 0.4 V and at most 1.6 V (the model's vce_max) at every corner.
 Tails are NMOS current sinks. A differential pair is named NAMEp and NAMEn.
 
+Inside the mux block the latches swing 250 mV under a common drop of 25 mV, which gives the
+pairs they drive the Vce they need at slow. The block's inputs and outputs keep C level.
+
 ## Blocks
 
 | file | subcircuit ports | function |
@@ -52,7 +55,8 @@ Tails are NMOS current sinks. A differential pair is named NAMEp and NAMEn.
 | tspc_sr5.sp | d0 d1 d2 d3 d4 ld ck q qb vdd vss | 5:1 load-and-shift register, d0 sent first |
 | cmos_to_cml.sp | a ab outp outn vbn vcc vdd vss | 1.6 Gb/s stream to C level |
 | cml_sr5.sp | d0p d0n ... d4p d4n ldp ldn ckp ckn qp qn nxp nxn vbn vcc vss | 5-bit CML shift register; q is the last flop, nx its D input |
-| mux_block.sp | e0p e0n o0p o0n enp enn ckp ckn mainp mainn prep pren postp postn vbn vcc vss | four latches, three 2:1 muxes, local 8 GHz clock buffer |
+| mux_block.sp | e0p e0n o0p o0n enp enn ckp ckn mainp mainn prep pren postp postn lckp lckn vbn vcc vss | five latches, three 2:1 muxes, local 8 GHz clock buffer; lckp/lckn is the local clock at the muxes' clock pairs, the detector's tap; drawn in Magic (layout/mux_block.tcl) |
+| detector.sp | tapp tapn strobe swap decision vbn vcc vdd vss | duty-cycle detector: swap at the tap, npn followers, three-pole rppd and cap_cmim average, sg13_hv StrongARM on vcc, 1.2-to-2.5 V shifters on strobe and swap, decision latched at 1.2 V |
 | predriver.sp | inp inn outp outn vbn vcc vss | CML stage with followers, one per tap |
 | driver.sp | mainp mainn prep pren postp postn pre0..pre3 post0..post5 tx_en padp padn vbn vcc vdd vss | three npn13G2 taps summed into rsil loads drawn as 55 ohm; tx_en low opens every steering switch |
 | pad.sp | pad vcc vss | kit ESD diode pair and pad capacitance, 200 fF in all |
