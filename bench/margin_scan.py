@@ -84,12 +84,13 @@ def plot(results, chosen, corner, source, output):
     figure, height_axis = plt.subplots(figsize=(5, 3.2), dpi=72)
     height_axis.plot(posts, [result["eye_height_mv"] for result in results], "o-", color="tab:blue")
     height_axis.set_xlabel("ffe_post code")
+    height_axis.set_xticks(posts)
     height_axis.set_ylabel("far-end eye height (mVppd)", color="tab:blue")
     width_axis = height_axis.twinx()
     width_axis.plot(posts, [result["eye_width_ui"] for result in results], "s--", color="tab:orange")
     width_axis.set_ylabel("eye width (UI)", color="tab:orange")
     height_axis.axvline(chosen, color="grey", linewidth=0.8)
-    height_axis.set_title(f"Far-end eye against post code, transistor lane at {corner}, {source}", fontsize=8)
+    height_axis.set_title(f"Far-end eye against post code at {corner}\ntransistor lane, {source}", fontsize=8)
     height_axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -121,15 +122,23 @@ def main():
     parser.add_argument("posts", type=int, nargs="+")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--keep", action="store_true", help="reuse a finished run with the same codes")
+    parser.add_argument("--report", action="store_true", help="only remake the table and plot from finished runs")
     parser.add_argument("--doc", type=Path, help="markdown table to write")
     parser.add_argument("--png", type=Path, help="plot to write")
     args = parser.parse_args()
 
     build = args.build.resolve()
-    base, codes, vdd, vcc = base_folder(build, args.corner)
-    posts = sorted(set(args.posts) | {codes["ffe_post"]})
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        list(pool.map(lambda post: scan_run(build, base, args.corner, codes, post, vdd, vcc, args.keep), posts))
+    if args.report:
+        try:
+            codes = json.loads((build / "base" / "codes.json").read_text())
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"the scan's codes cannot be read: {error}")
+        posts = sorted(set(args.posts) | {codes["ffe_post"]})
+    else:
+        base, codes, vdd, vcc = base_folder(build, args.corner)
+        posts = sorted(set(args.posts) | {codes["ffe_post"]})
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            list(pool.map(lambda post: scan_run(build, base, args.corner, codes, post, vdd, vcc, args.keep), posts))
 
     results = read_results(build, posts)
     source = "mux block extracted, the rest schematic"

@@ -26,9 +26,12 @@ signoff/pending.
        pair for 3 mV sigma, and a code difference above a register bound sets error.
      - clockpath bench at every corner and at 45% and 55% duty, dcc_ui_mismatch_samples, logic
        bench cases with an offset detector and a stuck decision
-     - partly met: the logic's two searches pass the logic bench's offset, stuck-decision and
-       trip-between-codes cases around the model (bench logic, 0 failures); the transistor
-       detector and the clock-path bench are not built
+     - met: the two searches run on transistors in the clock-path bench at every corner and at
+       45% and 55% (both end on the same code without mismatch, up to 20 codes apart with it, and
+       the mean removes the split); a deliberate 18 mV offset behind the swap moves the two trip
+       points by +8.08 and -8.08 ps and leaves their mean at zero, and a stuck decision rails
+       both searches (doc/notes/detector-searches.md, hand runs of bench/detector.sp at typ); the
+       logic bench's offset, stuck-decision and trip-between-codes cases pass (CI_RUN)
    * - R2
      - blocker
      - With the mux clock lagging the SR clock by more than about 5 ps, the CK-low latches of the
@@ -45,7 +48,8 @@ signoff/pending.
        TSPC '1' on a CML load input leaves that pair's emitter below its neighbour.
      - CMOS-to-CML converters on the ten streams. Level shifters on dcd_strobe and dcd_swap.
      - lane PRBS at every corner covers the converters; the detector bench covers the shifters
-     - converters met: the lane is clean at every corner; shifters wait for the detector
+     - met: the lane is clean at every corner; the detector's shifters drive the StrongARM in the
+       detector and clock-path benches at every corner (CI_RUN)
    * - R4
      - major
      - The lane would run with codes that the logic never produced at that corner, so a sequencer
@@ -75,7 +79,9 @@ signoff/pending.
      - The duty-cycle residual budget summed to 3.23 ps against 3 ps.
      - Budget re-made per term at its worst corner (2.98 ps), mux clock pair for 1 mV sigma.
      - clockpath bench at slow and fast, dcc_ui_mismatch_samples, detector bench
-     - open: clock-path and detector benches not built
+     - open: measured term by term at fast and 45% in doc/clockpath.md; 0.53 ps without
+       mismatch, but with the kit's mismatch a level offset of the tap ahead of the swap, which
+       the budget has no term for, leaves 6.0 ps in one of four samples (signoff/pending)
    * - R8
      - minor
      - With 64 units the largest de-emphasis step is 0.92 dB, and a 5% unit error breaks the
@@ -107,8 +113,10 @@ signoff/pending.
      - A kind analog configuration for the mux block, and the lane using the netlist extracted in
        the same CI run.
      - analog configuration with DRC, LVS and extraction, lane on the extracted netlist
-     - open: layout not drawn; the far-end eye rows are met on the schematic and the layout
-       item holds their extracted binding (see T6)
+     - met: signoff/mux_block.toml (kind analog) runs the kit's DRC and LVS on the block drawn
+       by layout/mux_block.tcl and extracts it, and signoff/casel.toml gives the block its layout
+       key, so the lane, model and clock-path benches simulate the netlist extracted in the same
+       run (CI_RUN)
    * - S2
      - major
      - tx_data and tx_k carry 90 bits, so encoder bypass has no pins for a 100-bit encoded word.
@@ -140,9 +148,9 @@ signoff/pending.
      - The senses are defined in the port table. The model takes signed responses for both swap
        states from the transistors, and the model and lane run with a 45% clock.
      - clockpath bench at 45% and 55% duty, model and lane at 45%
-     - partly met: the model takes the DCC skew of every code from transistor runs in both duty
-       directions, and the logic trains around it with a 45% bench clock (bench model, bench
-       lane); the transistor detector and clock-path bench are not built
+     - met: in the clock-path bench on transistors the decision traces at 45% and 55% follow the
+       senses of the logic's port table at every corner (doc/clockpath.md); the model takes the
+       transistor detector's gain and both swapped trip points at each corner (CI_RUN)
    * - T1
      - blocker
      - A clock-path bench with every clock load, the mux block, the detector and Icarus over a
@@ -150,8 +158,9 @@ signoff/pending.
      - A light deck with the other branches loaded by their input stages, each run within 5 CPU
        minutes, its cost printed.
      - clock-path bench cost per run, CI wall time
-     - open: clock-path bench not built; the lane, the longest run, costs 1.00 to 1.33 CPU s per
-       simulated bit, and .ci/run took 13.6 minutes on 8 cores (bench lane)
+     - open: the bench prints its cost (clockpath.cpu_s), 13 to 20 CPU minutes a run against
+       the 5 aimed for, because the detector's slow decision sets 17.5 ns a decision
+       (finding_clockpath_cost in signoff/pending); CI_WALL
    * - T2
      - blocker
      - With the sequencer in the transistor lane, traffic would start only after the whole
@@ -167,16 +176,18 @@ signoff/pending.
        seen by both searches with the same sign.
      - The swap at the tap, the follower inside the detector bench.
      - detector bench with 8 mismatch samples
-     - open: detector not built
+     - met: the swap sits at the tap and the followers, RC average and StrongARM behind it;
+       detector_error 0.14 ps at most over 8 mismatch samples at typ (CI_RUN)
    * - T4
      - major
      - A binary search ends on the last code below its trip, so the mean is up to one code low,
        and the budget reached 3.85 ps.
      - 8-bit DAC with a step of at most 0.375 ps at slow, two 8-step searches, budget re-made.
      - DAC sweep at slow, logic bench trip-between-codes case, clock-path bench
-     - partly met: the DAC of 255 equal elements steps by at most 0.367 ps at slow and reaches
+     - met: the DAC of 255 equal elements steps by at most 0.367 ps at slow and reaches
        -29.0 and +28.8 ps at fast (bench/dac_sweep.py, doc/notes/clock-dac-8bit-range.md); the
-       trip-between-codes case passes (bench logic); the budget waits for the clock-path bench
+       trip-between-codes case passes (bench logic); the budget is measured term by term in
+       doc/clockpath.md, where quantisation is 0.34 to 0.35 ps a code at slow
    * - T5
      - minor
      - The layout fault was to sit where its row does not exist, and a dropped ffe_post bit moves
@@ -191,4 +202,5 @@ signoff/pending.
      - A row met on the schematic leaves the pending list; the layout item holds the extracted
        binding.
      - signoff/pending as printed by CI
-     - met: the far-end eye rows are off the pending list
+     - met: the far-end eye rows are off the pending list and are now held on the extracted mux
+       block (CI_RUN)

@@ -4,13 +4,15 @@ CASEL is a 16 Gb/s NRZ serialiser and 3-tap FFE line driver in IHP SG13G2, for t
 a particle-detector front end. It takes ten 8b/10b characters as a 100-bit word at 160 MHz and
 drives 1 m of 100 ohm twinax. The data path is a dual-phase serialiser carried to HBT CML: ten
 sg13_lv TSPC 5:1 registers, two npn13G2 5-bit shift registers on the 8 GHz half-rate clock, and a
-mux block of four latches and three 2:1 muxes that gives the pre, main and post streams of the
+mux block of five latches and three 2:1 muxes that gives the pre, main and post streams of the
 driver. The 8 GHz clock comes from outside, and a skew buffer with an 8-bit current DAC, set by
-the logic's duty-cycle loop, corrects its duty cycle.
+the logic's duty-cycle loop, corrects its duty cycle. A detector on the mux block's local clock
+tells the loop which half is longer. The mux block is drawn in Magic (layout/mux_block.tcl), and
+every bench simulates its extracted netlist.
 
 ```
  tx_data ──► LOGIC: 8b/10b, PRBS7/15, gearbox ──word50──► 10 x TSPC 5:1 ──► 10 x CMOS-to-CML ──► 2 x CML SR5 ──E0,O0,En──► MUX BLOCK ──pre/main/post──► 3 predrivers ──► DRIVER ──► pad ► 1 nH ► twinax ► 1 nH ► RX
-  (clk160, clk320, reg_clk)        ▲ dcc_code, ffe_pre/post, tx_en     1.6 Gb/s, 1.2 V      2.5 V       8 Gb/s                 4 latches, 3 muxes              128 x 0.125 mA, rsil 55 ohm
+  (clk160, clk320, reg_clk)        ▲ dcc_code, ffe_pre/post, tx_en     1.6 Gb/s, 1.2 V      2.5 V       8 Gb/s                 5 latches, 3 muxes              128 x 0.125 mA, rsil 55 ohm
             ▲ clk320, clk160                      ▲ ck16, ld320                           ▲ ld, ck8 (SR)         ▲ ck8 (mux, leads by 20 ps)
  CMOS ÷2 ◄── CMOS ÷5 ◄── CML-to-CMOS ◄── HBT ÷5 ◄────── CLOCK TREE ◄── DCC skew buffer + 8-bit DAC ◄── clock input ◄── ckin 8 GHz
                   reset chain: rst_n released on 8 GHz, then 1.6 GHz, then 320 MHz (rst_lane_n)
@@ -28,13 +30,20 @@ Every bench runs at the typical, slow, slow_cold and fast corners of the specifi
   predrivers, driver, pads, package, channel and receiver, and the DCC buffer's skew against
   code), builds the statistical eye at 1e-12 with 0.5 ps rms random jitter in model/, picks the
   FFE codes that maximise it, and then brings the logic up in Icarus around that model: the
-  two duty-cycle searches, the host's code writes, the start bit and ready. The detector in the
-  model is still the architecture's RC average, because the transistor detector comes later.
+  two duty-cycle searches, the host's code writes, the start bit and ready. The model's detector
+  takes its gain and both swapped trip points from the transistor detector at each corner.
 - The lane bench does the same and then runs the whole transistor lane (bench/lane.sp, a plain
   ngspice deck) with dcc_code, ffe_pre, ffe_post and tx_en taken from the logic's outputs at
   ready in that run, a 45% duty bench clock from 50 ohm, the logic's word path in d_cosim and a
   supply ramp from zero. It counts PRBS7 bits at the far-end pins and compares the transistor
   eye with the model's.
+- The clock-path bench closes the real logic's duty-cycle loop (Icarus through d_cosim) around
+  the transistor clock path: clock input, DCC buffer and DAC, clock tree, mux block and
+  detector, with a 45% and a 55% bench clock, and measures the even and odd UI at the main mux
+  output after the two searches (doc/clockpath.md).
+- The detector bench finds the detector's trip point in both swap states with mismatch, and the
+  mux bench (signoff/mux_block.toml, with the kit's DRC and LVS of the drawn block) measures the
+  even and odd UI that the mux block alone adds.
 - The driver bench sweeps every post code, and the logic bench runs the cocotb cases of the
   logic (bring-up, searches, watchdog, encoder, PRBS, registers, resets).
 
@@ -110,9 +119,11 @@ the duty-cycle training of the logic around the model at slow (doc/training_trac
 
 ## Tools
 
-The project needs ngspice 45 with its Icarus shim (d_cosim), Icarus Verilog, Python 3.11 with
-the packages pinned in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, cocotb, pytest),
-the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine.
+The project needs ngspice 45 with its Icarus shim (d_cosim), Icarus Verilog, Magic, Netgen,
+KLayout with its Python module (found through $PYTHON_EXE), Python 3.11 with the packages pinned
+in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, cocotb, pytest), the IHP SG13G2 kit
+under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run
+signoff/mux_block.toml` checks the drawn mux block (DRC, LVS, extraction and its own bench), and
 `signoff run signoff/casel.toml` runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that all that failed is on the pending list, signoff/pending, which CI prints. That list

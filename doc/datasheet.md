@@ -20,6 +20,8 @@ streams 1, 3, .. 9.
 | c0 .. c7 | in | CMOS 1.2 V, static | DCC current DAC code (dcc_code), c7 the MSB, 128 balanced |
 | pre0 .. pre3, post0 .. post5 | in | CMOS 1.2 V, static | FFE codes, pre 0 to 15, post 0 to 44 |
 | tx_en | in | CMOS 1.2 V, static | driver enable; low opens every tail switch and both pads rest at vcc |
+| strobe, swap | in | CMOS 1.2 V | dcd_strobe and dcd_swap of the duty-cycle loop, shifted to 2.5 V inside the detector |
+| decision | out | CMOS 1.2 V | dcd_decision, valid while strobe is high; one when the local clock's averaged high half is longer (swap low) |
 | padp, padn | out | CML at the pad | line driver, kit ESD diodes, 200 fF per pad |
 | clk320, clk160 | out | CMOS 1.2 V | logic clocks from the lane's dividers |
 | rst_lane_n | out | CMOS 1.2 V | rst_n after the divider chain, for the logic's word path |
@@ -112,7 +114,7 @@ and a 2:1 mux. What changed, and why:
   skew buffer with an 8-bit current DAC, set by the logic's duty-cycle loop, corrects its duty
   cycle.
 - The driver has a 3-tap FFE (pre, main and post) because 1 m of twinax loses 14 dB at 8 GHz.
-  The mux block gives all three taps at half rate from four latches and three muxes.
+  The mux block gives all three taps at half rate from five latches and three muxes.
 - The back-termination is rsil drawn as 55 ohm, to keep at least 650 mVppd at the fast, cold
   corner where rsil is lowest.
 - The ten 1.6 Gb/s streams come from sg13_lv TSPC registers, and each passes a CMOS-to-CML
