@@ -31,7 +31,7 @@ signoff/pending.
        the mean removes the split); a deliberate 18 mV offset behind the swap moves the two trip
        points by +8.08 and -8.08 ps and leaves their mean at zero, and a stuck decision rails
        both searches (doc/notes/detector-searches.md, hand runs of bench/detector.sp at typ); the
-       logic bench's offset, stuck-decision and trip-between-codes cases pass (CI_RUN)
+       logic bench's offset, stuck-decision and trip-between-codes cases pass (clean-clone CI run of ca2c305)
    * - R2
      - blocker
      - With the mux clock lagging the SR clock by more than about 5 ps, the CK-low latches of the
@@ -49,7 +49,7 @@ signoff/pending.
      - CMOS-to-CML converters on the ten streams. Level shifters on dcd_strobe and dcd_swap.
      - lane PRBS at every corner covers the converters; the detector bench covers the shifters
      - met: the lane is clean at every corner; the detector's shifters drive the StrongARM in the
-       detector and clock-path benches at every corner (CI_RUN)
+       detector and clock-path benches at every corner (clean-clone CI run of ca2c305)
    * - R4
      - major
      - The lane would run with codes that the logic never produced at that corner, so a sequencer
@@ -116,7 +116,7 @@ signoff/pending.
      - met: signoff/mux_block.toml (kind analog) runs the kit's DRC and LVS on the block drawn
        by layout/mux_block.tcl and extracts it, and signoff/casel.toml gives the block its layout
        key, so the lane, model and clock-path benches simulate the netlist extracted in the same
-       run (CI_RUN)
+       run (clean-clone CI run of ca2c305)
    * - S2
      - major
      - tx_data and tx_k carry 90 bits, so encoder bypass has no pins for a 100-bit encoded word.
@@ -150,7 +150,7 @@ signoff/pending.
      - clockpath bench at 45% and 55% duty, model and lane at 45%
      - met: in the clock-path bench on transistors the decision traces at 45% and 55% follow the
        senses of the logic's port table at every corner (doc/clockpath.md); the model takes the
-       transistor detector's gain and both swapped trip points at each corner (CI_RUN)
+       transistor detector's gain and both swapped trip points at each corner (clean-clone CI run of ca2c305)
    * - T1
      - blocker
      - A clock-path bench with every clock load, the mux block, the detector and Icarus over a
@@ -160,7 +160,8 @@ signoff/pending.
      - clock-path bench cost per run, CI wall time
      - open: the bench prints its cost (clockpath.cpu_s), 13 to 20 CPU minutes a run against
        the 5 aimed for, because the detector's slow decision sets 17.5 ns a decision
-       (finding_clockpath_cost in signoff/pending); CI_WALL
+       (finding_clockpath_cost in signoff/pending); .ci/run took 79.5 minutes
+       on 8 cores (clean-clone CI run of ca2c305)
    * - T2
      - blocker
      - With the sequencer in the transistor lane, traffic would start only after the whole
@@ -177,7 +178,7 @@ signoff/pending.
      - The swap at the tap, the follower inside the detector bench.
      - detector bench with 8 mismatch samples
      - met: the swap sits at the tap and the followers, RC average and StrongARM behind it;
-       detector_error 0.14 ps at most over 8 mismatch samples at typ (CI_RUN)
+       detector_error 0.14 ps at most over 8 mismatch samples at typ (clean-clone CI run of ca2c305)
    * - T4
      - major
      - A binary search ends on the last code below its trip, so the mean is up to one code low,
@@ -203,4 +204,4 @@ signoff/pending.
        binding.
      - signoff/pending as printed by CI
      - met: the far-end eye rows are off the pending list and are now held on the extracted mux
-       block (CI_RUN)
+       block (clean-clone CI run of ca2c305)

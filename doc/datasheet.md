@@ -44,62 +44,89 @@ model at slow with a 45% bench clock (`make training-trace`, model, not transist
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run on commit ea9faba (2026-12-20,
-`signoff run signoff/casel.toml`, verdict SIGNOFF OPEN with only the pending rows failing). The
-source column says what made each figure: the schematic means transistors with no layout
-extracted, the model means the NumPy link model built from transistor block runs of the same
-CI run.
+Every figure below comes from one clean-clone run of .ci/run on commit ca2c305 (2026-12-20,
+signoff/mux_block.toml SIGNOFF PASS, signoff/casel.toml SIGNOFF OPEN with only the pending rows failing). "Extracted" means the mux block's netlist
+extracted from its layout in the same run, with every other block as its schematic.
 
 | row | limit | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 0 | 0 | schematic, bench lane |
-| PRBS7 bits compared | at least 254 | 276 | 276 | 276 | 277 | schematic, bench lane |
-| far-end eye height (mVppd) | at least 70 at slow | 126.8 | 123.2 | 124.8 | 123.5 | schematic, bench lane |
-| far-end eye width (UI) | at least 0.45 at slow | 0.800 | 0.768 | 0.808 | 0.816 | schematic, bench lane |
-| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.555 | 0.400 | 0.416 | 0.657 | schematic, bench lane |
-| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.84 | 16.90 | 16.41 | 20.75 | schematic, bench lane |
-| lane operating-area warnings after the supply ramp | 0 | 0 | 0 | 0 | 0 | schematic, bench lane |
-| codes at ready: dcc_code, ffe_pre, ffe_post | | 184, 5, 43 | 178, 6, 44 | 178, 5, 41 | 186, 6, 39 | logic around the model, bench lane |
-| model eye width at 1e-12 (UI) | at least 0.3 | 0.647 | 0.635 | 0.633 | 0.634 | model, bench model |
-| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench model |
-| model against transistor PRBS7 eye height (%) | at most 20 | 7.9 | 6.8 | 8.9 | 8.7 | model and schematic, bench lane |
-| lane CPU per simulated bit (s) | | 1.06 | 1.00 | 1.26 | 1.33 | bench lane |
+| PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
+| PRBS7 bits compared | at least 254 | 276 | 276 | 276 | 277 | extracted, bench lane |
+| far-end eye height (mVppd) | at least 70 at slow | 128.6 | 126.2 | 126.6 | 126.3 | extracted, bench lane |
+| far-end eye width (UI) | at least 0.45 at slow | 0.784 | 0.760 | 0.800 | 0.808 | extracted, bench lane |
+| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.562 | 0.409 | 0.424 | 0.662 | extracted, bench lane |
+| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.46 | 16.55 | 16.09 | 20.35 | extracted, bench lane |
+| lane operating-area warnings after the supply ramp | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
+| codes at ready: dcc_code, ffe_pre, ffe_post | | 183, 5, 43 | 178, 6, 44 | 177, 5, 41 | 186, 6, 39 | logic around the model, bench lane |
+| model eye width at 1e-12 (UI) | at least 0.3 | 0.646 | 0.635 | 0.633 | 0.634 | model, bench lane |
+| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench lane |
+| model against transistor PRBS7 eye height (%) | at most 20 | 9.3 | 9.0 | 10.3 | 10.7 | model and extracted, bench lane |
+| lane CPU per simulated bit (s) | | 1.55 | 1.44 | 1.93 | 1.92 | bench lane |
+| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.42, 0.16 | 0.09, 0.05 | 0.06, 0.03 | 0.54, 0.30 | extracted, bench clockpath |
+| frozen dcc_code at 45% and 55% | | 183, 75 | 178, 79 | 175, 82 | 187, 70 | logic on transistors, bench clockpath |
+| clock-path CPU a run, 45% and 55% (s) | | 1372, 1383 | 1327, 1289 | 1654, 1616 | 1664, 1721 | bench clockpath |
+| mux block alone, even/odd UI at main (ps) | at most 0.3 | 0.181 | 0.149 | 0.164 | 0.181 | extracted, bench mux |
+| mux block supply (mA) | 20 at typ (budget) | 19.76 | 18.90 | 17.92 | 20.61 | extracted, bench mux |
+| mux block npn Vce, lowest and highest (V) | 0.4 to 1.6 | 0.477, 1.240 | 0.414, 1.206 | 0.528, 1.293 | 0.523, 1.269 | extracted, bench mux |
 | launch swing, FFE off (mVppd) | at least 650 | 830 | 898 | 766 | 743 | schematic, bench driver |
 | de-emphasis at post code 44 (dB) | at least 9 | 10.15 | 10.15 | 10.15 | 10.15 | schematic, bench driver |
 | largest de-emphasis step (dB) | at most 1.0 | 0.425 | 0.424 | 0.425 | 0.426 | schematic, bench driver |
-| de-emphasis at code 0 (dB) | at most 0.1 | 0.015 | 0.020 | 0.016 | 0.016 | schematic, bench driver |
-| de-emphasis reversals | 0 | 0 | 0 | 0 | 0 | schematic, bench driver |
-| driver operating-area warnings | 0 | 0 | 0 | 0 | 0 | schematic, bench driver |
 | swing with tx_en low (mVppd) | | -1.5 | -1.8 | -1.4 | -1.3 | schematic, bench driver |
 | twinax loss at 8 GHz (dB) | 13.8 to 14.2 | 14.00 | | | | macromodel, bench channel |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
 
-The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The
-far-end eye rows are met on the schematic; the specification binds them with the mux block
-extracted, which waits for its layout. The duty-cycle loop is closed around the model only, so
-dcc_ui_mismatch, dcc_ui_mismatch_samples and detector_error wait for the transistor detector and
-clock-path bench, and the flow rows for the logic's OpenROAD flow (signoff/pending).
+The duty-cycle loop closes on transistors at every corner: the real logic runs its two searches
+around the clock input, DCC buffer, clock tree, extracted mux block and detector, and leaves at
+most 0.54 ps of even/odd mismatch at the main output (fast, 45%) against the 3 ps row. With the
+kit's mismatch at typ (4 samples a duty) it leaves 0.00 to 5.80 ps at 45% and 0.55 to 5.99 ps at 55%, so
+dcc_ui_mismatch_samples fails and stays pending: a level offset of the mux block's local clock,
+ahead of the detector's swap, reads as duty in the RC average (doc/clockpath.md). The detector
+alone meets detector_error with 0.016 to 0.141 ps over its 8 samples (trip points from -6.5 to
++6.4 ps in the two swap states, 2.31 to 2.32 mV/ps, settling in 6.8 to 6.9 ns, 0.19 to 0.20 mA).
 
-The whole .ci/run took 13.6 minutes of wall time on an otherwise idle 8-core machine; the lane,
-the longest bench, took 653 to 792 CPU seconds of ngspice a corner. An earlier clean-clone run of
-commit c02b291, with the same circuits and the same figures, took 29.0 minutes while eight other
-ngspice runs shared the cores. The last clean-clone run, of commit 331c48b after a review of the
-benches and readers, gave every figure above again to the last digit in 17.3 minutes; its lane
-took the same 7,705 to 7,722 time points but 1.24 to 1.69 CPU s per bit, so CPU time on this
-machine varies by about a quarter from run to run, and time points are the steadier measure.
 
-The far-end eye at typ (eye_typ.png, from the transistor lane at typ, `make eye`, schematic):
+The whole .ci/run took 79.5 minutes on 8 cores.
+
+The far-end eye at typ (eye_typ.png, from the transistor lane at typ of the same CI run, mux block extracted; `make eye` remakes it):
 
 ![far-end eye at typ](eye_typ.png)
 
 The model's bathtub at slow (`make bathtub`, model from transistor block runs, with the codes
-the model picks and 0.5 ps rms random jitter):
+the model picks and 0.5 ps rms random jitter). It and the training trace were made before the
+mux block was mended and drawn and were not remade with this run's parameters:
 
 ![bathtub at slow](bathtub_slow.png)
+
+The far-end eye at slow against ffe_post (`make margin-scan`, doc/margin_scan.md, transistor lane
+with the mux block extracted):
+
+![far-end eye against post code](margin_scan_slow.png)
 
 The twinax macromodel's loss (`make channel`, model/channel.py):
 
 ![twinax loss](channel_loss.png)
+
+## Mux block layout
+
+The mux block is drawn in Magic by layout/mux_block.tcl (`make layout`, about 2 s) from the kit's
+npn13G2 cells, rppd resistors and sg13_lv tails, as one row of cells under a routing channel,
+472.4 um by 75.6 um (35,713 um2). The clock pairs, the twenty emitters a side of the main mux's
+clock pair and both inputs of each mux are drawn as mirror images, and the local clock crosses
+over at the centre of the main mux. signoff/mux_block.toml runs the kit's DRC and LVS on it and
+extracts it (capacitance only), and every bench of both configurations simulates that netlist.
+
+| net | extracted wiring (fF) | estimate before layout (fF) |
+|---|---|---|
+| local clock lckp, lckn | 68.4, 68.0 (9.5 between them) | 20 |
+| main output | 14.1, 13.5 | 5 |
+| latch outputs to the muxes | 16.9 to 34.5 | 5 |
+
+The wiring figures come from `signoff extract signoff/mux_block.toml mux_block` on the committed
+script. The extracted clock slope at the main clock pair is 21.5 to 28.7 mV/ps (schematic 27.4 to
+39.8), above the 20 mV/ps the loop's budget assumes. The clock's 470 um of 0.3 um metal4 carries
+about 140 ohm that no netlist holds (finding_mux_clock_wire_r in signoff/pending).
+
+![mux block layout](layout_mux_block.png)
 
 ## Changes from the 0.13 um design
 
