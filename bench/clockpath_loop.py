@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -249,12 +248,6 @@ def bench_cells():
     raise SystemExit("signoff/casel.toml has no clockpath bench")
 
 
-def include_file(path, target):
-    if path.exists() and path.resolve() == Path(target).resolve():
-        return
-    path.write_text(f".include {Path(target).resolve()}\n")
-
-
 def check_search_wait():
     """The deck's search_wait parameter and the +search_wait it hands the logic must agree."""
     wait = int(deck_parameter("search_wait"))
@@ -270,8 +263,8 @@ def prepare(folder, header, netlist, duty):
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
-    include_file(folder / "header.spice", header)
-    include_file(folder / "cells.spice", netlist)
+    prepare_run.include_file(folder / "header.spice", header)
+    prepare_run.include_file(folder / "cells.spice", netlist)
     (folder / "duty.spice").write_text(f".param duty={duty}\n")
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE), TOP], check=True)
 
@@ -288,27 +281,8 @@ def prepare_by_hand(folder, corner_name, duty):
 # SIMULATION
 
 def simulate(folder):
-    for name in ("clockpath_main.txt", "clockpath_tap.txt", "clockpath_detector.txt"):
-        (folder / name).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "clockpath_ngspice.log").write_text(log)
-    if result.returncode != 0 or not (folder / "clockpath_main.txt").exists():
-        raise SystemExit(f"ngspice failed (exit {result.returncode}); see {folder / 'clockpath_ngspice.log'}")
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return log, cpu
-
-
-def statistics(log):
-    values = {}
-    for name, label in STATISTICS.items():
-        found = re.findall(rf"^{label} = (\S+)$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise WaveformError(f"the ngspice log does not state its {label.lower()} once")
-        values[name] = int(float(found[0]))
-    return values
+    outputs = ["clockpath_main.txt", "clockpath_tap.txt", "clockpath_detector.txt"]
+    return prepare_run.run_ngspice(folder, DECK, outputs, "clockpath_ngspice.log")
 
 
 def print_trace(rows, taps):
@@ -384,7 +358,7 @@ def measure(folder, log, cpu):
         "ngspice_cpu_s": cpu,
         "sim_ns": stop * 1e9,
     }
-    values.update(statistics(log))
+    values.update(prepare_run.run_statistics(log, STATISTICS))
     return values
 
 
@@ -403,19 +377,13 @@ def signoff_run():
     return folder, Path(header), Path(netlist), duty
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run(folder):
     log, cpu = simulate(folder)
     try:
         values = measure(folder, log, cpu)
     except (TraceError, WaveformError, ValueError) as error:
         raise SystemExit(f"clock-path measurement failed: {error}")
-    values["cpu_s"] = cpu_seconds()
+    values["cpu_s"] = prepare_run.cpu_seconds()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     if not values["ready"]:

@@ -128,25 +128,23 @@ cw_enp enp 0 15f
 cw_enn enn 0 15f
 xmux e0p e0n o0p o0n enp enn ckmux_p ckmux_n mainp mainn prep pren postp postn tapp tapn vbn vcc 0 mux_block
 
-* PREDRIVER INPUTS
-* Each mux output sees the predriver's input followers and their 0.5 mA sinks.
-.subckt followerload inp inn vbn vcc vss
-xfp vcc inp fp vss npn13G2 Nx=1
-xfn vcc inn fn vss npn13G2 Nx=1
-xrp fp sp vss rppd w=1u l=5.57u
-xrn fn sn vss rppd w=1u l=5.57u
-xmp sp vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=5
-xmn sn vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=5
-.ends followerload
-xloadmain mainp mainn vbn vcc 0 followerload
-xloadpre prep pren vbn vcc 0 followerload
-xloadpost postp postn vbn vcc 0 followerload
+* PREDRIVERS
+* Each mux output drives its predriver, whose outputs carry the driver's tap bases as wire only.
+xpdmain mainp mainn dmainp dmainn vbn vcc 0 predriver
+xpdpre prep pren dprep dpren vbn vcc 0 predriver
+xpdpost postp postn dpostp dpostn vbn vcc 0 predriver
 cw_mainp mainp 0 15f                   $ wire estimates, as in the lane
 cw_mainn mainn 0 15f
 cw_prep prep 0 15f
 cw_pren pren 0 15f
 cw_postp postp 0 15f
 cw_postn postn 0 15f
+cw_dmainp dmainp 0 20f
+cw_dmainn dmainn 0 20f
+cw_dprep dprep 0 20f
+cw_dpren dpren 0 20f
+cw_dpostp dpostp 0 20f
+cw_dpostn dpostn 0 20f
 
 * SHIFT REGISTER, DIVIDER AND RESET CLOCK INPUTS
 * Each instance is two clock pairs of the branch's flops, lumped as one pair of two emitters

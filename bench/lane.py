@@ -2,11 +2,8 @@
 import json
 import math
 import os
-import re
-import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -41,12 +38,6 @@ STATISTICS = {
 
 def deck_parameter(name):
     return spice_number(deck_text(DECK, name))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # MODEL AND LOGIC
@@ -145,17 +136,6 @@ def report_model(model, prefix=""):
 
 # RUN FOLDER
 
-def library_cells():
-    with open(ROOT / "signoff" / "casel.toml", "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
-
-
-def include_file(path, target):
-    if path.exists() and path.resolve() == Path(target).resolve():
-        return
-    path.write_text(f".include {Path(target).resolve()}\n")
-
-
 def write_codes(folder, codes):
     for name, top in CODE_RANGES.items():
         if not 0 <= codes[name] <= top:
@@ -170,8 +150,8 @@ def prepare(folder, header, netlist, codes):
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
-    include_file(folder / "header.spice", header)
-    include_file(folder / "cells.spice", netlist)
+    prepare_run.include_file(folder / "header.spice", header)
+    prepare_run.include_file(folder / "cells.spice", netlist)
     write_codes(folder, codes)
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)
 
@@ -207,26 +187,14 @@ def read_run(folder):
 # SIMULATION
 
 def simulate(folder):
-    for name in ("lane_fast.txt", "lane_words.txt"):
-        (folder / name).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = result.stdout + result.stderr
-    (folder / "lane_ngspice.log").write_text(log)
-    if result.returncode != 0 or not (folder / "lane_words.txt").exists():
-        raise SystemExit(f"ngspice failed (exit {result.returncode}); see {folder / 'lane_ngspice.log'}")
-    return log, cpu
+    return prepare_run.run_ngspice(folder, DECK, ["lane_fast.txt", "lane_words.txt"], "lane_ngspice.log")
 
 
 def statistics(log):
-    values = {}
-    for name, label in STATISTICS.items():
-        found = re.findall(rf"^{label} = (\S+)$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise WaveformError(f"the ngspice log does not state its {label.lower()} once")
-        values[name] = int(float(found[0]))
-    return values
+    try:
+        return prepare_run.run_statistics(log, STATISTICS)
+    except ValueError as error:
+        raise WaveformError(str(error)) from None
 
 
 # MEASUREMENT
@@ -336,13 +304,13 @@ def run_model():
     folder, header, netlist, vdd, vcc, corner = signoff_run()
     model = model_bench(folder, header, netlist, vdd, vcc, corner)
     report_model(model)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {prepare_run.cpu_seconds():.1f}")
 
 
 def run_lane():
     folder, header, netlist, vdd, vcc, corner = signoff_run()
     model = model_bench(folder, header, netlist, vdd, vcc, corner)
-    model_cpu = cpu_seconds()
+    model_cpu = prepare_run.cpu_seconds()
     report_model(model, prefix="model_")
     prepare(folder, header, netlist, model["codes"])
     record_run(folder, corner, vdd, vcc)
@@ -362,7 +330,7 @@ def run_lane():
     except WaveformError as error:
         missing["model_error_pct"] = str(error)
     values["model_cpu_s"] = model_cpu
-    values["cpu_s"] = cpu_seconds()
+    values["cpu_s"] = prepare_run.cpu_seconds()
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -33,11 +33,12 @@ FIRST_PROBE = 30    # ps inside the raw distance, and never under the target
 
 
 def cell_path(cell):
-    """spice/CELL.sp, or the copy in the folder that SRLOAD_CELLS names when it holds one."""
+    """The cell as signoff gives it (a drawn cell extracted), or the copy in the folder that
+    SRLOAD_CELLS names when it holds one."""
     folder = os.environ.get("SRLOAD_CELLS")
     if folder and (Path(folder) / f"{cell}.sp").exists():
         return Path(folder).resolve() / f"{cell}.sp"
-    return ROOT / "spice" / f"{cell}.sp"
+    return prepare_run.cell_netlists([cell])[0]
 
 
 ATTEMPTS = [(False, None), (True, None), (True, "1n")]  # gear, supply ramp

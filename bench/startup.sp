@@ -115,7 +115,7 @@ xpost5 post5 code_pin level={vdd}
 xtxen tx_en code_pin level={vdd}
 xstrobe strobe code_pin level=0
 xswap swap code_pin level=0
-cdecision decision 0 3f
+cdecision decision 0 5f
 
 * LANE
 xlane ckinp ckinn rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19

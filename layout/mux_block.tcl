@@ -226,6 +226,15 @@ proc clock_stub {x base_y track far_track} {
     via $x $row($track) 1 4 0.3 0.3
 }
 
+# Base bar of an upper-row device down to the jog row, along it on metal2 and up to metal3 at xv.
+proc base_jog {x xv} {
+    global row
+    vwire m1 $x [expr {$row(upper) - 1.1}] [expr {$row(jog) - 0.2}] 0.5
+    via $x $row(jog) 1 2 0.3 0.3
+    hwire m2 $x $xv $row(jog) 0.4
+    via $xv $row(jog) 2 3 0.3 0.3
+}
+
 # SELECT PAIR RESISTORS
 # Each side's emitters reach the tail through their own degeneration resistor, turned on its
 # side in the gap between the two sides. Both inner ends meet on one metal2 bar over the tail
@@ -296,12 +305,8 @@ proc cml {name kind selp seln} {
         set top [expr {$row(upper) + 1.1}]
         vwire m1 $x $top [expr {$row($out) + 0.4}] [expr {2 * $half - 0.3}]
         via $x $row($out) 1 2 [expr {2 * $half - 0.4}] 0.3
-        set base [expr {$row(upper) - 1.1}]
-        vwire m1 $x $base [expr {$row(jog) - 0.2}] 0.5
-        via $x $row(jog) 1 2 0.3 0.3
         set xv [expr {$x + $offset}]
-        hwire m2 $x $xv $row(jog) 0.4
-        via $xv $row(jog) 2 3 0.3 0.3
+        base_jog $x $xv
         if {$cross && $device eq "bn"} {
             vwire m3 $xv $row(jog) [expr {$row(qn) + 0.2}] $signal_width
             via $xv $row(qn) 2 3 0.3 0.3
@@ -487,10 +492,7 @@ proc buffer {name prow nrow} {
 
         # cascode base to vcc
         set xv [expr {$x + $sign * $reach}]
-        vwire m1 $x [expr {$row(upper) - 1.1}] [expr {$row(jog) - 0.2}] 0.5
-        via $x $row(jog) 1 2 0.3 0.3
-        hwire m2 $x $xv $row(jog) 0.4
-        via $xv $row(jog) 2 3 0.3 0.3
+        base_jog $x $xv
         vwire m3 $xv $row(jog) $row(vcc) 0.6
         via $xv $row(vcc) 3 6 0.5 0.6
 
@@ -541,10 +543,7 @@ proc buffer {name prow nrow} {
 
         # base from the core's output track
         set xv [expr {$x + $sign * $reach}]
-        vwire m1 $x [expr {$row(upper) - 1.1}] [expr {$row(jog) - 0.2}] 0.5
-        via $x $row(jog) 1 2 0.3 0.3
-        hwire m2 $x $xv $row(jog) 0.4
-        via $xv $row(jog) 2 3 0.3 0.3
+        base_jog $x $xv
         vwire m3 $xv $row(jog) [expr {$row(qn) + 0.2}] $signal_width
         via $xv $row(qn) 2 3 0.3 0.3
         hwire m2 [expr {$xv - $sign * 0.5}] [expr {$core + $sign * 0.5}] $row(qn) 1.0

@@ -7,7 +7,7 @@ SKEW_BUILD ?= build/skew_sweep
 SKEW_CORNERS := fast slow_cold
 SKEW_STEPS := -15 -10 -5 0 5 10 15
 SKEW_ORDER := 0 -15 15 -10 10 -5 5
-SKEW_CELLS := spice/bias.sp spice/cmos_to_cml.sp spice/cml_sr5.sp spice/mux_block.sp
+SKEW_CELLS := spice/bias.sp spice/cmos_to_cml.sp spice/cml_sr5.sp build/extracted/mux_block.spice
 skew_corner = $(patsubst %/,%,$(dir $*))
 skew_step = $(patsubst skew%,%,$(notdir $*))
 SKEW_RESULTS := $(foreach corner,$(SKEW_CORNERS),$(foreach step,$(SKEW_STEPS),$(SKEW_BUILD)/$(corner)/skew$(step)/result.txt))
@@ -20,9 +20,9 @@ skew-sweep: $(SKEW_RUNS)
 	  echo; \
 	  echo '# SR to mux clock skew sweep'; \
 	  echo; \
-	  echo 'The shift registers, converters and mux block run as transistors (schematic, deck bench/cmlcore.sp) with the SR clock moved about its centre, 20 ps behind the mux latch clock, while the mux clock stays fixed. A positive shift delays the SR clock. Each run compares 100 UI on each of main, pre and post.'; \
+	  echo 'The shift registers, converters and mux block run as transistors (deck bench/cmlcore.sp; the mux block as extracted from its layout, the rest schematic) with the SR clock moved about its centre, 20 ps behind the mux latch clock, while the mux clock stays fixed. A positive shift delays the SR clock. Each run compares 100 UI on each of main, pre and post.'; \
 	  echo; \
-	  echo "Schematics, as git blob names (make reruns every step whose schematic is newer than its result):$(foreach cell,$(SKEW_CELLS), $(cell) $$(git hash-object $(cell) | cut -c1-10))."; \
+	  echo "Netlists, as git hash-object names (make reruns every step whose netlist is newer than its result):$(foreach cell,$(SKEW_CELLS), $(cell) $$(git hash-object $(cell) | cut -c1-10))."; \
 	  echo; \
 	  echo '| corner | SR clock shift (ps) | main wrong | pre wrong | post wrong | SOA warnings | smallest sample (mV differential) | result |'; \
 	  echo '|---|---|---|---|---|---|---|---|'; \

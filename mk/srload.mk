@@ -4,7 +4,8 @@
 
 SRLOAD_CORNERS := typ slow slow_cold fast slow_cold_high fast_hot_low fastmos_slowpass_cold \
 	fastmos_slowpass_hot slowmos_fastpass_hot slowmos_fastpass_cold
-SRLOAD_INPUTS := $(foreach cell,bias div5_hbt cml_to_cmos div5_cmos div2_cmos tspc_sr5 cmos_to_cml cml_sr5 mux_block,spice/$(cell).sp) \
+SRLOAD_INPUTS := $(foreach cell,bias div5_hbt cml_to_cmos div5_cmos div2_cmos tspc_sr5 cmos_to_cml cml_sr5,spice/$(cell).sp) \
+	build/extracted/mux_block.spice \
 	bench/srload.sp bench/srload.py bench/measure/srload.py tools/prepare_run.py tests/cases/crossed_corners.toml
 
 .PHONY: srload

@@ -297,7 +297,8 @@ def measure(folder, header, netlist, vdd, vcc, jobs=1, corner=None):
     params = {
         "generated_by": COMMAND,
         "corner": corner or os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "source": "schematic transistor runs of bench/model_clockpath.sp, bench/detector.sp and bench/model_driver.sp",
+        "source": ("transistor runs of bench/model_clockpath.sp, bench/detector.sp and bench/model_driver.sp "
+                   "on the leaf cells as signoff gives them, a drawn cell as extracted"),
         "vdd": vdd,
         "vcc": vcc,
         "ui_ps": UI_PS,

@@ -24,9 +24,8 @@ class ClockPath:
         # the share measured on the same side of 50% as the bench duty
         self.duty_share = float(clock["duty_share"]["0.45" if duty < 0.5 else "0.55"])
         self.gain_mv_per_ps = float(clock["detector_gain_mv_per_ps"])
-        # a clock section without the detector's runs stands for an ideal decision
-        self.trip_straight_ps = float(clock.get("detector_trip_straight_ps", 0.0))
-        self.trip_swapped_ps = float(clock.get("detector_trip_swapped_ps", 0.0))
+        self.trip_straight_ps = float(clock["detector_trip_straight_ps"])
+        self.trip_swapped_ps = float(clock["detector_trip_swapped_ps"])
         self.duty = float(duty)
         self.detector_offset_mv = float(detector_offset_mv)
         self.stuck = stuck

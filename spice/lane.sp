@@ -47,9 +47,6 @@ xsrodd cs1_p cs1_n cs3_p cs3_n cs5_p cs5_n cs7_p cs7_n cs9_p cs9_n
 
 * MUX BLOCK, PREDRIVERS, DRIVER, PADS
 xmux e0_p e0_n o0_p o0_n en_p en_n ckmux_p ckmux_n main_p main_n pre_p pre_n post_p post_n tap_p tap_n vbn vcc vss mux_block
-
-* DUTY-CYCLE DETECTOR
-xdetector tap_p tap_n strobe swap decision vbn vcc vdd vss detector
 xpdmain main_p main_n dmain_p dmain_n vbn vcc vss predriver
 xpdpre pre_p pre_n dpre_p dpre_n vbn vcc vss predriver
 xpdpost post_p post_n dpost_p dpost_n vbn vcc vss predriver
@@ -57,6 +54,9 @@ xdriver dmain_p dmain_n dpre_p dpre_n dpost_p dpost_n pre0 pre1 pre2 pre3
 + post0 post1 post2 post3 post4 post5 tx_en padp padn vbn vcc vdd vss driver
 xpadp padp vcc vss pad
 xpadn padn vcc vss pad
+
+* DUTY-CYCLE DETECTOR
+xdetector tap_p tap_n strobe swap decision vbn vcc vdd vss detector
 
 * WIRE ESTIMATES
 cw_cka_p cka_p vss 10f

@@ -9,77 +9,11 @@ from bench import clockpath_loop as bench
 from bench.measure.waveform import WaveformError
 
 # Traces printed by casel_clockpath_cosim around a decision model in Icarus (SEARCH_WAIT 12,
-# clk160 at 2 GHz), with the trip of the straight and swapped searches given.
-
-# trips 150.4 and 150.4
-EQUAL_TRIPS = """\
-clockpath_code time_ps 1 code 128
-clockpath_logic search_wait 12 written at 1333 ps
-clockpath_decision 1 time_ps 24136 code 128 swap 0 decision 0 steady 1
-clockpath_decision 2 time_ps 32636 code 128 swap 1 decision 1 steady 1
-clockpath_code time_ps 32636 code 192
-clockpath_decision 3 time_ps 41136 code 192 swap 0 decision 1 steady 1
-clockpath_decision 4 time_ps 49636 code 192 swap 1 decision 0 steady 1
-clockpath_code time_ps 49636 code 160
-clockpath_decision 5 time_ps 58136 code 160 swap 0 decision 1 steady 1
-clockpath_decision 6 time_ps 66636 code 160 swap 1 decision 0 steady 1
-clockpath_code time_ps 66636 code 144
-clockpath_decision 7 time_ps 75136 code 144 swap 0 decision 0 steady 1
-clockpath_decision 8 time_ps 83636 code 144 swap 1 decision 1 steady 1
-clockpath_code time_ps 83636 code 152
-clockpath_decision 9 time_ps 92136 code 152 swap 0 decision 1 steady 1
-clockpath_decision 10 time_ps 100636 code 152 swap 1 decision 0 steady 1
-clockpath_code time_ps 100636 code 148
-clockpath_decision 11 time_ps 109136 code 148 swap 0 decision 0 steady 1
-clockpath_decision 12 time_ps 117636 code 148 swap 1 decision 1 steady 1
-clockpath_code time_ps 117636 code 150
-clockpath_decision 13 time_ps 126136 code 150 swap 0 decision 0 steady 1
-clockpath_decision 14 time_ps 134636 code 150 swap 1 decision 1 steady 1
-clockpath_code time_ps 134636 code 151
-clockpath_decision 15 time_ps 143136 code 151 swap 0 decision 1 steady 1
-clockpath_decision 16 time_ps 151636 code 151 swap 1 decision 0 steady 1
-clockpath_logic finished at 157145 ps ready 1 error 0 dac_saturated 0
-clockpath_logic status ready 1 error 0 dac_saturated 0 state 5 cause 0
-clockpath_logic codes straight 150 swapped 150 final 151 at 168145 ps
-"""
-
-# trips 140.5 and 160.5
-SPLIT_TRIPS = """\
-clockpath_code time_ps 1 code 128
-clockpath_logic search_wait 12 written at 1333 ps
-clockpath_decision 1 time_ps 24136 code 128 swap 0 decision 0 steady 1
-clockpath_decision 2 time_ps 32636 code 128 swap 1 decision 1 steady 1
-clockpath_code time_ps 32636 code 192
-clockpath_decision 3 time_ps 41136 code 192 swap 0 decision 1 steady 1
-clockpath_decision 4 time_ps 49636 code 192 swap 1 decision 0 steady 1
-clockpath_code time_ps 49636 code 160
-clockpath_decision 5 time_ps 58136 code 160 swap 0 decision 1 steady 1
-clockpath_decision 6 time_ps 66636 code 160 swap 1 decision 1 steady 1
-clockpath_code time_ps 66636 code 144
-clockpath_decision 7 time_ps 75136 code 144 swap 0 decision 1 steady 1
-clockpath_code time_ps 75136 code 176
-clockpath_decision 8 time_ps 83636 code 176 swap 1 decision 0 steady 1
-clockpath_code time_ps 83636 code 136
-clockpath_decision 9 time_ps 92136 code 136 swap 0 decision 0 steady 1
-clockpath_code time_ps 92136 code 168
-clockpath_decision 10 time_ps 100636 code 168 swap 1 decision 0 steady 1
-clockpath_code time_ps 100636 code 140
-clockpath_decision 11 time_ps 109136 code 140 swap 0 decision 0 steady 1
-clockpath_code time_ps 109136 code 164
-clockpath_decision 12 time_ps 117636 code 164 swap 1 decision 0 steady 1
-clockpath_code time_ps 117636 code 142
-clockpath_decision 13 time_ps 126136 code 142 swap 0 decision 1 steady 1
-clockpath_code time_ps 126136 code 162
-clockpath_decision 14 time_ps 134636 code 162 swap 1 decision 0 steady 1
-clockpath_code time_ps 134636 code 141
-clockpath_decision 15 time_ps 143136 code 141 swap 0 decision 1 steady 1
-clockpath_code time_ps 143136 code 161
-clockpath_decision 16 time_ps 151636 code 161 swap 1 decision 0 steady 1
-clockpath_code time_ps 152136 code 151
-clockpath_logic finished at 157145 ps ready 1 error 0 dac_saturated 0
-clockpath_logic status ready 1 error 0 dac_saturated 0 state 5 cause 0
-clockpath_logic codes straight 140 swapped 160 final 151 at 168145 ps
-"""
+# clk160 at 2 GHz): trips of the straight and swapped searches at 150.4 and 150.4, and at 140.5
+# and 160.5.
+CASES = Path(__file__).resolve().parent / "cases"
+EQUAL_TRIPS = (CASES / "clockpath_equal_trips.log").read_text()
+SPLIT_TRIPS = (CASES / "clockpath_split_trips.log").read_text()
 
 
 def senses(log):

@@ -73,7 +73,8 @@ def test_balance_code_of_the_clock_path_model():
     # 45% takes 12.5 ps from the high half, given back at code 128 + 12.5/25.5 x 127, and 55%
     # adds it, taken away at code 128 - 12.5/30 x 128
     clock = {"dac_codes": [0, 128, 255], "dac_mismatch_ps": [-30.0, 0.0, 25.5],
-             "duty_share": {"0.45": 1.0, "0.55": 1.0}, "detector_gain_mv_per_ps": 2.4}
+             "duty_share": {"0.45": 1.0, "0.55": 1.0}, "detector_gain_mv_per_ps": 2.4,
+             "detector_trip_straight_ps": 0.0, "detector_trip_swapped_ps": 0.0}
     assert lane.balance_code(ClockPath(clock, 0.5)) == 128
     assert lane.balance_code(ClockPath(clock, 0.45)) == 190
     assert lane.balance_code(ClockPath(clock, 0.55)) == 75

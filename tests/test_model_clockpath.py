@@ -147,3 +147,13 @@ def test_committed_params_read(corner):
     assert params["generated_by"] == "make model-params"
     path = ClockPath.for_corner(corner, 0.5)
     assert path.mismatch_ps(0) < 0 < path.mismatch_ps(255)
+
+
+@pytest.mark.parametrize("key", ["detector_trip_straight_ps", "detector_trip_swapped_ps"])
+def test_a_clock_section_without_the_detector_trips_is_refused(key):
+    clock = clock_params()["clock"]
+    del clock[key]
+    with pytest.raises(KeyError, match=key):
+        ClockPath(clock, 0.5)
+    with pytest.raises(parameters.ParamsError, match=key):
+        ClockPath.from_params({"clock": clock}, 0.5)

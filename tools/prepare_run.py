@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Write .spiceinit and header.spice for a hand-run ngspice folder at a locked or crossed corner."""
+"""Run folders at a locked or crossed corner, and the ngspice runs in them."""
 import os
+import re
+import resource
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -76,6 +79,51 @@ def prepare(folder, corner_name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "header.spice").write_text(header(corner(corner_name), kit))
+
+
+# RUNS
+
+def include_file(path, target):
+    """A one-line file that includes target, unless path already is target."""
+    if path.exists() and path.resolve() == Path(target).resolve():
+        return
+    path.write_text(f".include {Path(target).resolve()}\n")
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_ngspice(folder, deck, outputs, log_name):
+    """ngspice -b on the deck in folder, with its log written to log_name. It fails unless ngspice
+    exits cleanly and writes every output file afresh. Returns the log and ngspice's CPU time."""
+    folder = Path(folder)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / log_name).write_text(log)
+    missing = [name for name in outputs if not (folder / name).exists()]
+    if result.returncode != 0 or missing:
+        raise SystemExit(f"ngspice failed (exit {result.returncode}, missing {', '.join(missing) or 'nothing'}); "
+                         f"see {folder / log_name}")
+    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def run_statistics(log, labels):
+    """Counts that ngspice's rusage states once each, as {name: count} for {name: label}."""
+    values = {}
+    for name, label in labels.items():
+        found = re.findall(rf"^{label} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"the ngspice log does not state its {label.lower()} once")
+        values[name] = int(float(found[0]))
+    return values
 
 
 def main():

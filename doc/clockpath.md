@@ -12,7 +12,7 @@ The bench is `python3 bench/clockpath_loop.py` (command bench `clockpath`) aroun
 | bench clock | 8 GHz at the row's duty, +-0.3 V on each side from 50 ohm, 15 ps 20-80 edges, 100 fF of pad on each pin |
 | clock path | clock_input, dcc_buffer with its DAC, clock_tree, with the lane's wire estimates |
 | mux branch | the mux block as transistors, e0 held high, o0 low and en high, each from 300 ohm at 0 or 300 mV below vcc with 15 fF of wire, so main toggles every UI |
-| mux outputs | the predriver input followers and their 0.5 mA sinks on main, pre and post |
+| mux outputs | a predriver (spice/predriver.sp) on each of main, pre and post, its outputs loaded by 20 fF of wire |
 | shift register branch | ten two-emitter clock pairs under cascodes for the twenty 0.9 mA latch pairs, 40 fF of wire |
 | divider branch | six two-emitter clock pairs for the twelve 0.6 mA pairs of the HBT divider and the reset flops, 15 fF of wire |
 | detector | detector.sp on the mux block's lckp and lckn |
@@ -66,7 +66,7 @@ The script checks the trace against the searches of the logic note: each decisio
 
 ## Results
 
-Every figure below is from the schematic. The corner runs are `signoff sim signoff/casel.toml clockpath --corner C --at duty=0.45,0.55`, in build/clockpath/signoff_all (typ and slow) and build/clockpath/signoff_cold_fast (slow_cold and fast), each point in spec/clockpath/CORNER_duty_DUTY.
+Every figure below is from the schematic mux block, in runs made while the bench was built, when the mux outputs were loaded by copies of the predrivers' input followers rather than whole predrivers. The clean-clone CI runs, on the extracted block and the current deck, are in the README. The corner runs are `signoff sim signoff/casel.toml clockpath --corner C --at duty=0.45,0.55`, in build/clockpath/signoff_all (typ and slow) and build/clockpath/signoff_cold_fast (slow_cold and fast), each point in spec/clockpath/CORNER_duty_DUTY.
 
 | corner | duty | straight | swapped | frozen | main signed (ps) | ui_mismatch_ps | tap signed (ps) | main less mirrored tap (ps) | ripple (ps) | ready | error | dac_saturated | CPU s | folder |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
