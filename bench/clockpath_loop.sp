@@ -9,11 +9,15 @@ CASEL clock-path bench, the logic's duty-cycle loop closed on the transistor clo
 
 .option warn=1 maxwarns=100000
 .option klu
+* clk160 at ckin/7 takes each decision 1.64 ns after the strobe reaches the detector, which
+* decides in 1.24 ns at slow for 0.1 ps of tap mismatch and slows by about 0.2 ns for every
+* tenfold smaller one. SEARCH_WAIT 7 leaves 7 ns of settling, and the average needs 6.6 ns at
+* slow_cold to come within 1/320 of a 64-code step.
 .param ramp=100p period=125p edge=25p
 .param reset_release=1n
 .param fast_cycles=260                 $ clk160 cycles of the clock wait at the fast rate
-.param division=20                     $ clk160 period in ckin periods once the loop runs
-.param search_wait=2                   $ must match +search_wait in the d_cosim model below
+.param division=7                      $ clk160 period in ckin periods once the loop runs
+.param search_wait=7                   $ must match +search_wait in the d_cosim model below
 .param final_settle=1.5n measure=2n
 .param fast_period={period/4}
 .param fast_end={reset_release + fast_cycles*fast_period}
@@ -77,7 +81,7 @@ abridge_in [clk160 reg_clk rst_n rst_n decision] [clk160_d reg_clk_d rst_d rst_l
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 alogic [clk160_d reg_clk_d rst_d rst_lane_d decision_d]
 + [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d strobe_d swap_d] null logic
-.model logic d_cosim simulation="ivlng" sim_args=["casel_clockpath_cosim.vvp" "+search_wait=2"] delay=50p
+.model logic d_cosim simulation="ivlng" sim_args=["casel_clockpath_cosim.vvp" "+search_wait=7"] delay=50p
 abridge_out [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d strobe_d swap_d]
 + [c0_s c1_s c2_s c3_s c4_s c5_s c6_s c7_s strobe_s swap_s] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)

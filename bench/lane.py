@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,8 @@ from tools import prepare_run  # noqa: E402
 
 DECK = ROOT / "bench" / "lane.sp"
 IMAGE = "casel_lane_cosim.vvp"
+LENGTH = "length.spice"
+LONG_BITS = 1000
 UI = 62.5e-12
 WORD_BITS = 50
 PRBS7_PERIOD = 127
@@ -61,7 +64,7 @@ def check_ready(outputs):
     return {name: int(outputs[name]) for name in CODE_RANGES}
 
 
-def model_bench(folder, header, netlist, vdd, vcc, corner):
+def model_bench(folder, header, netlist, vdd, vcc, corner, jobs=BLOCK_JOBS):
     """Block runs, the model's codes, the logic brought up around the model, and the model's eye.
 
     The codes the model proposes are chosen with the DCD that the clock-path model predicts at
@@ -70,7 +73,7 @@ def model_bench(folder, header, netlist, vdd, vcc, corner):
     """
     duty = deck_parameter("duty")
     try:
-        params = blocks.measure(folder / "blocks", header, netlist, vdd, vcc, jobs=BLOCK_JOBS, corner=corner)
+        params = blocks.measure(folder / "blocks", header, netlist, vdd, vcc, jobs=jobs, corner=corner)
         parameters.check(params, "the block runs")
     except (blocks.ModelError, parameters.ParamsError) as error:
         raise SystemExit(f"block runs failed: {error}")
@@ -146,13 +149,41 @@ def write_codes(folder, codes):
     (folder / "codes.spice").write_text(f"* the logic's outputs at ready, written by bench/lane.py\n.param {values}\n")
 
 
-def prepare(folder, header, netlist, codes):
+def write_length(folder, stop=None):
+    if stop is None:
+        (folder / LENGTH).write_text("* the deck's own stop\n")
+        return
+    if not stop > deck_parameter("stop"):
+        raise SystemExit(f"a longer run must stop after the deck's {deck_parameter('stop') * 1e9:g} ns")
+    (folder / LENGTH).write_text(f"* a longer run than the deck's, written by bench/lane.py\n.param stop={stop * 1e9:.6g}n\n")
+
+
+def run_stop(folder):
+    """Stop time of the run in folder, the deck's own unless the folder's length.spice sets a later one."""
+    try:
+        text = (Path(folder) / LENGTH).read_text()
+    except OSError as error:
+        raise WaveformError(f"{LENGTH} in {folder} cannot be read: {error}") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    found = [re.fullmatch(r"\.param\s+stop=(\S+)", line, re.IGNORECASE) for line in lines]
+    if len(lines) > 1 or not all(found):
+        raise WaveformError(f"{LENGTH} in {folder} may only set .param stop, once")
+    if not found:
+        return deck_parameter("stop")
+    stop = spice_number(found[0].group(1))
+    if not stop > deck_parameter("stop"):
+        raise WaveformError(f"{LENGTH} in {folder} stops the run before the deck's own stop")
+    return stop
+
+
+def prepare(folder, header, netlist, codes, stop=None):
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
     prepare_run.include_file(folder / "header.spice", header)
     prepare_run.include_file(folder / "cells.spice", netlist)
     write_codes(folder, codes)
+    write_length(folder, stop)
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)
 
 
@@ -173,7 +204,11 @@ def prepare_by_hand(folder, corner_name):
 
 
 def record_run(folder, corner, vdd, vcc):
-    run = {"corner": corner, "vdd": vdd, "vcc": vcc, "stop": deck_parameter("stop")}
+    try:
+        stop = run_stop(folder)
+    except WaveformError as error:
+        raise SystemExit(str(error))
+    run = {"corner": corner, "vdd": vdd, "vcc": vcc, "stop": stop}
     (folder / "lane_run.json").write_text(json.dumps(run, indent=2) + "\n")
 
 
@@ -307,12 +342,10 @@ def run_model():
     print(f"cpu_s = {prepare_run.cpu_seconds():.1f}")
 
 
-def run_lane():
-    folder, header, netlist, vdd, vcc, corner = signoff_run()
-    model = model_bench(folder, header, netlist, vdd, vcc, corner)
-    model_cpu = prepare_run.cpu_seconds()
-    report_model(model, prefix="model_")
-    prepare(folder, header, netlist, model["codes"])
+def lane_bench(folder, header, netlist, vdd, vcc, corner, model, model_cpu, stop=None, earlier_cpu=0.0):
+    """The transistor lane at the codes of the model bench, measured against the model. earlier_cpu
+    is the CPU time of a model bench that ran in another process."""
+    prepare(folder, header, netlist, model["codes"], stop)
     record_run(folder, corner, vdd, vcc)
     log, cpu = simulate(folder)
     try:
@@ -330,14 +363,104 @@ def run_lane():
     except WaveformError as error:
         missing["model_error_pct"] = str(error)
     values["model_cpu_s"] = model_cpu
-    values["cpu_s"] = prepare_run.cpu_seconds()
+    values["cpu_s"] = earlier_cpu + prepare_run.cpu_seconds()
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     for name, reason in missing.items():
         print(f"{name} not measured: {reason}")
+    return values, missing
+
+
+def run_lane():
+    folder, header, netlist, vdd, vcc, corner = signoff_run()
+    model = model_bench(folder, header, netlist, vdd, vcc, corner)
+    model_cpu = prepare_run.cpu_seconds()
+    report_model(model, prefix="model_")
+    _, missing = lane_bench(folder, header, netlist, vdd, vcc, corner, model, model_cpu)
     if missing:
         raise SystemExit(f"lane figures missing: {', '.join(missing)}")
+
+
+# LONGER RUNS
+# The model bench of a longer run is a step of its own, because it runs the detector beside the
+# other blocks (two ngspice processes) while the lane is one.
+
+MODEL_KEYS = ("corner", "params", "duty", "proposed", "codes", "dcd_ps", "eye_width_ui", "eye_height_mv", "model_cpu_s")
+
+
+def long_supplies(corner_name):
+    entry = prepare_run.corner(corner_name)
+    return entry, float(entry["vdd"]), float(entry["params"]["vcc"])
+
+
+def long_model(folder, corner_name):
+    """Header, cells and the model bench with one block run beside the detector, kept in model.json."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model.json").unlink(missing_ok=True)
+    entry, vdd, vcc = long_supplies(corner_name)
+    (folder / "header.spice").write_text(prepare_run.header(entry, kit))
+    cells = "".join(f".include {path}\n" for path in prepare_run.cell_netlists())
+    (folder / "cells.spice").write_text(cells)
+    model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name, jobs=1)
+    report_model(model, prefix="model_")
+    kept = {**model, "corner": corner_name, "model_cpu_s": prepare_run.cpu_seconds()}
+    (folder / "model.json").write_text(json.dumps(kept, default=lambda value: value.item()) + "\n")
+
+
+def read_model(folder, corner_name):
+    path = Path(folder) / "model.json"
+    try:
+        model = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{path} cannot be read: {error}")
+    absent = [key for key in MODEL_KEYS if key not in model]
+    if absent:
+        raise SystemExit(f"{path} lacks {', '.join(absent)}")
+    if model["corner"] != corner_name:
+        raise SystemExit(f"{path} holds the model bench of {model['corner']}, not {corner_name}")
+    return model
+
+
+def long_shortfall(values, bits=LONG_BITS):
+    """Why a longer run falls short of its purpose, or None."""
+    compared = values.get("bits_compared")
+    if compared is None:
+        return "no bits compared"
+    if compared < bits:
+        return f"{compared:.0f} bits compared, fewer than {bits}"
+    return None
+
+
+def run_long(folder, corner_name, stop):
+    """The lane to a later stop at the codes in the folder's model.json. result.json keeps what was
+    measured, a run that falls short included."""
+    model = read_model(folder, corner_name)
+    (folder / "result.json").unlink(missing_ok=True)
+    _, vdd, vcc = long_supplies(corner_name)
+    values, missing = lane_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name,
+                                 model, model["model_cpu_s"], stop, earlier_cpu=model["model_cpu_s"])
+
+    shortfall = long_shortfall(values)
+    result = {
+        "corner": corner_name,
+        "stop_ns": stop * 1e9,
+        "cells": [line.split(None, 1)[1] for line in (folder / "cells.spice").read_text().splitlines()],
+        "codes": model["codes"],
+        "model_codes": dict(zip(("ffe_pre", "ffe_post"), model["proposed"])),
+        "model_eye_width_ui": model["eye_width_ui"],
+        "model_eye_height_mv": model["eye_height_mv"],
+        "dcd_ps": model["dcd_ps"],
+        **values,
+        "missing": missing,
+        "shortfall": shortfall,
+    }
+    (folder / "result.json").write_text(json.dumps(result, indent=2, default=lambda value: value.item()) + "\n")
+    if missing:
+        raise SystemExit(f"lane figures missing: {', '.join(missing)}")
+    if shortfall:
+        raise SystemExit(f"the longer run falls short: {shortfall}")
 
 
 def main():
@@ -348,8 +471,13 @@ def main():
         run_model()
     elif mode == "prepare" and len(sys.argv) == 4:
         prepare_by_hand(Path(sys.argv[2]), sys.argv[3])
+    elif mode == "long-model" and len(sys.argv) == 4:
+        long_model(Path(sys.argv[2]), sys.argv[3])
+    elif mode == "long" and len(sys.argv) == 5:
+        run_long(Path(sys.argv[2]), sys.argv[3], spice_number(sys.argv[4]))
     else:
-        raise SystemExit("usage: lane.py lane | lane.py model | lane.py prepare RUN_FOLDER CORNER")
+        raise SystemExit("usage: lane.py lane | lane.py model | lane.py prepare RUN_FOLDER CORNER | "
+                         "lane.py long-model RUN_FOLDER CORNER | lane.py long RUN_FOLDER CORNER STOP")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 
 * The run folder holds the corner (header.spice), the leaf blocks (cells.spice), the codes
-* (codes.spice) and the logic's image (casel_lane_cosim.vvp). bench/lane.py writes them, and
-* `make lane-deck` writes them for a hand run.
+* (codes.spice), the run length (length.spice) and the logic's image (casel_lane_cosim.vvp).
+* bench/lane.py writes them, and `make lane-deck` writes them for a hand run.
 .include header.spice
 .include cells.spice
 .include codes.spice
@@ -15,6 +15,9 @@ CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 * an HBT operating point, but the lane has none (uic).
 .option klu
 .param stop=30.5n
+* A longer run sets its own stop in length.spice, which must follow this line because the last
+* .param of a name wins.
+.include length.spice
 .param ramp=100p
 .param reset_release=2n
 .param period=125p edge=25p duty=0.45

@@ -59,7 +59,9 @@ signoff/pending.
      - far-end eye rows with the logic's codes, the logic fault, latency_repeat
      - met: bench lane runs the logic in Icarus around each corner's model and takes dcc_code,
        ffe_pre, ffe_post and tx_en from its outputs at ready in the same run, and prints them;
-       the logic fault waits for the faults
+       the logic fault ffe_post_top_bit_dropped (bit 5 of ffe_post lost at the output) fails
+       logic_bench with 15 failed cases, among them the case that writes each bit of ffe_post
+       and reads it at the output (bit 5 read as 0), while the clean logic passes (T5)
    * - R5
      - major
      - rsil's +3100 ppm/K makes a 50 ohm load 37 ohm at fast and -20 C, for 680 mVppd against
@@ -195,8 +197,24 @@ signoff/pending.
        no model row.
      - The layout fault goes with the mux block's own configuration, and the logic fault aims at
        the logic bench's case that writes and reads each ffe_post bit.
-     - the faults check of each configuration
-     - open: faults not built; the logic bench's write-and-read case passes
+     - the faults check of each configuration, with the patches in tests/faults
+     - met: each fault turns its row from pass to fail.
+
+       - post4_switch_on_main_tail (the post4 group's tap switch on the main tail) fails
+         model_eye_width with 0.121 to 0.206 UI against 0.3 (0.633 to 0.646 clean), because
+         the model takes its post pulse at code 22, which uses bit 4 (model)
+       - post5_group_half_units (the post5 sink drawn with 16 units) fails
+         deemphasis_monotonic with one reversal at every corner, and deemphasis_step with
+         4.02 dB (schematic, bench driver)
+       - ffe_post_top_bit_dropped fails logic_bench with 15 failures (R4)
+       - lckn_crossing_detour (lckn taken over the main mux through the routing channel, about
+         285 um, instead of across the twist) adds 17 fF to lckn and fails mux_ui_mismatch with
+         0.52 to 0.67 ps against 0.3 (0.15 to 0.18 clean), while DRC and LVS pass (extracted)
+
+       The mux block's fault ran in ``signoff run signoff/mux_block.toml --only faults``
+       (build/faults/signoff_mux_block), the others in patched copies with ``signoff sim``
+       (build/faults/NAME). A swapped post pair stops the model bench instead of failing the
+       row (doc/notes/fault-model-closed-eye.md).
    * - T6
      - minor
      - Far-end eye rows kept pending while they pass on the schematic fail the pending check.

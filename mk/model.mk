@@ -5,7 +5,7 @@
 MODEL_CORNERS := typ slow slow_cold fast
 MODEL_JOBS ?= 2
 
-.PHONY: model-params model-evaluate model-test bathtub
+.PHONY: model-params model-evaluate model-test bathtub bathtub-corners
 
 model-params: build/extracted/mux_block.spice
 	for corner in $(MODEL_CORNERS); do $(PYTHON) model/blocks.py $$corner --jobs $(MODEL_JOBS) || exit 1; done
@@ -18,4 +18,10 @@ model-test:
 
 bathtub: build/extracted/mux_block.spice
 	$(PYTHON) model/evaluate.py slow
-	$(PYTHON) model/bathtub.py build/model/evaluate/slow/result.json doc/bathtub_slow.png
+	$(PYTHON) model/bathtub.py build/model/evaluate/slow/result.json --plots doc
+
+# One clock-path run a corner, one after the other.
+bathtub-corners: build/extracted/mux_block.spice
+	for corner in $(MODEL_CORNERS); do $(PYTHON) model/evaluate.py $$corner || exit 1; done
+	$(PYTHON) model/bathtub.py $(foreach corner,$(MODEL_CORNERS),build/model/evaluate/$(corner)/result.json) \
+	  --plots doc --table doc/bathtub.md

@@ -30,9 +30,10 @@ module encoder_8b10b (
 
     // RUNNING DISPARITY
     // Each character keeps or flips the disparity whatever it starts from, so the RD ahead of
-    // every character is a prefix XOR of the flips before it.
+    // every character is a prefix XOR of the flips before it. Each prefix is its own XOR tree,
+    // because a ripple through the ten characters does not fit a clk160 cycle at slow.
     assign flips[c]       = flips_disparity(character_data[c], character_k[c]);
-    assign disparity[c+1] = disparity[c] ^ flips[c];
+    assign disparity[c+1] = disparity_q ^ (^flips[c:0]);
 
     // CODE PLACEMENT
     // Bit a of character c goes to word bit 10c, the first of that character on the line.

@@ -15,20 +15,22 @@ module prbs_checker #(
 
   import casel_pkg::*;
 
-  logic [14:0]  reference_q;     // last bits before the coming word, oldest in bit 0
-  logic         prbs15_q;
-  logic         comparing_q;
-  logic [99:0]  mismatch_q;
-  logic [114:0] stream7;
-  logic [114:0] stream15;
-  logic [99:0]  expected;
-  logic [14:0]  reference_d;
-  logic [14:0]  seed;
-  logic         consistent;
-  logic [99:0]  broken7;
-  logic [99:0]  broken15;
-  logic [6:0]   word_errors;
-  logic [16:0]  count_sum;
+  logic [14:0]     reference_q;     // last bits before the coming word, oldest in bit 0
+  logic            prbs15_q;
+  logic            comparing_q;
+  logic [9:0][3:0] group_errors_q;  // errors in bits 10g to 10g+9 of the last word compared
+  logic [114:0]    stream7;
+  logic [114:0]    stream15;
+  logic [99:0]     expected;
+  logic [14:0]     reference_d;
+  logic [14:0]     seed;
+  logic            consistent;
+  logic [99:0]     broken7;
+  logic [99:0]     broken15;
+  logic [99:0]     mismatch;
+  logic [9:0][3:0] group_errors;
+  logic [6:0]      word_errors;
+  logic [16:0]     count_sum;
 
   // EXPECTED WORD
   // Once locked the reference runs free, so a received error does not seed later ones.
@@ -57,44 +59,52 @@ module prbs_checker #(
   assign consistent = (prbs15_q ? ~|broken15 : ~|broken7) && (seed != '0);
 
   // ERROR COUNT
+  // Each group of ten bits is counted ahead of its register, so that the sum of a word, its loss
+  // test and the saturating count fit in one clk160 cycle at slow.
+  assign mismatch = rx_data ^ expected;
+
   always_comb begin
+    for (int g = 0; g < 10; g++) begin
+      group_errors[g] = '0;
+      for (int i = 0; i < 10; i++) group_errors[g] = group_errors[g] + 4'(mismatch[10*g+i]);
+    end
     word_errors = '0;
-    for (int i = 0; i < 100; i++) word_errors = word_errors + 7'(mismatch_q[i]);
+    for (int g = 0; g < 10; g++) word_errors = word_errors + 7'(group_errors_q[g]);
   end
 
   assign count_sum = 17'(error_count) + 17'(word_errors);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      prbs15_q    <= 1'b0;
-      reference_q <= '0;
-      comparing_q <= 1'b0;
-      mismatch_q  <= '0;
-      locked      <= 1'b0;
-      error_count <= '0;
+      prbs15_q       <= 1'b0;
+      reference_q    <= '0;
+      comparing_q    <= 1'b0;
+      group_errors_q <= '0;
+      locked         <= 1'b0;
+      error_count    <= '0;
     end else if (clear || prbs15 != prbs15_q) begin
-      prbs15_q    <= prbs15;
-      comparing_q <= 1'b0;
-      mismatch_q  <= '0;
-      locked      <= 1'b0;
-      error_count <= '0;
+      prbs15_q       <= prbs15;
+      comparing_q    <= 1'b0;
+      group_errors_q <= '0;
+      locked         <= 1'b0;
+      error_count    <= '0;
     end else if (!comparing_q) begin
-      mismatch_q <= '0;
+      group_errors_q <= '0;
       if (consistent) begin
         reference_q <= seed;
         comparing_q <= 1'b1;
       end
     end else begin
-      reference_q <= reference_d;
-      mismatch_q  <= rx_data ^ expected;
-      locked      <= 1'b1;
+      reference_q    <= reference_d;
+      group_errors_q <= group_errors;
+      locked         <= 1'b1;
 
       // The count of a word lands one clock later, so a lost lock shows in the word after it.
       error_count <= count_sum[16] ? 16'hffff : count_sum[15:0];
       if (word_errors > 7'(LOSS_LIMIT)) begin
-        comparing_q <= 1'b0;
-        locked      <= 1'b0;
-        mismatch_q  <= '0;
+        comparing_q    <= 1'b0;
+        locked         <= 1'b0;
+        group_errors_q <= '0;
       end
     end
   end

@@ -2,7 +2,7 @@
 
 * LEVEL SHIFTER
 * 1.2 V in, 0 to vcc out on both sides. The hv pull-downs see only vdd on their gates, so they
-* are wide against narrow cross-coupled loads, and each output drives one small gate.
+* are wide against narrow cross-coupled loads. Only the falling output is used, which is fast.
 .subckt detector_upshift in out outb vcc vdd vss
 xinvn inb in vss vss sg13_lv_nmos w=0.5u l=0.13u   $ local complement of the input
 xinvp inb in vdd vdd sg13_lv_pmos w=1u l=0.13u   $ twice the nmos
@@ -13,109 +13,123 @@ xload out outb vcc vcc sg13_hv_pmos w=0.5u l=0.45u   $ same as the other side
 .ends detector_upshift
 
 xstrobeshift strobe strobehigh strobelow vcc vdd vss detector_upshift
-xswapshift swap swaphigh swaplow vcc vdd vss detector_upshift
 
 * COMPARATOR CLOCK
-* Taken from strobelow, which the shifter pulls down hard, so the StrongARM starts about
-* 0.5 ns after strobe. clockb is low while strobe is high, which turns the tail on and the
-* resets off.
-xclockmidn clockmid strobelow vss vss sg13_hv_nmos w=1u l=0.45u   $ small first stage on the shifter
-xclockmidp clockmid strobelow vcc vcc sg13_hv_pmos w=2u l=0.45u   $ twice the nmos
-xclockn clockb clockmid vss vss sg13_hv_nmos w=2u l=0.45u   $ 35 fF of tail, resets and wire
-xclockp clockb clockmid vcc vcc sg13_hv_pmos w=4u l=0.45u   $ twice the nmos
+* clock is high while strobe is high, which turns the StrongARM's tail on and its resets off.
+xclockn clock strobelow vss vss sg13_hv_nmos w=1u l=0.45u   $ clock falls only after strobe, slowly is fine
+xclockp clock strobelow vcc vcc sg13_hv_pmos w=4u l=0.45u   $ 25 fF of tail, resets and wire, up 0.22 ns after strobe at typ
 
-* SWAP AT THE TAP
-* The switches carry only the followers' base current, so their drop is well under a
-* millivolt, and they add about 5 fF to each tap line.
-xstraighta basea swaphigh tapp vcc sg13_hv_pmos w=2u l=0.45u   $ on while swap is low, 1.4 V of gate drive
-xstraightb baseb swaphigh tapn vcc sg13_hv_pmos w=2u l=0.45u   $ same as the other side
-xswappeda basea swaplow tapn vcc sg13_hv_pmos w=2u l=0.45u   $ on while swap is high
-xswappedb baseb swaplow tapp vcc sg13_hv_pmos w=2u l=0.45u   $ same as the other side
+* SWAP
+* The swap picks one of two input pairs, whose bases sit on the tap crossed over, by switching
+* their tail gates. MOS switches in series with the tap held the limiter's input to 4 to 5 GHz,
+* which turned the tap's level offset back into duty.
+xswapinvn swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u   $ local complement, static during a decision
+xswapinvp swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u   $ twice the nmos
+xpassstraight gatestraight swapb vbn vss sg13_lv_nmos w=1u l=0.13u   $ 0.65 V of drive from vdd onto the tail gate
+xoffstraight gatestraight swap vss vss sg13_lv_nmos w=0.5u l=0.13u   $ holds the idle tail off
+xpassswapped gateswapped swap vbn vss sg13_lv_nmos w=1u l=0.13u   $ same as the straight side
+xoffswapped gateswapped swapb vss vss sg13_lv_nmos w=0.5u l=0.13u   $ same as the straight side
 
-* TAP FOLLOWERS
-* The collectors sit one Vbe and 0.2 V below vcc, so each follower keeps about 0.8 V across
-* it whatever vcc does. The feed's RC holds the collectors back during the supply ramp, while
-* the swap shifter has not yet settled and the bases still lag the tap (1.65 V of Vce at fast
-* without it). Four separate emitters a side halve the pair's Vbe offset sigma to 1.8 mV,
-* because the kit gives every device its own 10%.
-xfeed vcc feed vss rppd w=1u l=3.85u   $ 1 kohm, 0.2 V at the followers' 0.2 mA
-xfeedcap feed vss cap_cmim w=18u l=18u   $ 0.49 pF, 0.5 ns with the feed
-xcollector feed feed collector vss npn13G2 Nx=1   $ diode, both followers' 0.2 mA
-xfollowa1 collector basea emittera vss npn13G2 Nx=1   $ 25 uA, under a microamp of base current through the swap
-xfollowa2 collector basea emittera vss npn13G2 Nx=1
-xfollowa3 collector basea emittera vss npn13G2 Nx=1
-xfollowa4 collector basea emittera vss npn13G2 Nx=1
-xfollowb1 collector baseb emitterb vss npn13G2 Nx=1   $ same as the other side
-xfollowb2 collector baseb emitterb vss npn13G2 Nx=1
-xfollowb3 collector baseb emitterb vss npn13G2 Nx=1
-xfollowb4 collector baseb emitterb vss npn13G2 Nx=1
-xsinka emittera vbn vss vss sg13_lv_nmos w=4u l=0.5u   $ one bias finger, 0.1 mA
-xsinkb emitterb vbn vss vss sg13_lv_nmos w=4u l=0.5u   $ same as the other side
+* LIMITER
+* The tap's 600 mVppd switches a 100 uA tail fully at every corner, so each collector carries
+* the tail only while its own side of the tap is the higher one, and the averaged difference
+* reads the tap's zero crossings rather than its levels. The feed drops 0.5 V, which keeps every
+* pair within 0.59 to 1.5 V of Vce. The emitter node's own capacitance still reads a level
+* offset as about a third more duty than it moves the crossings. Twice the tail current cut
+* that only to a quarter, for 100 uA the budget does not have.
+xfeed vcc top vss rppd w=1u l=19.2u   $ 5 kohm, 0.5 V at the limiter's 100 uA
+xfeedcap top vss cap_cmim w=4.5u l=4.5u   $ 30 fF, 0.15 ns with the feed, against the tail's crossing dips
+xstraighta limitn tapp straight vss npn13G2 Nx=1   $ smallest emitter, least charge on the emitter node
+xstraightb limitp tapn straight vss npn13G2 Nx=1   $ same as the other side
+xswappeda limitn tapn swapped vss npn13G2 Nx=1   $ same, crossed over
+xswappedb limitp tapp swapped vss npn13G2 Nx=1   $ same, crossed over
+xtailstraight straight gatestraight vss vss sg13_lv_nmos w=4u l=0.5u   $ one bias finger, 100 uA
+xtailswapped swapped gateswapped vss vss sg13_lv_nmos w=4u l=0.5u   $ one bias finger, 100 uA
+xloadp top limitp vss rppd w=1u l=11.54u   $ 3 kohm, 300 mV at 100 uA, 2.4 mV of average per ps
+xloadn top limitn vss rppd w=1u l=11.54u   $ same as the other side
 
 * RC AVERAGE
-* Three poles and no resistor to ground, so the average carries no divider ratio. The first
-* resistor keeps each follower's current swing near half its 0.1 mA. The poles leave about
-* 0.06 mV of differential ripple at fast, against the 0.2 mV allowed, and settle to 0.1 ps in
-* 5.6 ns there.
-xra1 emittera averagea1 vss rppd w=1u l=12.5u   $ 3.25 kohm
-xca1 averagea1 vss cap_cmim w=8u l=8u   $ 96 fF
-xra2 averagea1 averagea2 vss rppd w=1u l=21.5u   $ 5.6 kohm
-xca2 averagea2 vss cap_cmim w=5.2u l=5.2u   $ 40 fF
-xra3 averagea2 averagea vss rppd w=1u l=28u   $ 7.3 kohm
-xca3 averagea vss cap_cmim w=5.1u l=5.1u   $ 39 fF, with about 30 fF of comparator gate beside it
-xrb1 emitterb averageb1 vss rppd w=1u l=12.5u   $ same as the other side
-xcb1 averageb1 vss cap_cmim w=8u l=8u
-xrb2 averageb1 averageb2 vss rppd w=1u l=21.5u
-xcb2 averageb2 vss cap_cmim w=5.2u l=5.2u
-xrb3 averageb2 averageb vss rppd w=1u l=28u
-xcb3 averageb vss cap_cmim w=5.1u l=5.1u
+* The load with the collector capacitor and three RC sections, every capacitor across the pair,
+* so the average holds back the difference and not the common mode. Nothing reaches
+* ground, so no resistor ratio turns into an offset. Sized for 0.15 mV of ripple at fast and to
+* settle to 1/320 of a step in 6.6 ns at slow_cold, with the preamplifier's neutralised input on
+* the last node.
+xc0 limitp limitn cap_cmim w=5.48u l=5.48u   $ 45 fF, first pole with the loads
+xra1 limitp averagea1 vss rppd w=1u l=10.77u   $ 2.8 kohm
+xrb1 limitn averageb1 vss rppd w=1u l=10.77u   $ same as the other side
+xc1 averagea1 averageb1 cap_cmim w=3.83u l=3.83u   $ 22 fF
+xra2 averagea1 averagea2 vss rppd w=1u l=17.31u   $ 4.5 kohm
+xrb2 averageb1 averageb2 vss rppd w=1u l=17.31u   $ same as the other side
+xc2 averagea2 averageb2 cap_cmim w=2.58u l=2.58u   $ 10 fF
+xra3 averagea2 averagea vss rppd w=1u l=76.9u   $ 20 kohm, isolates the last node
+xrb3 averageb2 averageb vss rppd w=1u l=76.9u   $ same as the other side
+xc3 averagea averageb cap_cmim w=1.14u l=1.14u   $ 2 fF, smallest capacitor, the input does the rest
+
+* PREAMPLIFIER
+* Gain about 10 ahead of the StrongARM, so one DAC step (0.3 ps, 0.7 mV) reaches it as 7 mV.
+* The neutralising capacitors cancel most of the Miller capacitance, which otherwise slowed the
+* average by a quarter. The feed's RC holds the collectors back during the supply ramp while
+* the average still lags the tap, where they saw up to 2 V of Vce without it.
+xprefeed vcc pretop vss rppd w=1u l=7.7u   $ 2 kohm, 0.1 V at 50 uA
+xprefeedcap pretop vss cap_cmim w=11u l=11u   $ 180 fF, 0.36 ns with the feed
+xpreloadp pretop amplifiedp vss rppd w=1u l=40u   $ 10.4 kohm, 0.26 V at 25 uA, gain 10 at 25 C
+xpreloadn pretop amplifiedn vss rppd w=1u l=40u   $ same as the other side
+xprea amplifiedn averagea preemitter vss npn13G2 Nx=1   $ 25 uA, 3.5 mV pair sigma, cancelled by the swap
+xpreb amplifiedp averageb preemitter vss npn13G2 Nx=1   $ same as the other side
+xneutrala averagea amplifiedp cap_cmim w=1.14u l=1.14u   $ 2 fF against the device's 1.8 fF of Cbc
+xneutralb averageb amplifiedn cap_cmim w=1.14u l=1.14u   $ same as the other side
+xpredrop preemitter presink vss rppd w=1u l=34.6u   $ 9 kohm, keeps the lv tail's drain below 1.1 V at fast
+xpretail presink vbn vss vss sg13_lv_nmos w=2u l=0.5u   $ half a bias finger, 50 uA
 
 * STRONGARM
-* The average sits one Vbe below the tap, near 0.7 V, so the input pair is pmos. The output on
-* the side of the lower input rises, so outp goes high when averagea is above averageb.
-xtail tail clockb vcc vcc sg13_hv_pmos w=8u l=0.45u   $ switch, leaves the input pair most of vcc
-xinputp innerp averageb tail vcc sg13_hv_pmos w=6u l=1.8u   $ 10.8 um2, 3 mV pair sigma at 7 mV um
-xinputn innern averagea tail vcc sg13_hv_pmos w=6u l=1.8u   $ same as the other side
-xcrossp outp outn innerp vcc sg13_hv_pmos w=4u l=0.45u   $ regeneration
-xcrossn outn outp innern vcc sg13_hv_pmos w=4u l=0.45u   $ same as the other side
-xpullp outp outn vss vss sg13_hv_nmos w=2u l=0.45u   $ regeneration
-xpulln outn outp vss vss sg13_hv_nmos w=2u l=0.45u   $ same as the other side
-xresetp outp clockb vss vss sg13_hv_nmos w=1u l=0.45u   $ outputs to zero while strobe is low
-xresetn outn clockb vss vss sg13_hv_nmos w=1u l=0.45u
-xresetip innerp clockb vss vss sg13_hv_nmos w=1u l=0.45u   $ inner nodes too, so no memory is left
-xresetin innern clockb vss vss sg13_hv_nmos w=1u l=0.45u
+* nmos inputs take the preamplifier's outputs near vcc - 0.4 V. The output on the side of the
+* higher input falls, so outp falls when averagea is above averageb.
+xtail tail clock vss vss sg13_hv_nmos w=4u l=0.45u   $ switch, twice the input pair
+xinputp innerp amplifiedp tail vss sg13_hv_nmos w=2u l=0.45u   $ 7 mV sigma, a tenth of it at the average
+xinputn innern amplifiedn tail vss sg13_hv_nmos w=2u l=0.45u   $ same as the other side
+xcrossnp outp outn innerp vss sg13_hv_nmos w=2u l=0.45u   $ regeneration
+xcrossnn outn outp innern vss sg13_hv_nmos w=2u l=0.45u   $ same as the other side
+xcrosspp outp outn vcc vcc sg13_hv_pmos w=2u l=0.45u   $ regeneration
+xcrosspn outn outp vcc vcc sg13_hv_pmos w=2u l=0.45u   $ same as the other side
+xresetp outp clock vcc vcc sg13_hv_pmos w=1u l=0.45u   $ outputs to vcc while strobe is low
+xresetn outn clock vcc vcc sg13_hv_pmos w=1u l=0.45u   $ same as the other side
+xresetip innerp clock vcc vcc sg13_hv_pmos w=1u l=0.45u   $ inner nodes too, so no memory is left
+xresetin innern clock vcc vcc sg13_hv_pmos w=1u l=0.45u   $ same as the other side
 
 * OUTPUT BUFFERS
-* Both outputs rise together to about 0.9 V before they part. The first inverters switch near
-* 1.3 V, so the decision latch is set only once one side has won.
-xbufferpn outpb outp vss vss sg13_hv_nmos w=0.5u l=0.45u   $ weak nmos lifts the threshold
-xbufferpp outpb outp vcc vcc sg13_hv_pmos w=2u l=0.45u   $ four times the nmos
-xbuffernn outnb outn vss vss sg13_hv_nmos w=0.5u l=0.45u   $ same as the other side
-xbuffernp outnb outn vcc vcc sg13_hv_pmos w=2u l=0.45u
-xsetpn setp outpb vss vss sg13_hv_nmos w=1u l=0.45u   $ drives one setter
-xsetpp setp outpb vcc vcc sg13_hv_pmos w=2u l=0.45u   $ twice the nmos
-xsetnn setn outnb vss vss sg13_hv_nmos w=1u l=0.45u   $ same as the other side
-xsetnp setn outnb vcc vcc sg13_hv_pmos w=2u l=0.45u
+* Both outputs fall to about 1.1 V before they part near the trip. These inverters switch near
+* 1 V, so only the winning side sets the latch.
+xsetpn setp outp vss vss sg13_hv_nmos w=1u l=0.45u   $ same width as the pmos lowers the threshold
+xsetpp setp outp vcc vcc sg13_hv_pmos w=1u l=0.45u   $ drives one setter gate
+xsetnn setn outn vss vss sg13_hv_nmos w=1u l=0.45u   $ same as the other side
+xsetnp setn outn vcc vcc sg13_hv_pmos w=1u l=0.45u   $ same as the other side
 
 * DECISION LATCH
-* The hv pull-downs take the buffered outputs at full vcc swing, and the lv latch on vdd keeps
-* the last decision while the StrongARM resets.
-xsetp holdn setp vss vss sg13_hv_nmos w=1u l=0.45u   $ 2.5 V on the gate beats the weak keepers
+* The setters pull one of two nodes that strobe low precharges to vdd, and a NAND latch holds
+* the decision while the StrongARM resets. Either decision then takes two gates, where a latch
+* of weak keepers took 0.5 ns longer to fall than to rise.
+xsetp holdn setp vss vss sg13_hv_nmos w=1u l=0.45u   $ 2.5 V on the gate, vdd on the drain
 xsetn holdp setn vss vss sg13_hv_nmos w=1u l=0.45u   $ same as the other side
-xkeepn holdn holdp vdd vdd sg13_lv_pmos w=0.3u l=0.5u   $ weak keeper
-xkeepp holdp holdn vdd vdd sg13_lv_pmos w=0.3u l=0.5u   $ weak keeper
-xkeepnn holdn holdp vss vss sg13_lv_nmos w=0.3u l=0.5u   $ weak keeper, full levels on both nodes
-xkeeppn holdp holdn vss vss sg13_lv_nmos w=0.3u l=0.5u   $ weak keeper
-xdriven decision holdn vss vss sg13_lv_nmos w=1u l=0.13u   $ output inverter, a few fF of logic input
-xdrivep decision holdn vdd vdd sg13_lv_pmos w=2u l=0.13u   $ twice the nmos
-xdummyn holdpb holdp vss vss sg13_lv_nmos w=1u l=0.13u   $ matches the load on holdn
-xdummyp holdpb holdp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xprechargen holdn strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ off while strobe is high, so it never fights a setter
+xprechargep holdp strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ same as the other side
+xnandqa1 decision holdn vdd vdd sg13_lv_pmos w=1u l=0.13u   $ decision high once holdn falls
+xnandqa2 decision decisionb vdd vdd sg13_lv_pmos w=1u l=0.13u   $ holds it
+xnandqn1 decision holdn nandq vss sg13_lv_nmos w=1u l=0.13u   $ stacked pair, a few fF of logic input
+xnandqn2 nandq decisionb vss vss sg13_lv_nmos w=1u l=0.13u   $ stacked pair
+xnandba1 decisionb holdp vdd vdd sg13_lv_pmos w=1u l=0.13u   $ same as the other side
+xnandba2 decisionb decision vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandbn1 decisionb holdp nandb vss sg13_lv_nmos w=1u l=0.13u
+xnandbn2 nandb decision vss vss sg13_lv_nmos w=1u l=0.13u
 
 * WIRES
-cwiretapp tapp vss 3f   $ wire estimate, tap to the swap
-cwiretapn tapn vss 3f   $ wire estimate, tap to the swap
-cwireclock clockb vss 10f   $ wire estimate, clock to the tail and resets
-cwireemittera emittera vss 2f   $ wire estimate
-cwireemitterb emitterb vss 2f   $ wire estimate
+cwiretapp tapp vss 3f   $ wire estimate, tap to the input pairs
+cwiretapn tapn vss 3f   $ wire estimate, tap to the input pairs
+cwireclock clock vss 10f   $ wire estimate, clock to the tail and resets
+cwiregatestraight gatestraight vss 2f   $ wire estimate
+cwiregateswapped gateswapped vss 2f   $ wire estimate
+cwirelimitp limitp vss 2f   $ wire estimate
+cwirelimitn limitn vss 2f   $ wire estimate
+cwireamplifiedp amplifiedp vss 3f   $ wire estimate
+cwireamplifiedn amplifiedn vss 3f   $ wire estimate
 
 .ends detector

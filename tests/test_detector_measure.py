@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import detector
-from bench.measure.detector import MeasureError, figures, settling
+from bench.measure.detector import MeasureError, crossing_shifts, figures, settling
 
 STEP_AT = 12e-9
 GAIN = 2.4e-3  # V per ps
@@ -21,6 +21,25 @@ def write(folder, time, difference, programmed):
     rows = ["time difference v(stepmark)"]
     rows += [f"{t:.12e} {d:.12e} {p:.12e}" for t, d, p in zip(time, difference, programmed)]
     (folder / detector.SETTLE_FILE).write_text("\n".join(rows) + "\n")
+
+
+def tap(offset=0.0, edge=25e-12, swing=0.6, stop=3e-9):
+    """Differential trapezoid of 8 GHz at 50% with a level offset, swing peak to peak."""
+    time = np.arange(0, stop, 0.1e-12)
+    phase = np.mod(time, 125e-12)
+    shape = np.clip(np.minimum(phase / edge, (edge + 62.5e-12 - phase) / edge), 0, 1)
+    return time, swing * (shape - 0.5) + offset
+
+
+def taps(plus=0.02, minus=-0.02, edge=25e-12):
+    return {"zero": tap(0.0, edge), "plus": tap(plus, edge), "minus": tap(minus, edge)}
+
+
+def write_taps(folder, waveforms):
+    for name, file in detector.TAP_FILES.items():
+        time, difference = waveforms[name]
+        rows = ["time tap"] + [f"{t:.12e} {d:.12e}" for t, d in zip(time[::5], difference[::5])]
+        (folder / file).write_text("\n".join(rows) + "\n")
 
 
 def test_known_step():
@@ -81,12 +100,65 @@ def test_second_step_fails():
         settling(time, difference, programmed)
 
 
+def test_crossing_shift_of_known_offset():
+    # 600 mV over 25 ps is 24 mV/ps, and each of the two crossings moves 20/24 ps
+    result = crossing_shifts(taps())
+    assert result["crossing_shift_plus_ps"] == pytest.approx(4 * 20 / 24, abs=0.01)
+    assert result["crossing_shift_minus_ps"] == pytest.approx(-4 * 20 / 24, abs=0.01)
+    assert result["level_offset_crossings_ps"] == pytest.approx(4 * 20 / 24, abs=0.01)
+
+
+def test_slower_edges_move_crossings_further():
+    fast = crossing_shifts(taps(edge=25e-12))["level_offset_crossings_ps"]
+    slow = crossing_shifts(taps(edge=50e-12))["level_offset_crossings_ps"]
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_larger_shift_is_taken_in_both_orders():
+    one = crossing_shifts(taps(plus=0.02, minus=-0.01))
+    other = crossing_shifts(taps(plus=0.01, minus=-0.02))
+    assert one["level_offset_crossings_ps"] == pytest.approx(4 * 20 / 24, abs=0.01)
+    assert other["level_offset_crossings_ps"] == pytest.approx(4 * 20 / 24, abs=0.01)
+    assert one["crossing_shift_minus_ps"] == pytest.approx(-4 * 10 / 24, abs=0.01)
+
+
+def test_offsets_in_one_direction_fail():
+    with pytest.raises(MeasureError, match="opposite"):
+        crossing_shifts(taps(plus=0.02, minus=0.01))
+
+
+def test_missing_tap_fails():
+    waveforms = taps()
+    del waveforms["minus"]
+    with pytest.raises(MeasureError, match="tap crossings"):
+        crossing_shifts(waveforms)
+
+
+def test_tap_without_crossings_fails():
+    waveforms = taps()
+    time, difference = waveforms["plus"]
+    waveforms["plus"] = (time, difference + 1.0)
+    with pytest.raises(MeasureError, match="tap crossings"):
+        crossing_shifts(waveforms)
+
+
 def test_file_round_trip(tmp_path):
     time, difference, programmed = record()
     keep = slice(None, None, 4)
     write(tmp_path, time[keep], difference[keep], programmed[keep])
+    write_taps(tmp_path, taps())
     result = figures(tmp_path)
     assert result["gain_mv_per_ps"] == pytest.approx(2.4, rel=2e-3)
+    assert result["level_offset_crossings_ps"] == pytest.approx(4 * 20 / 24, abs=0.02)
+
+
+def test_missing_tap_file_fails(tmp_path):
+    time, difference, programmed = record()
+    write(tmp_path, time[::4], difference[::4], programmed[::4])
+    write_taps(tmp_path, taps())
+    (tmp_path / detector.TAP_FILES["plus"]).unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        figures(tmp_path)
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from bench import lane
@@ -105,3 +107,79 @@ def test_model_eye_takes_the_dcd_of_the_first_slot(monkeypatch, first, sign):
     model = {"params": {}, "codes": {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1}, "dcd_ps": 0.8}
     lane.model_agreement(model, [1, 0, 1, 1], first)
     assert seen == {"pre": 5, "post": 44, "dcd": sign * 0.8, "bits": [1, 0, 1, 1]}
+
+
+# RUN LENGTH
+
+def test_the_deck_keeps_its_own_stop_by_default(tmp_path):
+    lane.write_length(tmp_path)
+    assert lane.run_stop(tmp_path) == pytest.approx(30.5e-9)
+
+
+def test_a_longer_run_reads_its_own_stop(tmp_path):
+    lane.write_length(tmp_path, 80e-9)
+    assert ".param stop=80n" in (tmp_path / "length.spice").read_text()
+    assert lane.run_stop(tmp_path) == pytest.approx(80e-9)
+
+
+def test_a_shorter_stop_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.write_length(tmp_path, 20e-9)
+    (tmp_path / "length.spice").write_text(".param stop=20n\n")
+    with pytest.raises(WaveformError):
+        lane.run_stop(tmp_path)
+
+
+@pytest.mark.parametrize("text", [".param stop=80n\n.param stop=90n\n", ".param ramp=1n\n",
+                                  ".param stop=80n ramp=1n\n", ".param stop={later}\n"])
+def test_a_garbled_length_file_fails(tmp_path, text):
+    (tmp_path / "length.spice").write_text(text)
+    with pytest.raises((WaveformError, SystemExit)):
+        lane.run_stop(tmp_path)
+
+
+def test_a_missing_length_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        lane.run_stop(tmp_path)
+
+
+def test_the_run_records_the_longer_stop(tmp_path):
+    lane.write_length(tmp_path, 80e-9)
+    lane.record_run(tmp_path, "typ", 1.2, 2.5)
+    assert lane.read_run(tmp_path)["stop"] == pytest.approx(80e-9)
+
+
+@pytest.mark.parametrize("values, shortfall", [
+    ({"bits_compared": 1064}, None), ({"bits_compared": 1000}, None),
+    ({"bits_compared": 999}, "999 bits compared, fewer than 1000"), ({}, "no bits compared"),
+])
+def test_a_longer_run_needs_its_thousand_bits(values, shortfall):
+    assert lane.long_shortfall(values) == shortfall
+
+
+def kept_model(**changes):
+    model = {"corner": "slow", "params": {}, "duty": 0.45, "proposed": [5, 40], "dcd_ps": 0.4,
+             "codes": {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1},
+             "eye_width_ui": 0.7, "eye_height_mv": 120.0, "model_cpu_s": 400.0}
+    model.update(changes)
+    return model
+
+
+def test_a_longer_run_takes_its_own_corners_model(tmp_path):
+    (tmp_path / "model.json").write_text(json.dumps(kept_model()))
+    assert lane.read_model(tmp_path, "slow")["codes"]["ffe_post"] == 44
+    with pytest.raises(SystemExit, match="not typ"):
+        lane.read_model(tmp_path, "typ")
+
+
+def test_a_missing_or_garbled_model_stops_a_longer_run(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.read_model(tmp_path, "slow")
+    (tmp_path / "model.json").write_text("{not json")
+    with pytest.raises(SystemExit):
+        lane.read_model(tmp_path, "slow")
+    model = kept_model()
+    del model["codes"]
+    (tmp_path / "model.json").write_text(json.dumps(model))
+    with pytest.raises(SystemExit, match="codes"):
+        lane.read_model(tmp_path, "slow")

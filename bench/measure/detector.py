@@ -8,12 +8,15 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure.settling import running_mean  # noqa: E402
+from bench.measure.ui_mismatch import ui_mismatch_ps  # noqa: E402
 from bench.measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 PERIOD = 125e-12
 TOLERANCE_PS = 0.1
 SETTLE_FILE = "detector_settle.txt"
 RIPPLE_WINDOW = 1e-9
+TAP_FILES = {"zero": "detector_tap_zero.txt", "plus": "detector_tap_plus.txt", "minus": "detector_tap_minus.txt"}
+TAP_START = 1e-9
 
 
 class MeasureError(ValueError):
@@ -87,13 +90,39 @@ def settling(time, difference, programmed, period=PERIOD, tolerance_ps=TOLERANCE
     }
 
 
-def figures(folder):
-    path = Path(folder) / SETTLE_FILE
+def crossing_shifts(taps, start=TAP_START):
+    """How far each level offset moves the tap's high less low time at its zero crossings, in ps.
+
+    taps maps zero, plus and minus to (time, tap difference). The shift of plus and of minus is
+    each one's high less low time less that of zero, over whole periods from start on. A level
+    offset lengthens the half on its own side, so the two shifts must have opposite signs.
+    """
     try:
-        columns = read_wrdata(path, ["difference", "v(stepmark)"], merge_repeated_times=True)
+        lengths = {name: ui_mismatch_ps(*taps[name], start) for name in ("zero", "plus", "minus")}
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the tap crossings: {error}") from error
+    plus = lengths["plus"] - lengths["zero"]
+    minus = lengths["minus"] - lengths["zero"]
+    if not plus * minus < 0:
+        raise MeasureError(f"the level offsets moved the tap's crossings by {plus:.3f} and {minus:.3f} ps, "
+                           f"not in opposite directions")
+    return {"crossing_shift_plus_ps": plus, "crossing_shift_minus_ps": minus,
+            "level_offset_crossings_ps": max(abs(plus), abs(minus))}
+
+
+def figures(folder):
+    folder = Path(folder)
+    try:
+        columns = read_wrdata(folder / SETTLE_FILE, ["difference", "v(stepmark)"], merge_repeated_times=True)
+        taps = {}
+        for name, file in TAP_FILES.items():
+            tap = read_wrdata(folder / file, ["tap"], merge_repeated_times=True)
+            taps[name] = (tap["time"], tap["tap"])
     except WaveformError as error:
         raise MeasureError(str(error)) from error
-    return settling(columns["time"], columns["difference"], columns["v(stepmark)"])
+    results = settling(columns["time"], columns["difference"], columns["v(stepmark)"])
+    results.update(crossing_shifts(taps))
+    return results
 
 
 def main():

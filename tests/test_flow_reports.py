@@ -1,0 +1,138 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bench import flow
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def copy(name, folder, as_name=None):
+    target = folder / (as_name or name)
+    shutil.copy(CASES / name, target)
+    return target
+
+
+# CORNER SLACK
+@pytest.mark.parametrize("name", ["flow_corner_slack_slow_first.rpt", "flow_corner_slack_fast_first.rpt"])
+def test_worst_slack_is_picked_whatever_the_order(name):
+    slack, unbounded = flow.corner_slack(CASES / name)
+    assert slack["slow", "setup"] == pytest.approx(0.1234) and slack["fast", "hold"] == pytest.approx(0.042)
+    assert flow.worst(slack, "setup") == pytest.approx(0.1234)
+    assert flow.worst(slack, "hold") == pytest.approx(0.042)
+    assert unbounded == 0
+
+
+def test_negative_slack_keeps_its_sign():
+    slack, unbounded = flow.corner_slack(CASES / "flow_corner_slack_unbounded.rpt")
+    assert flow.worst(slack, "setup") == pytest.approx(-0.21)
+    assert flow.worst(slack, "hold") == pytest.approx(-0.015)
+    assert unbounded == 1
+
+
+def test_missing_corner_report_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.corner_slack(tmp_path / "6_corner_slack.rpt")
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        ("slow setup_slack_ns 0.1234", "slow setup_slack_ns 0.12x4"),
+        ("fast hold_slack_ns 0.0420\n", ""),
+        ("crossings_without_bound 0", "crossings_without_bound"),
+        ("crossings_without_bound 0", "crossings_without_bound 2"),
+        ("slow hold_slack_ns 0.3010", "slow hold_slack_ns 0.3010\nError: no hold path"),
+    ],
+)
+def test_garbled_or_short_corner_report_fails(tmp_path, damage):
+    path = tmp_path / "6_corner_slack.rpt"
+    path.write_text((CASES / "flow_corner_slack_slow_first.rpt").read_text().replace(*damage))
+    with pytest.raises(flow.ReportError):
+        flow.corner_slack(path)
+
+
+# FINAL REPORT
+def test_final_setup_slack_is_read_from_its_section():
+    assert flow.final_setup_slack(CASES / "flow_finish.rpt") == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("damage", [("worst slack max 0.12", "worst slack max nan"), ("finish report_worst_slack", "")])
+def test_final_report_without_a_readable_slack_fails(tmp_path, damage):
+    path = tmp_path / "6_finish.rpt"
+    path.write_text((CASES / "flow_finish.rpt").read_text().replace(*damage))
+    with pytest.raises(flow.ReportError):
+        flow.final_setup_slack(path)
+
+
+# ROUTE VIOLATIONS
+def test_route_violations_are_counted_and_match_the_log():
+    assert flow.route_violations(CASES / "flow_route_drc.rpt", CASES / "flow_route.log") == 3
+
+
+def test_empty_drc_report_is_zero_only_when_the_log_ends_at_zero(tmp_path):
+    report = tmp_path / "5_route_drc.rpt"
+    report.write_text("")
+    log = tmp_path / "5_2_route.log"
+    log.write_text("[INFO DRT-0199]   Number of violations = 12.\n[INFO DRT-0199]   Number of violations = 0.\n")
+    assert flow.route_violations(report, log) == 0
+    log.write_text("[INFO DRT-0199]   Number of violations = 0.\n[INFO DRT-0199]   Number of violations = 12.\n")
+    with pytest.raises(flow.ReportError, match="ends at 12"):
+        flow.route_violations(report, log)
+
+
+def test_missing_drc_report_or_log_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.route_violations(tmp_path / "5_route_drc.rpt", CASES / "flow_route.log")
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.route_violations(CASES / "flow_route_drc.rpt", tmp_path / "5_2_route.log")
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        ("on Layer Metal3\n", "on Layer\n"),
+        ("(30.1400, 34.7600)", "(30.1400 34.7600)"),
+        ("\tsrcs: net:_04187_ net:_04203_\n", ""),
+        ("violation type: Short\n\tsrcs: net:net64", "violation Short\n\tsrcs: net:net64"),
+    ],
+)
+def test_garbled_drc_report_fails(tmp_path, damage):
+    path = tmp_path / "5_route_drc.rpt"
+    path.write_text((CASES / "flow_route_drc.rpt").read_text().replace(*damage))
+    with pytest.raises(flow.ReportError):
+        flow.route_violations(path, CASES / "flow_route.log")
+
+
+# WHOLE RUN FOLDER
+def run_folder(folder, corner_report, finish_report="flow_finish.rpt"):
+    reports = folder / "reports" / flow.STAGE
+    logs = folder / "logs" / flow.STAGE
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    copy(corner_report, reports, "6_corner_slack.rpt")
+    copy(finish_report, reports, "6_finish.rpt")
+    copy("flow_route_drc.rpt", reports, "5_route_drc.rpt")
+    copy("flow_route.log", logs, "5_2_route.log")
+    return folder
+
+
+def test_figures_of_a_run_folder(tmp_path):
+    values, _ = flow.figures(run_folder(tmp_path, "flow_corner_slack_fast_first.rpt"))
+    assert values["setup_slack_ns"] == pytest.approx(0.1234)
+    assert values["hold_slack_ns"] == pytest.approx(0.042)
+    assert values["route_violations"] == 3
+
+
+def test_unbounded_crossing_fails_the_run(tmp_path):
+    with pytest.raises(flow.ReportError, match="without a bound"):
+        flow.figures(run_folder(tmp_path, "flow_corner_slack_unbounded.rpt"))
+
+
+def test_final_and_corner_reports_must_agree(tmp_path):
+    folder = run_folder(tmp_path, "flow_corner_slack_slow_first.rpt")
+    finish = folder / "reports" / flow.STAGE / "6_finish.rpt"
+    finish.write_text(finish.read_text().replace("worst slack max 0.12", "worst slack max 0.25"))
+    with pytest.raises(flow.ReportError, match="final report"):
+        flow.figures(folder)

@@ -11,13 +11,39 @@ The bench is `python3 bench/clockpath_loop.py` (command bench `clockpath`) aroun
 | supplies and bias | vcc and vdd ramp from zero in 100 ps, bias.sp from the 100 uA reference |
 | bench clock | 8 GHz at the row's duty, +-0.3 V on each side from 50 ohm, 15 ps 20-80 edges, 100 fF of pad on each pin |
 | clock path | clock_input, dcc_buffer with its DAC, clock_tree, with the lane's wire estimates |
-| mux branch | the mux block as transistors, e0 held high, o0 low and en high, each from 300 ohm at 0 or 300 mV below vcc with 15 fF of wire, so main toggles every UI |
+| mux branch | the mux block as transistors (extracted once drawn), e0 held high, o0 low and en high, each from 300 ohm at 0 or 300 mV below vcc with 15 fF of wire, so main toggles every UI |
 | mux outputs | a predriver (spice/predriver.sp) on each of main, pre and post, its outputs loaded by 20 fF of wire |
 | shift register branch | ten two-emitter clock pairs under cascodes for the twenty 0.9 mA latch pairs, 40 fF of wire |
 | divider branch | six two-emitter clock pairs for the twelve 0.6 mA pairs of the HBT divider and the reset flops, 15 fF of wire |
 | detector | detector.sp on the mux block's lckp and lckn |
 
 The step is held at 4 ps with trtol at 7, as in the lane. The run saves the main output, the tap, the strobe pin and the detector's averaged difference, and nothing else.
+
+## Detector
+
+The detector limits the tap before it averages it, so the loop balances the tap's zero crossings rather than its levels. It draws 0.142 to 0.150 mA from vcc at typ over the detector bench's 8 samples (supply_ma), about 60 uA less than the detector it replaced (0.207 mA).
+
+| stage | built from | current |
+|---|---|---|
+| swap and limiter | two npn13G2 pairs with their bases on the tap, the second crossed over, of which the swap turns one pair's tail on through lv gate switches, with 3 kohm rppd loads from a feed 0.5 V below vcc | 100 uA |
+| RC average | the loads with 45 fF across the collectors, then three rppd sections of 2.8, 4.5 and 20 kohm with 22, 10 and 2 fF across the pair, nothing to ground | none |
+| preamplifier | one npn13G2 pair with 10.4 kohm loads, gain about 10, 2 fF neutralising capacitors | 50 uA |
+| StrongARM and latch | sg13_hv nmos StrongARM on vcc, clocked through the strobe's level shifter, with hv setters into an lv NAND latch that strobe low precharges | switching only |
+
+The offsets of the average, the preamplifier and the StrongARM sit behind the swap and leave the mean of the two searches. The input pairs' own offsets do not, but they are read at the tap's slope of about 24 to 31 mV/ps, about 0.2 ps sigma in the mean. At typ the DAC draws 0.84 mA from vcc with its cascodes' keep-alive and their divider, and the bias 0.93 mA with its reference (build/limiter/budget_typ, a hand operating point). Detector, DAC and bias come to about 1.92 mA against the 2 mA of the power budget, with the level shifters' switching current on top.
+
+The detector bench (bench/detector.sp) searches the trip with swap low and high, as the logic does, then again with the tap's level lifted by +20 mV and by -20 mV with no duty error. Its figures at typ over 8 samples (`signoff sim signoff/casel.toml detector --corner typ --samples 8`, schematic, build/limiter/det_typ8):
+
+| figure | meaning | 8 samples at typ |
+|---|---|---|
+| error_ps | mean of the two trips, the row detector_error (at most 2 ps) | 0 to 0.14 ps |
+| trip_straight_ps, trip_swapped_ps | the two trips as tap high less low time | -0.95 to +2.58 ps, -2.55 to +0.83 ps |
+| level_offset_ps | larger move of the mean trip for ±20 mV of level offset, our own figure, no row | 4.50 to 4.78 ps |
+| level_offset_crossings_ps | how far the same offsets move the tap's own zero crossings, the move the loop should make | 3.49 ps |
+| gain_mv_per_ps, settle_ns, ripple_mv | averaged difference per ps, settling to 0.1 ps of a 10 ps step, ripple | 2.40 to 2.51, 4.24 to 4.55 ns, 0.070 to 0.080 mV |
+| supply_ma | detector current from vcc | 0.142 to 0.150 mA |
+
+The RC average of the levels that the detector replaced would move its mean trip by about 8.3 ps for the same offsets (20 mV at 2.4 mV/ps). A hand run at fast gives 0.15 mV of ripple (build/limiter/rc/n_final), within the 0.2 mV allowed, and the average settles to 1/320 of a step in 6.6 ns at slow_cold. A detector run takes about 4 CPU minutes.
 
 ## Logic in the loop
 
@@ -36,18 +62,18 @@ The chip's loop takes about 1.3 us after a 1.6 us clock wait, which no transisto
 
 | item | chip | bench |
 |---|---|---|
-| clk160 | ckin/50, 6.25 ns | four times ckin (31.25 ps) for the clock wait, ckin/20 (2.5 ns) while the searches run, four times ckin after the last decision is due |
-| reg_clk | host clock, 40 MHz | 62.5 ps in the clock wait, 5 ns while the searches run, 62.5 ps after the last decision is due |
+| clk160 | ckin/50, 6.25 ns | four times ckin (31.25 ps) for the clock wait, ckin/7 (875 ps) while the searches run, four times ckin after the last decision is due |
+| reg_clk | host clock, 40 MHz | 62.5 ps in the clock wait, 1.75 ns while the searches run, 62.5 ps after the last decision is due |
 | clock wait | 256 clk160 cycles, 1.6 us | 8.1 ns, while the bias and the self-heating settle |
-| SEARCH_WAIT | 8 at reset, 56 ns of settling before each strobe | 2, written by the host, 7.5 ns of settling |
-| decision taken by the loop | 12.5 ns after the strobe rises | 5 ns after the strobe rises |
-| one decision | 13 clk160 cycles, 81 ns | 7 cycles, 17.5 ns |
-| calibration time-out | 8 SEARCH_WAIT + 128 reg_clk cycles, 4.8 us | 144 reg_clk cycles, 720 ns, against 280 ns of searches |
+| SEARCH_WAIT | 8 at reset, 56 ns of settling before each strobe | 7, written by the host, 7 ns of settling |
+| decision taken by the loop | 12.5 ns after the strobe rises | 1.75 ns after the strobe rises, 1.64 ns after it reaches the detector |
+| one decision | 13 clk160 cycles, 81 ns | 12 cycles, 10.5 ns |
+| calibration time-out | 8 SEARCH_WAIT + 128 reg_clk cycles, 4.8 us | 184 reg_clk cycles, 322 ns, against 168 ns of searches |
 | rst_lane_n | rst_n after the divider chain | the bench's rst_n itself, released at 1 ns |
 | clk320 and the word path | running from the dividers | clk320 held low, the word path idle |
 | start bit | set by the host after it has written the FFE codes | set with SEARCH_WAIT, before the calibration ends |
 
-The 7.5 ns leave about 0.2% of a step in the detector's three-pole average at typ (slowest pole 1.1 ns), so even the first steps of 64 codes settle to within a fifth of a code. The 5 ns for the decision cover the detector's decision time at slow, where a decision from one to zero took more than 3 ns (see the note on the decision time). reg_clk must stay at most half as fast as clk160 while the searches run, or the calibration time-out fires first, and after the searches clk160 must run fast with it, or the watchdog reports a stopped clock before ready.
+The 7 ns of settling bring the detector's average within 1/430 of a step at slow_cold, where it needs 6.6 ns for 1/320, a fifth of a code after a 64-code step (build/limiter/rc/n_final). The detector decides in 1.24 ns at slow, its slowest corner, for 0.1 ps of tap mismatch, so the 1.64 ns leave room for inputs down to about 0.001 ps (see the note on the decision time). reg_clk must stay at most half as fast as clk160 while the searches run, or the calibration time-out fires first, and after the searches clk160 must run fast with it, or the watchdog reports a stopped clock before ready.
 
 ## Figures
 
@@ -66,71 +92,60 @@ The script checks the trace against the searches of the logic note: each decisio
 
 ## Results
 
-Every figure below is from the schematic mux block, in runs made while the bench was built, when the mux outputs were loaded by copies of the predrivers' input followers rather than whole predrivers. The clean-clone CI runs, on the extracted block and the current deck, are in the README. The corner runs are `signoff sim signoff/casel.toml clockpath --corner C --at duty=0.45,0.55`, in build/clockpath/signoff_all (typ and slow) and build/clockpath/signoff_cold_fast (slow_cold and fast), each point in spec/clockpath/CORNER_duty_DUTY.
+Every figure below is from the extracted mux block (build/extracted/mux_block.spice) with the limiting detector and the deck as committed. The typ points are `signoff sim signoff/casel.toml clockpath --corner typ --at duty=0.45` and `--at duty=0.55`, each the nominal run and the kit's four mismatch samples, in build/limiter/cp_typ45 and cp_typ55 (each point in spec/clockpath/typ_duty_DUTY and typ_duty_DUTY_sample_N). The slow_cold and fast points are hand runs (`python3 bench/clockpath_loop.py prepare FOLDER CORNER 0.45`, `ngspice -b bench/clockpath_loop.sp` in the folder, then `measure`), in build/limiter/cp_h_slow_cold45 and cp_h_fast45.
 
-| corner | duty | straight | swapped | frozen | main signed (ps) | ui_mismatch_ps | tap signed (ps) | main less mirrored tap (ps) | ripple (ps) | ready | error | dac_saturated | CPU s | folder |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.45 | 181 | 181 | 182 | -0.362 | 0.362 | +0.555 | +0.193 | 0.0038 | 1 | 0 | 0 | 794 | signoff_all |
-| typ | 0.55 | 74 | 74 | 75 | +0.216 | 0.216 | -0.365 | -0.150 | 0.0061 | 1 | 0 | 0 | 784 | signoff_all |
-| slow | 0.45 | 177 | 177 | 178 | -0.334 | 0.334 | +0.523 | +0.189 | 0.0037 | 1 | 0 | 0 | 756 | signoff_all |
-| slow | 0.55 | 78 | 78 | 79 | +0.051 | 0.051 | -0.195 | -0.144 | 0.0033 | 1 | 0 | 0 | 794 | signoff_all |
-| slow_cold | 0.45 | 174 | 174 | 175 | -0.219 | 0.219 | +0.473 | +0.253 | 0.0020 | 1 | 0 | 0 | 1139 | signoff_cold_fast |
-| slow_cold | 0.55 | 82 | 82 | 83 | -0.326 | 0.326 | +0.129 | -0.197 | 0.0017 | 1 | 0 | 0 | 1142 | signoff_cold_fast |
-| fast | 0.45 | 185 | 185 | 186 | -0.528 | 0.528 | +0.698 | +0.170 | 0.0067 | 1 | 0 | 0 | 1212 | signoff_cold_fast |
-| fast | 0.55 | 70 | 70 | 71 | +0.194 | 0.194 | -0.325 | -0.131 | 0.0033 | 1 | 0 | 0 | 1144 | signoff_cold_fast |
+| corner | duty | sample | straight | swapped | frozen | main signed (ps) | ui_mismatch_ps | tap signed (ps) | main less mirrored tap (ps) | tap mid level (mV) | ripple (ps) | unsteady | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.45 | nominal | 181 | 181 | 182 | -0.203 | 0.203 | +0.542 | +0.339 | -1.3 | 0.0072 | 1 | 859 |
+| typ | 0.45 | 1 | 186 | 178 | 183 | -0.348 | 0.348 | +0.969 | +0.622 | +0.5 | 0.0092 | 1 | 848 |
+| typ | 0.45 | 2 | 177 | 188 | 183 | -0.692 | 0.692 | +0.754 | +0.062 | -6.1 | 0.0070 | 1 | 828 |
+| typ | 0.45 | 3 | 200 | 193 | 197 | -0.316 | 0.316 | +1.952 | +1.636 | -20.3 | 0.0081 | 1 | 840 |
+| typ | 0.45 | 4 | 169 | 181 | 176 | -0.692 | 0.692 | +1.091 | +0.399 | -6.0 | 0.0083 | 1 | 854 |
+| typ | 0.55 | nominal | 74 | 74 | 75 | +0.203 | 0.203 | -0.343 | -0.140 | +1.5 | 0.0025 | 2 | 855 |
+| typ | 0.55 | 1 | 82 | 75 | 79 | +0.310 | 0.310 | -0.152 | +0.157 | +2.8 | 0.0034 | 1 | 867 |
+| typ | 0.55 | 2 | 72 | 84 | 79 | -0.413 | 0.413 | -0.013 | -0.426 | -2.8 | 0.0021 | 3 | 879 |
+| typ | 0.55 | 3 | 92 | 85 | 89 | +0.124 | 0.124 | +1.080 | +1.204 | -18.7 | 0.0037 | 2 | 863 |
+| typ | 0.55 | 4 | 65 | 77 | 72 | -0.361 | 0.361 | +0.300 | -0.062 | -2.7 | 0.0025 | 2 | 895 |
+| slow_cold | 0.45 | nominal | 175 | 175 | 176 | -0.481 | 0.481 | +0.834 | +0.353 | -0.8 | 0.0020 | 6 | 1232 |
+| fast | 0.45 | nominal | 185 | 185 | 186 | -0.264 | 0.264 | +0.499 | +0.235 | +0.4 | 0.0284 | 0 | 1278 |
 
-Every point closes with both searches on the same code and freezes the next code up, so the row dcc_ui_mismatch is met at every corner on the schematic, at 0.53 ps at most (fast, 45%). The logic reached ready in every run, none of the 16 decisions of any run changed after the loop took it, and ngspice counted no operating-area warning after the supply ramp. "main less mirrored tap" is main's signed figure plus the tap's, the part the mux block adds after the tap.
+CPU s is that of the whole command for the signoff points and of ngspice for the hand runs. An earlier hand run at typ and 45% (build/limiter/cp_h1_typ45) gave the same trace and figures as the signoff point in 736 CPU s, on a less loaded machine.
 
-The mismatch samples ran the same deck at typ with the kit's mismatch libraries and `.option seed=N` (N = 1 to 4), as signoff writes them, by hand in build/clockpath/samples/typ_DUTY_sample_N (`python3 bench/clockpath_loop.py prepare`, ngspice, then `measure`), because the 16 signoff points did not fit the time left for them.
+Every point reaches ready without error or dac_saturated, no decision changed after the loop took it, and no run printed an operating-area line after the supply ramp. The largest figure is 0.69 ps (typ, 45%, samples 2 and 4), so dcc_ui_mismatch_samples is met at typ on the extracted block, where the detector that averaged the tap's levels left up to 5.99 ps. Sample 3 has its tap's mid level at -20.3 mV at 45% and -18.7 mV at 55%. The loop leaves its tap 1.4 ps further on the long side than the nominal run, where the old detector left 6.0 to 6.8 ps in its sample with the largest offset, and in the same sample the mux block after the tap moves main by 1.3 ps the other way, so main stays at 0.32 and 0.12 ps. "Unsteady" counts decisions that reached the detector's output after the first clk160 edge of the strobe but before the loop took them. At slow_cold the detector takes 0.8 to 0.9 ns, about one clk160 cycle.
 
-| duty | sample | straight | swapped | frozen | main signed (ps) | ui_mismatch_ps | tap signed (ps) | main less mirrored tap (ps) | tap mid level (mV) | ready | ngspice CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.45 | 1 | 143 | 155 | 150 | +5.682 | 5.682 | -6.049 | -0.367 | +17.4 | 1 | 947 |
-| 0.45 | 2 | 180 | 160 | 171 | +0.963 | 0.963 | -0.789 | +0.173 | +2.8 | 1 | 917 |
-| 0.45 | 3 | 171 | 189 | 181 | -1.919 | 1.919 | +1.688 | -0.230 | -3.6 | 1 | 913 |
-| 0.45 | 4 | 197 | 179 | 189 | -1.957 | 1.957 | +3.166 | +1.209 | -8.5 | 1 | 936 |
-| 0.55 | 1 | 43 | 53 | 49 | +6.044 | 6.044 | -6.762 | -0.717 | +19.9 | 1 | 944 |
-| 0.55 | 2 | 75 | 57 | 67 | +1.370 | 1.370 | -1.602 | -0.233 | +5.6 | 1 | 937 |
-| 0.55 | 3 | 64 | 81 | 73 | -1.451 | 1.451 | +0.820 | -0.630 | -0.9 | 1 | 926 |
-| 0.55 | 4 | 93 | 74 | 84 | -1.442 | 1.442 | +2.266 | +0.824 | -5.6 | 1 | 890 |
-
-Sample 1 leaves 5.7 ps at 45% and 6.0 ps at 55% at the main output, twice the 3 ps of the row dcc_ui_mismatch_samples, which therefore fails. Its searches end 12 and 10 codes apart, so the comparator's offset (about 1.5 ps) is there and the swap removes it as it should. What stays lies ahead of the swap. In that sample the differential tap swings from -277 to +311 mV (from -296 to +293 mV without mismatch), so its mid level is 17 to 20 mV off zero. The RC average reads a level offset as duty, at the detector's 2.1 mV/ps, so about 18 mV looks like 8.6 ps, while the same offset moves the crossings that set the muxes' UIs by only about 1.2 ps at the tap's 31 mV/ps. The loop nulls the average and leaves the tap's high half 6.0 to 6.8 ps short. The level offset comes from the mux block's clock buffer and followers, ahead of the swap, and the residual budget has no term for it.
-
-The other three samples hold the row at both duties, with 1.0 to 2.0 ps at the main output. Across all eight the tap's high-minus-low time follows its mid level at about -0.35 ps a millivolt, and the searches split by up to 20 codes, which the mean removes. The part the mux block adds after the tap moves by up to 1.0 ps against the nominal run (sample 4 at 45%), beyond the 0.5 ps the budget allows its main clock pair.
-
-The DAC's reach at fast, where the step is smallest, is -29.01 to +28.76 ps from code 128 (`python3 bench/dac_sweep.py ends build/clockpath/dac_fast fast`, schematic), against the 25 ps the loop needs either way.
+The slow corner and the 55% points at slow_cold and fast were not run with this detector. The searches split by up to 12 codes with mismatch, which the mean removes, against 20 codes with the detector that put its offset-prone StrongARM straight on the average.
 
 ## Senses
 
-Each run prints its decision trace: the code and swap the detector saw, the raw decision at the four strobe edges, the tap's high less low time over the nanosecond before the strobe, and the code the search moves to. The traces of the typ runs (build/clockpath/signoff_all/spec/clockpath/typ_duty_0.45 and typ_duty_0.55) follow the logic note step by step:
+Each run prints its decision trace: the code and swap the detector saw, the raw decision at the four strobe edges, the tap's high less low time over the nanosecond before the strobe, and the code the search moves to. The nominal typ runs (build/limiter/cp_typ45/spec/clockpath/typ_duty_0.45 and cp_typ55/spec/clockpath/typ_duty_0.55) follow the logic note step by step:
 
-- At 45% the tap's high half is 14.1 ps short at code 128. The straight decision reads zero, the trial bit stays and the code rises to 192. The swapped decision at 128 reads one, because the detector's inputs are exchanged, and `decision ^ dcd_swap` again says the high half is the shorter, so the swapped search also moves to 192.
-- At 192 the high half is 3.3 ps long. The straight decision reads one and the swapped decision zero, and both searches clear bit 6 and try 160.
-- The searches then close in: 176, 184, 180, 182, 181 at 45%, with the tap between -5.4 and +3.3 ps, and 96, 80, 72, 76, 74, 75 at 55%, with every step the mirror image about code 128 of the 45% run. Both searches end on the same code, 181 at 45% and 74 at 55%, and the frozen code is the next one up, 182 and 75.
+- At 45% the tap's high half is 14.4 ps short at code 128. The straight decision reads zero, the trial bit stays and the code rises to 192. The swapped decision at 128 reads one, because the detector's inputs are exchanged, and `decision ^ dcd_swap` again says the high half is the shorter, so the swapped search also moves to 192.
+- At 192 the high half is 3.3 to 3.4 ps long. The straight decision reads one and the swapped decision zero, and both searches clear bit 6 and try 160.
+- The searches then close in: 176, 184, 180, 182, 181 at 45%, with the tap between -5.6 and +3.4 ps, and 96, 80, 72, 76, 74, 75 at 55%, each step the mirror image about code 128 of the 45% run. Both searches end on the same code, 181 at 45% and 74 at 55%, and the frozen code is the next one up, 182 and 75.
 - Every decision that found the high half longer cleared the bit, and every one that found it shorter kept it, at both duties and in both searches.
 
-The detector's zero lies 0.36 to 0.44 ps of tap high-minus-low time on the side of the bench's duty error (+ at 45%, - at 55%), in both searches alike. A fitted line of the averaged difference against the tap's mismatch crosses zero there, so this is how the RC average weighs the tap's edges against their zero crossings, not an offset that the swap could remove. The main output sits 0.15 to 0.19 ps from the tap's mirror image, the part the mux block adds after the tap.
+The detector's zero lies between +0.27 and +0.54 ps of tap high-minus-low time at 45% and between -0.34 and -0.61 ps at 55%, on the side of the bench's duty error in both searches alike, as it did with the detector that averaged levels (0.36 to 0.44 ps). At slow_cold it lies above +0.47 ps. The main output sits 0.14 to 0.34 ps from the tap's mirror image in the nominal runs, the part the mux block adds after the tap.
 
 ## Residual budget
 
-The worst nominal point is fast at 45%, with 0.53 ps at the main output. There the tap's high half is 0.70 ps long at the frozen code 186, and the mux block turns that into 0.53 ps at main. We take the architecture's terms one by one from that run (build/clockpath/signoff_cold_fast/spec/clockpath/fast_duty_0.45) and from the other runs named in the table.
+The worst nominal point run with this detector is slow_cold at 45%, with 0.48 ps at the main output. There the tap's high half is 0.83 ps long at the frozen code 176, and the mux block turns that into 0.48 ps at main. We take the architecture's terms one by one from the runs of the results table.
 
 | residual term | budget (worst corner) | measured | from |
 |---|---|---|---|
-| detector error after the two searches | 2.0 ps (row), 1.5 ps target | 0.55 ps at fast and 45% between the averaged difference's zero and the tap's crossings (0.53 ps at fast and 55%, 0.14 to 0.42 ps at the other corners, the mean of the two searches' zeros), no split between the searches without mismatch; with mismatch the searches split by up to 20 codes (about 2.7 ps of comparator offset, which the mean removes) | a line fitted to the averaged difference against the tap's mismatch over the 16 decisions of each run; the detector bench's detector_error gave 0.14 ps at most over its 8 samples at typ |
-| quantisation, one code at slow | 0.375 ps | 0.34 to 0.35 ps a code at slow near the balance (codes 177 to 180), 0.25 ps at fast (185 to 188); the frozen code stood 0.15 ps past the detector's zero at fast | decision traces of slow and fast at 45%; bench/dac_sweep.py gave a largest step of 0.367 ps at slow |
-| ripple at the strobe | 0.1 ps | 0.007 ps at most, 0.0067 ps at fast | ripple_ps of every corner run |
-| main mux clock-pair offset, 3 sigma | 0.5 ps | 0.02 to 1.02 ps over 8 samples, 1.8 ps at 3 sigma (rms of so few samples) | main less the mirrored tap in each sample against the nominal typ run of the same duty; it holds the rest of the mux block's mismatch after the tap as well |
-| mux block drawing after the tap | 0.3 ps (row mux_ui_mismatch) | 0.14 to 0.25 ps between the tap's mirror image and main, over the eight corner runs; 0.17 ps at fast, 45% | main less the mirrored tap in each run; the mux bench's mux_ui_mismatch gave 0.15 to 0.24 ps on the schematic |
-| tap level offset ahead of the swap | no term | mid levels from -8.5 to +19.9 mV over 8 samples, about -0.35 ps of tap mismatch a millivolt; 6.0 to 6.8 ps at the tap in sample 1 | the tap's mid level and high-minus-low time at the end of each sample |
-| total | 2.78 ps against the 3 ps row | 0.53 ps without mismatch (fast, 45%); 6.04 ps with mismatch (sample 1, 0.55) | main output, ui_mismatch_ps |
+| detector error after the two searches | 2.0 ps (row), 1.5 ps target | the detector's zero lies 0.24 to 0.54 ps of tap mismatch on the side of the duty error at typ, slow_cold and fast, in both searches alike, and with mismatch the searches split by up to 12 codes, which the mean removes | decision traces of the nominal runs, and the detector bench's detector_error of 0.14 ps at most over its 8 samples at typ (build/limiter/det_typ8) |
+| quantisation, one code at slow | 0.375 ps | 0.25 ps a code at fast near the balance (codes 184 to 188), 0.34 to 0.35 ps at slow with the earlier detector (codes 177 to 180) | decision traces, and a largest step of 0.367 ps at slow from bench/dac_sweep.py |
+| ripple at the strobe | 0.1 ps | 0.002 to 0.009 ps at typ and slow_cold, 0.028 ps at fast | ripple_ps of every run |
+| main mux clock-pair offset, 3 sigma | 0.5 ps | 0.06 to 0.30 ps over 6 samples, 1.30 and 1.34 ps in sample 3, against the nominal run of the same duty | main less the mirrored tap in each sample, which holds the rest of the mux block's mismatch after the tap as well |
+| mux block drawing after the tap | 0.3 ps (row mux_ui_mismatch) | 0.14 to 0.35 ps between the tap's mirror image and main over the four nominal runs, extracted | main less the mirrored tap in each nominal run |
+| tap level offset ahead of the swap | no term | mid levels from -20.3 to +2.8 mV over 8 samples, and against the nominal run the loop leaves the tap 1.4 ps long in sample 3 at -20 mV and 0.2 to 0.6 ps in the others | the tap's mid level and high less low time at the end of each sample |
+| total | 2.78 ps against the 3 ps row | 0.48 ps without mismatch (slow_cold, 45%), 0.69 ps with mismatch (typ, 45%, samples 2 and 4) | main output, ui_mismatch_ps |
 
-The detector bench drives the tap from a trapezoid whose crossings and area agree, so its figure holds the comparator's offset after the swap but not the 0.14 to 0.55 ps by which the RC average of the mux block's real tap differs from the tap's crossings. That part has the sign of the bench's duty error at every corner (the averaged difference reaches zero while the tap's high half is still 0.55 ps long at fast and 45%, and 0.4 ps short at typ and 55%), so it acts like a gain error of the averaging rather than an offset. Together with the frozen code's step past it, it is most of the tap's 0.70 ps at fast.
+The detector bench drives the tap from a trapezoid whose crossings and area agree, so its figure holds the offsets behind the swap and those of the input pairs, but not the 0.24 to 0.54 ps by which the detector's zero on the mux block's real tap differs from the tap's crossings. That part has the sign of the bench's duty error at every corner run, so it acts like a gain error rather than an offset, and it is most of the tap's 0.83 ps at slow_cold.
 
-Without mismatch the measured terms add up to well under the 3 ps row. With mismatch the tap's level offset, which the budget does not hold, dominates and breaks the row (see the note on the tap's level offset).
+Sample 3 holds the largest level offset and the largest part after the tap, and the two move main in opposite directions. The mux block's clock pairs are CML pairs on the same tap, so they are likely to respond to its level offset as the detector's input pairs do, but the runs here do not separate the two.
 
 ## Cost
 
-The light deck without the logic and the detector cost 1.37 CPU s per simulated ns at typ with the 4 ps step (build/clockpath/cost, run a_12), against about 15 CPU s per ns for the first clock-path deck of the lane, which carried the dividers and their CMOS loads. The whole bench costs 2.5 to 4.0 CPU s per ns. The typ run at 45% took 794 CPU s for 300.75 ns, 75,296 time points and 368,977 Newton iterations (2.15 ms an iteration), and the slow_cold and fast runs 1,139 to 1,212 CPU s with 436,000 to 468,000 iterations, on a machine that carried eight other simulations at the time. A run is therefore 13 to 20 CPU minutes, not the 5 minutes aimed for, and the 16 runs of the locked rows about 4.2 CPU hours.
+The light deck without the logic and the detector cost 1.37 CPU s per simulated ns at typ with the 4 ps step (build/clockpath/cost, run a_12), against about 15 CPU s per ns for the first clock-path deck of the lane, which carried the dividers and their CMOS loads.
 
-The simulated time is set by the detector, not by the clock path. Each of the 16 decisions needs 7.5 ns for the three-pole average to settle and 10 ns of strobe, because the loop takes its decision two clk160 edges after the strobe rises and the detector's output took more than 3 ns to fall at slow. A detector that decides within 1 ns would let clk160 run at ckin/6 and bring a run to about 160 ns, about 7 CPU minutes at the same rate. The note on the bench's cost lists the settings tried.
+A run now simulates 183.9 ns in place of 300.75 ns: 1 ns of reset, the 8.1 ns clock wait at four times ckin, 3.1 ns until the loop starts, 16 decisions of 10.5 ns and 3.6 ns for the frozen code to settle and be measured. Each decision is 7 ns of settling, which the average's settling at slow_cold sets, and 3.5 ns of strobe, which the decision time at slow sets. On the extracted mux block the typ runs took 828 to 895 CPU s with 46,078 time points and about 226,000 Newton iterations (3.8 ms an iteration), and the hand runs at slow_cold and fast 1,232 and 1,278 CPU s with 271,000 and 285,000 iterations, against 1,289 to 1,721 CPU s a run for the same block with the earlier detector in the clean-clone CI run. All of them shared the machine with other simulations, at 4.5 to 7.0 CPU s per simulated ns. The 16 runs of the locked rows come to about 4.3 CPU hours, and about 36 minutes on 8 cores when the slow_cold and fast runs start first, against about 52 minutes before. The note on the bench's cost lists the settings tried.

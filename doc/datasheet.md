@@ -29,16 +29,72 @@ streams 1, 3, .. 9.
 | vbn | out | about 0.55 V | tail bias line, brought out for benches only |
 | vcc, vdd, vss | | 2.5 V, 1.2 V, 0 V | supplies, 5% either way |
 
-The logic (casel_logic) sits beside the lane on the same supplies. Its ports, registers, bring-up
-sequence with its time-outs and cause codes, and the duty-cycle loop are in doc/logic.md.
+The logic (casel_logic) sits beside the lane on the same supplies. Its ports and the duty-cycle
+loop are in doc/logic.md, and its registers and bring-up below.
+
+## Registers
+
+Writes take effect on the reg_clk edge at which reg_we is high. reg_rdata takes the addressed
+register on the edge at which reg_re is high and holds it until the next read. The host must
+leave three reg_clk cycles after releasing rst_n before its first access, because the register
+block is still in reset until its synchroniser lets go.
+
+| address | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 start | RW | 0 | set by the host after it has written the FFE codes |
+| 0x01 | MODE | 1:0 mode, 2 checker PRBS15 | RW | 0 | mode 0 PRBS7, 1 PRBS15, 2 encoder, 3 bypass; checker PRBS7 when bit 2 is low |
+| 0x02 | FFE_POST | 5:0 | RW | 0 | a write above 44 stores 44 and sets CLAMP bit 0 |
+| 0x03 | FFE_PRE | 3:0 | RW | 0 | a write above 15 stores 15 and sets CLAMP bit 1 |
+| 0x04 | OFFSET_BOUND | 7:0 | RW | 80 | largest code difference of the two searches |
+| 0x05 | SEARCH_WAIT | 15:0 | RW | 8 | clk160 cycles the DAC holds a code before each dcd_strobe |
+| 0x06 | START_TIMEOUT | 15:0 | RW | 1000 | start-bit wait in units of 1024 reg_clk cycles (25.6 ms at reset) |
+| 0x08 | STATUS | 0 ready, 1 error, 2 dac_saturated, 3 tx_en, 6:4 state, 11:8 cause | RO | 0 | |
+| 0x09 | CLAMP | 0 post clamped, 1 pre clamped | RW1C | 0 | a one written clears the flag |
+| 0x0a | DCC_CODE | 7:0 | RO | 0 | frozen code, valid once calibration has ended |
+| 0x0b | DCC_SEARCHES | 7:0 a, 15:8 b | RO | 0 | end codes of the swap-low and swap-high searches |
+| 0x0c | CHECKER_COUNT | 15:0 | RO, write clears | 0 | bit errors since lock, saturating |
+| 0x0d | CHECKER_STATUS | 0 locked | RO | 0 | |
 
 ## Bring-up
 
 After rst_n the logic waits for clk160, runs the two duty-cycle searches (dcd_swap low and high,
 interleaved) and freezes their rounded mean as dcc_code, then waits for the host's start bit,
-loads the FFE codes the host wrote, raises tx_en and then ready. The word path sends PRBS7 from
-its first word after rst_lane_n. The trace below comes from the logic in Icarus around the
-model at slow with a 45% bench clock (`make training-trace`, model, not transistors).
+loads the FFE codes the host wrote, raises tx_en and then ready. The sequencer runs on reg_clk.
+Every wait has a time-out that ends in the error state with a cause code, and from calibration
+on a stopped clk160 ends in error with the no-clock cause.
+
+| state | code | leaves when | time-out |
+|---|---|---|---|
+| clock wait | 0 | the watchdog has counted 8 activity ticks (about 1.6 us of clk160) | 1024 reg_clk cycles, no clock |
+| calibrate | 1 | the loop is done and its result passes | 8 SEARCH_WAIT + 128 reg_clk cycles, calibration time-out |
+| start wait | 2 | the start bit is set | START_TIMEOUT x 1024 reg_clk cycles, start time-out |
+| load | 3 | next cycle; ffe_pre and ffe_post follow their registers from here on | |
+| enable | 4 | next cycle, with tx_en high | |
+| ready | 5 | | |
+| error | 6 | only by reset; tx_en and ready go low | |
+
+| cause | code | set when |
+|---|---|---|
+| none | 0 | |
+| no clock | 1 | clk160 never started in the clock wait, or stopped later |
+| calibration time-out | 2 | the loop did not finish in time |
+| detector | 3 | the two searches ended more than OFFSET_BOUND codes apart |
+| DAC saturated | 4 | a search ended at code 0 or 255 |
+| start time-out | 5 | the host never set the start bit |
+
+A stuck decision drives one search to 0 and the other to 255, so it ends as a detector error
+with dac_saturated also set. The detector cause is checked before the saturated one.
+
+The watchdog divides clk160 by 64 in its own domain and passes the top bit through a two-flop
+synchroniser to reg_clk. Each change is a tick. After the clock has been seen running, 32
+reg_clk cycles (800 ns) without a tick set the stopped flag.
+
+At the chip's clocks (clk160 at 6.25 ns, reg_clk at 40 MHz) and the reset values the time-outs are
+25.6 us for the clock wait, 4.8 us for the calibration and 25.6 ms for the start bit.
+
+The word path sends PRBS7 from its first word after rst_lane_n. The trace below comes from the
+logic in Icarus around the model at slow with a 45% bench clock (`make training-trace`, model,
+not transistors).
 
 ![duty-cycle training at slow](training_trace.png)
 

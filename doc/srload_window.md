@@ -10,7 +10,7 @@ Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/C
 
 Every run starts from zero with trapezoidal integration, a 2 ps largest step and a 100 ps supply ramp. A run that stops with "timestep too small" is repeated with gear, then with gear and a 1 ns ramp, and the result column names any run that needed a retry. A run that does not finish after all three is a miss, and its row gives each attempt.
 
-Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, spice/div5_hbt.sp d674f5abd3, spice/cml_to_cmos.sp 3bf287a9f6, spice/div5_cmos.sp f7852aa774, spice/div2_cmos.sp a4359fed4f, spice/tspc_sr5.sp 939bac71d4, spice/cmos_to_cml.sp a8ccc28d11, spice/cml_sr5.sp 9f072555f7, spice/mux_block.sp 7b195e87a3, bench/srload.sp 9feb48fc78.
+Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, spice/div5_hbt.sp bfb7d84e5a, spice/cml_to_cmos.sp 3bf287a9f6, spice/div5_cmos.sp f7852aa774, spice/div2_cmos.sp a4359fed4f, spice/tspc_sr5.sp 939bac71d4, spice/cmos_to_cml.sp a8ccc28d11, spice/cml_sr5.sp 9f072555f7, spice/mux_block.sp 5ac9b27b2c, bench/srload.sp 723d750a01.
 
 | corner | setup margin (ps) | hold margin (ps) | c16 to ck16 (ps) | ck16 to stream at the SR, earliest and latest (ps) | raw distance before and after the load edge (ps) | ld before and after the load edge (ps) | bits compared at the centre | SOA warnings | shifts run (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, s
 | fast | at least 507 | 50 (fails at 100) | 221 | 219 to 259 | 507 and 78 | 110 and 15 | 70 (0 wrong) | 0 | 0, -477, -507, +100, +50 | miss |
 | slow_cold_high | not swept | not swept | 257 | 315 to 376 | 345 and 219 | 104 and 21 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
 | fast_hot_low | not swept | not swept | 252 | 269 to 315 | 416 and 162 | 108 and 17 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
-| fastmos_slowpass_cold | not swept | not swept | 204 | 222 to 261 | 513 and 73 | 104 and 21 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept, raw distance under the target |
+| fastmos_slowpass_cold | not swept | not swept | 204 | 221 to 261 | 513 and 73 | 104 and 21 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept, raw distance under the target |
 | fastmos_slowpass_hot | not swept | not swept | 237 | 271 to 318 | 419 and 159 | 101 and 23 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
 | slowmos_fastpass_hot | not swept | not swept | 334 | 397 to 476 | 174 and 371 | 106 and 17 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
 | slowmos_fastpass_cold | not swept | not swept | 284 | 312 to 372 | 331 and 235 | 110 and 15 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |

@@ -19,4 +19,6 @@ The 4 ps step moves the mismatch by 0.12 ps at 13.9 ps against the 2 ps step, so
 
 ## Where the time goes
 
-A run simulates about 301 ns: 1 ns of reset, the 8.1 ns clock wait at four times ckin, 8 ns until the loop starts, 16 decisions of 17.5 ns and 3.6 ns for the frozen code to settle and be measured. Each decision is 7.5 ns of settling for the three-pole average and 10 ns of strobe, which the detector's decision time sets (see the note on the decision time). A run with clk160 at ckin/12 (213 ns) took 500 to 610 CPU s on a loaded machine, and the committed deck (301 ns) 756 to 794 CPU s at typ and slow and 1,139 to 1,212 CPU s at slow_cold and fast, 2.5 to 4.0 CPU s per ns, so the 5 minutes aimed for are out of reach with this detector. A decision within 1 ns of the strobe would let clk160 run at ckin/6 and cut a run to about 160 ns.
+A run of the committed deck with the detector that averaged the tap's levels simulated 300.75 ns, with 16 decisions of 17.5 ns: 7.5 ns of settling and 10 ns of strobe, because that detector took more than 3 ns to decide at slow. It cost 21 to 29 CPU minutes on the extracted mux block in the clean-clone CI run.
+
+The limiting detector decides in 1.24 ns at slow for 0.1 ps of tap mismatch, so clk160 runs at ckin/7 while the loop runs, and SEARCH_WAIT 7 gives the 7 ns its average needs at slow_cold. A decision is then 10.5 ns and a run 183.9 ns. On the extracted mux block the typ runs took 828 to 895 CPU s (build/limiter/cp_typ45 and cp_typ55) and the hand runs at slow_cold and fast 1,232 and 1,278 CPU s (build/limiter/cp_h_slow_cold45 and cp_h_fast45), all on a machine shared with other simulations. The 16 runs of the locked rows take about 36 minutes on 8 cores. The 5 CPU minutes aimed for remain out of reach. The settling of the average, which the ripple at fast bounds, now sets two thirds of each decision, and the clock path costs 4.5 CPU s or more per simulated ns on the extracted block.

@@ -1,11 +1,17 @@
-# Clock-path bench: decisions taken before the detector had decided
+# Clock-path bench: decision time and the logic's clock
 
-The first whole run of the clock-path bench ran clk160 at ckin/4 (500 ps) with SEARCH_WAIT 14 (typ, 45%, schematic, build/clockpath/h1_typ_45). Every one of the 16 decisions read zero, so the straight search climbed to 255 and the swapped search fell to 1, and the logic ended in error with dac_saturated set.
+The loop takes its decision from a two-flop synchroniser on the last strobe cycle, so it uses the detector output at the second clk160 edge after dcd_strobe rises. The first detector, a pmos StrongARM straight on the RC average, changed its output 2.1 ns after the strobe at typ and 2.3 ns at slow_cold for a 30 mV averaged difference, and a decision from one to zero had not arrived 3 ns after the strobe at slow (build/clockpath/d_typ, d_slow_cold and d_slow55, schematic). The bench therefore ran clk160 at ckin/20 (2.5 ns) while the loop ran and took each decision 5 ns after the strobe.
 
-The loop takes its decision on the last strobe cycle from a two-flop synchroniser, so the decision it uses is the detector output at the second clk160 edge after dcd_strobe rises. At ckin/4 that edge comes 1 ns after the strobe. A run that saved the detector's nodes (build/clockpath/h3_debug) showed the StrongARM outputs parting 0.9 ns after the strobe reached the detector and the decision output changing 1.95 ns after it, so the logic read the value left from the previous decision.
+The detector now amplifies the average about ten times ahead of an nmos StrongARM and holds the decision in a NAND latch. A hand deck steps the tap from 10 ps on the far side of the trip to a given mismatch beyond it, lets the average settle for 8 ns and strobes (schematic, no mismatch, build/limiter/dt/final). One DAC step, about 0.3 ps, is 0.7 mV of averaged difference and 6 mV at the StrongARM.
 
-With the detector's buffered decision latch the output still changed 2.14 ns after the strobe at typ and 2.31 ns at slow_cold, for a 30 mV averaged difference (build/clockpath/d_typ and d_slow_cold, clk160 at ckin/8). A smaller difference near the trip takes longer to regenerate.
+| tap mismatch beyond the trip | typ, rising and falling (ns) | slow (ns) | slow_cold (ns) |
+|---|---|---|---|
+| 0.1 ps | 0.81, 0.88 | 1.16, 1.24 | 0.91, 0.98 |
+| 0.3 ps | 0.74, 0.80 | 1.06, 1.14 | 0.83, 0.91 |
+| 1 ps | 0.66, 0.72 | 0.95, 1.03 | 0.75, 0.83 |
+| 3 ps | 0.60, 0.66 | 0.87, 0.95 | 0.69, 0.77 |
+| 10 ps | 0.55, 0.61 | 0.79, 0.87 | 0.63, 0.71 |
 
-First fix: clk160 at ckin/12 (1.5 ns) while the loop runs, so the decision is read 3 ns after the strobe's clk160 edge, with SEARCH_WAIT 3. That closed the loop at typ and slow_cold, but at slow (85 C) the searches ended 27 and 35 codes apart and left 4.95 ps at 45% and 5.94 ps at 55% (signoff sim, build/clockpath/signoff_corners, schematic). Every swapped decision that had to fall from one to zero repeated the one of the straight decision before it, with the tap 5.7 to 11.2 ps the other way: a decision from one to zero had not reached the output 3 ns after the strobe. A run that saved the StrongARM (build/clockpath/d_slow55) showed its winning output crossing 1.2 V 2.0 ns after the strobe for a 30 mV difference, with the decision latch after it, and no change of the decision 2.3 ns after the strobe.
+Times run from the strobe pin to the decision pin, both at vdd/2. Slow (85 C) is the slowest corner, because the hv devices lose more drive when hot than the cold corner takes away. Of the 1.06 ns at slow for 0.3 ps, the comparator clock takes 0.31 ns, the StrongARM outputs another 0.6 ns to part, and the latch the rest. At slow each tenfold smaller input adds about 0.2 ns.
 
-Fix: clk160 runs at ckin/20 (2.5 ns) while the loop runs, so the decision is read 5 ns after the strobe's clk160 edge, and SEARCH_WAIT 2 gives 7.5 ns of settling. In the chip clk160 is 6.25 ns, and the decision has 12.5 ns. The top now prints the raw decision at all four strobe edges, and the bench fails a run in which the decision changed after the edge the loop took it from.
+clk160 now runs at ckin/7 (0.875 ns) while the loop runs. The loop takes each decision 1.75 ns after the logic raises dcd_strobe, about 1.64 ns after the strobe reaches the detector, which covers inputs down to about 0.001 ps at slow. ckin/6 would leave 1.39 ns, which misses about 6% of the decisions within a code of a trip at slow, and the bench fails a run whose decision changed after the loop took it. Settling rather than deciding fills most of each step, so ckin/7 costs only about 7% more simulated time than ckin/6.

@@ -1,7 +1,7 @@
 # Clock-path loop: a level offset at the tap reads as duty
 
-Without mismatch the loop leaves at most 0.53 ps at the main output (fast, 45%). With the kit's mismatch, sample 1 at typ left 5.7 ps at 45% and 6.0 ps at 55% (build/clockpath/samples/typ_0.45_sample_1 and typ_0.55_sample_1, schematic), against the 3 ps of the row dcc_ui_mismatch_samples.
+With the kit's mismatch the tap's differential mid level sits up to 20 mV off zero, from the mux block's clock buffer and followers ahead of the detector's swap. The first detector averaged each side's level through its RC network, so it read 18 mV as about 8.6 ps of duty, while the offset moved the tap's zero crossings, which set the muxes' UIs, by only about 1.2 ps. The loop nulled the average and left 5.7 to 6.0 ps at the main output in one sample at typ (build/clockpath/samples, schematic mux block) and 5.80 ps at 45% and 5.99 ps at 55% in sample 3 of the clean-clone CI run (extracted), against the 3 ps of dcc_ui_mismatch_samples.
 
-Cause: the differential tap of that sample swings from -277 to +311 mV, so its mid level sits 17 to 20 mV above zero (within 1.5 mV at every corner without mismatch). The detector's RC network averages each side and compares the two averages, so it cannot tell a level offset from a longer high half. At its 2.1 mV/ps the offset looks like about 8.6 ps of duty, while it moves the tap's zero crossings, which set the muxes' UIs, by only about 1.2 ps at 31 mV/ps. The loop nulls the average and leaves the high half 6.0 to 6.8 ps short at the tap. The swap sits at the tap's input to the detector, behind the mux block's clock buffer and followers where the offset arises, so it does not remove it. The two searches ended 12 and 10 codes apart, which is the comparator's own offset, and the mean removed that as intended.
+Fix: the detector limits the tap before it averages. Two HBT input pairs sit on the tap, the second one crossed over, and the swap turns on one pair's 100 uA tail. Each side's average is then set by the tail current, the 3 kohm load and the time its side of the tap is the higher one, so it reads the tap's zero crossings. The detector bench gives the tap a level offset of +20 mV and -20 mV with no duty error. Over its 8 samples at typ the mean trip moved 4.50 to 4.78 ps, where the tap's crossings moved 3.49 ps and the RC average of the levels would have moved 8.3 ps (build/limiter/det_typ8). The emitter node of the input pairs reads the rest (see the note on the emitter node).
 
-Fix: none in the bench, which measures what the circuit does. The loop needs a detector that does not weigh the tap's levels, for example one that averages a limited copy of the tap whose two levels are set by a tail current rather than by the clock buffer's loads, or the budget needs a term for the tap's level offset with the mux block's clock buffer sized for it (about 0.35 ps a millivolt at the loop's output).
+On the extracted mux block at typ and 45% (`signoff sim signoff/casel.toml clockpath --corner typ --at duty=0.45`, build/limiter/cp_typ45) sample 3 has its tap's mid level at -20.3 mV. The loop left the tap 1.95 ps long and the main output at 0.32 ps, and the four samples lie between 0.32 and 0.69 ps.

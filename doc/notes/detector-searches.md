@@ -1,6 +1,6 @@
 # Detector: the two searches, a large offset and a stuck decision
 
-The detector bench (bench/detector.sp) runs the two searches that the logic runs, on the source's high-minus-low time in place of dcc_code. Each search has 10 steps over ±16 ps, and each trial starts from the supply ramp, strobes at 9 ns and reads the decision 3.9 ns later. With swap low a one means the high half is the longer, so the trip lies below the trial. With swap high the same one means the opposite. The error is the mean of the two trips, and the run keeps its mismatch from trial to trial.
+The detector bench (bench/detector.sp) runs the two searches that the logic runs, on the source's high-minus-low time in place of dcc_code. Each search has 10 steps over ±16 ps, and each trial starts from the supply ramp, strobes at 9 ns and reads the decision 3.9 ns later. With swap low a one means the high half is the longer, so the trip lies below the trial. With swap high the same one means the opposite. The error is the mean of the two trips, and the run keeps its mismatch from trial to trial. With the limiting detector a trial strobes at 4.5 ns and reads the decision 1.9 ns later, and two more pairs of searches give the tap a level offset of +20 mV and -20 mV (see the note on the emitter node). The samples below are those of the detector that averaged the tap's levels.
 
 ## Mismatch samples at typ
 
