@@ -3,10 +3,10 @@ Design review
 
 The faults below were found in the plan before design work, by working cases through it with
 short arithmetic on the kit's model parameters. A second reading of the plan and the
-specification added cases S1 to S5, and a reading of the first lane's cost and plan added T1 to
-T6. Each fault keeps its failing case, its severity, the fix, the test or run that covers it and
-its status in this tree. A fault whose part is not built yet stays open here and in
-signoff/pending.
+specification added cases S1 to S5, a reading of the first lane's cost and plan added T1 to
+T6, and U1 was found in the clock-path runs. Each fault keeps its failing case, its severity,
+the fix, the test or run that covers it and its status in this tree. A fault whose part is not
+built yet stays open here and in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +81,11 @@ signoff/pending.
      - The duty-cycle residual budget summed to 3.23 ps against 3 ps.
      - Budget re-made per term at its worst corner (2.98 ps), mux clock pair for 1 mV sigma.
      - clockpath bench at slow and fast, dcc_ui_mismatch_samples, detector bench
-     - open: measured term by term at fast and 45% in doc/clockpath.md; 0.53 ps without
-       mismatch, but with the kit's mismatch a level offset of the tap ahead of the swap, which
-       the budget has no term for, leaves 6.0 ps in one of four samples (signoff/pending)
+     - open: measured term by term at slow_cold and 45% in doc/clockpath.md; 0.48 ps without
+       mismatch and at most 0.69 ps with the kit's mismatch at typ, but in one sample the mux
+       block after the tap moves main by 1.3 ps against its 0.5 ps term, and the budget has no
+       term for the tap's level offset, which the limiting detector reads at 1.3 to 1.6 times
+       its effect on the tap's crossings (U1, signoff/pending)
    * - R8
      - minor
      - With 64 units the largest de-emphasis step is 0.92 dB, and a 5% unit error breaks the
@@ -160,10 +162,11 @@ signoff/pending.
      - A light deck with the other branches loaded by their input stages, each run within 5 CPU
        minutes, its cost printed.
      - clock-path bench cost per run, CI wall time
-     - open: the bench prints its cost (clockpath.cpu_s), 13 to 20 CPU minutes a run against
-       the 5 aimed for, because the detector's slow decision sets 17.5 ns a decision
-       (finding_clockpath_cost in signoff/pending); .ci/run took 79.5 minutes
-       on 8 cores (clean-clone CI run of ca2c305)
+     - open: the bench prints its cost (clockpath.cpu_s). With the limiting detector a decision
+       takes 10.5 ns instead of 17.5 ns, and a run 828 to 895 CPU s at typ and 1,232 to 1,278
+       CPU s at slow_cold and fast on a shared machine (build/limiter), against the 300 aimed
+       for (finding_clockpath_cost in signoff/pending); .ci/run of ca2c305 took 79.5 minutes
+       on 8 cores
    * - T2
      - blocker
      - With the sequencer in the transistor lane, traffic would start only after the whole
@@ -179,8 +182,11 @@ signoff/pending.
        seen by both searches with the same sign.
      - The swap at the tap, the follower inside the detector bench.
      - detector bench with 8 mismatch samples
-     - met: the swap sits at the tap and the followers, RC average and StrongARM behind it;
-       detector_error 0.14 ps at most over 8 mismatch samples at typ (clean-clone CI run of ca2c305)
+     - met: the detector has no follower ahead of the swap; swap picks one of two input pairs
+       on the tap, and the limiter, RC average, preamplifier and StrongARM sit behind it. The
+       two input pairs' own offsets stay ahead of the swap, about 0.2 ps sigma by estimate
+       (U1). detector_error 0.14 ps at most over 8 mismatch samples at typ (``signoff sim`` in
+       build/limiter/det_typ8, outside the clean-clone CI)
    * - T4
      - major
      - A binary search ends on the last code below its trip, so the mean is up to one code low,
@@ -223,3 +229,20 @@ signoff/pending.
      - signoff/pending as printed by CI
      - met: the far-end eye rows are off the pending list and are now held on the extracted mux
        block (clean-clone CI run of ca2c305)
+   * - U1
+     - major
+     - Found in the clock-path runs, after the reviews. The detector's RC average weighed the
+       tap's levels, so a level offset of the mux block's local clock ahead of the swap (up to
+       20 mV with the kit's mismatch) read as 8 to 9 ps of duty while it moves the tap's
+       crossings by about 1.2 ps. One of signoff's four typ samples left 5.80 ps at 45% and
+       5.99 ps at 55% (clean-clone CI run of ca2c305). MOS switches in series with the tap then
+       held the limiter's input to 4 to 5 GHz and gave the levels their weight back.
+     - An npn limiter whose levels a tail sets, between the tap and the RC average, and the swap
+       made by two input pairs on the tap, the second crossed, with one tail on. The input
+       pairs' offsets are ahead of the swap, at the tap's slope.
+     - detector bench level-offset case (detector.level_offset_ps), dcc_ui_mismatch_samples
+     - met for the row: 0.32 to 0.69 ps at 45% and 0.12 to 0.41 ps at 55% over signoff's typ
+       samples (``signoff sim`` in build/limiter/cp_typ45 and cp_typ55, extracted mux block,
+       outside the clean-clone CI); +-20 mV of level offset moves the mean trip by 4.5 to 4.8 ps at typ
+       against 3.5 ps for the tap's crossings, an over-read of 1.3 times (1.6 at slow_cold),
+       which R7's budget does not hold yet

@@ -2,7 +2,8 @@
 # make lane-long CORNER=slow runs the lane bench as CI does, with the mux block extracted and the
 # codes that the logic reaches around that corner's model, but to LONG_STOP, which gives at least
 # 1,000 compared PRBS7 bits. make -j2 lane-long-corners runs typ and slow side by side, about
-# 40 CPU minutes each. Each run folder keeps its logs, model.json and result.json, failed runs too.
+# 32 CPU minutes each with the model bench. Each run folder keeps its logs, model.json and
+# result.json, failed runs too.
 
 LONG_STOP ?= 80n
 LONG_CORNERS := typ slow
@@ -39,8 +40,8 @@ eye-slow-long: build/long/lane_slow/result.json
 # CROSSED CORNERS
 # The CML core at each crossing is the skew sweep's centre step, run by that sweep's own rule in
 # build/crossed/cmlcore/CROSSING/skew0. The time of the sub-make gives each run's CPU seconds.
-# make -j2 crossed-corners adds the SR load and the start-up at every corner, each from its own
-# target, and the CML core.
+# make -k -j2 crossed-corners adds the SR load and the start-up at every corner, each from its own
+# target. The SR load target fails while any corner misses, so -k lets the other runs finish.
 
 CROSSED_CORNERS := slow_cold_high fast_hot_low fastmos_slowpass_cold fastmos_slowpass_hot \
   slowmos_fastpass_hot slowmos_fastpass_cold

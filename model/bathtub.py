@@ -11,6 +11,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -96,6 +97,7 @@ def plot(result, params, responses, phases, rate, eye, output):
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
+    Image.open(output).convert("RGB").quantize(16).save(output, optimize=True)  # a quarter of the size, same look
 
 
 # TABLE

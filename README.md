@@ -84,22 +84,50 @@ run.
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
 
 The duty-cycle loop closes on transistors at every corner: the real logic runs its two searches
-around the clock input, DCC buffer, clock tree, extracted mux block and detector, and leaves at
-most 0.54 ps of even/odd mismatch at the main output (fast, 45%) against the 3 ps row. With the
-kit's mismatch at typ (4 samples a duty) it leaves 0.00 to 5.80 ps at 45% and 0.55 to 5.99 ps at 55%, so
-dcc_ui_mismatch_samples fails and stays pending: a level offset of the mux block's local clock,
-ahead of the detector's swap, reads as duty in the RC average (doc/clockpath.md). The detector
-alone meets detector_error with 0.016 to 0.141 ps over its 8 samples (trip points from -6.5 to
-+6.4 ps in the two swap states, 2.31 to 2.32 mV/ps, settling in 6.8 to 6.9 ns, 0.19 to 0.20 mA).
+around the clock input, DCC buffer, clock tree, extracted mux block and detector, and in that CI
+run left at most 0.54 ps of even/odd mismatch at the main output (fast, 45%) against the 3 ps
+row. With the kit's mismatch at typ it left up to 5.99 ps in one of signoff's four samples,
+because the detector then averaged the levels of the mux block's local clock, and a level
+offset ahead of its swap read as duty.
+
+The detector now limits the tap behind the swap before its RC average, and decides within 0.8
+to 1.2 ns of the strobe. Those rows in the table above come from the detector that averaged
+levels. With the limiting detector, runs outside the clean-clone CI (`signoff sim` of the
+clockpath and detector benches, extracted mux block, folders under build/limiter) gave:
+
+| figure | typ | slow | slow_cold | fast | source |
+|---|---|---|---|---|---|
+| even/odd UI at main after the loop, 45% and 55% (ps) | 0.20, 0.20 | 0.45, 0.27 | 0.48, 0.05 | 0.26 at 45% | extracted, bench clockpath |
+| the same over signoff's 4 mismatch samples, 45% and 55% (ps) | 0.32 to 0.69, 0.12 to 0.41 | | | | extracted, bench clockpath |
+| frozen dcc_code at 45% (nominal) | 182 | | 176 | 186 | logic on transistors, bench clockpath |
+| clock-path CPU a run (s) | 828 to 992 | 902 to 951 | 1,059 to 1,232 | 1,278 | bench clockpath |
+| detector error over 8 samples (ps) | 0 to 0.14 | | | | schematic, bench detector |
+
+The slow points and the 55% point at slow_cold come from the clean-clone CI run of 751a145,
+which had not finished when this was written; the typ samples there repeated the figures above.
+The 55% point at fast was not run with this detector. A decision now takes 10.5 ns in the bench instead of 17.5 ns, and a run simulates
+183.9 ns instead of 300.75 ns (doc/clockpath.md).
 
 The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The mux
-block passes the kit's DRC and LVS (signoff/mux_block.toml), and its drawing adds 0.05 to 0.08 ps
-of even/odd mismatch against its schematic. The flow rows wait for the logic's OpenROAD flow
-(signoff/pending).
+block passes the kit's DRC and LVS (signoff/mux_block.toml). The logic goes through the kit's
+stock OpenROAD flow with +0.303 ns of setup slack and +0.076 ns of hold slack, the worst of its
+slow and fast corners with a 5% derate, and no route violation (`signoff sim signoff/casel.toml
+flow`, outside the clean-clone CI, doc/flow.md).
 
-The whole .ci/run took 79.5 minutes of wall time on 8 cores. The clock-path bench, 16 runs of 21 to 29 CPU
-minutes each on the loaded machine, is now the longest part of CI, ahead of the lane (1.44 to
-1.93 CPU s per simulated bit, 7,693 to 7,704 time points a corner).
+Four planted faults (tests/faults) each turn a passing row into a failing one: the post4
+group's tap switch drawn on the main tail (model_eye_width, 0.12 to 0.21 UI), the post5 group's
+sink drawn with half its units (deemphasis_monotonic), bit 5 of ffe_post dropped at the logic's
+output (logic_bench, 15 failures) and lckn detoured over the main mux in the layout
+(mux_ui_mismatch, 0.52 to 0.67 ps, with DRC and LVS clean). The mux block's fault ran in
+`signoff run signoff/mux_block.toml`; the other three were shown with `signoff sim` on patched
+copies (build/faults), and the faults check of signoff/casel.toml has not yet finished a run.
+
+The whole .ci/run of ca2c305 took 79.5 minutes of wall time on 8 cores, most of it the 16
+clock-path runs of 21 to 29 CPU minutes each, ahead of the lane (1.44 to 1.93 CPU s per
+simulated bit, 7,693 to 7,704 time points a corner).
+
+Longer runs are make targets outside CI (doc/long_runs.md). The model's eye at 1e-12 is 0.631
+to 0.645 UI at the four corners (`make bathtub-corners`, doc/bathtub.md, model).
 
 Hand runs outside CI add these figures and findings:
 
@@ -107,13 +135,11 @@ Hand runs outside CI add these figures and findings:
   the logic, training around the model, chose post 44 and got 126 mVppd, while post 32 gives
   153 mVppd and post 36 gives 151. The model over-equalises at slow.
 - The shift registers' load window (`make srload`, doc/srload_window.md, schematic) is positive
-  at every locked and crossed corner: setup at least 151 ps (slow), hold 50 ps at fast, against
-  our target of 100 ps each way.
+  at every locked and crossed corner, with a hold margin of 50 ps at fast against our target of
+  100 ps each way.
 - The shift registers' select pairs sit at 0.24 to 0.37 V of Vce at every corner (`make
   startup-corners`, schematic), under the 0.4 V floor that no warning counts.
 - The DCC DAC reaches only 23.6 ps at the slowmos_fastpass_hot crossing (doc/crossed_corners.md).
-- The detector's StrongARM has about 6.2 mV rms of offset against the 3 mV its input pair was
-  sized for, and takes about 2 ns to decide near its trip, which sets the clock-path bench's cost.
 
 These stay on signoff/pending as findings until they are mended.
 
@@ -154,7 +180,8 @@ Run the tests:
     make test
 
 Both install the pinned Python packages first. `make signoff` runs the whole sign-off,
-`make model-params` remakes the model's committed block parameters, `make bathtub` the
-model's bathtub at slow (doc/bathtub_slow.png), `make converter-duty` the clock converter table,
+`make model-params` remakes the model's committed block parameters, `make bathtub-corners` the
+model's bathtub at every corner (doc/bathtub.md), `make flow` the logic's OpenROAD flow,
+`make lane-long` a lane of 1,000 bits (doc/long_runs.md), `make converter-duty` the clock converter table,
 `make srload` the SR load window, `make startup-corners` the start-up runs and `make skew-sweep`
 the SR-to-mux clock skew sweep.

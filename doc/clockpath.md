@@ -43,7 +43,16 @@ The detector bench (bench/detector.sp) searches the trip with swap low and high,
 | gain_mv_per_ps, settle_ns, ripple_mv | averaged difference per ps, settling to 0.1 ps of a 10 ps step, ripple | 2.40 to 2.51, 4.24 to 4.55 ns, 0.070 to 0.080 mV |
 | supply_ma | detector current from vcc | 0.142 to 0.150 mA |
 
-The RC average of the levels that the detector replaced would move its mean trip by about 8.3 ps for the same offsets (20 mV at 2.4 mV/ps). A hand run at fast gives 0.15 mV of ripple (build/limiter/rc/n_final), within the 0.2 mV allowed, and the average settles to 1/320 of a step in 6.6 ns at slow_cold. A detector run takes about 4 CPU minutes.
+The RC average of the levels that the detector replaced would move its mean trip by about 8.3 ps for the same offsets (20 mV at 2.4 mV/ps). The model's runs of the same bench give the nominal figures at the four corners (`make model-params`, with the run folders in build/limiter/model/CORNER/detector):
+
+| corner | level_offset_ps | level_offset_crossings_ps | gain (mV/ps) | settle_ns | ripple_mv | supply_ma | CPU s |
+|---|---|---|---|---|---|---|---|
+| typ | 4.59 | 3.49 | 2.45 | 4.44 | 0.074 | 0.146 | 278 |
+| slow | 4.97 | 3.49 | 2.52 | 5.25 | 0.039 | 0.140 | 242 |
+| slow_cold | 5.53 | 3.49 | 2.42 | 5.26 | 0.040 | 0.132 | 263 |
+| fast | 4.59 | 3.49 | 2.32 | 3.69 | 0.145 | 0.152 | 274 |
+
+The ripple stays within the 0.2 mV allowed at fast. From a step of 10 ps well after the start-up the average settles to 1/320 in 5.5 ns at typ, 4.7 ns at fast and 6.6 ns at slow_cold (build/limiter/rc/n_final). A detector run takes 4 to 5 CPU minutes on a machine shared with other simulations.
 
 ## Logic in the loop
 
@@ -113,7 +122,7 @@ CPU s is that of the whole command for the signoff points and of ngspice for the
 
 Every point reaches ready without error or dac_saturated, no decision changed after the loop took it, and no run printed an operating-area line after the supply ramp. The largest figure is 0.69 ps (typ, 45%, samples 2 and 4), so dcc_ui_mismatch_samples is met at typ on the extracted block, where the detector that averaged the tap's levels left up to 5.99 ps. Sample 3 has its tap's mid level at -20.3 mV at 45% and -18.7 mV at 55%. The loop leaves its tap 1.4 ps further on the long side than the nominal run, where the old detector left 6.0 to 6.8 ps in its sample with the largest offset, and in the same sample the mux block after the tap moves main by 1.3 ps the other way, so main stays at 0.32 and 0.12 ps. "Unsteady" counts decisions that reached the detector's output after the first clk160 edge of the strobe but before the loop took them. At slow_cold the detector takes 0.8 to 0.9 ns, about one clk160 cycle.
 
-The slow corner and the 55% points at slow_cold and fast were not run with this detector. The searches split by up to 12 codes with mismatch, which the mean removes, against 20 codes with the detector that put its offset-prone StrongARM straight on the average.
+The slow corner and the 55% points at slow_cold and fast were not run with this detector. The searches split by up to 12 codes with mismatch, which the mean removes, against 20 codes with the detector that had its StrongARM straight on the average.
 
 ## Senses
 

@@ -20,7 +20,7 @@ streams 1, 3, .. 9.
 | c0 .. c7 | in | CMOS 1.2 V, static | DCC current DAC code (dcc_code), c7 the MSB, 128 balanced |
 | pre0 .. pre3, post0 .. post5 | in | CMOS 1.2 V, static | FFE codes, pre 0 to 15, post 0 to 44 |
 | tx_en | in | CMOS 1.2 V, static | driver enable; low opens every tail switch and both pads rest at vcc |
-| strobe, swap | in | CMOS 1.2 V | dcd_strobe and dcd_swap of the duty-cycle loop, shifted to 2.5 V inside the detector |
+| strobe, swap | in | CMOS 1.2 V | dcd_strobe and dcd_swap of the duty-cycle loop |
 | decision | out | CMOS 1.2 V | dcd_decision, valid while strobe is high; one when the local clock's averaged high half is longer (swap low) |
 | padp, padn | out | CML at the pad | line driver, kit ESD diodes, 200 fF per pad |
 | clk320, clk160 | out | CMOS 1.2 V | logic clocks from the lane's dividers |
@@ -131,25 +131,30 @@ extracted from its layout in the same run, with every other block as its schemat
 | twinax loss at 8 GHz (dB) | 13.8 to 14.2 | 14.00 | | | | macromodel, bench channel |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
 
-The duty-cycle loop closes on transistors at every corner: the real logic runs its two searches
-around the clock input, DCC buffer, clock tree, extracted mux block and detector, and leaves at
-most 0.54 ps of even/odd mismatch at the main output (fast, 45%) against the 3 ps row. With the
-kit's mismatch at typ (4 samples a duty) it leaves 0.00 to 5.80 ps at 45% and 0.55 to 5.99 ps at 55%, so
-dcc_ui_mismatch_samples fails and stays pending: a level offset of the mux block's local clock,
-ahead of the detector's swap, reads as duty in the RC average (doc/clockpath.md). The detector
-alone meets detector_error with 0.016 to 0.141 ps over its 8 samples (trip points from -6.5 to
-+6.4 ps in the two swap states, 2.31 to 2.32 mV/ps, settling in 6.8 to 6.9 ns, 0.19 to 0.20 mA).
+The clock-path and detector rows above come from the detector that averaged the levels of the
+mux block's local clock, which left up to 5.99 ps in one of signoff's typ samples. The detector
+now limits the tap behind its swap. With it, runs outside the clean-clone CI (`signoff sim`,
+extracted mux block, build/limiter) left 0.20 ps at typ, 0.48 ps at slow_cold and 0.26 ps at
+fast at 45%, and 0.32 to 0.69 ps at 45% and 0.12 to 0.41 ps at 55% over signoff's four typ
+samples; the detector bench gave 0 to 0.14 ps over its 8 samples, and the detector draws 0.14
+to 0.15 mA at typ. doc/clockpath.md has the runs and the residual budget term by term.
 
+A lane of 1,068 PRBS7 bits ran without error at typ and at slow (`make lane-long`, extracted):
+128.3 and 125.6 mVppd of far-end eye, 0.776 and 0.760 UI, 18.45 and 16.58 pJ/bit.
 
-The whole .ci/run took 79.5 minutes on 8 cores.
+The logic's routed layout from the stock OpenROAD flow (`make flow`, doc/flow.md), with +0.303 ns
+of setup slack and +0.076 ns of hold slack at its slow and fast corners with a 5% derate, and no
+route violation:
+
+![routed logic](flow_routed.png)
 
 The far-end eye at typ (eye_typ.png, from the transistor lane at typ of the same CI run, mux block extracted; `make eye` remakes it):
 
 ![far-end eye at typ](eye_typ.png)
 
-The model's bathtub at slow (`make bathtub`, model from transistor block runs, with the codes
-the model picks and 0.5 ps rms random jitter). It and the training trace were made before the
-mux block was mended and drawn and were not remade with this run's parameters:
+The model's bathtub at slow (`make bathtub-corners`, doc/bathtub.md, model from transistor block
+runs with the mux block extracted, with the codes the model picks and 0.5 ps rms random jitter;
+an estimate, not a measured rate). The eye width at 1e-12 is 0.631 to 0.645 UI at the four corners:
 
 ![bathtub at slow](bathtub_slow.png)
 
@@ -206,4 +211,4 @@ and a 2:1 mux. What changed, and why:
 
 The 0.13 um design was laid out with radiation-hardening rules and irradiated. CASEL claims no
 radiation tolerance: it has had no such layout rules, no irradiation and no single-event upset
-protection.
+protection. Triple-voted registers and an on-chip PLL are later work.
