@@ -187,16 +187,21 @@ def prepare(folder, header, netlist, codes, stop=None):
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)
 
 
-def prepare_by_hand(folder, corner_name):
-    """A folder in which `ngspice -b bench/lane.sp` runs at a locked or crossed corner, with the
-    codes that the logic reaches around that corner's model."""
+def corner_folder(folder, corner_name):
+    """Header and cells of a run by hand at a locked or crossed corner, and its supplies."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     folder.mkdir(parents=True, exist_ok=True)
     entry = prepare_run.corner(corner_name)
     (folder / "header.spice").write_text(prepare_run.header(entry, kit))
     cells = "".join(f".include {path}\n" for path in prepare_run.cell_netlists())
     (folder / "cells.spice").write_text(cells)
-    vdd, vcc = float(entry["vdd"]), float(entry["params"]["vcc"])
+    return float(entry["vdd"]), float(entry["params"]["vcc"])
+
+
+def prepare_by_hand(folder, corner_name):
+    """A folder in which `ngspice -b bench/lane.sp` runs at a locked or crossed corner, with the
+    codes that the logic reaches around that corner's model."""
+    vdd, vcc = corner_folder(folder, corner_name)
     model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name)
     report_model(model)
     prepare(folder, folder / "header.spice", folder / "cells.spice", model["codes"])
@@ -389,20 +394,10 @@ def run_lane():
 MODEL_KEYS = ("corner", "params", "duty", "proposed", "codes", "dcd_ps", "eye_width_ui", "eye_height_mv", "model_cpu_s")
 
 
-def long_supplies(corner_name):
-    entry = prepare_run.corner(corner_name)
-    return entry, float(entry["vdd"]), float(entry["params"]["vcc"])
-
-
 def long_model(folder, corner_name):
     """Header, cells and the model bench with one block run beside the detector, kept in model.json."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    folder.mkdir(parents=True, exist_ok=True)
+    vdd, vcc = corner_folder(folder, corner_name)
     (folder / "model.json").unlink(missing_ok=True)
-    entry, vdd, vcc = long_supplies(corner_name)
-    (folder / "header.spice").write_text(prepare_run.header(entry, kit))
-    cells = "".join(f".include {path}\n" for path in prepare_run.cell_netlists())
-    (folder / "cells.spice").write_text(cells)
     model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name, jobs=1)
     report_model(model, prefix="model_")
     kept = {**model, "corner": corner_name, "model_cpu_s": prepare_run.cpu_seconds()}
@@ -438,7 +433,8 @@ def run_long(folder, corner_name, stop):
     measured, a run that falls short included."""
     model = read_model(folder, corner_name)
     (folder / "result.json").unlink(missing_ok=True)
-    _, vdd, vcc = long_supplies(corner_name)
+    entry = prepare_run.corner(corner_name)
+    vdd, vcc = float(entry["vdd"]), float(entry["params"]["vcc"])
     values, missing = lane_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name,
                                  model, model["model_cpu_s"], stop, earlier_cpu=model["model_cpu_s"])
 

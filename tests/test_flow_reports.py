@@ -8,6 +8,14 @@ from bench import flow
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def damaged(path, case, damage):
+    """A copy of a report case with one piece of text replaced, which must be there."""
+    text = (CASES / case).read_text()
+    assert damage[0] in text
+    path.write_text(text.replace(*damage))
+    return path
+
+
 def copy(name, folder, as_name=None):
     target = folder / (as_name or name)
     shutil.copy(CASES / name, target)
@@ -47,8 +55,7 @@ def test_missing_corner_report_fails(tmp_path):
     ],
 )
 def test_garbled_or_short_corner_report_fails(tmp_path, damage):
-    path = tmp_path / "6_corner_slack.rpt"
-    path.write_text((CASES / "flow_corner_slack_slow_first.rpt").read_text().replace(*damage))
+    path = damaged(tmp_path / "6_corner_slack.rpt", "flow_corner_slack_slow_first.rpt", damage)
     with pytest.raises(flow.ReportError):
         flow.corner_slack(path)
 
@@ -60,8 +67,7 @@ def test_final_setup_slack_is_read_from_its_section():
 
 @pytest.mark.parametrize("damage", [("worst slack max 0.12", "worst slack max nan"), ("finish report_worst_slack", "")])
 def test_final_report_without_a_readable_slack_fails(tmp_path, damage):
-    path = tmp_path / "6_finish.rpt"
-    path.write_text((CASES / "flow_finish.rpt").read_text().replace(*damage))
+    path = damaged(tmp_path / "6_finish.rpt", "flow_finish.rpt", damage)
     with pytest.raises(flow.ReportError):
         flow.final_setup_slack(path)
 
@@ -99,8 +105,7 @@ def test_missing_drc_report_or_log_fails(tmp_path):
     ],
 )
 def test_garbled_drc_report_fails(tmp_path, damage):
-    path = tmp_path / "5_route_drc.rpt"
-    path.write_text((CASES / "flow_route_drc.rpt").read_text().replace(*damage))
+    path = damaged(tmp_path / "5_route_drc.rpt", "flow_route_drc.rpt", damage)
     with pytest.raises(flow.ReportError):
         flow.route_violations(path, CASES / "flow_route.log")
 

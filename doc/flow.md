@@ -56,9 +56,9 @@ logic bench assumes 180 ps), and its hold takes no credit for it.
   and clock-to-output of a register like ours on the same clock, about 0.7 and 0.4 ns at slow for
   clk160.
 - The TSPC registers load word50 on the ck16 edge that leads the next clk320 edge at the port by
-  the divide-by-5's delay. The 0.6 ns cover that lead and the TSPC setup, and the logic's own
+  the divide-by-5's delay. The 0.6 ns cover that advance and the TSPC setup, and the logic's own
   clock insertion and clock-to-output are timed by the flow, as the word50 budget of CASEL
-  architecture, Clocks, reset and interfaces, asks. Hold takes the lead as zero.
+  architecture, Clocks, reset and interfaces, asks. Hold takes the advance as zero.
 - The divider chain releases rst_lane_n 0.10 to 0.15 ns after a clk320 edge, so 0.5 ns bounds it.
 - Every input is driven by sg13g2_buf_4 and every output carries 10 fF.
 
