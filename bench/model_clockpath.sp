@@ -1,7 +1,6 @@
 CASEL model clock path, DCC skew against code and bench duty
 .option warn=1
-.param duty=0.5 code=128
-.param tper=125p tedge=15p
+.param tper=125p start=100p edge=25p   $ 15 ps 20-80 edges
 .param vamp=0.6                        $ 600 mVppd at the source, 300 mVppd at the pins
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
 
@@ -17,35 +16,29 @@ vdd vdd 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
-* BENCH CLOCK
-* 15 ps 20-80 edges from 50 ohm on each side. Each side is the sum of a high and a low pulse,
-* so the clock sits at its common mode until 100 ps. The operating point then has every pair
-* balanced, close to the heat its devices take while switching, because npn13G2 self-heating
-* settles with a time constant near 5 ns, longer than the run.
+* BENCH CLOCK AND DCC CODE
+* model/blocks.py writes schedule.sp for each run: the stop time, the two clock sources, which
+* call side() with the duty of each step, and the eight code bits, which start at code 128 and
+* step to the first code between 20 and 50 ps. The operating point converges at code 128 but not at the
+* ends of the range at every corner.
+* Each side of the clock sits at its common mode until 100 ps, so the operating point has every
+* pair balanced, close to the heat its devices take while switching. The clock is a function of
+* time rather than a pulse source, because ngspice restarts with a short step at every corner
+* of a pulse, which cost 15% more time points here.
+.func side(t, d) {t < start ? 0 : (t < start + d*tper
++ ? min(1, max(0, min((t - start - tper*floor((t - start)/tper))/edge,
++ (edge + d*tper - (t - start - tper*floor((t - start)/tper)))/edge)))
++ : 2*min(1, max(0, min((t - start - tper*floor((t - start)/tper))/edge,
++ (edge + d*tper - (t - start - tper*floor((t - start)/tper)))/edge))) - 1)}
+.include schedule.sp
 vckcm ckcm 0 {vcm}
-vckph sp ckpmid pulse(0 {vamp/2} 100p {tedge/0.6} {tedge/0.6} {duty*tper-tedge/0.6} {tper})
-vckpl ckpmid ckcm pulse(0 {-vamp/2} {100p+duty*tper} {tedge/0.6} {tedge/0.6} {(1-duty)*tper-tedge/0.6} {tper})
-vcknh sn cknmid pulse(0 {-vamp/2} 100p {tedge/0.6} {tedge/0.6} {duty*tper-tedge/0.6} {tper})
-vcknl cknmid ckcm pulse(0 {vamp/2} {100p+duty*tper} {tedge/0.6} {tedge/0.6} {(1-duty)*tper-tedge/0.6} {tper})
 rckp sp ckinp 50
 rckn sn ckinn 50
 cpadp ckinp 0 100f                     $ pad and ESD
 cpadn ckinn 0 100f
 
 * DCC CODE
-* The code steps from 128 to the code under test between 20 and 50 ps, before the clock
-* starts, because the operating point converges at code 128 but not at the ends of the range
-* at every corner. 1 kohm stands for the logic's output driver.
-.func bit(k) {floor(code/2**k)-2*floor(code/2**(k+1))}
-.func mid(k) {floor(128/2**k)-2*floor(128/2**(k+1))}
-vc0 c0s 0 pwl(0 {vdd*mid(0)} 20p {vdd*mid(0)} 50p {vdd*bit(0)})
-vc1 c1s 0 pwl(0 {vdd*mid(1)} 20p {vdd*mid(1)} 50p {vdd*bit(1)})
-vc2 c2s 0 pwl(0 {vdd*mid(2)} 20p {vdd*mid(2)} 50p {vdd*bit(2)})
-vc3 c3s 0 pwl(0 {vdd*mid(3)} 20p {vdd*mid(3)} 50p {vdd*bit(3)})
-vc4 c4s 0 pwl(0 {vdd*mid(4)} 20p {vdd*mid(4)} 50p {vdd*bit(4)})
-vc5 c5s 0 pwl(0 {vdd*mid(5)} 20p {vdd*mid(5)} 50p {vdd*bit(5)})
-vc6 c6s 0 pwl(0 {vdd*mid(6)} 20p {vdd*mid(6)} 50p {vdd*bit(6)})
-vc7 c7s 0 pwl(0 {vdd*mid(7)} 20p {vdd*mid(7)} 50p {vdd*bit(7)})
+* 1 kohm stands for the logic's output driver.
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
@@ -128,46 +121,16 @@ xdiv5 ckdivp ckdivn vbn vcc 0 lowerpair width=24u
 cwdivp ckdivp 0 15f                    $ wire estimate
 cwdivn ckdivn 0 15f
 
-.control
-* MUX CLOCK HIGH AND LOW TIMES
+* MUX CLOCK
 * The mux clock is the local clock where it drives the muxes' clock pairs, the detector's tap.
-* Two windows of four periods each, from 0.35 ns and from 0.85 ns, show the thermal drift
-* that is left.
-tran 1p 1.52n
-let lck = v(tapp)-v(tapn)
-meas tran ea1 when lck=0 rise=1 td=0.35n
-meas tran ea2 when lck=0 rise=2 td=0.35n
-meas tran ea3 when lck=0 rise=3 td=0.35n
-meas tran ea4 when lck=0 rise=4 td=0.35n
-meas tran ea5 when lck=0 rise=5 td=0.35n
-meas tran ef1 when lck=0 fall=1 td=$&ea1
-meas tran ef2 when lck=0 fall=2 td=$&ea1
-meas tran ef3 when lck=0 fall=3 td=$&ea1
-meas tran ef4 when lck=0 fall=4 td=$&ea1
-meas tran la1 when lck=0 rise=1 td=0.85n
-meas tran la2 when lck=0 rise=2 td=0.85n
-meas tran la3 when lck=0 rise=3 td=0.85n
-meas tran la4 when lck=0 rise=4 td=0.85n
-meas tran la5 when lck=0 rise=5 td=0.85n
-meas tran lf1 when lck=0 fall=1 td=$&la1
-meas tran lf2 when lck=0 fall=2 td=$&la1
-meas tran lf3 when lck=0 fall=3 td=$&la1
-meas tran lf4 when lck=0 fall=4 td=$&la1
-meas tran top max v(tapp) from=0.85n to=1.35n
-meas tran bottom min v(tapp) from=0.85n to=1.35n
-
-* high minus low over four periods is the mean of 2 tf - tr - tr next
-let early = (2*(ef1+ef2+ef3+ef4)-ea1-2*(ea2+ea3+ea4)-ea5)/4*1e12
-let late = (2*(lf1+lf2+lf3+lf4)-la1-2*(la2+la3+la4)-la5)/4*1e12
-let early_time = (ea1+ea5)/2*1e9
-let late_time = (la1+la5)/2*1e9
-let period = (la5-la1)/4*1e12
-let swing = (top-bottom)*1e3
-echo mismatch_early_ps = $&early
-echo mismatch_late_ps = $&late
-echo early_time_ns = $&early_time
-echo late_time_ns = $&late_time
-echo period_ps = $&period
-echo swing_mv = $&swing
+* The step ceiling is 2.5 ps, exactly 50 steps a period, so every period sits on the same grid
+* and the two windows of a case differ by the drift alone. A 2 ps ceiling left an even/odd
+* pattern of 0.01 ps, which the extrapolation multiplies by 24. Only the tap is saved.
+.tran 1p {stop} 0 2.5p
+.control
+save v(tapp) v(tapn)
+run
+wrdata clock.txt v(tapp) v(tapn)
+rusage traniter tranpoints
 .endc
 .end

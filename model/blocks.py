@@ -34,9 +34,25 @@ SLOT_START_PS = 212.5  # tstart plus half the 25 ps ramp of bench/model_driver.s
 LEAD_PS = 400.0  # pulse kept from this long before the main cursor's peak
 
 # Every npn13G2 has a thermal time constant of rth times cth, 4.9 to 5.5 ns for Nx = 1 to 10.
-# A 3.8 ns run at code 0 (typ) settled along an exponential of 6.5 ns, so each clock-path
-# run is carried to its settled value along a 6 ns exponential from two windows.
+# A 16 ns run at code 0 (typ) drifted along an exponential of 6.0 ns once the bias line had
+# settled, so each case is carried to its settled value along a 6 ns exponential from two windows.
 THERMAL_TAU_NS = 6.0
+
+# One clock-path run steps the code and the bench duty through the cases in this order. Each
+# case settles for some periods after its step and is then read in two windows of two periods.
+# The first case waits longest: the bias line settles for about 1 ns after the clock starts,
+# and the DAC cascodes' base for about 2 ns after the code leaves 128 (slow_cold), and both
+# move the DAC's current.
+CLOCK_CASES = ((0, 0.50), (64, 0.50), (64, 0.55), (192, 0.50), (192, 0.45), (255, 0.50))
+CLOCK_START_PS = 100.0
+CODE_RAMP_PS = 30.0
+START_PERIODS = 14
+CODE_PERIODS = 4
+DUTY_PERIODS = 3
+WINDOW_PERIODS = 2
+TAIL_PS = 250.0  # the tap's edges follow the bench's by 20 to 60 ps
+PERIOD_LIMIT_PS = 0.05  # a window period further from 125 ps is not locked to the bench clock
+DRIFT_LIMIT_PS = 0.1  # windows further apart have not settled
 
 
 class ModelError(RuntimeError):
@@ -122,47 +138,207 @@ def settled(early, late, early_time_ns, late_time_ns):
     return late + (late - early) / step
 
 
-def clock_run(folder, header, netlist, code, duty):
-    names = ["mismatch_early_ps", "mismatch_late_ps", "early_time_ns", "late_time_ns", "period_ps", "swing_mv"]
-    figures = _run_deck(folder, CLOCK_DECK, header, netlist, {"duty": duty, "code": code}, names)
-    if abs(figures["period_ps"] - PERIOD_PS) > 1.0:
-        raise ModelError(f"the mux clock in {folder} runs at {figures['period_ps']:.1f} ps, not {PERIOD_PS:g} ps")
-    figures["mismatch_ps"] = settled(figures["mismatch_early_ps"], figures["mismatch_late_ps"],
-                                     figures["early_time_ns"], figures["late_time_ns"])
+def clock_schedule(cases):
+    """Each case's step and the run's stop in ps.
+
+    A step starts at a bench period boundary (start_ps) and waits settle periods. A new code
+    moves from 12.5 ps before the step's second rising edge (code_at_ps), once the first has
+    passed the tap, and a new duty takes effect from the second period (duty_at_ps). A step
+    holds its windows until the next step's first change (until_ps), because a code step
+    reaches the tap at once through the bias line.
+    """
+    if not cases:
+        raise ModelError("a clock-path run needs at least one case")
+    steps = []
+    start = CLOCK_START_PS
+    previous = None
+    for code, duty in cases:
+        if not 0 <= int(code) <= 255 or int(code) != code:
+            raise ModelError(f"DCC code {code!r} is not an integer from 0 to 255")
+        if not 0.3 <= duty <= 0.7:
+            raise ModelError(f"bench duty {duty} lies outside 0.3 to 0.7")
+        code_at = duty_at = None
+        if previous is None:
+            settle, code_at = START_PERIODS, 20.0
+        elif code != previous[0]:
+            settle, code_at = CODE_PERIODS, start + PERIOD_PS - 12.5
+        elif duty != previous[1]:
+            settle = DUTY_PERIODS
+        else:
+            raise ModelError(f"case ({code}, {duty}) follows itself")
+        if previous is not None and duty != previous[1]:
+            duty_at = start + PERIOD_PS
+        if steps:
+            changes = [at for at in (code_at, duty_at) if at is not None]
+            steps[-1]["until_ps"] = min(changes)
+        steps.append({"code": int(code), "duty": float(duty), "start_ps": start, "settle": settle,
+                      "code_at_ps": code_at, "duty_at_ps": duty_at, "until_ps": math.inf})
+        start += (settle + 2 * WINDOW_PERIODS) * PERIOD_PS
+        previous = (code, duty)
+    return steps, start + TAIL_PS
+
+
+def _code_bits(steps, bit):
+    """PWL points of one code bit: code 128 at the operating point, then each step's code from
+    its code_at_ps over CODE_RAMP_PS."""
+    level = (128 >> bit) & 1
+    points = [(0.0, level)]
+    for step in steps:
+        new = (step["code"] >> bit) & 1
+        if step["code_at_ps"] is not None and new != level:
+            points += [(step["code_at_ps"], level), (step["code_at_ps"] + CODE_RAMP_PS, new)]
+            level = new
+    return points
+
+
+def schedule_text(steps, stop_ps):
+    """schedule.sp for bench/model_clockpath.sp: the stop, the clock sources and the code bits."""
+    duty = f"{steps[0]['duty']:g}"
+    for before, step in zip(steps, steps[1:]):
+        if step["duty_at_ps"] is not None:
+            duty += f" + ({step['duty'] - before['duty']:+.6g})*(time >= {step['duty_at_ps'] * 1e-12:.6e})"
+    lines = [
+        "* written by model/blocks.py for one run of bench/model_clockpath.sp",
+        f".param stop={stop_ps:.6g}p",
+        f"bckp sp ckcm v = {{vamp/2}}*side(time, {duty})",
+        f"bckn sn ckcm v = {{-vamp/2}}*side(time, {duty})",
+    ]
+    for bit in range(8):
+        points = " ".join(f"{time:.6g}p {{vdd*{level}}}" for time, level in _code_bits(steps, bit))
+        lines.append(f"vc{bit} c{bit}s 0 pwl({points})")
+    return "\n".join(lines) + "\n"
+
+
+def crossings(time, signal):
+    """Zero crossings of a sampled signal, each through the cubic on the four samples about it,
+    with True for a rising one."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 4:
+        raise ModelError("a crossing search needs matching time and signal columns of four samples or more")
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(signal)):
+        raise ModelError("the clock waveform runs backwards in time or holds a non-finite value")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    time, signal = time[keep], signal[keep]
+    above = signal >= 0
+    found, rising = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        low, high = max(index - 1, 0), min(index + 3, len(time))
+        origin = time[index]
+        scale = time[index + 1] - origin
+        coefficients = np.polyfit((time[low:high] - origin) / scale, signal[low:high], high - low - 1)
+        left, right = 0.0, 1.0
+        left_value = np.polyval(coefficients, left)
+        for _ in range(50):
+            middle = (left + right) / 2
+            value = np.polyval(coefficients, middle)
+            if (value >= 0) == (left_value >= 0):
+                left, left_value = middle, value
+            else:
+                right = middle
+        found.append(origin + (left + right) / 2 * scale)
+        rising.append(bool(above[index + 1]))
+    return np.array(found), np.array(rising, dtype=bool)
+
+
+def clock_periods(time, signal):
+    """Rows of (rise, next rise, fall between them), one a period of the clock."""
+    found, rising = crossings(time, signal)
+    rises, falls = found[rising], found[~rising]
+    rows = []
+    for first, second in zip(rises, rises[1:]):
+        between = falls[(falls > first) & (falls < second)]
+        if len(between) == 1:
+            rows.append((first, second, between[0]))
+    return np.array(rows).reshape(-1, 3)
+
+
+def read_clock(path):
+    """Time, tapp and tapn from the wrdata file of a clock-path run."""
+    if not Path(path).exists():
+        raise ModelError(f"the clock-path run wrote no {Path(path).name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path} cannot be read: {error}")
+    if data.shape[1] != 4 or len(data) < 100 or not np.allclose(data[:, 0], data[:, 2]):
+        raise ModelError(f"{path} does not hold the time, tapp and tapn columns of a whole run")
+    return data[:, 0] * 1e12, data[:, 1], data[:, 3]
+
+
+def case_figures(periods, time_ps, tapp, step):
+    """Settled mismatch and swing of one case, from the two windows after its settling periods."""
+    where = f"the case at code {step['code']} and {step['duty']:.0%} duty"
+    after = periods[periods[:, 0] >= step["start_ps"] + step["settle"] * PERIOD_PS]
+    if len(after) < 2 * WINDOW_PERIODS:
+        raise ModelError(f"{where} has fewer than {2 * WINDOW_PERIODS} whole mux clock periods")
+    windows = after[:2 * WINDOW_PERIODS]
+    if windows[-1, 1] >= step["until_ps"]:
+        raise ModelError(f"{where} ends its windows at {windows[-1, 1]:.1f} ps, after the next step "
+                         f"can reach the tap at {step['until_ps']:.1f} ps")
+    lengths = windows[:, 1] - windows[:, 0]
+    if np.any(np.abs(lengths - PERIOD_PS) > PERIOD_LIMIT_PS):
+        raise ModelError(f"{where} has a mux clock period of {lengths[np.argmax(np.abs(lengths - PERIOD_PS))]:.3f} ps "
+                         f"in its windows, not {PERIOD_PS:g} ps")
+    mismatch = 2 * windows[:, 2] - windows[:, 0] - windows[:, 1]
+    centre = (windows[:, 0] + windows[:, 1]) / 2
+    early, late = mismatch[:WINDOW_PERIODS].mean(), mismatch[WINDOW_PERIODS:].mean()
+    if abs(late - early) > DRIFT_LIMIT_PS:
+        raise ModelError(f"{where} moved by {late - early:+.3f} ps between its windows, so it has not settled")
+    last = (time_ps >= windows[WINDOW_PERIODS, 0]) & (time_ps <= windows[-1, 1])
+    return {
+        "code": step["code"],
+        "duty": step["duty"],
+        "mismatch_early_ps": float(early),
+        "mismatch_late_ps": float(late),
+        "mismatch_ps": settled(early, late, centre[:WINDOW_PERIODS].mean() / 1e3, centre[WINDOW_PERIODS:].mean() / 1e3),
+        "swing_mv": float((tapp[last].max() - tapp[last].min()) * 1e3),
+    }
+
+
+def clock_run(folder, header, netlist, cases):
+    """One run of bench/model_clockpath.sp through the cases, with each case's figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    steps, stop = clock_schedule(cases)
+    (folder / "schedule.sp").write_text(schedule_text(steps, stop))
+    (folder / "clock.txt").unlink(missing_ok=True)
+    figures = _run_deck(folder, CLOCK_DECK, header, netlist, {}, [])
+    time_ps, tapp, tapn = read_clock(folder / "clock.txt")
+    if time_ps[-1] < stop - 1.0:
+        raise ModelError(f"the clock-path run in {folder} stopped at {time_ps[-1]:.0f} ps, not {stop:.0f} ps")
+    periods = clock_periods(time_ps, tapp - tapn)
+    figures["cases"] = [case_figures(periods, time_ps, tapp, step) for step in steps]
+    figures.update(prepare_run.run_statistics((folder / "deck.log").read_text(),
+                                              {"time_points": "Transient timepoints"}))
+    figures["stop_ns"] = stop / 1e3
     return figures
 
 
-def clock_params(folder, header, netlist, jobs=1):
+def clock_params(folder, header, netlist):
     """DAC skew against code at 50% duty, and the share of the bench duty that reaches the mux clock.
 
     Each duty is run at a code near the end of its searches, because the share changes with
     the DAC's offset.
     """
-    cases = [(code, 0.5) for code in DAC_CODES] + [(code, duty) for duty, code in DUTY_CODES.items()]
-    folder = Path(folder)
-
-    def run(case):
-        code, duty = case
-        return clock_run(folder / f"clock_code{code}_duty{round(duty * 100)}", header, netlist, code, duty)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(zip(cases, pool.map(run, cases)))
-
+    run = clock_run(Path(folder) / "clock", header, netlist, CLOCK_CASES)
+    results = {(case["code"], case["duty"]): case for case in run["cases"]}
     shares = {}
     for duty, code in DUTY_CODES.items():
         added = results[(code, duty)]["mismatch_ps"] - results[(code, 0.5)]["mismatch_ps"]
         shares[f"{duty:.2f}"] = round(added / ((2 * duty - 1) * PERIOD_PS), 5)
-    swing = float(np.mean([result["swing_mv"] for result in results.values()]))
     return {
         "dac_codes": list(DAC_CODES),
         "dac_mismatch_ps": [round(results[(code, 0.5)]["mismatch_ps"], 4) for code in DAC_CODES],
         "duty_runs": {f"{duty:.2f}": {"code": code, "mismatch_ps": round(results[(code, duty)]["mismatch_ps"], 4)}
                       for duty, code in DUTY_CODES.items()},
         "duty_share": shares,
-        "swing_mv": round(swing, 2),
+        "swing_mv": round(float(np.mean([case["swing_mv"] for case in run["cases"]])), 2),
         "thermal_tau_ns": THERMAL_TAU_NS,
-        "warnings": int(sum(result["warnings"] for result in results.values())),
-        "cpu_s": round(sum(result["cpu_s"] for result in results.values()), 1),
+        "clock_ns": round(run["stop_ns"], 3),
+        "clock_time_points": run["time_points"],
+        "warnings": int(run["warnings"]),
+        "cpu_s": round(run["cpu_s"], 1),
     }
 
 
@@ -170,8 +346,9 @@ def residual_dcd_ps(folder, header, netlist, vdd, vcc, dcc_code, duty):
     """Even minus odd UI at the mux clock left at the logic's code and the bench duty."""
     if not 0 <= int(dcc_code) <= 255:
         raise ModelError(f"dcc_code {dcc_code} is outside 0 to 255")
-    figures = clock_run(Path(folder) / f"residual_code{int(dcc_code)}", header, netlist, int(dcc_code), duty)
-    return float(figures["mismatch_ps"])
+    run = clock_run(Path(folder) / f"residual_code{int(dcc_code)}", header, netlist, [(int(dcc_code), duty)])
+    print(f"residual_cpu_s = {run['cpu_s']:.1f}")
+    return float(run["cases"][0]["mismatch_ps"])
 
 
 # DETECTOR
@@ -235,12 +412,19 @@ def driver_run(folder, header, netlist, tap):
     return figures
 
 
+TAPS = ("main", "pre", "post")
+
+
 def driver_params(folder, header, netlist, jobs=1):
     folder = Path(folder)
-    taps = ("main", "pre", "post")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = dict(zip(taps, pool.map(lambda tap: driver_run(folder / f"driver_{tap}", header, netlist, tap), taps)))
+        runs = dict(zip(TAPS, pool.map(lambda tap: driver_run(folder / f"driver_{tap}", header, netlist, tap), TAPS)))
+    return pulse_params(runs)
 
+
+def pulse_params(runs):
+    """The three taps' pulses at the receiver from the main cursor's lead on, and the mux-to-pad delay."""
+    taps = TAPS
     time_ps = runs["main"]["time_ps"]
     step = float(np.median(np.diff(time_ps)))
     peak = time_ps[int(np.argmax(runs["main"]["rx"]))]
@@ -285,13 +469,19 @@ def load_to_pad_ui(mux_to_pad_ps):
 # ALL BLOCKS
 
 def measure(folder, header, netlist, vdd, vcc, jobs=1, corner=None):
+    """Every block run of the model at one corner, with the detector run beside the others.
+
+    jobs is the number of other runs at a time, so jobs + 1 ngspice processes run at once. The
+    clock-path run is the longest of the others and starts first.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # The detector run is the longest, so it runs beside the others.
-    with ThreadPoolExecutor(max_workers=1) as side:
+    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=jobs) as pool:
         detector = side.submit(detector_params, folder, header, netlist)
-        clock = clock_params(folder, header, netlist, jobs)
-        pulse = driver_params(folder, header, netlist, jobs)
+        clock = pool.submit(clock_params, folder, header, netlist)
+        taps = {tap: pool.submit(driver_run, folder / f"driver_{tap}", header, netlist, tap) for tap in TAPS}
+        clock = clock.result()
+        pulse = pulse_params({tap: run.result() for tap, run in taps.items()})
         clock.update(detector.result())
     clock["warnings"] += clock["detector_warnings"]
     params = {
@@ -308,6 +498,7 @@ def measure(folder, header, netlist, vdd, vcc, jobs=1, corner=None):
     params["load_to_pad_ui"] = round(load_to_pad_ui(params["pulse"]["mux_to_pad_ps"]), 3)
     params["cpu_s"] = round(clock["cpu_s"] + clock["detector_cpu_s"] + pulse["cpu_s"], 1)
     (folder / "params.json").write_text(dumps(params))
+    print(f"block_cpu_s = {params['cpu_s']:.1f}")
     return params
 
 

@@ -4,7 +4,7 @@ The NumPy model in model/ stands for the lane in training, in the logic's bench 
 
 | deck | blocks as transistors | what the model takes | runs a corner |
 |---|---|---|---|
-| bench/model_clockpath.sp | clock input, DCC buffer with the 8-bit DAC, clock tree, the mux block with its predriver followers, the other branches loaded by their input pairs | even minus odd UI (high minus low time) at the mux block's local clock, settled, at codes 0, 64, 192 and 255 and 50% duty, at code 192 and 45% and at code 64 and 55%; the clock's swing | 6, plus one for the residual |
+| bench/model_clockpath.sp | clock input, DCC buffer with the 8-bit DAC, clock tree, the mux block with its predriver followers, the other branches loaded by their input pairs | even minus odd UI (high minus low time) at the mux block's local clock, settled, at codes 0, 64, 192 and 255 and 50% duty, at code 192 and 45% and at code 64 and 55%; the clock's swing | 1 with the six cases in turn, plus one for the residual |
 | bench/model_driver.sp | three predrivers, driver, pads, bond wires, twinax macromodel, far-end pads and receiver | pulse response of each tap at the receiver pins, pre 8 and post 22 | 3 |
 
 The mux block's outputs are stood in for by a CML source per tap: vcc and vcc - 0.3 V open circuit behind the mux's collector loads (100 ohm main, 110 ohm taps), 15 ps 20-80 edges.
@@ -37,7 +37,7 @@ load_to_pad_ui is made from the divider's load phase and one measured delay. The
 
 bench/lane.py serves both command benches. At the corner it runs these steps, and any step that fails stops the bench with its reason:
 
-1. The two block decks above, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two runs at a time. The parameters are written to blocks/params.json in the run folder.
+1. The two block decks above and the detector bench, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the detector run beside the others. The parameters are written to blocks/params.json in the run folder, and the bench prints the CPU time of these runs as block_cpu_s and that of the residual run of step 4 as residual_cpu_s.
 2. The clock-path model's own balance code at the deck's 45% bench duty, and the DCD that the model predicts there. The model chooses its FFE codes with that DCD, because the transistor DCD at the logic's code is only known after the logic has run.
 3. The cocotb bring-up (tb/bringup.py): the logic in Icarus around the clock-path model, the model's codes written over the register bus, start set, and dcc_code, ffe_pre, ffe_post, tx_en, ready, error, dac_saturated and the cause read at ready. Then 20 resets at random release phases give latency_spread_ui. A bring-up that ends with ready low, error or dac_saturated set, or tx_en low stops the bench.
 4. A transistor run of the clock path at the logic's dcc_code, whose DCD and the logic's ffe_pre and ffe_post give the statistical eye at 1e-12.
