@@ -125,7 +125,8 @@ cwdivn ckdivn 0 15f
 * The mux clock is the local clock where it drives the muxes' clock pairs, the detector's tap.
 * The step ceiling is 2.5 ps, exactly 50 steps a period, so every period sits on the same grid
 * and the two windows of a case differ by the drift alone. A 2 ps ceiling left an even/odd
-* pattern of 0.01 ps, which the extrapolation multiplies by 24. Only the tap is saved.
+* pattern of 0.01 ps, which the extrapolation multiplies by 24. Against a 1 ps step the settled
+* cases move by up to 0.08 ps at typ and 0.19 ps at fast. Only the tap is saved.
 .tran 1p {stop} 0 2.5p
 .control
 save v(tapp) v(tapn)

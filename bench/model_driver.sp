@@ -86,7 +86,7 @@ xreceiver rxp rxn receiver
 .control
 * PULSE RESPONSE
 * A 5 ps step ceiling keeps the main cursor within 0.5% of a 1 ps run at a fifth of the CPU.
-* Saving only the pads and the receiver pins takes a fifth off the CPU with the same waveforms.
+* Only the pads and the receiver pins are saved.
 set wr_singlescale
 save v(padp) v(padn) v(rxp) v(rxn)
 tran 1p 10n 0 5p

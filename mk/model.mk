@@ -1,10 +1,9 @@
 # MODEL
-# Block runs of the link model at each locked corner. MODEL_JOBS runs go beside the detector
-# run, so two ngspice runs at a time by default. The parameter files are committed, because the
-# logic's bench reads them and has no corners.
+# Block runs of the link model at each locked corner, MODEL_JOBS ngspice runs at a time. The
+# parameter files are committed, because the logic's bench reads them and has no corners.
 
 MODEL_CORNERS := typ slow slow_cold fast
-MODEL_JOBS ?= 1
+MODEL_JOBS ?= 2
 
 .PHONY: model-params model-evaluate model-test bathtub bathtub-corners
 

@@ -415,13 +415,6 @@ def driver_run(folder, header, netlist, tap):
 TAPS = ("main", "pre", "post")
 
 
-def driver_params(folder, header, netlist, jobs=1):
-    folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = dict(zip(TAPS, pool.map(lambda tap: driver_run(folder / f"driver_{tap}", header, netlist, tap), TAPS)))
-    return pulse_params(runs)
-
-
 def pulse_params(runs):
     """The three taps' pulses at the receiver from the main cursor's lead on, and the mux-to-pad delay."""
     taps = TAPS
@@ -469,15 +462,15 @@ def load_to_pad_ui(mux_to_pad_ps):
 # ALL BLOCKS
 
 def measure(folder, header, netlist, vdd, vcc, jobs=1, corner=None):
-    """Every block run of the model at one corner, with the detector run beside the others.
+    """Every block run of the model at one corner, jobs ngspice runs at a time.
 
-    jobs is the number of other runs at a time, so jobs + 1 ngspice processes run at once. The
-    clock-path run is the longest of the others and starts first.
+    With two or more the detector run, the longest, goes beside the others, and the clock-path
+    run starts first among them. With one they run in turn.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=jobs) as pool:
-        detector = side.submit(detector_params, folder, header, netlist)
+    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=max(jobs - 1, 1)) as pool:
+        detector = (side if jobs > 1 else pool).submit(detector_params, folder, header, netlist)
         clock = pool.submit(clock_params, folder, header, netlist)
         taps = {tap: pool.submit(driver_run, folder / f"driver_{tap}", header, netlist, tap) for tap in TAPS}
         clock = clock.result()

@@ -254,3 +254,44 @@ def test_clock_file_must_hold_a_whole_run(tmp_path):
     path.write_text("0 1 0 oops\n" * 200)
     with pytest.raises(blocks.ModelError):
         blocks.read_clock(path)
+
+
+# ALL BLOCKS
+
+def fake_block_runs(monkeypatch):
+    import threading
+    import time
+
+    state = {"now": 0, "most": 0, "order": []}
+    lock = threading.Lock()
+
+    def busy(name, result):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+            state["order"].append(name)
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+        return result
+
+    clock = {"dac_codes": [0, 255], "dac_mismatch_ps": [-38.0, 38.0], "warnings": 0, "cpu_s": 60.0}
+    detector = {"detector_warnings": 0, "detector_cpu_s": 120.0}
+    pulse = {"mux_to_pad_ps": 18.0, "warnings": 0, "cpu_s": 30.0}
+    monkeypatch.setattr(blocks, "detector_params", lambda *arguments: busy("detector", dict(detector)))
+    monkeypatch.setattr(blocks, "clock_params", lambda *arguments: busy("clock", dict(clock)))
+    monkeypatch.setattr(blocks, "driver_run", lambda folder, header, netlist, tap: busy(tap, {}))
+    monkeypatch.setattr(blocks, "pulse_params", lambda runs: dict(pulse))
+    return state
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 3])
+def test_block_runs_keep_to_their_jobs(monkeypatch, tmp_path, capsys, jobs):
+    state = fake_block_runs(monkeypatch)
+    params = blocks.measure(tmp_path, "header", "netlist", 1.2, 2.5, jobs=jobs, corner="typ")
+    assert state["most"] == jobs
+    assert sorted(state["order"]) == sorted(["detector", "clock", "main", "pre", "post"])
+    assert state["order"].index("clock") < state["order"].index("main")
+    assert params["cpu_s"] == pytest.approx(210.0)
+    assert "block_cpu_s = 210.0" in capsys.readouterr().out
+    assert json.loads((tmp_path / "params.json").read_text())["cpu_s"] == pytest.approx(210.0)

@@ -79,3 +79,5 @@ Both benches were then run at typ through the lane script (`signoff sim signoff/
 | CPU of the model bench | 240 s (2 min 48 s wall) |
 
 The lane bench's transistor run with those codes compared 276 PRBS7 bits with no error and gave a far-end eye of 128.4 mV and 0.80 UI. The model's PRBS7 eye over the same 276 bits, with the +0.210 ps DCD and no random jitter, was 118.4 mV and 0.80 UI, so model_error_pct was 7.8% against the 20% row. The rates are estimates with 0.5 ps rms random jitter and no other noise, and 276 bits prove no low error rate.
+
+The figures of this section come from the earlier clock-path runs, which read the DAC skew 3.5 to 8% short and the residual 0.7 to 1.1 ps low (see the note on bias settling read as heat). The parameter files were remade with the single stepping run, and the document on the model's block runs compares both with reference runs at every corner.

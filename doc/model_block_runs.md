@@ -1,0 +1,133 @@
+# Block runs of the link model
+
+The link model takes its parameters at every corner from transistor runs of three decks, made by `measure()` in model/blocks.py through the corner's header and the netlist of every leaf cell:
+
+| deck | runs a corner | what the model takes |
+|---|---|---|
+| bench/model_clockpath.sp | 1, stepping through six cases | DCC skew at codes 0, 64, 192 and 255 (50% duty), the share of the bench duty that reaches the mux clock (45% at code 192, 55% at code 64), the tap's swing |
+| bench/detector.sp | 1 | gain, trips with swap low and high, settling, ripple, current |
+| bench/model_driver.sp | 3, one a tap | pulse response of main, pre and post at the receiver pins, mux-to-pad delay |
+
+The model and lane benches make these runs at their corner, and then one more clock-path run at the logic's code and the bench duty after the bring-up, whose mismatch is the residual DCD of the model's eye. `make model-params` makes the first three for the committed parameter files. The model bench prints the CPU time of the block runs as block_cpu_s and that of the residual run as residual_cpu_s, and no row binds either.
+
+`measure()` runs `jobs` ngspice processes at a time: with two or more the detector run goes on one and the clock-path and driver runs follow each other on the rest, and with one all run in turn. The benches pass two, and `make model-params` passes MODEL_JOBS, also two by default.
+
+## Clock-path run
+
+The bench clock starts from its common mode at 100 ps with the code at 128, so the operating point has every pair balanced. The run then steps through the cases in this order:
+
+| case | code | duty | step | periods before the windows |
+|---|---|---|---|---|
+| 1 | 0 | 50% | code from 128 at 20 ps, clock from 100 ps | 14 |
+| 2 | 64 | 50% | code | 4 |
+| 3 | 64 | 55% | duty | 3 |
+| 4 | 192 | 50% | code and duty | 4 |
+| 5 | 192 | 45% | duty | 3 |
+| 6 | 255 | 50% | code | 4 |
+
+Each case is read in two windows of two periods at the tap (the mux block's local clock). The high minus low time of each period comes from crossings through the cubic on the four samples about each, and the later window is carried to the settled value along a 6 ns exponential, the drift of the devices' self-heating. A new code moves 12.5 ps before the second rising edge of its case, because a code step reaches the tap at once through the bias line, and a new duty moves the falling edge of the second period. The residual run is a single case of the first kind. The run stops with an error when a window ends after the next step's change, when a window period is more than 0.05 ps from 125 ps, or when the two windows of a case differ by more than 0.1 ps.
+
+The first case waits longest, because the bias line settles for about 1 ns after the clock starts and the DAC cascodes' base for about 2 ns after the code leaves 128, and both set the DAC's current. The earlier runs read their windows inside that settling (see the note on bias settling read as heat).
+
+The step ceiling is 2.5 ps, 50 steps a period. The clock sources are functions of time, because a piecewise-linear clock, whose corners ngspice steps short at, took 18% more time points in the same run at a 2 ps step.
+
+## Accuracy
+
+The references are single runs of each case with the deck of ef14cf9 and a 1 ps step, 2.6 ns long and read in two windows of two periods from 2.1 ns. At code 0 the reference at typ (-38.61 ps) lies 0.10 ps below the settled value of a 16 ns run at a 2 ps step (-38.51 ps), and that step read the same run's periods 0.08 to 0.10 ps less negative than a 1 ps step over its first 4 ns. At slow_cold the reference (-45.22 ps) lies 0.06 ps below a 12 ns run at 2 ps (-45.16 ps).
+
+| figure | accuracy | largest difference from the reference |
+|---|---|---|
+| DAC skew at the four codes | 0.2 ps, less than one DAC code near the balance (0.25 to 0.37 ps) | 0.12 ps, fast |
+| mismatch of the duty runs | 0.2 ps | 0.18 ps, fast at 45% |
+| duty share | 0.01 | 0.0095, fast at 55% |
+| residual at the logic's code | 0.2 ps | 0.04 ps |
+| tap swing | 1% | against the previous runs, 0.7% |
+
+Most of the difference at fast is the 2.5 ps step: a case of 192 and 45% read from a 9.6 ns tail at 2.5 ps gives +2.26 ps both after the other cases and alone, against +2.45 ps with a 1 ps step. The detector and driver decks are unchanged apart from what the driver run saves, so their figures are compared for identity.
+
+## Comparison at every corner
+
+The previous parameters are the committed model/params files of ef14cf9. A fresh run of that version at typ (`python3 model/blocks.py typ --jobs 1` on ef14cf9, which ran the detector beside one other run) reproduced every figure of the committed typ file except the CPU time, so the committed files stand for the previous version at every corner. This version's parameters come from `make model-params` on 67c7956 (two ngspice runs at a time). All runs are on the schematic with the mux block as extracted.
+
+### DAC skew at 50% duty
+
+| corner | code | previous (ps) | this version (ps) | reference (ps) | this version less reference (ps) |
+|---|---|---|---|---|---|
+| typ | 0 | -36.21 | -38.54 | -38.61 | +0.069 |
+| typ | 64 | -17.08 | -18.00 | -18.09 | +0.083 |
+| typ | 192 | +17.11 | +18.04 | +18.08 | -0.033 |
+| typ | 255 | +36.08 | +38.34 | +38.38 | -0.041 |
+| slow | 0 | -40.43 | -41.80 | -41.91 | +0.106 |
+| slow | 64 | -19.79 | -20.62 | -20.68 | +0.051 |
+| slow | 192 | +19.90 | +20.81 | +20.74 | +0.066 |
+| slow | 255 | +40.02 | +41.77 | +41.71 | +0.060 |
+| slow_cold | 0 | -41.67 | -45.23 | -45.22 | -0.004 |
+| slow_cold | 64 | -20.40 | -22.07 | -22.10 | +0.034 |
+| slow_cold | 192 | +20.52 | +22.18 | +22.17 | +0.009 |
+| slow_cold | 255 | +41.78 | +45.05 | +45.08 | -0.025 |
+| fast | 0 | -32.93 | -35.04 | -35.15 | +0.112 |
+| fast | 64 | -15.30 | -16.05 | -16.16 | +0.111 |
+| fast | 192 | +15.35 | +16.12 | +16.24 | -0.118 |
+| fast | 255 | +32.75 | +34.67 | +34.78 | -0.108 |
+
+### Duty runs and shares
+
+| corner | duty, code | previous (ps) | this version (ps) | reference (ps) | share: previous, this version, reference |
+|---|---|---|---|---|---|
+| typ | 45%, 192 | +2.54 | +3.54 | +3.59 | 1.1653, 1.1603, 1.1592 |
+| typ | 55%, 64 | -2.60 | -3.52 | -3.59 | 1.1586, 1.1586, 1.1601 |
+| slow | 45%, 192 | +4.33 | +5.21 | +5.23 | 1.2454, 1.2478, 1.2410 |
+| slow | 55%, 64 | -4.29 | -5.20 | -5.21 | 1.2406, 1.2344, 1.2375 |
+| slow_cold | 45%, 192 | +5.05 | +6.54 | +6.59 | 1.2379, 1.2512, 1.2463 |
+| slow_cold | 55%, 64 | -5.06 | -6.65 | -6.64 | 1.2274, 1.2333, 1.2370 |
+| fast | 45%, 192 | +1.60 | +2.27 | +2.45 | 1.0999, 1.1081, 1.1029 |
+| fast | 55%, 64 | -1.48 | -2.32 | -2.31 | 1.1058, 1.0982, 1.1077 |
+
+The previous skews were short by 3.5 to 8% and the duty runs by 0.8 to 1.6 ps, which the note on bias settling explains. The shares moved by less than 0.014, because both runs of a pair were short alike.
+
+### Residual at the balance code
+
+The residual runs are at the code where this version's clock-path model balances at 45% duty (`python3 model/blocks.py`'s `residual_dcd_ps()`, the previous version's `clock_run()` on ef14cf9, and a 1 ps reference run, all at 45%):
+
+| corner | code | previous (ps) | this version (ps) | reference (ps) |
+|---|---|---|---|---|
+| typ | 179 | -0.95 | -0.19 | -0.20 |
+| typ | 184 | +0.40 | +1.22 | +1.22 |
+| slow | 176 | -0.80 | -0.14 | -0.13 |
+| slow_cold | 173 | -1.25 | -0.21 | -0.18 |
+| fast | 183 | -0.65 | +0.06 | +0.09 |
+
+### Detector, pulses and swing
+
+| corner | detector figures | largest difference of the pulses (mV), main peak (mV) | mux to pad, previous and this version (ps) | swing, previous and this version (mV) |
+|---|---|---|---|---|
+| typ | identical | 0.0000, 113.1 | 18.58, 18.58 | 293.9, 292.6 |
+| slow | identical | 0.0000, 125.3 | 22.15, 22.15 | 298.1, 296.0 |
+| slow_cold | identical | 0.0000, 104.3 | 19.63, 19.63 | 286.1, 285.5 |
+| fast | identical | 0.0000, 98.4 | 15.62, 15.62 | 285.1, 283.6 |
+
+## CPU
+
+Every CPU figure here was taken on the 8-core machine while other simulations ran on it (load average 7 to 11), so it runs high and varies by a quarter or more from run to run. Time points and Newton iterations do not depend on the load.
+
+Both versions' clock-path, driver and residual runs, one after the other at typ with the load near 9.5 (the residual at code 179):
+
+| runs | previous: simulated, time points, CPU | this version: simulated, time points, CPU |
+|---|---|---|
+| clock path | 6 runs of 1.52 ns, 9,988 points, 32,273 iterations, 225.0 s | 1 run of 7.35 ns, 2,973 points, 11,991 iterations, 89.3 s |
+| driver | 3 runs of 10 ns, 6,063 points, 52.1 s | the same runs, 55.4 s |
+| residual | 1.52 ns, 1,672 points, 5,404 iterations, 44.2 s | 2.6 ns, 1,055 points, 4,273 iterations, 33.9 s |
+| total | 321.3 s | 178.6 s |
+
+The clock-path run takes 11,580 to 15,663 Newton iterations at the four corners. Each point takes 4 to 5 iterations at the 2.5 ps step against 3.2 at 1 ps, so the CPU falls by less than the time points. The driver runs cost the same whether every node is saved or only the pads and receiver pins (three pairs of runs side by side, 16 to 19 s each), and KLU did not speed them up either (two pairs).
+
+`make model-params` on 67c7956, two ngspice runs at a time, 28 minutes of wall time in all:
+
+| corner | clock path (CPU s) | driver, three runs (CPU s) | detector (CPU s) | block_cpu_s |
+|---|---|---|---|---|
+| typ | 67.6 | 50.9 | 422.2 | 540.7 |
+| slow | 73.3 | 41.8 | 428.8 | 543.9 |
+| slow_cold | 77.5 | 43.3 | 393.1 | 513.9 |
+| fast | 101.0 | 48.8 | 409.9 | 559.7 |
+
+The detector run sets the wall time: the clock-path and driver runs end about 2 minutes into the 7 minutes of the detector run, so a bench runs two ngspice processes for about 2 minutes and one for the rest, and one more for the residual run after the bring-up. With the detector run of today the block runs and the residual come to 545 to 605 CPU s a corner under this load. With a detector run of 120 s they would come to 270 to 315 s under this load. When the committed parameters of ef14cf9 were made, the previous version's clock-path, driver and residual runs took about 224 s (164.5 s, 29.1 s and 25 to 35 s) against 321 s in the pair above, and at that speed this version's would take about 125 s, or about 245 s with a detector run of 120 s.
