@@ -142,10 +142,10 @@ def clock_schedule(cases):
     """Each case's step and the run's stop in ps.
 
     A step starts at a bench period boundary (start_ps) and waits settle periods. A new code
-    moves from 12.5 ps before the step's second rising edge (code_at_ps), once the first has
-    passed the tap, and a new duty takes effect from the second period (duty_at_ps). A step
-    holds its windows until the next step's first change (until_ps), because a code step
-    reaches the tap at once through the bias line.
+    moves from 12.5 ps before the step's second period (code_at_ps), once the first period's
+    rising edge has passed the tap, and a new duty takes effect from the second period
+    (duty_at_ps). A step holds its windows until the next step's first change (until_ps),
+    because a code step reaches the tap at once through the bias line.
     """
     if not cases:
         raise ModelError("a clock-path run needs at least one case")

@@ -10,7 +10,7 @@ The link model takes its parameters at every corner from transistor runs of thre
 
 The model and lane benches make these runs at their corner, and then one more clock-path run at the logic's code and the bench duty after the bring-up, whose mismatch is the residual DCD of the model's eye. `make model-params` makes the first three for the committed parameter files. The model bench prints the CPU time of the block runs as block_cpu_s and that of the residual run as residual_cpu_s, and no row binds either.
 
-`measure()` runs `jobs` ngspice processes at a time: with two or more the detector run goes on one and the clock-path and driver runs follow each other on the rest, and with one all run in turn. The benches pass two, and `make model-params` passes MODEL_JOBS, also two by default.
+`measure()` runs `jobs` ngspice processes at a time: with two or more the detector run goes on one and the clock-path and driver runs follow each other on the rest, and with one all run in turn. The model and lane benches pass two, and `make model-params` passes MODEL_JOBS, also two by default.
 
 ## Clock-path run
 
@@ -25,7 +25,7 @@ The bench clock starts from its common mode at 100 ps with the code at 128, so t
 | 5 | 192 | 45% | duty | 3 |
 | 6 | 255 | 50% | code | 4 |
 
-Each case is read in two windows of two periods at the tap (the mux block's local clock). The high minus low time of each period comes from crossings through the cubic on the four samples about each, and the later window is carried to the settled value along a 6 ns exponential, the drift of the devices' self-heating. A new code moves 12.5 ps before the second rising edge of its case, because a code step reaches the tap at once through the bias line, and a new duty moves the falling edge of the second period. The residual run is a single case of the first kind. The run stops with an error when a window ends after the next step's change, when a window period is more than 0.05 ps from 125 ps, or when the two windows of a case differ by more than 0.1 ps.
+Each case is read in two windows of two periods at the tap (the mux block's local clock). The high minus low time of each period comes from crossings through the cubic on the four samples about each, and the later window is carried to the settled value along a 6 ns exponential, the drift of the devices' self-heating. A new code moves from 12.5 ps before the second period of its case, once the first period's rising edge has passed the tap, because a code step reaches the tap at once through the bias line. A new duty moves the falling edge of the second period. The residual run is a single case of the first kind. The run stops with an error when a window ends after the next step's change, when a window period is more than 0.05 ps from 125 ps, or when the two windows of a case differ by more than 0.1 ps.
 
 The first case waits longest, because the bias line settles for about 1 ns after the clock starts and the DAC cascodes' base for about 2 ns after the code leaves 128, and both set the DAC's current. The earlier runs read their windows inside that settling (see the note on bias settling read as heat).
 
@@ -43,7 +43,7 @@ The references are single runs of each case with the deck of ef14cf9 and a 1 ps 
 | residual at the logic's code | 0.2 ps | 0.04 ps |
 | tap swing | 1% | against the previous runs, 0.7% |
 
-Most of the difference at fast is the 2.5 ps step: a case of 192 and 45% read from a 9.6 ns tail at 2.5 ps gives +2.26 ps both after the other cases and alone, against +2.45 ps with a 1 ps step. The detector and driver decks are unchanged apart from what the driver run saves, so their figures are compared for identity.
+Most of the difference at fast is the 2.5 ps step: a case of 192 and 45% run on for a further 8 ns at 2.5 ps settles at +2.26 ps both after the other cases and alone, against +2.45 ps for the reference with a 1 ps step. The detector and driver decks are unchanged apart from what the driver run saves, so their figures are compared for identity.
 
 ## Comparison at every corner
 
@@ -87,7 +87,7 @@ The previous skews were short by 3.5 to 8% and the duty runs by 0.8 to 1.6 ps, w
 
 ### Residual at the balance code
 
-The residual runs are at the code where this version's clock-path model balances at 45% duty (`python3 model/blocks.py`'s `residual_dcd_ps()`, the previous version's `clock_run()` on ef14cf9, and a 1 ps reference run, all at 45%):
+The residual runs are at the code where this version's clock-path model balances at 45% duty, and at typ also at code 184. They are this version's `residual_dcd_ps()` on 67c7956, the previous version's `clock_run()` on ef14cf9 and a reference run at a 1 ps step, all at 45%:
 
 | corner | code | previous (ps) | this version (ps) | reference (ps) |
 |---|---|---|---|---|
@@ -105,6 +105,23 @@ The residual runs are at the code where this version's clock-path model balances
 | slow | identical | 0.0000, 125.3 | 22.15, 22.15 | 298.1, 296.0 |
 | slow_cold | identical | 0.0000, 104.3 | 19.63, 19.63 | 286.1, 285.5 |
 | fast | identical | 0.0000, 98.4 | 15.62, 15.62 | 285.1, 283.6 |
+
+## Model bench at typ
+
+`signoff sim signoff/casel.toml model --corner typ` on 4aac9bc made its block runs again (the same parameters as the committed typ file, to every printed digit) and gave the figures below. For the previous column the same model bench steps of bench/lane.py ran on 4aac9bc with the committed typ file of ef14cf9 in place of the block runs and the residual run of ef14cf9.
+
+| figure | previous | this version |
+|---|---|---|
+| model's balance code at 45% and the DCD it predicts there | 182, -0.128 ps | 179, -0.120 ps |
+| codes proposed by the model | pre 5, post 43 | pre 5, post 43 |
+| codes at ready | dcc_code 183, ffe_pre 5, ffe_post 43, tx_en 1 | dcc_code 180, ffe_pre 5, ffe_post 43, tx_en 1 |
+| residual DCD at that code | +0.116 ps | +0.085 ps |
+| eye width at 1e-12 (model_eye_width, at least 0.3 UI) | 0.6456 UI | 0.6461 UI |
+| eye height at 1e-12 | 100.81 mV | 100.79 mV |
+| latency spread over 20 resets (latency_repeat, at most 0) | 0 UI | 0 UI |
+| block_cpu_s, residual_cpu_s, cpu_s of the bench | | 521.5 s, 31.9 s, 623.3 s (9 min 14 s of wall time) |
+
+The eye rates are estimates with 0.5 ps rms random jitter and no other noise. The previous version's residual run carried the same error as its DAC skews, so each version's loop ends where its own residual is small. Near code 183 the settled DAC moves by about 0.28 ps a code, so the previous version's code would leave about +0.9 ps of DCD on the settled clock path. The logic's bench (`signoff sim signoff/casel.toml logic`), which reads the committed parameter files, passed with the remade files (0 failures, 0 unknown outputs after reset).
 
 ## CPU
 
@@ -130,4 +147,4 @@ The clock-path run takes 11,580 to 15,663 Newton iterations at the four corners.
 | slow_cold | 77.5 | 43.3 | 393.1 | 513.9 |
 | fast | 101.0 | 48.8 | 409.9 | 559.7 |
 
-The detector run sets the wall time: the clock-path and driver runs end about 2 minutes into the 7 minutes of the detector run, so a bench runs two ngspice processes for about 2 minutes and one for the rest, and one more for the residual run after the bring-up. With the detector run of today the block runs and the residual come to 545 to 605 CPU s a corner under this load. With a detector run of 120 s they would come to 270 to 315 s under this load. When the committed parameters of ef14cf9 were made, the previous version's clock-path, driver and residual runs took about 224 s (164.5 s, 29.1 s and 25 to 35 s) against 321 s in the pair above, and at that speed this version's would take about 125 s, or about 245 s with a detector run of 120 s.
+The detector run sets the wall time: the clock-path and driver runs end about 2 minutes into the 7 minutes of the detector run, so a bench runs two ngspice processes for about 2 minutes and one for the rest, and one more for the residual run after the bring-up. With the detector run of today (the deck of ef14cf9) the block runs and the residual come to 545 to 605 CPU s a corner under this load. With a detector run of 120 s they would come to 270 to 315 s under this load. When the committed parameters of ef14cf9 were made, the previous version's clock-path, driver and residual runs took about 224 s (164.5 s, 29.1 s and 25 to 35 s) against 321 s in the pair above, and at that speed this version's would take about 125 s, or about 245 s with a detector run of 120 s.

@@ -17,4 +17,4 @@ vbn sets the current of the DAC's elements and vcas their drain voltage, and the
 
 ## Fix
 
-The clock-path run now reads its first case from 14 periods after the clock starts (windows from 1.85 ns), and every later case from the fourth period of its step. A case read from 12 periods at slow_cold and code 0 was still 0.11 ps short of one read after 5 ns. All cases run in one deck, so the settling is paid once. The document on the model's block runs compares the new runs at every corner with single runs of each case at a 1 ps step read from 2.1 ns. At code 0 those lie 0.10 ps (typ) and 0.06 ps (slow_cold) below the 16 ns and 12 ns runs, whose 2 ps step reads the mismatch about 0.09 ps less negative than a 1 ps step.
+The clock-path run now reads its first case from 14 periods after the clock starts (windows from 1.85 ns), and every later case after three or four periods of its step. A case read from 12 periods at slow_cold and code 0 was still 0.11 ps short of one read after 5 ns. All cases run in one deck, so the settling is paid once. The document on the model's block runs compares the new runs at every corner with single runs of each case at a 1 ps step read from 2.1 ns. At code 0 those lie 0.10 ps (typ) and 0.06 ps (slow_cold) below the 16 ns and 12 ns runs, whose 2 ps step reads the mismatch about 0.09 ps less negative than a 1 ps step.
