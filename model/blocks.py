@@ -416,7 +416,7 @@ TAPS = ("main", "pre", "post")
 
 
 def pulse_params(runs):
-    """The three taps' pulses at the receiver from the main cursor's lead on, and the mux-to-pad delay."""
+    """The three taps' pulses at the receiver from LEAD_PS before the main cursor's peak, and the mux-to-pad delay."""
     taps = TAPS
     time_ps = runs["main"]["time_ps"]
     step = float(np.median(np.diff(time_ps)))
