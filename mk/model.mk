@@ -1,5 +1,5 @@
 # MODEL
-# Block runs of the link model at each locked corner, two ngspice runs at a time. The
+# Block runs of the link model at each locked corner, MODEL_JOBS ngspice runs at a time. The
 # parameter files are committed, because the logic's bench reads them and has no corners.
 
 MODEL_CORNERS := typ slow slow_cold fast
