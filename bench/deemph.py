@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +15,8 @@ def main():
     except MeasureError as error:
         print(f"deemph: {error}", file=sys.stderr)
         return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    results["cpu_s"] = results["ngspice_cpu_s"] + own.ru_utime + own.ru_stime
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -43,7 +43,6 @@ xdetector tapp tapn strobe swap decision vbn vccdetector vdd 0 detector
 .control
 set wr_singlescale
 set wr_vecnames
-save v(decision) v(xdetector.averagea) v(xdetector.averageb) i(vdetector) v(stepmark) v(tapp) v(tapn)
 let failures = 0
 let railed = 0
 
@@ -51,71 +50,116 @@ let railed = 0
 * Every trial runs from the supply ramp, so the RC average settles from zero each time and a
 * trial cannot inherit the previous one's state. The average starts from zero on both sides, so
 * a strobe at 4.5 ns, before it has fully settled, scales the offset behind the swap in both
-* searches alike and leaves their mean alone. The decision is read 1.9 ns after the strobe, where
-* slow, the slowest corner, decides 0.1 ps in 1.24 ns. Straight, a one means the high half is
-* the longer and the trip lies below the trial. Swapped, a one means the opposite. Level
-* offsets of +20 mV and -20 mV follow with no duty error, each search centred on the trip of
-* its own side without offset and spanning 12 ps either way.
+* searches alike and leaves their mean alone. Straight, a one means the high half is the longer
+* and the trip lies below the trial. Swapped, a one means the opposite. Level offsets of +20 mV
+* and -20 mV follow with no duty error.
+* A trial stops 0.3 ns after the StrongARM has pulled one of the latch's set nodes down, which
+* the latch follows within two gates, and reads the decision there. A trial whose StrongARM has
+* not decided runs on to 6.5 ns and is read at 6.4 ns, 1.9 ns after the strobe, where slow, the
+* slowest corner, decides 0.1 ps in 1.24 ns.
+* The straight search without offset spans 16 ps either way in 10 steps. Each later search is
+* centred on what the earlier ones found and spans less: the swapped one on the mirror of the
+* straight trip, which it leaves only by twice the error, the straight one at +20 mV on the trip
+* without offset, the straight one at -20 mV on the mirror of that shift, and each swapped one
+* with an offset where its straight one moved. Railing the swapped search without offset takes
+* an error of about 2.5 ps, which fails detector_error anyway.
 let levels = vector(3)
 let levels[1] = 0.02
 let levels[2] = -0.02
+let spans = vector(6)
+let spans[0] = 16
+let spans[1] = 5
+let spans[2] = 8
+let spans[3] = 2
+let spans[4] = 2
+let spans[5] = 2
+let counts = vector(6)
+let counts[0] = 10
+let counts[1] = 8
+let counts[2] = 7
+let counts[3] = 5
+let counts[4] = 5
+let counts[5] = 5
 let trips = vector(6)
-let level = 0
-while level lt 3
+let slot = 0
+while slot lt 6
+  let level = floor(slot/2)
+  let side = slot - 2*level
   let lift = levels[level]
   alterparam offset = $&lift
-  let side = 0
-  while side lt 2
-    alterparam swaplevel = $&side
-    if level eq 0
-      let centre = 0
-      let span = 16
-      let steps = 10
-    else
-      let centre = trips[side]
-      let span = 12
-      let steps = 7
-    end
-    let low = -span
-    let high = span
-    let index = 0
-    while index lt steps
-      let trial = centre + (low + high)/2
-      let seconds = trial*1e-12
-      alterparam mismatch = $&seconds
-      reset
-      tran 2p 6.5n
-      let reading = -1
-      meas tran reading find v(decision) at=6.4n
-      if reading lt -0.5
-        let failures = failures + 1
-      end
-      let one = reading gt 0.6
-      if side eq 0
-        if one
-          let high = (low + high)/2
-        else
-          let low = (low + high)/2
-        end
-      else
-        if one
-          let low = (low + high)/2
-        else
-          let high = (low + high)/2
-        end
-      end
-      echo "trial offset $&lift side $&side mismatch $&trial decision $&reading"
-      destroy $curplot
-      let index = index + 1
-    end
-    if abs(low + high)/2 gt span - 0.1
-      let railed = railed + 1
-    end
-    let slot = 2*level + side
-    let trips[slot] = centre + (low + high)/2
-    let side = side + 1
+  alterparam swaplevel = $&side
+  let centre = 0
+  if slot eq 1
+    let centre = -trips[0]
   end
-  let level = level + 1
+  if slot eq 2
+    let centre = trips[0]
+  end
+  if slot eq 3
+    let centre = trips[1] + trips[2] - trips[0]
+  end
+  if slot eq 4
+    let centre = 2*trips[0] - trips[2]
+  end
+  if slot eq 5
+    let centre = trips[1] + trips[4] - trips[0]
+  end
+  let span = spans[slot]
+  let steps = counts[slot]
+  let low = -span
+  let high = span
+  let index = 0
+  while index lt steps
+    let trial = centre + (low + high)/2
+    let seconds = trial*1e-12
+    alterparam mismatch = $&seconds
+    reset
+    * delete all clears the saves with the stops, so each trial saves again
+    save v(decision) v(xdetector.holdn) v(xdetector.holdp)
+    stop when time > 4.6n when v(xdetector.holdn) < 0.3
+    stop when time > 4.6n when v(xdetector.holdp) < 0.3
+    tran 8p 6.5n
+    delete all
+    let last = length(time) - 1
+    let latched = time[last] + 0.3n
+    if latched lt 6.4n
+      stop when time > $&latched
+      resume
+      delete all
+    end
+    let last = length(time) - 1
+    let reading = -1
+    if time[last] lt 6.4n
+      let reading = v(decision)[last]
+    else
+      meas tran reading find v(decision) at=6.4n
+    end
+    if reading lt -0.5
+      let failures = failures + 1
+    end
+    let one = reading gt 0.6
+    if side eq 0
+      if one
+        let high = (low + high)/2
+      else
+        let low = (low + high)/2
+      end
+    else
+      if one
+        let low = (low + high)/2
+      else
+        let high = (low + high)/2
+      end
+    end
+    echo "trial offset $&lift side $&side mismatch $&trial decision $&reading"
+    destroy $curplot
+    let index = index + 1
+  end
+  if abs(low + high)/2 gt span*(1 - 2/2^steps)
+    let railed = railed + 1
+  end
+  let trips[slot] = centre + (low + high)/2
+  let slot = slot + 1
 end
 
 * TAP CROSSINGS
@@ -123,12 +167,13 @@ end
 * far the offset moves the tap's zero crossings.
 alterparam swaplevel = 0
 alterparam mismatch = 0
+save v(tapp) v(tapn)
 let level = 0
 while level lt 3
   let lift = levels[level]
   alterparam offset = $&lift
   reset
-  tran 1p 3n
+  tran 4p 3n
   let tap = v(tapp) - v(tapn)
   if level eq 0
     wrdata detector_tap_zero.txt tap
@@ -151,7 +196,9 @@ alterparam mismatch = -5e-12
 alterparam step = 10e-12
 alterparam strobe_at = 1u
 reset
-tran 2p 26n
+delete all
+save v(xdetector.averagea) v(xdetector.averageb) i(vdetector) v(stepmark)
+tran 4p 21n
 let difference = v(xdetector.averagea) - v(xdetector.averageb)
 wrdata detector_settle.txt difference v(stepmark)
 let current = -1
@@ -187,6 +234,10 @@ echo level_offset_plus_ps = $&plus
 echo level_offset_minus_ps = $&minus
 echo level_offset_ps = $&shift
 echo search_failures = $&failures
+
+* CPU TIME
+* ngspice reports elapsed time only, so its own /proc entry is copied for the post script.
+shell python3 -c "import os;p=os.getppid();c=open('/proc/%d/comm'%p).read().strip();p=p if c.startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split(')')[1].split()[1]);open('ngspice_stat.txt','w').write(open('/proc/%d/stat'%p).read())"
 .endc
 
 .end

@@ -35,16 +35,20 @@ Cwirepostp postp 0 10f
 Cwirepostn postn 0 10f
 
 * CODE BITS
+* The post code is set in volts on vcode. Between two codes each bit moves linearly from its
+* value at the lower code to its value at the upper one, so a ramp of vcode moves only the bits
+* that differ.
 Vpre0 pre0 0 0
 Vpre1 pre1 0 0
 Vpre2 pre2 0 0
 Vpre3 pre3 0 0
-Vpost0 post0 0 0
-Vpost1 post1 0 0
-Vpost2 post2 0 0
-Vpost3 post3 0 0
-Vpost4 post4 0 0
-Vpost5 post5 0 0
+Vcode code 0 pwl(0 0)
+Bpost0 post0 0 v = {vdd}*((1 - v(code) + floor(v(code)))*(floor(floor(v(code))/1) - 2*floor(floor(v(code))/2)) + (v(code) - floor(v(code)))*(floor((floor(v(code)) + 1)/1) - 2*floor((floor(v(code)) + 1)/2)))
+Bpost1 post1 0 v = {vdd}*((1 - v(code) + floor(v(code)))*(floor(floor(v(code))/2) - 2*floor(floor(v(code))/4)) + (v(code) - floor(v(code)))*(floor((floor(v(code)) + 1)/2) - 2*floor((floor(v(code)) + 1)/4)))
+Bpost2 post2 0 v = {vdd}*((1 - v(code) + floor(v(code)))*(floor(floor(v(code))/4) - 2*floor(floor(v(code))/8)) + (v(code) - floor(v(code)))*(floor((floor(v(code)) + 1)/4) - 2*floor((floor(v(code)) + 1)/8)))
+Bpost3 post3 0 v = {vdd}*((1 - v(code) + floor(v(code)))*(floor(floor(v(code))/8) - 2*floor(floor(v(code))/16)) + (v(code) - floor(v(code)))*(floor((floor(v(code)) + 1)/8) - 2*floor((floor(v(code)) + 1)/16)))
+Bpost4 post4 0 v = {vdd}*((1 - v(code) + floor(v(code)))*(floor(floor(v(code))/16) - 2*floor(floor(v(code))/32)) + (v(code) - floor(v(code)))*(floor((floor(v(code)) + 1)/16) - 2*floor((floor(v(code)) + 1)/32)))
+Bpost5 post5 0 v = {vdd}*((1 - v(code) + floor(v(code)))*(floor(floor(v(code))/32) - 2*floor(floor(v(code))/64)) + (v(code) - floor(v(code)))*(floor((floor(v(code)) + 1)/32) - 2*floor((floor(v(code)) + 1)/64)))
 
 * ENABLE
 * high from 1 kohm, as the logic holds tx_en at ready
@@ -70,74 +74,27 @@ Creceivern farn 0 200f
 set wr_singlescale
 set wr_vecnames
 
-* HELD TAP LEVELS
-* Post lags main by eight UI in runs of sixteen, so both levels of each code settle.
-let high = @vcc[dc]
-let low = high - 0.3
-alter @vmainp[pulse] = [ $&low $&high 100e-12 17e-12 17e-12 983e-12 2e-9 ]
-alter @vmainn[pulse] = [ $&high $&low 100e-12 17e-12 17e-12 983e-12 2e-9 ]
-alter @vprep[pulse] = [ $&low $&high 37.5e-12 17e-12 17e-12 983e-12 2e-9 ]
-alter @vpren[pulse] = [ $&high $&low 37.5e-12 17e-12 17e-12 983e-12 2e-9 ]
-alter @vpostp[pulse] = [ $&low $&high 600e-12 17e-12 17e-12 983e-12 2e-9 ]
-alter @vpostn[pulse] = [ $&high $&low 600e-12 17e-12 17e-12 983e-12 2e-9 ]
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
-  let one = @vdd[dc]
-  alter @vpost0[dc] = one * (floor($code / 1) - 2 * floor($code / 2))
-  alter @vpost1[dc] = one * (floor($code / 2) - 2 * floor($code / 4))
-  alter @vpost2[dc] = one * (floor($code / 4) - 2 * floor($code / 8))
-  alter @vpost3[dc] = one * (floor($code / 8) - 2 * floor($code / 16))
-  alter @vpost4[dc] = one * (floor($code / 16) - 2 * floor($code / 32))
-  alter @vpost5[dc] = one * (floor($code / 32) - 2 * floor($code / 64))
-  tran 1p 2.2n 0 2p
-  let differential = v(padp) - v(padn)
-  set waveform = "deemph_held_{$code}.txt"
-  wrdata $waveform differential
-  destroy all
-end
-
 * FIRST BIT AFTER AN EDGE
-* Post lags main by one UI, as in traffic. Each code is its own transient from a fresh operating
-* point, so no code change is seen on the pads.
-let high = @vcc[dc]
-let low = high - 0.3
-alter @vmainp[pulse] = [ $&low $&high 100e-12 17e-12 17e-12 483e-12 1e-9 ]
-alter @vmainn[pulse] = [ $&high $&low 100e-12 17e-12 17e-12 483e-12 1e-9 ]
-alter @vprep[pulse] = [ $&low $&high 37.5e-12 17e-12 17e-12 483e-12 1e-9 ]
-alter @vpren[pulse] = [ $&high $&low 37.5e-12 17e-12 17e-12 483e-12 1e-9 ]
-alter @vpostp[pulse] = [ $&low $&high 162.5e-12 17e-12 17e-12 483e-12 1e-9 ]
-alter @vpostn[pulse] = [ $&high $&low 162.5e-12 17e-12 17e-12 483e-12 1e-9 ]
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
-  let one = @vdd[dc]
-  alter @vpost0[dc] = one * (floor($code / 1) - 2 * floor($code / 2))
-  alter @vpost1[dc] = one * (floor($code / 2) - 2 * floor($code / 4))
-  alter @vpost2[dc] = one * (floor($code / 4) - 2 * floor($code / 8))
-  alter @vpost3[dc] = one * (floor($code / 8) - 2 * floor($code / 16))
-  alter @vpost4[dc] = one * (floor($code / 16) - 2 * floor($code / 32))
-  alter @vpost5[dc] = one * (floor($code / 32) - 2 * floor($code / 64))
-  tran 1p 1.25n 0 2p
-  let differential = v(padp) - v(padn)
-  set waveform = "deemph_{$code}.txt"
-  wrdata $waveform differential
-  destroy all
-end
-
-* SWING WITH FFE OFF
-alter @vpost0[dc] = 0
-alter @vpost1[dc] = 0
-alter @vpost2[dc] = 0
-alter @vpost3[dc] = 0
-alter @vpost4[dc] = 0
-alter @vpost5[dc] = 0
+* Post lags main by one UI, as in traffic, at code 0 and at code 44, the largest. Each run starts
+* from its own operating point. Code 0 gives the swing with FFE off from the last three bits of
+* each run, clear of the next edge.
 tran 1p 1.25n 0 2p
 let differential = v(padp) - v(padn)
-* last three bits of each run, clear of the next edge
+wrdata deemph_0.txt differential
 meas tran settledhigh avg differential from=0.40n to=0.59n
 meas tran settledlow avg differential from=0.90n to=1.09n
 let swing = (settledhigh - settledlow) * 1000
 echo swing_mvppd = $&swing
+destroy all
+alter @vcode[pwl] = [ 0 44 ]
+tran 1p 1.25n 0 2p
+let differential = v(padp) - v(padn)
+wrdata deemph_44.txt differential
+destroy all
 
 * DRIVER DISABLED
 * With tx_en low the pads rest at vcc, with only the keep-alive sinks' few microamps in the loads.
+alter @vcode[pwl] = [ 0 0 ]
 alter @vtxen[dc] = 0
 tran 1p 1.25n 0 2p
 let differential = v(padp) - v(padn)
@@ -149,6 +106,53 @@ let disabled_swing = (disabledhigh - disabledlow) * 1000
 let disabled_drop = disableddrop * 1000
 echo disabled_swing_mvppd = $&disabled_swing
 echo disabled_pad_drop_mv = $&disabled_drop
+destroy all
+let one = @vdd[dc]
+alter @vtxen[dc] = one
+
+* SETTLED LEVELS OF EVERY CODE
+* The data are held with main and pre high, and post low for the transition level or high for the
+* settled one. vcode steps from 0 to 44 every 4 ns through 100 ps ramps, and each level is read at
+* the end of its code's hold. Backward Euler with a loose truncation tolerance lets the steps grow
+* to the whole hold once the tails and the thermal nodes have settled, so the run reaches each
+* code's operating point without following every ring on the way. The circuit is symmetric, so
+* the low data levels are the negatives of these.
+let hold = 4e-9
+let ramp = 100e-12
+let schedule = vector(178) * 0
+let code = 1
+while code lt 45
+  let slot = 4 * code - 2
+  let schedule[slot] = code * hold
+  let schedule[slot + 1] = code - 1
+  let schedule[slot + 2] = code * hold + ramp
+  let schedule[slot + 3] = code
+  let code = code + 1
+end
+alter @vcode[pwl] = schedule
+let high = @vcc[dc]
+let low = high - 0.3
+alter @vmainp[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
+alter @vmainn[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
+alter @vprep[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
+alter @vpren[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
+option method=gear maxord=1 trtol=1000
+alter @vpostp[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
+alter @vpostn[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
+tran 4n 180n 0 4n
+let differential = v(padp) - v(padn)
+wrdata deemph_sweep_transition.txt differential
+destroy all
+alter @vpostp[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
+alter @vpostn[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
+tran 4n 180n 0 4n
+let differential = v(padp) - v(padn)
+wrdata deemph_sweep_settled.txt differential
+destroy all
+
+* CPU TIME
+* ngspice reports elapsed time only, so its own /proc entry is copied for the post script.
+shell python3 -c "import os;p=os.getppid();c=open('/proc/%d/comm'%p).read().strip();p=p if c.startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split(')')[1].split()[1]);open('ngspice_stat.txt','w').write(open('/proc/%d/stat'%p).read())"
 .endc
 
 .end

@@ -11,6 +11,7 @@ from bench.measure import deemph
 from bench.measure.deemph import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 UI = deemph.UNIT_INTERVAL
 STEP = 0.5e-12
 FIRST_EDGE = 0.12e-9
@@ -42,26 +43,42 @@ def write(path, time, voltage):
     path.write_text("\n".join(lines) + "\n")
 
 
-def held_record(code, **options):
-    return record(code, stop=deemph.HELD_STOP_TIME, hold=deemph.HOLD_UNITS, run=16, **options)
-
-
-def ringing(time, voltage, share=0.4):
-    """Package-like overshoot after each edge: a 10 GHz ring decaying over about two UI."""
-    result = voltage.copy()
-    steps = np.nonzero(np.abs(np.diff(voltage)) > 0.2 * np.max(np.abs(np.diff(voltage))))[0]
-    for index in steps[np.insert(np.diff(steps) > 10, 0, True)]:
-        after = time - time[index]
-        jump = voltage[min(index + 20, len(voltage) - 1)] - voltage[index]
-        shape = np.where(after > 0, np.exp(-after / 60e-12) * np.cos(2 * np.pi * 10e9 * after), 0)
-        result += share * jump * shape
-    return result
-
-
-def write_sweep(folder, codes=deemph.CODES):
+def first_bit_files(folder, codes=deemph.FIRST_BIT_CODES):
     for code in codes:
         write(folder / deemph.waveform_name(code), *record(code))
-        write(folder / deemph.held_waveform_name(code), *held_record(code))
+
+
+def units(code, group_units=(1, 2, 4, 8, 16, 32)):
+    return sum(size for index, size in enumerate(group_units) if code >> index & 1)
+
+
+def sweep_record(level, tau=0.2e-9, stop=None, hold=deemph.HOLD):
+    """Held level of each code in turn, every hold settling from the last with one time constant."""
+    stop = stop or len(deemph.CODES) * hold
+    time = np.arange(0.0, stop + 1e-12, 10e-12)
+    index = np.minimum(np.floor(time / hold).astype(int), len(deemph.CODES) - 1)
+    target = np.array([level(code) for code in deemph.CODES])
+    previous = target[np.maximum(index - 1, 0)]
+    elapsed = time - index * hold
+    return time, target[index] + (previous - target[index]) * np.exp(-elapsed / tau)
+
+
+def write_held(folder, group_units=(1, 2, 4, 8, 16, 32), **options):
+    total = 128 - 32 + group_units[5]
+    transition = lambda code: VOLTS_PER_UNIT * total
+    settled = lambda code: VOLTS_PER_UNIT * (total - 2 * units(code, group_units))
+    write(folder / deemph.SWEEP_FILES["transition"], *sweep_record(transition, **options))
+    write(folder / deemph.SWEEP_FILES["settled"], *sweep_record(settled, **options))
+
+
+STAT = "3244 (ngspice) S 3243 3244 7 0 -1 4194304 12 0 0 0 {user} {system} 0 0 20 0 1 0 77 1 1 18446744073709551615\n"
+
+
+def write_run(folder, user=3286, system=23):
+    write_held(folder)
+    first_bit_files(folder)
+    (folder / "run.log").write_text("Circuit: * CASEL driver bench\n" + WARNING + "\n")
+    (folder / deemph.STAT_FILE).write_text(STAT.format(user=user, system=system))
 
 
 # KNOWN DE-EMPHASIS
@@ -94,31 +111,91 @@ def test_inverted_record_is_still_positive():
     assert flipped == pytest.approx(expected_db(20), abs=0.05)
 
 
-# HELD TAP LEVELS
+# HELD LEVELS OF EVERY CODE
 
-@pytest.mark.parametrize("code", [0, 1, 22, 42, 44])
-def test_known_held_deemphasis(code):
-    measured = deemph.deemphasis_db(*held_record(code), deemph.HOLD_UNITS)
-    assert measured == pytest.approx(expected_db(code), abs=0.05)
-
-
-def test_held_levels_ignore_package_ringing():
-    time, voltage = held_record(0)
-    rung = ringing(time, voltage)
-    assert abs(deemph.deemphasis_db(time, rung)) > 0.5
-    assert deemph.deemphasis_db(time, rung, deemph.HOLD_UNITS) == pytest.approx(0.0, abs=0.05)
+def test_known_held_deemphasis(tmp_path):
+    write_held(tmp_path)
+    held = deemph.held_deemphasis(*deemph.held_sweep(tmp_path))
+    for code in (0, 1, 22, 42, 44):
+        assert held[code] == pytest.approx(expected_db(code), abs=0.005)
 
 
-def test_held_transition_over_settled():
-    transition, settled = deemph.swings(*held_record(32), deemph.HOLD_UNITS)
-    assert transition == pytest.approx(128 * 2 * VOLTS_PER_UNIT, rel=0.01)
-    assert settled == pytest.approx(64 * 2 * VOLTS_PER_UNIT, rel=0.01)
+def test_held_levels_read_at_the_end_of_each_hold(tmp_path):
+    write_held(tmp_path, tau=0.4e-9)
+    transition, settled = deemph.held_sweep(tmp_path)
+    assert settled[44] == pytest.approx(VOLTS_PER_UNIT * 40, rel=1e-4)
+    assert settled[0] == pytest.approx(VOLTS_PER_UNIT * 128, rel=1e-4)
+    assert np.allclose(transition, VOLTS_PER_UNIT * 128, rtol=1e-4)
 
 
-def test_held_record_too_short_fails():
-    time, voltage = record(20, stop=deemph.HELD_STOP_TIME, hold=deemph.HOLD_UNITS, run=8)
+def test_swapped_sweeps_reverse_every_code(tmp_path):
+    write_held(tmp_path)
+    transition, settled = deemph.held_sweep(tmp_path)
+    held = deemph.held_deemphasis(settled, transition)
+    assert max(held) < 0.01
+    assert deemph.reversals(held) == 44
+
+
+def test_half_units_group_reverses_once(tmp_path):
+    write_held(tmp_path, group_units=(1, 2, 4, 8, 16, 16))
+    held = deemph.held_deemphasis(*deemph.held_sweep(tmp_path))
+    assert deemph.reversals(held) == 1
+    assert held[32] < held[31]
+    assert deemph.largest_step(held) == pytest.approx(held[31] - held[32], rel=1e-6)
+    assert held[31] - held[32] == pytest.approx(20 * math.log10(80 / 50), abs=0.005)
+
+
+def test_unsettled_hold_fails(tmp_path):
+    write_held(tmp_path, tau=1.5e-9)
+    with pytest.raises(MeasureError, match="moved"):
+        deemph.held_sweep(tmp_path)
+
+
+def test_short_sweep_fails(tmp_path):
+    write_held(tmp_path, stop=40 * deemph.HOLD)
+    with pytest.raises(MeasureError, match="holds"):
+        deemph.held_sweep(tmp_path)
+
+
+def test_negative_level_fails():
+    time, voltage = sweep_record(lambda code: VOLTS_PER_UNIT * (128 - 2 * code))
+    with pytest.raises(MeasureError, match="not positive"):
+        deemph.held_levels(time, -voltage)
+
+
+def test_missing_sweep_fails(tmp_path):
+    write_held(tmp_path)
+    (tmp_path / deemph.SWEEP_FILES["settled"]).unlink()
     with pytest.raises(MeasureError):
-        deemph.deemphasis_db(time, voltage, deemph.HOLD_UNITS)
+        deemph.held_sweep(tmp_path)
+
+
+# TIE TO THE TRANSIENT
+
+def test_tie_reads_the_transient(tmp_path):
+    first_bit_files(tmp_path)
+    edge = deemph.first_bit(tmp_path)
+    settled = {0: VOLTS_PER_UNIT * 128, 44: VOLTS_PER_UNIT * 40}
+    assert deemph.tie_pct(edge, settled) == pytest.approx(0.0, abs=0.2)
+
+
+@pytest.mark.parametrize("order", [(0.3, -0.6), (-0.6, 0.3)])
+def test_tie_takes_the_larger_difference(order):
+    edge = {0: (0.0, 2.0 * (1 + order[0] / 100)), 44: (10.0, 2.0 * (1 + order[1] / 100))}
+    assert deemph.tie_pct(edge, {0: 1.0, 44: 1.0}) == pytest.approx(-0.6)
+
+
+def test_tie_beyond_the_limit_fails():
+    edge = {0: (0.0, 2.0), 44: (10.0, 2.0 * 1.02)}
+    with pytest.raises(MeasureError, match="differs"):
+        deemph.tie_pct(edge, {0: 1.0, 44: 1.0})
+
+
+def test_tie_catches_a_halved_sweep(tmp_path):
+    first_bit_files(tmp_path)
+    edge = deemph.first_bit(tmp_path)
+    with pytest.raises(MeasureError):
+        deemph.tie_pct(edge, {0: VOLTS_PER_UNIT * 64, 44: VOLTS_PER_UNIT * 20})
 
 
 # STEP AND REVERSALS
@@ -142,10 +219,10 @@ def test_reversals():
 
 # BAD INPUT
 
-def test_missing_code(tmp_path):
-    write_sweep(tmp_path, codes=[code for code in deemph.CODES if code != 17])
+def test_missing_first_bit_code(tmp_path):
+    first_bit_files(tmp_path, codes=[0])
     with pytest.raises(MeasureError):
-        deemph.sweep(tmp_path)
+        deemph.first_bit(tmp_path)
 
 
 def test_garbled_file(tmp_path):
@@ -199,6 +276,31 @@ def test_missing_log(tmp_path):
         deemph.soa_warnings(tmp_path / "run.log")
 
 
+# CPU TIME
+
+def test_cpu_from_stat_line():
+    assert deemph.ngspice_cpu_s(CASES / "ngspice_stat.txt") == pytest.approx((3286 + 23) / os.sysconf("SC_CLK_TCK"))
+
+
+def test_cpu_of_another_process_fails(tmp_path):
+    path = tmp_path / deemph.STAT_FILE
+    path.write_text(STAT.format(user=10, system=1).replace("(ngspice)", "(python3)"))
+    with pytest.raises(MeasureError, match="not the stat line"):
+        deemph.ngspice_cpu_s(path)
+
+
+def test_cpu_cut_short_fails(tmp_path):
+    path = tmp_path / deemph.STAT_FILE
+    path.write_text("3244 (ngspice) S 3243 3244 7 0 -1 4194304\n")
+    with pytest.raises(MeasureError, match="no CPU"):
+        deemph.ngspice_cpu_s(path)
+
+
+def test_cpu_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        deemph.ngspice_cpu_s(tmp_path / deemph.STAT_FILE)
+
+
 # POST SCRIPT
 
 def run_post(folder):
@@ -209,21 +311,30 @@ def run_post(folder):
 
 
 def test_post_script(tmp_path):
-    write_sweep(tmp_path)
-    (tmp_path / "run.log").write_text("Circuit: * CASEL driver bench\n" + WARNING + "\n")
+    write_run(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["deemph_max_db"]) == pytest.approx(expected_db(44), abs=0.05)
-    assert float(figures["deemph_step_db"]) == pytest.approx(expected_db(44) - expected_db(43), abs=0.05)
-    assert float(figures["deemph_zero_db"]) < 0.05
+    assert float(figures["deemph_max_db"]) == pytest.approx(expected_db(44), abs=0.005)
+    assert float(figures["deemph_step_db"]) == pytest.approx(expected_db(44) - expected_db(43), abs=0.005)
+    assert float(figures["deemph_zero_db"]) < 0.005
     assert figures["deemph_reversals"] == "0"
+    assert float(figures["deemph_first_bit_max_db"]) == pytest.approx(expected_db(44), abs=0.05)
     assert figures["soa_warnings"] == "1"
+    assert float(figures["cpu_s"]) >= float(figures["ngspice_cpu_s"]) > 30
 
 
-def test_post_script_fails_on_missing_code(tmp_path):
-    write_sweep(tmp_path, codes=range(44))
-    (tmp_path / "run.log").write_text("Circuit: * CASEL driver bench\n")
+def test_post_script_fails_on_missing_sweep(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / deemph.SWEEP_FILES["transition"]).unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "deemph_max_db" not in result.stdout
+
+
+def test_post_script_fails_without_cpu(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / deemph.STAT_FILE).unlink()
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "deemph_max_db" not in result.stdout

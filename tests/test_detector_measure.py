@@ -1,9 +1,16 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bench.measure import detector
 from bench.measure.detector import MeasureError, crossing_shifts, figures, settling
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 STEP_AT = 12e-9
 GAIN = 2.4e-3  # V per ps
 
@@ -176,3 +183,42 @@ def test_missing_column_fails(tmp_path):
     (tmp_path / detector.SETTLE_FILE).write_text("time difference\n" + "".join(f"{k}e-12 0.1\n" for k in range(50)))
     with pytest.raises(MeasureError, match="lacks"):
         figures(tmp_path)
+
+
+def test_cpu_from_stat_line(tmp_path):
+    (tmp_path / detector.STAT_FILE).write_text((CASES / "ngspice_stat.txt").read_text())
+    result = detector.cpu_s(tmp_path)
+    assert result["ngspice_cpu_s"] == pytest.approx((3286 + 23) / os.sysconf("SC_CLK_TCK"))
+    assert result["cpu_s"] >= result["ngspice_cpu_s"]
+
+
+def test_missing_cpu_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        detector.cpu_s(tmp_path)
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "measure" / "detector.py")],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def test_post_script(tmp_path):
+    time, difference, programmed = record()
+    write(tmp_path, time[::4], difference[::4], programmed[::4])
+    write_taps(tmp_path, taps())
+    (tmp_path / detector.STAT_FILE).write_text((CASES / "ngspice_stat.txt").read_text())
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_mv_per_ps"]) == pytest.approx(2.4, rel=2e-3)
+    assert float(figures["cpu_s"]) >= float(figures["ngspice_cpu_s"]) > 30
+
+
+def test_post_script_fails_without_cpu(tmp_path):
+    time, difference, programmed = record()
+    write(tmp_path, time[::4], difference[::4], programmed[::4])
+    write_taps(tmp_path, taps())
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "gain_mv_per_ps" not in result.stdout

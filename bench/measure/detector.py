@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench.measure.deemph import MeasureError as CpuError, ngspice_cpu_s  # noqa: E402
 from bench.measure.settling import running_mean  # noqa: E402
 from bench.measure.ui_mismatch import ui_mismatch_ps  # noqa: E402
 from bench.measure.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -17,6 +19,7 @@ SETTLE_FILE = "detector_settle.txt"
 RIPPLE_WINDOW = 1e-9
 TAP_FILES = {"zero": "detector_tap_zero.txt", "plus": "detector_tap_plus.txt", "minus": "detector_tap_minus.txt"}
 TAP_START = 1e-9
+STAT_FILE = "ngspice_stat.txt"
 
 
 class MeasureError(ValueError):
@@ -125,10 +128,21 @@ def figures(folder):
     return results
 
 
+def cpu_s(folder):
+    """CPU time of ngspice and of this script."""
+    try:
+        ngspice = ngspice_cpu_s(Path(folder) / STAT_FILE)
+    except CpuError as error:
+        raise MeasureError(str(error)) from error
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return {"ngspice_cpu_s": ngspice, "cpu_s": ngspice + own.ru_utime + own.ru_stime}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         results = figures(folder)
+        results.update(cpu_s(folder))
     except MeasureError as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
