@@ -53,11 +53,11 @@ let railed = 0
 * searches alike and leaves their mean alone. Straight, a one means the high half is the longer
 * and the trip lies below the trial. Swapped, a one means the opposite. Level offsets of +20 mV
 * and -20 mV follow with no duty error.
-* A trial stops 0.3 ns after the StrongARM has pulled one of the latch's set nodes down, which
+* A trial stops 0.2 ns after the StrongARM has pulled one of the latch's set nodes down, which
 * the latch follows within two gates, and reads the decision there. A trial whose StrongARM has
 * not decided runs on to 6.5 ns and is read at 6.4 ns, 1.9 ns after the strobe, where slow, the
 * slowest corner, decides 0.1 ps in 1.24 ns.
-* The straight search without offset spans 16 ps either way in 10 steps. Each later search is
+* The straight search without offset spans 16 ps either way in 9 steps. Each later search is
 * centred on what the earlier ones found and spans less: the swapped one on the mirror of the
 * straight trip, which it leaves only by twice the error, the straight one at +20 mV on the trip
 * without offset, the straight one at -20 mV on the mirror of that shift, and each swapped one
@@ -70,16 +70,16 @@ let spans = vector(6)
 let spans[0] = 16
 let spans[1] = 5
 let spans[2] = 8
-let spans[3] = 2
-let spans[4] = 2
-let spans[5] = 2
+let spans[3] = 1.5
+let spans[4] = 1.5
+let spans[5] = 1.5
 let counts = vector(6)
-let counts[0] = 10
-let counts[1] = 8
-let counts[2] = 7
-let counts[3] = 5
-let counts[4] = 5
-let counts[5] = 5
+let counts[0] = 9
+let counts[1] = 7
+let counts[2] = 6
+let counts[3] = 4
+let counts[4] = 4
+let counts[5] = 4
 let trips = vector(6)
 let slot = 0
 while slot lt 6
@@ -121,7 +121,7 @@ while slot lt 6
     tran 8p 6.5n
     delete all
     let last = length(time) - 1
-    let latched = time[last] + 0.3n
+    let latched = time[last] + 0.2n
     if latched lt 6.4n
       stop when time > $&latched
       resume
@@ -173,7 +173,7 @@ while level lt 3
   let lift = levels[level]
   alterparam offset = $&lift
   reset
-  tran 4p 3n
+  tran 4p 2n
   let tap = v(tapp) - v(tapn)
   if level eq 0
     wrdata detector_tap_zero.txt tap
@@ -198,7 +198,7 @@ alterparam strobe_at = 1u
 reset
 delete all
 save v(xdetector.averagea) v(xdetector.averageb) i(vdetector) v(stepmark)
-tran 4p 21n
+tran 5p 21n
 let difference = v(xdetector.averagea) - v(xdetector.averageb)
 wrdata detector_settle.txt difference v(stepmark)
 let current = -1
