@@ -113,10 +113,11 @@ alter @vtxen[dc] = one
 * SETTLED LEVELS OF EVERY CODE
 * The data are held with main and pre high, and post low for the transition level or high for the
 * settled one. vcode steps from 0 to 44 every 4 ns through 100 ps ramps, and each level is read at
-* the end of its code's hold. Backward Euler with a loose truncation tolerance lets the steps grow
-* to the whole hold once the tails and the thermal nodes have settled, so the run reaches each
-* code's operating point without following every ring on the way. The circuit is symmetric, so
-* the low data levels are the negatives of these.
+* the end of its code's hold. Backward Euler with a truncation tolerance of 100 lets the steps
+* grow to a nanosecond or more once the tails have settled, so the run reaches each code's
+* operating point without following every ring on the way. Trapezoidal steps that long ring on,
+* and with no truncation limit at all Newton failed after the 31 to 32 step at slow_cold. The
+* circuit is symmetric, so the low data levels are the negatives of these.
 let hold = 4e-9
 let ramp = 100e-12
 let schedule = vector(178) * 0
@@ -136,7 +137,7 @@ alter @vmainp[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
 alter @vmainn[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
 alter @vprep[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
 alter @vpren[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
-option method=gear maxord=1 trtol=1000
+option method=gear maxord=1 trtol=100
 alter @vpostp[pulse] = [ $&low $&high 1 17e-12 17e-12 1 2 ]
 alter @vpostn[pulse] = [ $&high $&low 1 17e-12 17e-12 1 2 ]
 tran 4n 180n 0 4n

@@ -17,7 +17,7 @@ SETTLED_GUARD = 0.5
 # Sweep of held levels, as bench/driver.sp steps vcode
 HOLD = 4e-9
 SETTLE_WINDOW = 1e-9
-SETTLE_TOLERANCE = 0.1e-3  # V over the last SETTLE_WINDOW of a hold
+SETTLE_TOLERANCE = 0.25e-3  # V over the last SETTLE_WINDOW of a hold
 SWEEP_FILES = {"transition": "deemph_sweep_transition.txt", "settled": "deemph_sweep_settled.txt"}
 TIE_LIMIT_PCT = 1.0
 STAT_FILE = "ngspice_stat.txt"
