@@ -32,27 +32,30 @@ The detector limits the tap before it averages it, so the loop balances the tap'
 
 The offsets of the average, the preamplifier and the StrongARM sit behind the swap and leave the mean of the two searches. The input pairs' own offsets do not, but they are read at the tap's slope of about 24 to 31 mV/ps, about 0.2 ps sigma in the mean. At typ the DAC draws 0.84 mA from vcc with its cascodes' keep-alive and their divider, and the bias 0.93 mA with its reference (build/limiter/budget_typ, a hand operating point). Detector, DAC and bias come to about 1.92 mA against the 2 mA of the power budget, with the level shifters' switching current on top.
 
-The detector bench (bench/detector.sp) searches the trip with swap low and high, as the logic does, then again with the tap's level lifted by +20 mV and by -20 mV with no duty error. Its figures at typ over 8 samples (`signoff sim signoff/casel.toml detector --corner typ --samples 8`, schematic, build/limiter/det_typ8):
+The detector bench (bench/detector.sp) searches the trip with swap low and high, as the logic does, then again with the tap's level lifted by +20 mV and by -20 mV with no duty error. Each trial runs from the supply ramp with steps of at most 8 ps and ends once the decision latch has set, and each search after the first is centred on the trips found before it (see the note on the detector bench's cost). Its figures at typ over 8 samples, before and after that change (`signoff sim signoff/casel.toml detector --corner typ --samples 8 -j 1` on ef14cf9 and on 5cdf52e, schematic):
 
-| figure | meaning | 8 samples at typ |
-|---|---|---|
-| error_ps | mean of the two trips, the row detector_error (at most 2 ps) | 0 to 0.14 ps |
-| trip_straight_ps, trip_swapped_ps | the two trips as tap high less low time | -0.95 to +2.58 ps, -2.55 to +0.83 ps |
-| level_offset_ps | larger move of the mean trip for ±20 mV of level offset, our own figure, no row | 4.50 to 4.78 ps |
-| level_offset_crossings_ps | how far the same offsets move the tap's own zero crossings, the move the loop should make | 3.49 ps |
-| gain_mv_per_ps, settle_ns, ripple_mv | averaged difference per ps, settling to 0.1 ps of a 10 ps step, ripple | 2.40 to 2.51, 4.24 to 4.55 ns, 0.070 to 0.080 mV |
-| supply_ma | detector current from vcc | 0.142 to 0.150 mA |
+| figure | meaning | 8 samples at typ, before | after |
+|---|---|---|---|
+| error_ps | mean of the two trips, the row detector_error (at most 2 ps) | 0 to 0.141 ps | 0.020 to 0.098 ps |
+| trip_straight_ps, trip_swapped_ps | the two trips as tap high less low time | -0.95 to +2.58 ps, -2.55 to +0.83 ps | -0.97 to +2.53 ps, -2.49 to +0.93 ps |
+| level_offset_ps | larger move of the mean trip for ±20 mV of level offset, our own figure, no row | 4.50 to 4.78 ps | 4.52 to 4.77 ps |
+| level_offset_crossings_ps | how far the same offsets move the tap's own zero crossings, the move the loop should make | 3.489 to 3.492 ps | 3.489 to 3.493 ps |
+| gain_mv_per_ps, settle_ns, ripple_mv | averaged difference per ps, settling to 0.1 ps of a 10 ps step, ripple | 2.40 to 2.51, 4.24 to 4.55 ns, 0.070 to 0.080 mV | 2.40 to 2.51, 4.22 to 4.53 ns, 0.069 to 0.078 mV |
+| supply_ma | detector current from vcc | 0.142 to 0.150 mA | 0.142 to 0.150 mA |
+| cpu_s | CPU time of ngspice and the post script | 390 to 439 s (samples 4 to 6) | 101 to 113 s |
 
-The RC average of the levels that the detector replaced would move its mean trip by about 8.3 ps for the same offsets (20 mV at 2.4 mV/ps). The model's runs of the same bench give the nominal figures at the four corners (`make model-params`, with the run folders in build/limiter/model/CORNER/detector):
+Sample by sample the new error_ps lies within 0.09 ps of the old, each trip within 0.14 ps and level_offset_ps within 0.11 ps, because trials at 8 ps read a mismatched detector's average up to about 0.1 ps off. That is a twentieth of the row. On that loaded machine three of the old runs (samples 4 to 6) went past the bench's 10 minutes and gave no value, so their figures and every old CPU time above come from the same decks run by hand with ngspice.
 
-| corner | level_offset_ps | level_offset_crossings_ps | gain (mV/ps) | settle_ns | ripple_mv | supply_ma | CPU s |
-|---|---|---|---|---|---|---|---|
-| typ | 4.59 | 3.49 | 2.45 | 4.44 | 0.074 | 0.146 | 278 |
-| slow | 4.97 | 3.49 | 2.52 | 5.25 | 0.039 | 0.140 | 242 |
-| slow_cold | 5.53 | 3.49 | 2.42 | 5.26 | 0.040 | 0.132 | 263 |
-| fast | 4.59 | 3.49 | 2.32 | 3.69 | 0.145 | 0.152 | 274 |
+The RC average of the levels that the detector replaced would move its mean trip by about 8.3 ps for the same offsets (20 mV at 2.4 mV/ps). Nominal figures at the four corners, each pair before and after (`signoff sim signoff/casel.toml detector --corner C --samples 0 -j 1` on 5cdf52e, and the deck of ef14cf9 with the same corner settings run by hand with ngspice, schematic; CPU s as above):
 
-The ripple stays within the 0.2 mV allowed at fast. From a step of 10 ps well after the start-up the average settles to 1/320 in 5.5 ns at typ, 4.7 ns at fast and 6.6 ns at slow_cold (build/limiter/rc/n_final). A detector run takes 4 to 5 CPU minutes on a machine shared with other simulations.
+| corner | trip_straight_ps | trip_swapped_ps | level_offset_ps | level_offset_crossings_ps | gain (mV/ps) | settle_ns | ripple_mv | supply_ma | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | -0.016, +0.031 | -0.016, +0.008 | 4.59, 4.58 | 3.490, 3.491 | 2.454, 2.454 | 4.44, 4.42 | 0.0744, 0.0731 | 0.1460, 0.1460 | 417, 114 |
+| slow | +0.016, +0.031 | +0.016, +0.008 | 4.97, 4.92 | 3.492, 3.493 | 2.520, 2.519 | 5.25, 5.21 | 0.0392, 0.0389 | 0.1402, 0.1402 | 443, 107 |
+| slow_cold | +0.016, +0.031 | +0.016, +0.008 | 5.53, 5.52 | 3.492, 3.493 | 2.421, 2.420 | 5.26, 5.17 | 0.0402, 0.0398 | 0.1316, 0.1316 | 423, 111 |
+| fast | -0.016, -0.031 | -0.016, -0.008 | 4.59, 4.52 | 3.488, 3.488 | 2.321, 2.320 | 3.69, 3.67 | 0.1446, 0.1419 | 0.1519, 0.1519 | 403, 104 |
+
+The model's block runs read trip_straight_ps, trip_swapped_ps, search_failures, supply_ma, gain_mv_per_ps, settle_ns and ripple_mv from the same deck at each corner. The ripple stays within the 0.2 mV allowed at fast. From a step of 10 ps well after the start-up the average settles to 1/320 in 5.5 ns at typ, 4.7 ns at fast and 6.6 ns at slow_cold (build/limiter/rc/n_final). All the CPU times above were taken on a machine loaded with other simulations (a load of about 9 on 8 cores), so they run high. The old ones are the user and system time of ngspice, the new ones the bench's own cpu_s.
 
 ## Logic in the loop
 

@@ -38,3 +38,8 @@ It is part of the pulse response that the lane and the model see.
 At typ the held levels give 0.01 dB at code 0, 10.09 dB at code 44, a largest step of 0.42 dB and
 no reversal, with 939 mVppd of swing and no operating-area warning (bench/driver.sp at typ, run by
 hand, schematic, transistors). The first bit after an edge still reads 1.69 dB at code 0.
+
+The held transients cost about 10 CPU minutes a corner, so the bench now reaches the two levels of
+every code through a stepped transient with the data held, and measures the first bit after an
+edge at codes 0 and 44 only (see the note on the driver bench's cost). At typ the levels give
+0.010 dB at code 0 and 10.13 dB at code 44.
