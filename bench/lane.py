@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench.measure import energy, eye, latency, prbs, soa  # noqa: E402
 from bench.measure.netlist import deck_parameter as deck_text, spice_number  # noqa: E402
-from bench.measure.waveform import WaveformError, read_wrdata, rising_crossings  # noqa: E402
+from bench.measure.waveform import WaveformError, crossings, read_wrdata, rising_crossings  # noqa: E402
 from model import blocks, link, parameters  # noqa: E402
 from model.clockpath import ClockPath  # noqa: E402
 from tb import bringup  # noqa: E402
@@ -29,6 +29,7 @@ WORD_BITS = 50
 PRBS7_PERIOD = 127
 FAR_DELAYS = (1e-9, 12e-9)
 PAD_DELAYS = (0.2e-9, 4e-9)
+CLOCK_SETTLE = 1e-9
 RESETS = 20
 BLOCK_JOBS = 2
 CODE_RANGES = {"dcc_code": 255, "ffe_pre": 15, "ffe_post": 44, "tx_en": 1}
@@ -158,6 +159,24 @@ def write_length(folder, stop=None):
     (folder / LENGTH).write_text(f"* a longer run than the deck's, written by bench/lane.py\n.param stop={stop * 1e9:.6g}n\n")
 
 
+def clock_stop(stop):
+    """Time at which the deck's bench clock stops in a run that ends at stop."""
+    period = deck_parameter("period")
+    return period * math.ceil(round((stop - deck_parameter("flight")) / period, 6))
+
+
+def check_clock_stop(time, load, vdd, halt):
+    """Refuse a run whose clk320 still toggles after the bench clock has stopped."""
+    time, load = np.asarray(time, dtype=float), np.asarray(load, dtype=float)
+    if len(time) < 2 or len(time) != len(load) or time[-1] <= halt + CLOCK_SETTLE:
+        raise WaveformError("the clk320 record does not reach past the bench clock's stop")
+    late = crossings(time, load, vdd / 2)
+    late = late[late > halt + CLOCK_SETTLE]
+    if len(late):
+        raise WaveformError(f"clk320 still toggles at {late[0] * 1e9:.3f} ns, after the bench clock stopped "
+                            f"at {halt * 1e9:.3f} ns")
+
+
 def run_stop(folder):
     """Stop time of the run in folder, the deck's own unless the folder's length.spice sets a later one."""
     try:
@@ -253,7 +272,7 @@ def sent_words(folder, vdd, after):
 
 def prbs_run(folder, vdd):
     """Waveforms, and the load edges and words from the first PRBS7 word on."""
-    fast = read_wrdata(Path(folder) / "lane_fast.txt", ["rx", "pad", "common", "reset", "ivcc", "ivdd"])
+    fast = read_wrdata(Path(folder) / "lane_fast.txt", ["rx", "pad", "common", "load", "reset", "ivcc", "ivdd"])
     release = rising_crossings(fast["time"], fast["reset"], vdd / 2)
     if len(release) != 1:
         raise WaveformError(f"rst_lane_n rose {len(release)} times, once expected")
@@ -269,8 +288,13 @@ def figures(folder, log, run, cpu):
     end = fast["time"][-1]
     if end < run["stop"] - 1e-12:
         raise WaveformError(f"the waveforms end at {end * 1e9:.3f} ns, before the deck's stop")
+    halt = clock_stop(run["stop"])
+    check_clock_stop(fast["time"], fast["load"], run["vdd"], halt)
     bits = words.reshape(-1)
-    near = eye.measure(fast["time"], fast["pad"], bits, edges[0], UI, PAD_DELAYS, min_bits=PRBS7_PERIOD)
+
+    # The pads carry the PRBS run only until the bench clock stops, the far end to the run's end.
+    sent = fast["time"] <= halt
+    near = eye.measure(fast["time"][sent], fast["pad"][sent], bits, edges[0], UI, PAD_DELAYS, min_bits=PRBS7_PERIOD)
     far = eye.measure(fast["time"], fast["rx"], bits, edges[0], UI, FAR_DELAYS, min_bits=PRBS7_PERIOD)
     values = {
         "bit_errors": far.bit_errors,
@@ -283,18 +307,21 @@ def figures(folder, log, run, cpu):
         missing["first_bit_ns"] = f"the pad stream has {near.bit_errors} bit errors, so no word start can be trusted"
     else:
         try:
-            values["first_bit_ns"] = latency.first_bit(fast["time"], fast["pad"], words, edges, UI, near.delay) * 1e9
+            values["first_bit_ns"] = latency.first_bit(fast["time"][sent], fast["pad"][sent], words, edges, UI,
+                                                       near.delay) * 1e9
         except WaveformError as error:
             missing["first_bit_ns"] = str(error)
     values["energy_pj_per_bit"] = energy.pj_per_bit(
-        fast["time"], [fast["ivcc"], fast["ivdd"]], [run["vcc"], run["vdd"]], edges[0], end, UI
+        fast["time"], [fast["ivcc"], fast["ivdd"]], [run["vcc"], run["vdd"]], edges[0], halt, UI
     )
-    window = fast["time"] >= edges[0]
+    window = (fast["time"] >= edges[0]) & sent
     values["soa_warnings"] = soa.count_warnings(log, after=deck_parameter("ramp"))
     values["pad_bit_errors"] = near.bit_errors
     values["lane_reset_ns"] = release * 1e9
     values["first_prbs_load_ns"] = edges[0] * 1e9
     values["pads_common_v"] = float(np.mean(fast["common"][window]))
+    values["clock_stop_ns"] = halt * 1e9
+    values["lane_cpu_s"] = cpu
     values["cpu_s_per_bit"] = cpu / (run["stop"] / UI)
     values.update(statistics(log))
     return values, missing, bits[far.first_bit:far.first_bit + far.bits_compared], far.first_bit

@@ -14,6 +14,9 @@ CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 * KLU takes the same steps as Sparse here and factors the matrix three times faster. It can fail
 * an HBT operating point, but the lane has none (uic).
 .option klu
+* 1 nA and 0.1 mV lie far under every current and level read here, and they save 3% of the
+* Newton iterations.
+.option abstol=1e-9 vntol=1e-4
 .param stop=30.5n
 * A longer run sets its own stop in length.spice, which must follow this line because the last
 * .param of a name wins.
@@ -21,6 +24,13 @@ CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 .param ramp=100p
 .param reset_release=2n
 .param period=125p edge=25p duty=0.45
+
+* The bench clock stops once nothing the lane sends can reach the far end before the run ends,
+* so the lane lies still for the last flight time of the run. flight must not exceed the delay
+* of the twinax's lossless lines (4.71 ns), and the stop is rounded up to a whole clock period,
+* where the clock is low.
+.param flight=4.7n
+.param clock_stop={period*ceil((stop - flight)/period)}
 
 * SUPPLIES AND REFERENCE
 * No operating point of the whole lane converges (the npn13G2 self-heating node goes to nan),
@@ -37,8 +47,8 @@ iref vcc iref 100u
 .func trapezoid(t) {min(1, max(0, min((t - period*floor(t/period))/edge,
 + (edge + duty*period - (t - period*floor(t/period)))/edge)))}
 vckcm ckcm 0 pwl(0 0 {ramp} {0.9*vcc})
-bckp ckp_source ckcm v = -0.3 + 0.6*trapezoid(time)
-bckn ckn_source ckcm v = 0.3 - 0.6*trapezoid(time)
+bckp ckp_source ckcm v = -0.3 + 0.6*trapezoid(min(time, clock_stop))
+bckn ckn_source ckcm v = 0.3 - 0.6*trapezoid(min(time, clock_stop))
 rckp ckp_source ckinp 50
 rckn ckn_source ckinn 50
 
@@ -179,8 +189,9 @@ xfarbondn farn rxn bondwire
 xreceiver rxp rxn receiver
 .ic v(rxp)={line_common} v(rxn)={line_common}
 
-* The step is held at 4 ps with trtol put back to 7, where d_cosim would leave it at 1. A 10 ps
-* step meets a nan in the self-heating node of the pre tap's off device (xqpren) within 0.4 ns.
+* The step is held at 4 ps with trtol put back to 7, where d_cosim would leave it at 1. Longer
+* steps meet a nan in an npn13G2 self-heating node during start-up: 10 ps in the pre tap's off
+* device (xqpren) within 0.4 ns, 6 ps and 5 ps in the detector's xpreb at 0.76 and 2.57 ns.
 * After a rejected step the Icarus shim may print "time reversal"; the logic's clocks then move by
 * less than one step, far inside the word path's 3.1 ns of setup.
 .tran 2p {stop} 0 4p uic

@@ -1,11 +1,17 @@
 import json
+import re
+import subprocess
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bench import lane
-from bench.measure.waveform import WaveformError
+from bench.measure import netlist
+from bench.measure.waveform import WaveformError, crossings, read_wrdata
 from model.clockpath import ClockPath
 
+ROOT = Path(__file__).resolve().parent.parent
 LOG = """Transient iterations = 61095
 Transient timepoints = 14576
 Accepted timepoints = 14200
@@ -183,3 +189,63 @@ def test_a_missing_or_garbled_model_stops_a_longer_run(tmp_path):
     (tmp_path / "model.json").write_text(json.dumps(model))
     with pytest.raises(SystemExit, match="codes"):
         lane.read_model(tmp_path, "slow")
+
+
+# BENCH CLOCK STOP
+
+def square(stop_toggling, end=30.5e-9, period=3.125e-9, vdd=1.2):
+    time = np.arange(0.0, end, 5e-12)
+    level = np.where((np.minimum(time, stop_toggling) % period) < period / 2, vdd, 0.0)
+    return time, level
+
+
+def test_the_clock_stops_a_flight_time_before_the_end():
+    assert lane.clock_stop(30.5e-9) == pytest.approx(25.875e-9)
+    assert lane.clock_stop(80e-9) == pytest.approx(75.375e-9)
+    assert lane.clock_stop(29.95e-9) == pytest.approx(25.25e-9)
+
+
+def test_the_clock_stops_no_sooner_than_the_twinax_allows():
+    delays = [lane.spice_number(td) for td in re.findall(r"\btd=(\S+)", (ROOT / "spice" / "channel.sp").read_text())]
+    assert len(delays) == 3
+    for stop in (30.5e-9, 80e-9, 1000 * lane.UI):
+        assert lane.clock_stop(stop) >= stop - min(delays)
+
+
+@pytest.mark.parametrize("stop, halt", [(None, 25.875e-9), (40e-9, 35.375e-9)])
+def test_the_deck_stops_its_bench_clock_where_the_bench_expects(tmp_path, stop, halt):
+    lane.write_length(tmp_path, stop)
+    kept = []
+    for line in netlist.logical_lines(lane.DECK.read_text()):
+        tokens = line.split()
+        if tokens[0].lower() in (".param", ".func", "bckp", "bckn") or line.lower() == ".include length.spice":
+            kept.append(line)
+    (tmp_path / "clock.sp").write_text("\n".join([
+        "bench clock alone", ".param vcc=2.5", *kept, "vckcm ckcm 0 0", "rp ckp_source 0 1k", "rn ckn_source 0 1k",
+        ".tran 5p 40n 0 5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata clock.txt v(ckp_source) v(ckn_source)", ".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    columns = read_wrdata(tmp_path / "clock.txt", ["v(ckp_source)", "v(ckn_source)"])
+    clock = columns["v(ckp_source)"] - columns["v(ckn_source)"]
+    edges = crossings(columns["time"], clock, 0.0)
+    assert halt - 125e-12 < edges[-1] < halt
+    assert len(edges) == 2 * round(halt / 125e-12)
+    assert np.all(np.abs(clock[columns["time"] > halt] + 0.6) < 1e-6)
+
+
+def test_a_clock_that_stops_passes_and_one_that_runs_on_fails():
+    time, load = square(26.0e-9)
+    lane.check_clock_stop(time, load, 1.2, 25.875e-9)
+    time, load = square(31e-9)
+    with pytest.raises(WaveformError, match="still toggles"):
+        lane.check_clock_stop(time, load, 1.2, 25.875e-9)
+    with pytest.raises(WaveformError, match="still toggles"):
+        lane.check_clock_stop(time, load, 1.2, 20e-9)
+
+
+def test_a_short_or_garbled_clock_record_fails():
+    time, load = square(26.0e-9)
+    for args in [(time[:2], load[:2]), (time, load[:-1]), (time[time < 26.5e-9], load[time < 26.5e-9])]:
+        with pytest.raises(WaveformError):
+            lane.check_clock_stop(*args, 1.2, 25.875e-9)

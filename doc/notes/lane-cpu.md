@@ -104,3 +104,62 @@ see a Vce excursion after the ramp, and every corner compares 276 or 277 PRBS7 b
 other ngspice runs.
 A second clean-clone run, of commit ea9faba on an otherwise idle machine, gave the same figures at 1.06, 1.00, 1.26 and 1.33 CPU s per bit (653 to 792 CPU s a corner), and the whole .ci/run took 13.6 minutes.
 A third, of commit 331c48b, ran the same 7,708 time points at typ (7,722 at fast) with the same figures, but at 1.24 to 1.69 CPU s per bit and 17.3 minutes in all, so the machine's speed varies by about a quarter between runs.
+
+## Where the time goes on commit ef14cf9
+
+We ran the lane deck of commit ef14cf9 by hand at typ (`make lane-deck CORNER=typ`, then `ngspice -b bench/lane.sp` in the run folder, mux block extracted, every other block schematic, the logic's codes at ready: dcc_code 183, ffe_pre 5, ffe_post 43). The machine carried 7 to 11 runnable processes on its 8 cores throughout, so CPU seconds run high: the signoff sim run in the result table above took 21.8 ms per Newton iteration against the 28 ms here. Time points and iterations do not depend on the load.
+
+| run | simulated (ns) | time points | rejected | Newton iterations | per point | CPU (s) | CPU per iteration (ms) |
+|---|---|---|---|---|---|---|---|
+| whole run, deck as on ef14cf9 | 30.5 | 7,699 | 8 | 38,187 | 4.96 | 1,060 | 27.8 |
+| first 8 ns, 0 to 2 ns (rst_n held) | 2 | 522 | 0 | 2,476 | 4.74 | 65 | 26 |
+| first 8 ns, 2 to 5 ns (dividers start) | 3 | 756 | 0 | 3,739 | 4.95 | 98 | 26 |
+| first 8 ns, 5 to 8 ns (words loading) | 3 | 758 | 1 | 3,775 | 4.98 | 115 | 30 |
+
+The whole run is 34.8 CPU s per simulated ns and 2.17 per simulated bit. Device evaluation takes 86.5% of the analysis, factoring 6.7%, solving 1.9% and the truncation error 2.2%. The 4 ps maximum step sets every step (3.97 ps on average), and nearly every point needs about five Newton iterations, whether the dividers run or not. The 8 GHz CML clock path, which switches from the start, keeps the count there even while rst_n holds the dividers and the registers still.
+
+The run is therefore priced at about 1,250 iterations per simulated ns, and only fewer simulated ns or fewer iterations per point can make it cheaper. Its phases at typ are:
+
+| phase | from (ns) | to (ns) | share of the run |
+|---|---|---|---|
+| supply ramp and bias start, rst_n held | 0 | 2.0 | 7% |
+| dividers start, rst_lane_n, the logic's first load edge | 2.0 | 7.82 | 19% |
+| PRBS7 sent that reaches the far end before the stop | 7.82 | 25.8 | 59% |
+| last flight time (twinax 4.71 ns) | 25.8 | 30.5 | 15% |
+
+The first two phases are the bias's 2 ns and the latency of the reset chain and the logic, and the 254 compared bits with their flight time need the rest. The stop of 30.5 ns leaves 22 bits more than 254 at typ for the slower corners (see the note on the run length).
+
+## Settings tried on the lane of ef14cf9
+
+Every run below is at typ on the run folder above, with the deck of ef14cf9 and one change. The 8 ns runs report the iterations of their first 8 ns.
+
+| run | change | simulated (ns) | time points | Newton iterations | result |
+|---|---|---|---|---|---|
+| reference | none | 8 | 2,036 | 9,990 | |
+| step 5 ps | `.tran 2p {stop} 0 5p uic` | | | | nan at 2.57 ns in the detector's xpreb |
+| step 6 ps | 6 ps | | | | nan at 0.76 ns, xpreb |
+| step 6 ps, gmin | 6 ps, `.option gmin=1e-10` | | | | nan at 0.76 ns, xpreb |
+| step 6 ps, rshunt | 6 ps, `.option rshunt=1e10` | | | | nan at 0.88 ns, xpreb |
+| step 6 and 8 ps, governed | a capacitor node driven at 40 GHz, beside the lane until 8 ns, holds the step at 3.0 to 4.2 ps there | | | | nan at 0.50 and 0.57 ns, xpreb |
+| Gear | `.option method=gear` | 8 | 2,049 | 10,008 | no gain |
+| reltol | `.option reltol=2e-3` | 8 | 2,035 | 9,782 | 2.1% fewer |
+| absolute tolerances | `.option abstol=1e-9 vntol=1e-4` | 8 | 2,036 | 9,609 | 3.8% fewer |
+| clock held from 5 ns | bench clock held low from 5 ns | 8 | 2,030 | 8,516 | 3.06 iterations a point from 5 to 8 ns |
+
+No maximum step above 4 ps survives start-up, even where a governing node keeps the steps themselves near 4 ps, so the step stays at 4 ps. Gear and a looser reltol buy nothing worth their risk to accuracy. The absolute tolerances are far below every current and level the bench reads, and we keep them. A lane whose clock stands still costs 3 iterations a point against 5.
+
+## The bench clock stops for the last flight time
+
+The far end at time t depends on the pads only up to t less the twinax's flight time, because the channel is its fitted port networks followed by lossless lines of 4.71 ns. Whatever the lane does in the last 4.71 ns of a run therefore reaches the receiver after the run has ended. The bench clock now stops at the first clock period boundary after the stop less 4.7 ns (25.875 ns for the 30.5 ns run, clock low), and the lane, the logic and the pads stand still from there while the channel carries the last bits to the far end. The far-end eye is measured as before. The pad eye, the first-bit latency, the energy and the pads' common mode are read up to the clock stop, and a run whose clk320 still toggles 1 ns after it fails. The bench prints the clock stop and the CPU time of the transistor lane (lane_cpu_s).
+
+| run, typ, hand | bit errors | bits compared | eye height (mV) | eye width (UI) | first bit (ns) | energy (pJ/bit) | soa warnings | time points | iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| deck of ef14cf9 | 0 | 276 | 128.454 | 0.784 | 0.562 | 18.455 | 0 | 7,699 | 38,187 | 1,060 |
+| clock stop | 0 | 276 | 128.453 | 0.784 | 0.562 | 18.460 | 0 | 7,688 | 35,855 | 926 |
+| clock stop and absolute tolerances | 0 | 276 | 128.453 | 0.784 | 0.562 | 18.460 | 0 | 7,688 | 34,736 | 899 |
+
+Both runs compare the same 276 bits with no error, and the eye height moves by 0.001 mV. The energy moves by 0.03% because its window now ends at the clock stop. The two runs with the clock stop ran side by side at a load of 9 to 11, the reference alone at about 7, so their CPU seconds flatter the change less than the 9% fewer iterations.
+
+## Reading the lowest Vce cheaply
+
+The lane's 428 npn13G2 have 373 distinct collector and emitter nets. Saving all of them and writing them as a binary raw file at the end left the CPU time of a 4 ns piece unchanged (96.1 s against 96.0 s, same points and iterations, run side by side) and added 9 MB of memory. A whole run writes about 27 MB, which the bench can read, take the lowest Vce of each device from the end of the supply ramp to the clock stop, and delete. bench/startup.py already finds the nets (bench/measure/netlist.py, npn_terminals).

@@ -25,3 +25,7 @@ Every PRBS7 bit from the first load edge on is compared. The pads now reach thei
 ## Length
 
 The first compared bit is centred at the receiver 13.19 ns into the typ run, and the 254th bit with one UI after it needs 29.07 ns. slow_cold starts 0.90 ns later, and we allow about 0.3 ns more for a slower pad latency there, so the deck stops at 30.5 ns (stop in bench/lane.sp). That gives 276 compared bits at typ (the signoff sim run in build/signoff/casel.sim.lane/spec/lane/typ) and should leave about 7 bits of room at slow_cold. Only typ has been run to the end with this length.
+
+## Clock stop
+
+Nothing the pads carry in the last flight time of the run reaches the receiver before the stop, so the bench clock stops at the first clock period boundary after the stop less 4.7 ns (25.875 ns) and the lane stands still from there. The compared bits are the same 276 at typ, and every figure read at the pads ends at the clock stop (see the note on lane CPU time).
