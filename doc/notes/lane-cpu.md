@@ -163,3 +163,22 @@ Both runs compare the same 276 bits with no error, and the eye height moves by 0
 ## Reading the lowest Vce cheaply
 
 The lane's 428 npn13G2 have 373 distinct collector and emitter nets. Saving all of them and writing them as a binary raw file at the end left the CPU time of a 4 ns piece unchanged (96.1 s against 96.0 s, same points and iterations, run side by side) and added 9 MB of memory. A whole run writes about 27 MB, which the bench can read, take the lowest Vce of each device from the end of the supply ramp to the clock stop, and delete. bench/startup.py already finds the nets (bench/measure/netlist.py, npn_terminals).
+
+## Every corner with the clock stop
+
+We ran the deck of ef14cf9 and the deck with the clock stop and the absolute tolerances in copies of one run folder per corner (`make lane-deck CORNER=...` on this branch, mux block extracted, every other block schematic), each with the codes that the logic reached there. At slow, slow_cold and fast the two decks ran side by side, and the typ pair is the one above.
+
+| corner | codes (dcc, pre, post) | deck | bit errors | bits compared | eye height (mV) | eye width (UI) | first bit (ns) | energy (pJ/bit) | time points | iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 183, 5, 43 | ef14cf9 | 0 | 276 | 128.454 | 0.784 | 0.562 | 18.455 | 7,699 | 38,187 | 1,060 |
+| typ | | clock stop | 0 | 276 | 128.453 | 0.784 | 0.562 | 18.460 | 7,688 | 34,736 | 899 |
+| slow | 179, 6, 44 | ef14cf9 | 0 | 276 | 126.466 | 0.768 | 0.409 | 16.547 | 7,698 | 35,105 | 985 |
+| slow | | clock stop | 0 | 276 | 126.468 | 0.768 | 0.409 | 16.536 | 7,686 | 31,217 | 896 |
+| slow_cold | 177, 5, 41 | ef14cf9 | 0 | 276 | 126.916 | 0.800 | 0.424 | 16.078 | 7,693 | 45,977 | 1,233 |
+| slow_cold | | clock stop | 0 | 276 | 126.913 | 0.800 | 0.424 | 16.080 | 7,682 | 41,522 | 1,130 |
+| fast | 186, 6, 39 | ef14cf9 | 0 | 277 | 126.648 | 0.808 | 0.663 | 20.336 | 7,706 | 48,359 | 1,296 |
+| fast | | clock stop | 0 | 277 | 126.645 | 0.808 | 0.663 | 20.344 | 7,692 | 43,313 | 1,179 |
+
+Every corner compares the same bits with no error and no operating-area warning, and no eye height moves by more than 0.003 mV. The iterations fall by 9.0 to 11.1%, and the CPU time of the side-by-side pairs by 8.4 to 9.1%. slow_cold and fast need about six iterations a point against five at typ and slow, so they cost the most.
+
+The lane is still far from 600 CPU s a corner. At about 1,250 iterations per simulated ns the 25.9 ns in which the lane must run cost about 30,000 iterations before the clock stops, and the bias's 2 ns and the latency from rst_n to the first load edge take 7.8 ns of them. The step cannot grow, no solver setting cut the iterations by more than 4%, and only the last flight time could be made cheap. At the 21.8 ms per iteration of the signoff sim run in the result table above, 600 s is about 27,500 iterations, and at the 26 to 28 ms of these runs about 22,000. Getting there needs fewer simulated ns before the first load edge or a cheaper device evaluation, which no bench setting gives.
