@@ -182,3 +182,5 @@ We ran the deck of ef14cf9 and the deck with the clock stop and the absolute tol
 Every corner compares the same bits with no error and no operating-area warning, and no eye height moves by more than 0.003 mV. The iterations fall by 9.0 to 11.1%, and the CPU time of the side-by-side pairs by 8.4 to 9.1%. slow_cold and fast need about six iterations a point against five at typ and slow, so they cost the most.
 
 The lane is still far from 600 CPU s a corner. At about 1,250 iterations per simulated ns the 25.9 ns in which the lane must run cost about 30,000 iterations before the clock stops, and the bias's 2 ns and the latency from rst_n to the first load edge take 7.8 ns of them. The step cannot grow, no solver setting cut the iterations by more than 4%, and only the last flight time could be made cheap. At the 21.8 ms per iteration of the signoff sim run in the result table above, 600 s is about 27,500 iterations, and at the 26 to 28 ms of these runs about 22,000. Getting there needs fewer simulated ns before the first load edge or a cheaper device evaluation, which no bench setting gives.
+
+`signoff sim signoff/casel.toml lane --corner typ` on commit ff0b546 (block runs and bring-up as on ef14cf9, mux block extracted) printed the same figures as the hand run: no error in 276 bits, 128.453 mV, 0.784 UI, 0.562 ns, 18.46 pJ/bit, no operating-area warning and a model error of 9.17%, with 7,688 time points and 34,736 iterations. The transistor lane took 983 CPU s (lane_cpu_s) and the model bench before it 764 s, 1,748 s and 25.9 minutes of wall time in all, on the machine at a load of about 9.
