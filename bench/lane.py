@@ -422,10 +422,10 @@ MODEL_KEYS = ("corner", "params", "duty", "proposed", "codes", "dcd_ps", "eye_wi
 
 
 def long_model(folder, corner_name):
-    """Header, cells and the model bench with one block run beside the detector, kept in model.json."""
+    """Header, cells and the model bench with the block runs two at a time, kept in model.json."""
     vdd, vcc = corner_folder(folder, corner_name)
     (folder / "model.json").unlink(missing_ok=True)
-    model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name, jobs=1)
+    model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name, jobs=2)
     report_model(model, prefix="model_")
     kept = {**model, "corner": corner_name, "model_cpu_s": prepare_run.cpu_seconds()}
     (folder / "model.json").write_text(json.dumps(kept, default=lambda value: value.item()) + "\n")
