@@ -40,7 +40,12 @@ FINISHED_LINE = re.compile(r"^clockpath_logic finished at (\d+) ps ready ([01]) 
 STATUS_LINE = re.compile(
     r"^clockpath_logic status ready ([01]) error ([01]) dac_saturated ([01]) state (\d+) cause (\d+)$")
 CODES_LINE = re.compile(r"^clockpath_logic codes straight (\d+) swapped (\d+) final (\d+) at (\d+) ps$")
-DECK_VALUES = ("stop", "slow_period", "fast_end", "final_settle", "search_wait", "ramp")
+DECK_VALUES = ("stop", "loop_start", "decision_time", "strobe_time", "settle_time", "final_settle", "search_wait",
+               "ramp")
+ALIGNMENT = 50e-12
+INCLUDE_LINE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.IGNORECASE)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+JUNCTIONS = ("ad", "pd", "as", "ps")
 
 
 class TraceError(ValueError):
@@ -150,6 +155,17 @@ def replay(decisions):
     return codes[0], codes[1], rows
 
 
+def check_schedule(times, loop_start, decision_time):
+    """Each decision must end where the deck's clk160 ends its strobe, or the settling and the
+    strobe cycles of the clock fell on the wrong cycles of the loop."""
+    due = loop_start + decision_time * np.arange(1, len(times) + 1)
+    off = np.abs(np.asarray(times) - due)
+    if np.any(off > ALIGNMENT):
+        first = int(np.flatnonzero(off > ALIGNMENT)[0])
+        raise TraceError(f"decision {first + 1} ended at {times[first] * 1e9:.3f} ns, the clock's schedule ends it at "
+                         f"{due[first] * 1e9:.3f} ns")
+
+
 def late_decisions(decisions):
     """Decisions whose detector output at the last strobe edge differs from the one the loop took
     at the second edge."""
@@ -237,6 +253,118 @@ def detector_gain(taps, averages, swaps):
     return float(slope)
 
 
+# CELLS
+
+def expanded_lines(path, seen=()):
+    """The lines of a netlist, each .include replaced by the lines of the file it names."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise SystemExit(f"{path} includes itself")
+    if not path.is_file():
+        raise SystemExit(f"the netlist {path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match:
+            target = Path(match.group(1))
+            lines += expanded_lines(target if target.is_absolute() else path.parent / target, (*seen, path))
+        else:
+            lines.append(line)
+    return lines
+
+
+def mos_instance(words):
+    """(nets, model, parameters) of a kit MOS instance line, or None for any other line."""
+    if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() not in MOS_MODELS:
+        return None
+    if not all("=" in word for word in words[6:]):
+        return None
+    parameters = dict(word.lower().split("=", 1) for word in words[6:])
+    return [net.lower() for net in words[1:5]], words[5].lower(), parameters
+
+
+def merged_fingers(lines):
+    """The netlist with each MOS's parallel fingers as one instance with m.
+
+    Fingers merge when they sit in the same subcircuit with the same model, gate and bulk, every
+    parameter but m and the junctions alike, and the same two nets as drain and source in either
+    order. The merged instance carries the sum of m and, on each net, the mean junction area and
+    perimeter per finger, so its currents and charges are the fingers' sum. The extracted mux
+    block draws each tail as 10 to 33 separate 4 um fingers. Returns the lines and the number of
+    fingers that were folded into others."""
+    statements = []
+    for line in lines:
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+
+    scope = []
+    groups = {}
+    instances = {}
+    for index, physical in enumerate(statements):
+        words = " ".join([physical[0]] + [line[1:] for line in physical[1:]]).split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            scope.append(words[1].lower())
+        elif keyword == ".ends":
+            if not scope:
+                raise SystemExit(f"an .ends has no .subckt: {physical[0]}")
+            scope.pop()
+        else:
+            found = mos_instance(words)
+            if found is None or found[0][0] == found[0][2]:
+                continue
+            nets, model, parameters = found
+            fixed = tuple(sorted((name, value) for name, value in parameters.items() if name not in JUNCTIONS and name != "m"))
+            junctions = tuple(sorted(name for name in parameters if name in JUNCTIONS))
+            if junctions not in ((), tuple(sorted(JUNCTIONS))):
+                continue
+            key = (tuple(scope), model, nets[1], nets[3], frozenset((nets[0], nets[2])), fixed, junctions)
+            groups.setdefault(key, []).append(index)
+            instances[index] = (words[0], nets, model, parameters)
+    if scope:
+        raise SystemExit(f"subcircuit {scope[-1]} has no .ends")
+
+    replaced, dropped = {}, set()
+    for members in groups.values():
+        if len(members) < 2:
+            continue
+        name, nets, model, parameters = instances[members[0]]
+        count = 0.0
+        sums = dict.fromkeys(JUNCTIONS, 0.0)
+        for index in members:
+            finger_nets, finger = instances[index][1], instances[index][3]
+            multiplier = spice_number(finger.get("m", "1"))
+            count += multiplier
+            for junction in sums:
+                if junction not in finger:
+                    continue
+                side = junction[1]
+                if finger_nets[0] != nets[0]:
+                    side = "s" if side == "d" else "d"
+                sums[junction[0] + side] += multiplier * spice_number(finger[junction])
+        words = [name, *nets, model]
+        for parameter, value in parameters.items():
+            if parameter in JUNCTIONS:
+                words.append(f"{parameter}={sums[parameter] / count:.9g}")
+            elif parameter != "m":
+                words.append(f"{parameter}={value}")
+        words.append(f"m={count:g}")
+        replaced[members[0]] = " ".join(words)
+        dropped.update(members[1:])
+
+    merged = []
+    for index, physical in enumerate(statements):
+        if index in replaced:
+            merged.append(replaced[index])
+        elif index not in dropped:
+            merged += physical
+    return merged, len(dropped)
+
+
 # RUN FOLDER
 
 def bench_cells():
@@ -264,7 +392,9 @@ def prepare(folder, header, netlist, duty):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
     prepare_run.include_file(folder / "header.spice", header)
-    prepare_run.include_file(folder / "cells.spice", netlist)
+    cells, folded = merged_fingers(expanded_lines(netlist))
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    print(f"clock-path cells: {folded} MOS fingers folded into parallel instances")
     (folder / "duty.spice").write_text(f".param duty={duty}\n")
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE), TOP], check=True)
 
@@ -297,7 +427,7 @@ def print_trace(rows, taps):
 def measure(folder, log, cpu):
     """Figures of one run, after the trace has been checked against the loop's senses."""
     deck = deck_values(log)
-    stop, slow_period, final_settle = deck["stop"], deck["slow_period"], deck["final_settle"]
+    stop, strobe_time, final_settle = deck["stop"], deck["strobe_time"], deck["final_settle"]
     wait = check_search_wait()
     if int(deck["search_wait"]) != wait:
         raise TraceError(f"the run used search_wait {deck['search_wait']:g}, the deck now sets {wait}")
@@ -312,13 +442,7 @@ def measure(folder, log, cpu):
     if late:
         raise TraceError(f"the detector output changed after the logic had taken decisions {late}, so the "
                          f"logic clock is too fast for the detector")
-    gaps = np.diff([step.time for step in decisions])
-    expected = (wait + 5) * slow_period
-    if np.any(np.abs(gaps - expected) > 0.1 * slow_period):
-        raise TraceError(f"decisions came {gaps.min() * 1e9:.3f} to {gaps.max() * 1e9:.3f} ns apart, "
-                         f"{expected * 1e9:.3f} ns expected, so a decision ran on the fast clock")
-    if decisions[0].time - deck["fast_end"] < expected - slow_period:
-        raise TraceError("the first decision came too soon after the clock wait, so it settled on the fast clock")
+    check_schedule([step.time for step in decisions], deck["loop_start"], deck["decision_time"])
 
     main = read_wrdata(folder / "clockpath_main.txt", ["main"], merge_repeated_times=True)
     tap = read_wrdata(folder / "clockpath_tap.txt", ["tap"], merge_repeated_times=True)
@@ -327,7 +451,7 @@ def measure(folder, log, cpu):
         raise WaveformError(f"the waveforms end at {end * 1e9:.3f} ns, before the deck's stop")
     detector = read_wrdata(folder / "clockpath_detector.txt", ["strobe", "average"], merge_repeated_times=True)
     rises = strobe_rises(detector["time"], detector["strobe"], DECISIONS)
-    if np.any(np.abs(rises - (np.array([step.time for step in decisions]) - 4 * slow_period)) > slow_period / 2):
+    if np.any(np.abs(rises - (np.array([step.time for step in decisions]) - strobe_time)) > strobe_time / 8):
         raise TraceError("the strobe pin did not rise where the logic raised dcd_strobe")
     taps = [tap_before(tap["time"], tap["tap"], rise) for rise in rises]
     averages = [float(np.interp(rise, detector["time"], detector["average"])) for rise in rises]

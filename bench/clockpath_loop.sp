@@ -9,22 +9,26 @@ CASEL clock-path bench, the logic's duty-cycle loop closed on the transistor clo
 
 .option warn=1 maxwarns=100000
 .option klu
-* clk160 at ckin/7 takes each decision 1.64 ns after the strobe reaches the detector, which
-* decides in 1.24 ns at slow for 0.1 ps of tap mismatch and slows by about 0.2 ns for every
-* tenfold smaller one. SEARCH_WAIT 7 leaves 7 ns of settling, and the average needs 6.6 ns at
-* slow_cold to come within 1/320 of a 64-code step.
+* Each decision is SEARCH_WAIT + 1 clk160 cycles of settling and four of strobe. The loop takes
+* the detector output at the second edge of the strobe, so those two cycles run at ckin/7, 1.64
+* ns after the strobe reaches the detector, which decides in 1.24 ns at slow for 0.1 ps of tap
+* mismatch and slows by about 0.2 ns for every tenfold smaller one. The last two cycles only move
+* the decision through the synchroniser and the host's check, so they run at ckin/3.
 .param ramp=100p period=125p edge=25p
 .param reset_release=1n
 .param fast_cycles=260                 $ clk160 cycles of the clock wait at the fast rate
-.param division=7                      $ clk160 period in ckin periods once the loop runs
 .param search_wait=7                   $ must match +search_wait in the d_cosim model below
+.param settle_period={7*period}        $ clk160 while the detector settles
+.param decide_period={7*period}        $ clk160 from the strobe to the decision taken
+.param tail_period={3*period}          $ clk160 for the rest of the strobe
 .param final_settle=1.5n measure=2n
 .param fast_period={period/4}
 .param fast_end={reset_release + fast_cycles*fast_period}
 .param reg_end={fast_end + 16*fast_period}
-.param slow_period={division*period}
-.param loop_start={reg_end + 3*slow_period}
-.param decision_time={(search_wait + 5)*slow_period}
+.param loop_start={fast_end + 3*settle_period}
+.param settle_time={(search_wait + 1)*settle_period}
+.param strobe_time={2*decide_period + 2*tail_period}
+.param decision_time={settle_time + strobe_time}
 .param loop_end={loop_start + 16*decision_time}
 .param final_code_at={loop_end + 4*fast_period}
 .param stop={final_code_at + final_settle + measure}
@@ -53,21 +57,26 @@ cpadn ckinn 0 100f
 
 * LOGIC CLOCKS AND RESET
 * Both clocks are locked to ckin. The watchdog's clock wait (256 clk160 cycles) runs at four
-* times ckin, so it ends while the bias and the self-heating settle. Then clk160 runs at ckin
-* divided by division and reg_clk at half that, which keeps the calibration inside its time-out
-* of 8 SEARCH_WAIT + 128 reg_clk cycles. reg_clk stays fast for 16 more fast cycles, so the
-* sequencer has raised its calibration request when it slows down. Once the sixteen decisions
-* are due to have ended, both clocks are fast again, so the sequencer reaches ready and the host
-* reads the codes within a nanosecond. clk160 must speed up with reg_clk, because the watchdog
-* reports a stopped clock after 32 reg_clk cycles without a tick of 32 clk160 cycles. The chip
-* runs clk160 at ckin/50, reg_clk from the host at 40 MHz and a clock wait of 1.6 us. Square
-* waves as functions of time set no breakpoints, which halved the time points of the clock wait
-* against pulse sources.
+* times ckin, so it ends while the bias and the self-heating settle. The loop leaves idle on the
+* third slow clk160 edge, and from there each decision repeats the same twelve cycles. reg_clk
+* runs at twice decide_period meanwhile, which keeps the calibration inside its time-out of 8
+* SEARCH_WAIT + 128 reg_clk cycles. reg_clk stays fast for 16 more fast cycles, so the sequencer
+* has raised its calibration request when it slows down. Once the sixteenth strobe has ended,
+* both clocks are fast again, so the sequencer reaches ready and the host reads the codes within
+* a nanosecond. clk160 must speed up with reg_clk, because the watchdog reports a stopped clock
+* after 32 reg_clk cycles without a tick of 32 clk160 cycles. The chip runs clk160 at ckin/50,
+* reg_clk from the host at 40 MHz and a clock wait of 1.6 us. Square waves as functions of time
+* set no breakpoints, which halved the time points of the clock wait against pulse sources.
 .func square(t, p) {(t - p*floor(t/p)) < p/2 ? 1 : 0}
+.func phase(t) {t - loop_start - decision_time*floor((t - loop_start)/decision_time)}
 bclk160 clk160 0 v = vdd*(time < fast_end ? square(time, fast_period) :
-+ (time < loop_end ? square(time - fast_end, slow_period) : square(time - loop_end, fast_period)))
++ (time < loop_start ? square(time - fast_end, settle_period) :
++ (time >= loop_end ? square(time - loop_end, fast_period) :
++ (phase(time) < settle_time ? square(phase(time), settle_period) :
++ (phase(time) < settle_time + 2*decide_period ? square(phase(time) - settle_time, decide_period) :
++ square(phase(time) - settle_time - 2*decide_period, tail_period))))))
 breg reg_clk 0 v = vdd*(time < reg_end ? square(time, 2*fast_period) :
-+ (time < loop_end ? square(time - reg_end, 2*slow_period) : square(time - loop_end, 2*fast_period)))
++ (time < loop_end ? square(time - reg_end, 2*decide_period) : square(time - loop_end, 2*fast_period)))
 vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 30p} {vdd})
 rrst rst_source rst_n 300
 crst rst_n 0 10f
@@ -189,8 +198,8 @@ xdetector tapp tapn strobe swap decision vbn vcc vdd 0 detector
 * the lane. A 5 ps step met a nan in a self-heating node during the start-up.
 .tran 2p {stop} 0 4p uic
 
-.csparam stop={stop} slow_period={slow_period} fast_end={fast_end} final_settle={final_settle}
-.csparam search_wait={search_wait} ramp={ramp}
+.csparam stop={stop} loop_start={loop_start} decision_time={decision_time} strobe_time={strobe_time}
+.csparam settle_time={settle_time} final_settle={final_settle} search_wait={search_wait} ramp={ramp}
 .control
 set xtrtol=7
 set wr_singlescale
@@ -204,8 +213,8 @@ let average = v(xdetector.averagea) - v(xdetector.averageb)
 wrdata clockpath_main.txt main
 wrdata clockpath_tap.txt tap
 wrdata clockpath_detector.txt strobe average
-echo "clockpath_deck stop $&stop slow_period $&slow_period fast_end $&fast_end final_settle $&final_settle"
-echo "clockpath_deck search_wait $&search_wait ramp $&ramp"
+echo "clockpath_deck stop $&stop loop_start $&loop_start decision_time $&decision_time strobe_time $&strobe_time"
+echo "clockpath_deck settle_time $&settle_time final_settle $&final_settle search_wait $&search_wait ramp $&ramp"
 rusage all
 .endc
 

@@ -125,10 +125,11 @@ def test_a_window_shorter_than_sixteen_units_fails():
 # DETECTOR FIGURES
 
 def test_deck_values_are_read_and_must_be_complete():
-    log = ("clockpath_deck stop 2.12625e-07 slow_period 1.5e-09 fast_end 9.125e-09 final_settle 1.5e-09\n"
-           "clockpath_deck search_wait 3 ramp 1e-10\n")
+    log = ("clockpath_deck stop 2.12625e-07 loop_start 1.175e-08 decision_time 9.5e-09 strobe_time 2.5e-09\n"
+           "clockpath_deck settle_time 7e-09 final_settle 1.5e-09 search_wait 3 ramp 1e-10\n")
     values = bench.deck_values(log)
     assert values["stop"] == pytest.approx(212.625e-9)
+    assert values["decision_time"] == pytest.approx(9.5e-9)
     assert values["search_wait"] == 3
     with pytest.raises(bench.TraceError, match="ramp"):
         bench.deck_values(log.splitlines()[0])
@@ -163,6 +164,17 @@ def test_detector_gain_turns_the_swapped_decisions():
         bench.detector_gain([1.0, 1.2, 1.1], [1e-3, 1e-3, 1e-3], [0, 1, 0])
 
 
+def test_decisions_must_end_on_the_clock_schedule():
+    times = 11.75e-9 + 9.5e-9 * np.arange(1, 17) + 10e-12
+    bench.check_schedule(times, 11.75e-9, 9.5e-9)
+    late = times.copy()
+    late[5] += 0.375e-9
+    with pytest.raises(bench.TraceError, match="decision 6 ended"):
+        bench.check_schedule(late, 11.75e-9, 9.5e-9)
+    with pytest.raises(bench.TraceError, match="decision 1 ended"):
+        bench.check_schedule(times + 0.875e-9, 11.75e-9, 9.5e-9)
+
+
 def test_a_missing_strobe_fails():
     time = np.arange(0, 10e-9, 1e-12)
     strobe = 1.2 * ((time % 2e-9) > 1e-9)
@@ -180,6 +192,74 @@ def test_a_decision_that_changes_after_it_was_taken_is_late():
     assert bench.late_decisions(bench.read_trace(late)[0]) == [1]
     with pytest.raises(bench.TraceError, match="unknown"):
         bench.read_trace(EQUAL_TRIPS.replace("decision 0 steady 1\n", "decision 0 steady 1 samples 0x00\n", 1))
+
+
+# CELLS
+
+FINGERS = """.subckt tails t u g vss
+* two fingers of one tail, drawn in opposite directions
+X1 t g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.5u pre_layout=0
+X2 vss g t vss sg13_lv_nmos ad=3p pd=8u as=5p ps=10u w=4u l=0.5u pre_layout=0
+X3 u g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.5u pre_layout=0
+X4 t u vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.5u pre_layout=0
+X5 t g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.5u pre_layout=0
+C1 t vss 1f
+.ends tails
+.subckt other t g vss
+X6 t g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.5u pre_layout=0
+xm1 t g vss vss sg13_lv_nmos w=1u l=0.13u m=2   $ two units
+xm2 t g vss vss sg13_lv_nmos w=1u
++ l=0.13u
+.ends other
+"""
+
+
+def instance(lines, name):
+    found = [line.split() for line in lines if line.split() and line.split()[0] == name]
+    assert len(found) == 1
+    return dict(word.split("=") for word in found[0][6:]), found[0][1:5]
+
+
+def test_parallel_fingers_merge_with_their_junctions_on_each_net():
+    lines, folded = bench.merged_fingers(FINGERS.splitlines())
+    assert folded == 2
+    parameters, nets = instance(lines, "X1")
+    assert nets == ["t", "g", "vss", "vss"]
+    assert bench.spice_number(parameters["ad"]) == pytest.approx(3e-12)
+    assert bench.spice_number(parameters["pd"]) == pytest.approx(7e-6)
+    assert bench.spice_number(parameters["as"]) == pytest.approx(2.5e-12)
+    assert bench.spice_number(parameters["ps"]) == pytest.approx(7e-6)
+    assert parameters["m"] == "2" and parameters["w"] == "4u" and parameters["pre_layout"] == "0"
+    assert not any(line.startswith("X2 ") for line in lines)
+
+
+def test_fingers_on_other_nets_sizes_or_cells_stay_apart():
+    lines, _ = bench.merged_fingers(FINGERS.splitlines())
+    for name in ("X3", "X4", "X5", "X6"):
+        assert instance(lines, name)[0].get("m") is None
+    assert "C1 t vss 1f" in lines
+    assert "* two fingers of one tail, drawn in opposite directions" in lines
+
+
+def test_multipliers_add_and_continued_lines_are_read():
+    lines, _ = bench.merged_fingers(FINGERS.splitlines())
+    parameters, _ = instance(lines, "xm1")
+    assert parameters["m"] == "3" and parameters["l"] == "0.13u"
+    assert not any(line.startswith(("xm2", "+")) for line in lines)
+
+
+def test_an_unclosed_or_missing_netlist_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no .ends"):
+        bench.merged_fingers(FINGERS.replace(".ends other\n", "").splitlines())
+    with pytest.raises(SystemExit, match="no .subckt"):
+        bench.merged_fingers([".ends tails"])
+    top = tmp_path / "cells.spice"
+    top.write_text(".include parts/tails.spice\n")
+    with pytest.raises(SystemExit, match="missing"):
+        bench.expanded_lines(top)
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "parts" / "tails.spice").write_text(FINGERS)
+    assert bench.expanded_lines(top) == FINGERS.splitlines()
 
 
 # IMAGE
