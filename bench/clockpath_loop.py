@@ -43,6 +43,11 @@ CODES_LINE = re.compile(r"^clockpath_logic codes straight (\d+) swapped (\d+) fi
 DECK_VALUES = ("stop", "loop_start", "decision_time", "strobe_time", "settle_time", "final_settle", "search_wait",
                "ramp")
 ALIGNMENT = 50e-12
+
+# The detector's average settles fastest at fast and slowest at slow_cold, so clk160 runs at
+# ckin/N while it settles, which gives SEARCH_WAIT + 1 = 8 cycles of 5, 6 or 7 ns. Any other
+# corner takes the slowest.
+SETTLE_PERIODS = {"typ": 5, "fast": 5, "slow": 6, "slow_cold": 7}
 INCLUDE_LINE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.IGNORECASE)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 JUNCTIONS = ("ad", "pd", "as", "ps")
@@ -385,7 +390,12 @@ def check_search_wait():
     return wait
 
 
-def prepare(folder, header, netlist, duty):
+def settle_period(corner_name):
+    """clk160's period in s while the detector settles at a corner."""
+    return SETTLE_PERIODS.get(corner_name, max(SETTLE_PERIODS.values())) * PERIOD
+
+
+def prepare(folder, header, netlist, duty, corner_name):
     if not 0.3 <= duty <= 0.7:
         raise SystemExit(f"a bench duty of {duty} is outside 0.3 to 0.7")
     folder.mkdir(parents=True, exist_ok=True)
@@ -393,9 +403,9 @@ def prepare(folder, header, netlist, duty):
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
     prepare_run.include_file(folder / "header.spice", header)
     cells, folded = merged_fingers(expanded_lines(netlist))
-    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    (folder / "cells_folded.spice").write_text("\n".join(cells) + "\n")
     print(f"clock-path cells: {folded} MOS fingers folded into parallel instances")
-    (folder / "duty.spice").write_text(f".param duty={duty}\n")
+    (folder / "point.spice").write_text(f".param duty={duty} settle_period={settle_period(corner_name):.6g}\n")
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE), TOP], check=True)
 
 
@@ -405,7 +415,7 @@ def prepare_by_hand(folder, corner_name, duty):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(prepare_run.header(prepare_run.corner(corner_name), kit))
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in prepare_run.cell_netlists(bench_cells())))
-    prepare(folder, folder / "header.spice", folder / "cells.spice", duty)
+    prepare(folder, folder / "header.spice", folder / "cells.spice", duty, corner_name)
 
 
 # SIMULATION
@@ -476,6 +486,7 @@ def measure(folder, log, cpu):
         "unsteady_decisions": sum(not step.steady for step in decisions),
         "detector_gain_mv_per_ps": gain,
         "ripple_ps": max(abs(value) for value in ripples) * 1e3 / gain,
+        "settle_ns": deck["settle_time"] * 1e9,
         "finished_ns": found["finished"][0] * 1e-3,
         "measure_start_ns": start * 1e9,
         "soa_warnings": soa.count_warnings(log, after=deck["ramp"]),
@@ -498,7 +509,10 @@ def signoff_run():
         duty = float(os.environ["SIGNOFF_DUTY"])
     except (KeyError, ValueError) as error:
         raise SystemExit(f"SIGNOFF_DUTY must give the bench duty: {error}")
-    return folder, Path(header), Path(netlist), duty
+    corner_name = os.environ.get("SIGNOFF_CORNER")
+    if not corner_name:
+        raise SystemExit("SIGNOFF_CORNER must name the corner")
+    return folder, Path(header), Path(netlist), duty, corner_name
 
 
 def run(folder):
@@ -517,8 +531,8 @@ def run(folder):
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode == "" and len(sys.argv) == 1:
-        folder, header, netlist, duty = signoff_run()
-        prepare(folder, header, netlist, duty)
+        folder, header, netlist, duty, corner_name = signoff_run()
+        prepare(folder, header, netlist, duty, corner_name)
         run(folder)
     elif mode == "prepare" and len(sys.argv) == 5:
         prepare_by_hand(Path(sys.argv[2]), sys.argv[3], float(sys.argv[4]))

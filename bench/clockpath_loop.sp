@@ -1,28 +1,30 @@
 CASEL clock-path bench, the logic's duty-cycle loop closed on the transistor clock path
 
-* The run folder holds the corner (header.spice), the leaf blocks (cells.spice), the bench duty
-* (duty.spice) and the logic's image (casel_clockpath_cosim.vvp). bench/clockpath_loop.py
-* writes them, and `make clockpath-deck` writes them for a hand run.
+* The run folder holds the corner (header.spice), the leaf blocks with each MOS's parallel fingers
+* as one instance (cells_folded.spice), the bench duty and clk160's period while the detector
+* settles at the corner (point.spice), and the logic's image (casel_clockpath_cosim.vvp).
+* bench/clockpath_loop.py writes them, and `make clockpath-deck` writes them for a hand run.
 .include header.spice
-.include cells.spice
-.include duty.spice
+.include cells_folded.spice
+.include point.spice
 
 .option warn=1 maxwarns=100000
 .option klu
-* Each decision is SEARCH_WAIT + 1 clk160 cycles of settling and four of strobe. The loop takes
-* the detector output at the second edge of the strobe, so those two cycles run at ckin/7, 1.64
-* ns after the strobe reaches the detector, which decides in 1.24 ns at slow for 0.1 ps of tap
-* mismatch and slows by about 0.2 ns for every tenfold smaller one. The last two cycles only move
-* the decision through the synchroniser and the host's check, so they run at ckin/3.
+* Each decision is SEARCH_WAIT + 1 clk160 cycles of settling and four of strobe. While the
+* detector settles, clk160 runs at settle_period from point.spice, 5 to 7 ns in all with the
+* corner. The loop takes the detector output at the second edge of the strobe, so those two
+* cycles run at ckin/7, 1.64 ns after the strobe reaches the detector, which decides in 1.24 ns at
+* slow for 0.1 ps of tap mismatch and slows by about 0.2 ns for every tenfold smaller one. The
+* last two cycles only move the decision through the synchroniser and the host's check, so they
+* run at ckin/3.
 .param ramp=100p period=125p edge=25p
 .param reset_release=1n
 .param fast_cycles=260                 $ clk160 cycles of the clock wait at the fast rate
 .param search_wait=7                   $ must match +search_wait in the d_cosim model below
-.param settle_period={7*period}        $ clk160 while the detector settles
 .param decide_period={7*period}        $ clk160 from the strobe to the decision taken
 .param tail_period={3*period}          $ clk160 for the rest of the strobe
 .param final_settle=1.5n measure=2n
-.param fast_period={period/4}
+.param fast_period={period/8}
 .param fast_end={reset_release + fast_cycles*fast_period}
 .param reg_end={fast_end + 16*fast_period}
 .param loop_start={fast_end + 3*settle_period}
@@ -42,7 +44,7 @@ iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
 * BENCH CLOCK
-* 8 GHz at the duty of duty.spice, +-0.3 V on each side from 50 ohm (600 mVppd at the pins),
+* 8 GHz at the duty of point.spice, +-0.3 V on each side from 50 ohm (600 mVppd at the pins),
 * 25 ps 0-100% edges (15 ps 20-80). A function of time gives the trapezoid without the
 * breakpoints of a pulse source.
 .func trapezoid(t) {min(1, max(0, min((t - period*floor(t/period))/edge,
@@ -56,8 +58,8 @@ cpadp ckinp 0 100f                     $ pad and ESD
 cpadn ckinn 0 100f
 
 * LOGIC CLOCKS AND RESET
-* Both clocks are locked to ckin. The watchdog's clock wait (256 clk160 cycles) runs at four
-* times ckin, so it ends while the bias and the self-heating settle. The loop leaves idle on the
+* Both clocks are locked to ckin. The watchdog's clock wait (256 clk160 cycles) runs at eight
+* times ckin, in 4 ns, while the bias and the self-heating settle. The loop leaves idle on the
 * third slow clk160 edge, and from there each decision repeats the same twelve cycles. reg_clk
 * runs at twice decide_period meanwhile, which keeps the calibration inside its time-out of 8
 * SEARCH_WAIT + 128 reg_clk cycles. reg_clk stays fast for 16 more fast cycles, so the sequencer

@@ -175,6 +175,14 @@ def test_decisions_must_end_on_the_clock_schedule():
         bench.check_schedule(times + 0.875e-9, 11.75e-9, 9.5e-9)
 
 
+def test_settling_follows_the_corner_and_takes_the_slowest_elsewhere():
+    assert bench.settle_period("typ") == pytest.approx(0.625e-9)
+    assert bench.settle_period("fast") == pytest.approx(0.625e-9)
+    assert bench.settle_period("slow") == pytest.approx(0.75e-9)
+    assert bench.settle_period("slow_cold") == pytest.approx(0.875e-9)
+    assert bench.settle_period("slowmos_fastpass_cold") == pytest.approx(0.875e-9)
+
+
 def test_a_missing_strobe_fails():
     time = np.arange(0, 10e-9, 1e-12)
     strobe = 1.2 * ((time % 2e-9) > 1e-9)
