@@ -218,6 +218,15 @@ def window_mismatch(time, signal, start, stop):
     return ui_mismatch_ps(time, signal, start, stop)
 
 
+def mid_level(time, signal, start, stop):
+    """Halfway between the highest and lowest value over a window, in mV: the level offset that
+    the tap carries into the detector."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(np.max(signal[inside]) + np.min(signal[inside])) / 2 * 1e3
+
+
 def tap_before(time, tap, strobe_rise):
     """High less low time of the tap over the 1 ns before a strobe rose, in ps."""
     return ui_mismatch_ps(time, tap, strobe_rise - 1e-9, strobe_rise)
@@ -477,6 +486,7 @@ def measure(folder, log, cpu):
         "ui_mismatch_ps": abs(signed),
         "ui_signed_ps": signed,
         "tap_signed_ps": window_mismatch(tap["time"], tap["tap"], start, end),
+        "tap_mid_mv": mid_level(tap["time"], tap["tap"], start, end),
         "code_straight": straight,
         "code_swapped": swapped,
         "code_final": final,

@@ -116,6 +116,14 @@ def test_window_gives_high_less_low_with_its_sign():
     assert bench.window_mismatch(time, signal, 0.1e-9, 2.4e-9) == pytest.approx(-2.0, abs=0.01)
 
 
+def test_mid_level_gives_the_offset_with_its_sign():
+    time, signal = clock(62.5e-12, 62.5e-12, 40)
+    assert bench.mid_level(time, signal + 0.02, 0.1e-9, 2.4e-9) == pytest.approx(20.0, abs=0.01)
+    assert bench.mid_level(time, signal - 0.0013, 0.1e-9, 2.4e-9) == pytest.approx(-1.3, abs=0.01)
+    with pytest.raises(WaveformError, match="no samples"):
+        bench.mid_level(time, signal, 3e-9, 4e-9)
+
+
 def test_a_window_shorter_than_sixteen_units_fails():
     time, signal = clock(63.5e-12, 61.5e-12, 40)
     with pytest.raises(WaveformError, match="fewer than 16"):
