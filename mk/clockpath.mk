@@ -1,15 +1,18 @@
 # CLOCK-PATH LOOP BY HAND
-# make clockpath-deck CORNER=slow DUTY=0.55 writes a run folder for bench/clockpath_loop.sp and
-# make clockpath-hand runs the deck there and measures it. The figures of record come from
-# signoff sim, not from these targets. make dac-ends-fast checks the DAC's reach at fast.
+# make clockpath CORNER=slow DUTY=0.55 runs one nominal point through signoff sim, and SAMPLES=4
+# adds the mismatch samples, which the locked rows ask for at typ only. make clockpath-deck
+# writes a run folder for bench/clockpath_loop.sp and make clockpath-hand runs the deck there and
+# measures it. The figures of record come from signoff sim, not from the hand targets. make
+# dac-ends-fast checks the DAC's reach at fast.
 
 DUTY ?= 0.45
+SAMPLES ?= 0
 CLOCKPATH_HAND := build/clockpath/hand/$(CORNER)_$(DUTY)
 
 .PHONY: clockpath clockpath-deck clockpath-hand dac-ends-fast
 
 clockpath: build/layout/mux_block.gds
-	signoff sim signoff/casel.toml clockpath --corner $(CORNER) --at duty=$(DUTY)
+	signoff sim signoff/casel.toml clockpath --corner $(CORNER) --samples $(SAMPLES) --at duty=$(DUTY)
 
 clockpath-deck: build/extracted/mux_block.spice
 	$(PYTHON) bench/clockpath_loop.py prepare $(CLOCKPATH_HAND) $(CORNER) $(DUTY)
