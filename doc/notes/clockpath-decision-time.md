@@ -14,4 +14,4 @@ The detector now amplifies the average about ten times ahead of an nmos StrongAR
 
 Times run from the strobe pin to the decision pin, both at vdd/2. Slow (85 C) is the slowest corner, because the hv devices lose more drive when hot than the cold corner takes away. Of the 1.06 ns at slow for 0.3 ps, the comparator clock takes 0.31 ns, the StrongARM outputs another 0.6 ns to part, and the latch the rest. At slow each tenfold smaller input adds about 0.2 ns.
 
-clk160 now runs at ckin/7 (0.875 ns) while the loop runs. The loop takes each decision 1.75 ns after the logic raises dcd_strobe, about 1.64 ns after the strobe reaches the detector, which covers inputs down to about 0.001 ps at slow. ckin/6 would leave 1.39 ns, which misses about 6% of the decisions within a code of a trip at slow, and the bench fails a run whose decision changed after the loop took it. Settling rather than deciding fills most of each step, so ckin/7 costs only about 7% more simulated time than ckin/6.
+clk160 runs at ckin/7 (0.875 ns) for the first two cycles of each strobe. The loop takes each decision 1.75 ns after the logic raises dcd_strobe, about 1.64 ns after the strobe reaches the detector, which covers inputs down to about 0.001 ps at slow. ckin/6 would leave 1.39 ns, which misses about 6% of the decisions within a code of a trip at slow, and the bench fails a run whose decision changed after the loop took it. The last two strobe cycles run at ckin/3, so the host still sees a decision that moves within 0.75 ns after it was taken.

@@ -5,3 +5,5 @@ With the kit's mismatch the tap's differential mid level sits up to 20 mV off ze
 Fix: the detector limits the tap before it averages. Two HBT input pairs sit on the tap, the second one crossed over, and the swap turns on one pair's 100 uA tail. Each side's average is then set by the tail current, the 3 kohm load and the time its side of the tap is the higher one, so it reads the tap's zero crossings. The detector bench gives the tap a level offset of +20 mV and -20 mV with no duty error. Over its 8 samples at typ the mean trip moved 4.50 to 4.78 ps, where the tap's crossings moved 3.49 ps and the RC average of the levels would have moved 8.3 ps (build/limiter/det_typ8). The emitter node of the input pairs reads the rest (see the note on the emitter node).
 
 On the extracted mux block at typ and 45% (`signoff sim signoff/casel.toml clockpath --corner typ --at duty=0.45`, build/limiter/cp_typ45) sample 3 has its tap's mid level at -20.3 mV. The loop left the tap 1.95 ps long and the main output at 0.32 ps, and the four samples lie between 0.32 and 0.69 ps.
+
+The bench now folds the extracted mux block's tail fingers, so the kit draws other mismatch values from the same seeds (see the note on the bench's cost). In those four new samples at typ (`signoff sim signoff/casel.toml clockpath --corner typ --samples 4`, 64631cc) the tap's mid level lies between -10.1 and +13.5 mV, and main is left with 0.08 to 0.93 ps.
