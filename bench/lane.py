@@ -31,7 +31,7 @@ FAR_DELAYS = (1e-9, 12e-9)
 PAD_DELAYS = (0.2e-9, 4e-9)
 CLOCK_SETTLE = 1e-9
 RESETS = 20
-BLOCK_JOBS = 2
+BLOCK_JOBS = 3
 CODE_RANGES = {"dcc_code": 255, "ffe_pre": 15, "ffe_post": 44, "tx_en": 1}
 STATISTICS = {
     "time_points": "Transient timepoints",

@@ -10,7 +10,7 @@ The link model takes its parameters at every corner from transistor runs of thre
 
 The model and lane benches make these runs at their corner, and then one more clock-path run at the logic's code and the bench duty after the bring-up, whose mismatch is the residual DCD of the model's eye. `make model-params` makes the first three for the committed parameter files. The model bench prints the CPU time of the block runs as block_cpu_s and that of the residual run as residual_cpu_s, and no row binds either.
 
-`measure()` runs `jobs` ngspice processes at a time: with two or more the detector run goes on one and the clock-path and driver runs follow each other on the rest, and with one all run in turn. The model and lane benches pass two, and `make model-params` passes MODEL_JOBS, also two by default.
+`measure()` runs `jobs` ngspice processes at a time: with two or more the detector run goes on one and the clock-path and driver runs follow each other on the rest, and with one all run in turn. The model and lane benches pass three, so the detector, the clock-path run and the three driver runs in turn go side by side and the detector run sets the wall time, and `make model-params` passes MODEL_JOBS, two by default.
 
 ## Clock-path run
 
@@ -146,5 +146,16 @@ The clock-path run takes 11,580 to 15,663 Newton iterations at the four corners.
 | slow | 73.3 | 41.8 | 428.8 | 543.9 |
 | slow_cold | 77.5 | 43.3 | 393.1 | 513.9 |
 | fast | 101.0 | 48.8 | 409.9 | 559.7 |
+
+With the cheaper detector deck (the detector bench's own change) the block runs come to 221 to 239 CPU s a corner, within the 250 s aimed for. These are `make model-params` on 4db0f87, two ngspice runs at a time, at a load of 3 to 5 on 8 cores, 8.6 minutes of wall time for the four corners, and they made the committed parameter files:
+
+| corner | clock path (CPU s) | driver, three runs (CPU s) | detector (CPU s) | block_cpu_s |
+|---|---|---|---|---|
+| typ | 77.1 | 46.3 | 97.9 | 221.3 |
+| slow | 74.6 | 45.0 | 105.4 | 225.0 |
+| slow_cold | 90.0 | 42.3 | 107.0 | 239.3 |
+| fast | 91.5 | 42.6 | 96.5 | 230.6 |
+
+Against the parameters above, only the detector's figures move: its trips by 0.016 to 0.047 ps, its settling by up to 0.085 ns and its ripple by up to 2%.
 
 The detector run sets the wall time: the clock-path and driver runs end about 2 minutes into the 7 minutes of the detector run, so a bench runs two ngspice processes for about 2 minutes and one for the rest, and one more for the residual run after the bring-up. With the detector run of today (the deck of ef14cf9) the block runs and the residual come to 545 to 605 CPU s a corner under this load. With a detector run of 120 s they would come to 270 to 315 s under this load. When the committed parameters of ef14cf9 were made, the previous version's clock-path, driver and residual runs took about 224 s (164.5 s, 29.1 s and 25 to 35 s) against 321 s in the pair above, and at that speed this version's would take about 125 s, or about 245 s with a detector run of 120 s.
