@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure import soa  # noqa: E402
-from bench.measure.netlist import deck_parameter as deck_text, spice_number  # noqa: E402
+from bench.measure.netlist import deck_parameter as deck_text, folded_cells, spice_number  # noqa: E402
 from bench.measure.ui_mismatch import ui_mismatch_ps  # noqa: E402
 from bench.measure.waveform import WaveformError, read_wrdata, rising_crossings  # noqa: E402
 from tools import prepare_run  # noqa: E402
@@ -48,9 +48,6 @@ ALIGNMENT = 50e-12
 # ckin/N while it settles, which gives SEARCH_WAIT + 1 = 8 cycles of 5, 6 or 7 ns. Any other
 # corner takes the slowest.
 SETTLE_PERIODS = {"typ": 5, "fast": 5, "slow": 6, "slow_cold": 7}
-INCLUDE_LINE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.IGNORECASE)
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-JUNCTIONS = ("ad", "pd", "as", "ps")
 
 
 class TraceError(ValueError):
@@ -267,118 +264,6 @@ def detector_gain(taps, averages, swaps):
     return float(slope)
 
 
-# CELLS
-
-def expanded_lines(path, seen=()):
-    """The lines of a netlist, each .include replaced by the lines of the file it names."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise SystemExit(f"{path} includes itself")
-    if not path.is_file():
-        raise SystemExit(f"the netlist {path} is missing")
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE_LINE.match(line)
-        if match:
-            target = Path(match.group(1))
-            lines += expanded_lines(target if target.is_absolute() else path.parent / target, (*seen, path))
-        else:
-            lines.append(line)
-    return lines
-
-
-def mos_instance(words):
-    """(nets, model, parameters) of a kit MOS instance line, or None for any other line."""
-    if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() not in MOS_MODELS:
-        return None
-    if not all("=" in word for word in words[6:]):
-        return None
-    parameters = dict(word.lower().split("=", 1) for word in words[6:])
-    return [net.lower() for net in words[1:5]], words[5].lower(), parameters
-
-
-def merged_fingers(lines):
-    """The netlist with each MOS's parallel fingers as one instance with m.
-
-    Fingers merge when they sit in the same subcircuit with the same model, gate and bulk, every
-    parameter but m and the junctions alike, and the same two nets as drain and source in either
-    order. The merged instance carries the sum of m and, on each net, the mean junction area and
-    perimeter per finger, so its currents and charges are the fingers' sum. The extracted mux
-    block draws each tail as 10 to 33 separate 4 um fingers. Returns the lines and the number of
-    fingers that were folded into others."""
-    statements = []
-    for line in lines:
-        if line.startswith("+") and statements:
-            statements[-1].append(line)
-        else:
-            statements.append([line])
-
-    scope = []
-    groups = {}
-    instances = {}
-    for index, physical in enumerate(statements):
-        words = " ".join([physical[0]] + [line[1:] for line in physical[1:]]).split("$")[0].split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            scope.append(words[1].lower())
-        elif keyword == ".ends":
-            if not scope:
-                raise SystemExit(f"an .ends has no .subckt: {physical[0]}")
-            scope.pop()
-        else:
-            found = mos_instance(words)
-            if found is None or found[0][0] == found[0][2]:
-                continue
-            nets, model, parameters = found
-            fixed = tuple(sorted((name, value) for name, value in parameters.items() if name not in JUNCTIONS and name != "m"))
-            junctions = tuple(sorted(name for name in parameters if name in JUNCTIONS))
-            if junctions not in ((), tuple(sorted(JUNCTIONS))):
-                continue
-            key = (tuple(scope), model, nets[1], nets[3], frozenset((nets[0], nets[2])), fixed, junctions)
-            groups.setdefault(key, []).append(index)
-            instances[index] = (words[0], nets, model, parameters)
-    if scope:
-        raise SystemExit(f"subcircuit {scope[-1]} has no .ends")
-
-    replaced, dropped = {}, set()
-    for members in groups.values():
-        if len(members) < 2:
-            continue
-        name, nets, model, parameters = instances[members[0]]
-        count = 0.0
-        sums = dict.fromkeys(JUNCTIONS, 0.0)
-        for index in members:
-            finger_nets, finger = instances[index][1], instances[index][3]
-            multiplier = spice_number(finger.get("m", "1"))
-            count += multiplier
-            for junction in sums:
-                if junction not in finger:
-                    continue
-                side = junction[1]
-                if finger_nets[0] != nets[0]:
-                    side = "s" if side == "d" else "d"
-                sums[junction[0] + side] += multiplier * spice_number(finger[junction])
-        words = [name, *nets, model]
-        for parameter, value in parameters.items():
-            if parameter in JUNCTIONS:
-                words.append(f"{parameter}={sums[parameter] / count:.9g}")
-            elif parameter != "m":
-                words.append(f"{parameter}={value}")
-        words.append(f"m={count:g}")
-        replaced[members[0]] = " ".join(words)
-        dropped.update(members[1:])
-
-    merged = []
-    for index, physical in enumerate(statements):
-        if index in replaced:
-            merged.append(replaced[index])
-        elif index not in dropped:
-            merged += physical
-    return merged, len(dropped)
-
-
 # RUN FOLDER
 
 def bench_cells():
@@ -411,8 +296,7 @@ def prepare(folder, header, netlist, duty, corner_name):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
     prepare_run.include_file(folder / "header.spice", header)
-    cells, folded = merged_fingers(expanded_lines(netlist))
-    (folder / "cells_folded.spice").write_text("\n".join(cells) + "\n")
+    folded = folded_cells(netlist, folder / "cells_folded.spice")
     print(f"clock-path cells: {folded} MOS fingers folded into parallel instances")
     (folder / "point.spice").write_text(f".param duty={duty} settle_period={settle_period(corner_name):.6g}\n")
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE), TOP], check=True)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure import detector as detector_measure  # noqa: E402
+from bench.measure.netlist import folded_cells  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
 CLOCK_DECK = ROOT / "bench" / "model_clockpath.sp"
@@ -297,13 +298,19 @@ def case_figures(periods, time_ps, tapp, step):
 
 
 def clock_run(folder, header, netlist, cases):
-    """One run of bench/model_clockpath.sp through the cases, with each case's figures."""
+    """One run of bench/model_clockpath.sp through the cases, with each case's figures.
+
+    The run takes the cells with each MOS's parallel fingers as one instance, which the extracted
+    mux block draws as separate fingers. The detector and driver decks hold no such block.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     steps, stop = clock_schedule(cases)
     (folder / "schedule.sp").write_text(schedule_text(steps, stop))
     (folder / "clock.txt").unlink(missing_ok=True)
-    figures = _run_deck(folder, CLOCK_DECK, header, netlist, {}, [])
+    folded = folded_cells(netlist, folder / "cells_folded.spice")
+    print(f"clock-path block run cells: {folded} MOS fingers folded into parallel instances")
+    figures = _run_deck(folder, CLOCK_DECK, header, folder / "cells_folded.spice", {}, [])
     time_ps, tapp, tapn = read_clock(folder / "clock.txt")
     if time_ps[-1] < stop - 1.0:
         raise ModelError(f"the clock-path run in {folder} stopped at {time_ps[-1]:.0f} ps, not {stop:.0f} ps")

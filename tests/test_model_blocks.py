@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -254,6 +255,29 @@ def test_clock_file_must_hold_a_whole_run(tmp_path):
     path.write_text("0 1 0 oops\n" * 200)
     with pytest.raises(blocks.ModelError):
         blocks.read_clock(path)
+
+
+def test_the_clock_path_run_takes_the_folded_cells(monkeypatch, tmp_path, capsys):
+    cells = tmp_path / "cells.sp"
+    text = (".subckt tails t g vss\nX1 t g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.5u\n"
+            "X2 vss g t vss sg13_lv_nmos ad=3p pd=8u as=5p ps=10u w=4u l=0.5u\n.ends tails\n")
+    cells.write_text(text)
+    taken = []
+
+    def deck(folder, deck, header, netlist, values, names, includes=()):
+        taken.append(Path(netlist))
+        raise blocks.ModelError("stopped after the deck was written")
+
+    monkeypatch.setattr(blocks, "_run_deck", deck)
+    with pytest.raises(blocks.ModelError, match="stopped"):
+        blocks.clock_run(tmp_path / "clock", "header", cells, [(0, 0.5)])
+    assert taken == [tmp_path / "clock" / "cells_folded.spice"]
+    assert "X2" not in taken[0].read_text() and "m=2" in taken[0].read_text()
+    assert cells.read_text() == text
+    assert "1 MOS fingers folded" in capsys.readouterr().out
+    cells.write_text(text.replace(".ends tails\n", ""))
+    with pytest.raises(SystemExit, match="no .ends"):
+        blocks.clock_run(tmp_path / "clock", "header", cells, [(0, 0.5)])
 
 
 # ALL BLOCKS

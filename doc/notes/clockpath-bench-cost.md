@@ -6,7 +6,7 @@ The locked rows take 16 clock-path runs, and the architecture gives each run 5 C
 
 ngspice holds the step at the 4 ps maximum and takes 5.3 Newton iterations a point at typ (5.9 at slow_cold), and 80% of each iteration goes into evaluating the devices. The extracted mux block drew each tail current source as separate 4 um fingers, 201 PSP instances in 11 groups, where its schematic has one instance of 10 to 33 fingers each. A PSP instance costs about 13 us an iteration against 7.7 us for an npn13G2, so the tails alone took 40% of the device time.
 
-The bench now folds the parallel fingers of each MOS into one instance with m before the run (bench/clockpath_loop.py, merged_fingers). Fingers fold only when they sit in the same cell with the same model, gate and bulk, the same drain and source nets in either order and every other parameter alike, and the folded instance carries the mean junction area and perimeter per finger on each net. Its currents and charges are therefore the fingers' sum, and the kit scales the mismatch of an instance with m as that of m fingers. The kit draws each mismatch value as the netlist is read, so with fewer instances every later one gets other values from the same seed, and the mismatch samples are new draws. The folded cells leave 140 MOS, 199 npn13G2 and 110 kit resistor instances in the bench.
+The bench now folds the parallel fingers of each MOS into one instance with m before the run (merged_fingers in bench/measure/netlist.py). Fingers fold only when they sit in the same cell with the same model, gate and bulk, the same drain and source nets in either order and every other parameter alike, and the folded instance carries the mean junction area and perimeter per finger on each net. Its currents and charges are therefore the fingers' sum, and the kit scales the mismatch of an instance with m as that of m fingers. The kit draws each mismatch value as the netlist is read, so with fewer instances every later one gets other values from the same seed, and the mismatch samples are new draws. The folded cells leave 140 MOS, 199 npn13G2 and 110 kit resistor instances in the bench.
 
 | block in the bench | MOS | npn13G2 | kit resistors |
 |---|---|---|---|
