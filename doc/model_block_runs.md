@@ -159,3 +159,20 @@ With the cheaper detector deck (the detector bench's own change) the block runs 
 Against the parameters above, only the detector's figures move: its trips by 0.016 to 0.047 ps, its settling by up to 0.085 ns and its ripple by up to 2%.
 
 The detector run sets the wall time: the clock-path and driver runs end about 2 minutes into the 7 minutes of the detector run, so a bench runs two ngspice processes for about 2 minutes and one for the rest, and one more for the residual run after the bring-up. With the detector run of today (the deck of ef14cf9) the block runs and the residual come to 545 to 605 CPU s a corner under this load. With a detector run of 120 s they would come to 270 to 315 s under this load. When the committed parameters of ef14cf9 were made, the previous version's clock-path, driver and residual runs took about 224 s (164.5 s, 29.1 s and 25 to 35 s) against 321 s in the pair above, and at that speed this version's would take about 125 s, or about 245 s with a detector run of 120 s.
+
+## Clock-path runs with the tail fingers folded
+
+The extracted mux block draws each tail current source as separate 4 um fingers, 201 sg13_lv instances in 11 groups. The clock-path run and the residual run now take the cells with the parallel fingers of each MOS folded into one instance with m, written into their run folder, as the clock-path bench does (see the note on the clock-path bench cost, cost of a simulated nanosecond). The netlist that signoff gives stays as it is. The detector and driver decks hold no mux block and take the netlist as given.
+
+We ran `python3 model/blocks.py typ --jobs 2` on 27220e2 and on 4933f37 into two folders, one after the other, on the schematic cells with the mux block extracted, at a load of 1.9 to 3.6 on 8 cores. In each folder we then made the residual run at code 180 and 45% duty as the model bench does after the bring-up, the two side by side.
+
+- Every parameter agrees to the last digit of the parameter file, and both runs agree with the committed typ file apart from the CPU times.
+- The clock-path run took 2,973 time points and 11,991 Newton iterations in both, and its tap waveforms agree to 1e-10 V, the last digit that ngspice writes. The driver pulses are identical.
+- The residual run took 1,055 time points and 4,262 iterations in both. Its DCD is 0.0848496 ps against 0.0848495 ps, a difference of 3e-8 ps that comes from that last written digit.
+
+| version | clock path (CPU s) | driver, three runs (CPU s) | detector (CPU s) | block_cpu_s | wall time | residual (CPU s) |
+|---|---|---|---|---|---|---|
+| 27220e2, fingers as extracted | 70.8 | 43.8 | 92.6 | 207.2 | 1 min 56 s | 31.3 |
+| 4933f37, fingers folded | 42.8 | 42.9 | 94.1 | 179.8 | 1 min 35 s | 17.9 |
+
+A Newton iteration of the clock-path run costs 3.6 ms against 5.9 ms. The 2.3 ms saved come to 12 us for each of the 190 instances folded away, near the 13 us that an sg13_lv PSP instance costs. The block runs come to 13% less CPU, because the detector and driver runs do not change. Before, the clock-path and driver runs in turn outlasted the detector run, and now the detector run sets the wall time.
