@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure import energy, eye, latency, prbs, soa  # noqa: E402
-from bench.measure.netlist import deck_parameter as deck_text, spice_number  # noqa: E402
+from bench.measure.netlist import deck_parameter as deck_text, folded_cells, spice_number  # noqa: E402
 from bench.measure.waveform import WaveformError, crossings, read_wrdata, rising_crossings  # noqa: E402
 from model import blocks, link, parameters  # noqa: E402
 from model.clockpath import ClockPath  # noqa: E402
@@ -201,6 +201,8 @@ def prepare(folder, header, netlist, codes, stop=None):
     (folder / ".spiceinit").write_text(prepare_run.spiceinit(kit))
     prepare_run.include_file(folder / "header.spice", header)
     prepare_run.include_file(folder / "cells.spice", netlist)
+    folded = folded_cells(folder / "cells.spice", folder / "cells_folded.spice")
+    print(f"lane cells: {folded} MOS fingers folded into parallel instances")
     write_codes(folder, codes)
     write_length(folder, stop)
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)

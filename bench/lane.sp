@@ -1,10 +1,11 @@
 CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 
-* The run folder holds the corner (header.spice), the leaf blocks (cells.spice), the codes
-* (codes.spice), the run length (length.spice) and the logic's image (casel_lane_cosim.vvp).
-* bench/lane.py writes them, and `make lane-deck` writes them for a hand run.
+* The run folder holds the corner (header.spice), the leaf blocks with each MOS's parallel fingers
+* as one instance (cells_folded.spice), the codes (codes.spice), the run length (length.spice) and
+* the logic's image (casel_lane_cosim.vvp). bench/lane.py writes them, and `make lane-deck` writes
+* them for a hand run.
 .include header.spice
-.include cells.spice
+.include cells_folded.spice
 .include codes.spice
 .include ../spice/lane.sp
 .include ../spice/package.sp

@@ -53,6 +53,39 @@ def test_codes_file(tmp_path):
             lane.write_codes(tmp_path, codes)
 
 
+TAILS = """.subckt tails t g vss
+X1 t g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.5u
+X2 vss g t vss sg13_lv_nmos ad=3p pd=8u as=5p ps=10u w=4u l=0.5u
+.ends tails
+"""
+
+
+def test_the_deck_takes_folded_cells_and_leaves_the_netlist_alone(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setattr(lane.subprocess, "run", lambda *arguments, **options: None)
+    signoff = tmp_path / "signoff" / "cells.spice"
+    signoff.parent.mkdir()
+    signoff.write_text(TAILS)
+    folder = tmp_path / "run"
+    lane.prepare(folder, tmp_path / "header.spice", signoff, {"dcc_code": 180, "ffe_pre": 5, "ffe_post": 43, "tx_en": 1})
+    assert signoff.read_text() == TAILS
+    assert "lane cells: 1 MOS fingers folded" in capsys.readouterr().out
+    folded = (folder / "cells_folded.spice").read_text()
+    assert "X2" not in folded and "m=2" in folded
+    includes = re.findall(r"^\.include\s+(\S+)", lane.DECK.read_text(), re.MULTILINE)
+    assert "cells_folded.spice" in includes and "cells.spice" not in includes
+
+
+def test_a_garbled_netlist_stops_the_deck(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setattr(lane.subprocess, "run", lambda *arguments, **options: None)
+    signoff = tmp_path / "cells.spice"
+    signoff.write_text(TAILS.replace(".ends tails\n", ""))
+    with pytest.raises(SystemExit, match="no .ends"):
+        lane.prepare(tmp_path / "run", tmp_path / "header.spice", signoff,
+                     {"dcc_code": 180, "ffe_pre": 5, "ffe_post": 43, "tx_en": 1})
+
+
 # MODEL AND LOGIC
 
 READY = {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1, "ready": 1, "error": 0,

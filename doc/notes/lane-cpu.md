@@ -160,6 +160,17 @@ The far end at time t depends on the pads only up to t less the twinax's flight 
 
 Both runs compare the same 276 bits with no error, and the eye height moves by 0.001 mV. The energy moves by 0.03% because its window now ends at the clock stop. The two runs with the clock stop ran side by side at a load of 9 to 11, the reference alone at about 7, so their CPU seconds flatter the change less than the 9% fewer iterations.
 
+## Folded tail fingers
+
+The extracted mux block draws each tail current source as separate 4 um fingers, and the deck now includes the leaf blocks with each MOS's parallel fingers folded into one instance with m (cells_folded.spice, 190 fingers fewer, written by `bench/lane.py prepare` through bench/measure/netlist.py, as the clock-path bench does). We ran the deck both ways in one typ run folder (codes 180, 5, 43 from the model's block runs on 27220e2, mux block extracted, every other block schematic), side by side at a load of 1 to 4:
+
+| deck | bit errors | bits compared | eye height (mV) | eye width (UI) | first bit (ns) | time points | iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| every finger | 0 | 276 | 127.658 | 0.776 | 0.561475 | 7,686 | 34,779 | 931.7 |
+| folded | 0 | 276 | 127.660 | 0.776 | 0.561533 | 7,696 | 34,825 | 853.4 |
+
+The two runs agree to 1e-11 V over their first 2,019 points, to 7.976 ns. There ngspice rejects a step that the Icarus shim had already advanced through ("time reversal"), and the retried step differs in its last bit, so every later step differs. That moves the eye height by 0.002 mV and the first bit by 0.06 ps, far under what the 4 ps step itself moves, and a repeat of either deck gives its own figures exactly. Folding saves about 8% of the CPU time (8.4 and 7.6% in two pairs), 2.3 ms an iteration.
+
 ## Reading the lowest Vce cheaply
 
 The lane's 428 npn13G2 have 373 distinct collector and emitter nets. Saving all of them and writing them as a binary raw file at the end left the CPU time of a 4 ns piece unchanged (96.1 s against 96.0 s, same points and iterations, run side by side) and added 9 MB of memory. A whole run writes about 27 MB, which the bench can read, take the lowest Vce of each device from the end of the supply ramp to the clock stop, and delete. bench/startup.py already finds the nets (bench/measure/netlist.py, npn_terminals).
