@@ -65,3 +65,15 @@ def test_missing_or_empty_folder_fails(tmp_path):
         ci_cost.read_tree(tmp_path)
     with pytest.raises(SystemExit):
         ci_cost.main([str(tmp_path / "absent")])
+
+
+def test_bench_points_stand_over_ngspice_count(tmp_path):
+    # ngspice's log sorts before the command's log and holds its own count; the bench's figure
+    # stands in either order of the two files, and the count fills in only where none is printed.
+    make_run(tmp_path, "spec/clockpath/typ", 0.0, 60.0,
+             {"clockpath.log": "Transient timepoints = 111\n", "command.log": "time_points = 32737\n"})
+    make_run(tmp_path, "spec/clockpath/slow", 0.0, 60.0,
+             {"a.log": "time_points = 36831\n", "z.log": "Transient timepoints = 222\n"})
+    runs = {run.name: run for run in ci_cost.read_tree(tmp_path)}
+    assert runs["spec/clockpath/typ"].time_points == 32737
+    assert runs["spec/clockpath/slow"].time_points == 36831

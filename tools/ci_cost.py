@@ -47,7 +47,10 @@ def read_run(folder, root):
     start = min(path.stat().st_mtime for path in commands)
     end = max(path.stat().st_mtime for path in files)
 
+    # A figure that the bench prints stands; ngspice's own count of time points, which every
+    # ngspice log of the folder may hold, is taken only where the bench prints none.
     figures = {}
+    ngspice_points = None
     for log in sorted(folder.glob("*.log")):
         for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
             where = f"{log}:{number}"
@@ -56,8 +59,10 @@ def read_run(folder, root):
                 if name in figures:
                     raise CostError(f"{where}: {name} is printed twice in {folder}")
                 figures[name] = _number(match.group(2), where)
-            elif (match := NGSPICE_POINTS.match(line)) and "time_points" not in figures:
-                figures["time_points"] = _number(match.group(1), where)
+            elif (match := NGSPICE_POINTS.match(line)) and ngspice_points is None:
+                ngspice_points = _number(match.group(1), where)
+    if "time_points" not in figures and ngspice_points is not None:
+        figures["time_points"] = ngspice_points
     name = folder.relative_to(root).as_posix()
     return Run(name, start, end, figures.get("cpu_s"), figures.get("sim_ns"), figures.get("time_points"))
 
