@@ -106,6 +106,54 @@ def route_violations(report_path, log_path):
     return count
 
 
+def antenna_violations(report_path, log_path):
+    """Nets that still break an antenna rule after routing, from the router's final antenna report,
+    which must agree with the last net and pin counts in its log."""
+    nets = 0
+    pins = 0
+    net_violated = pin_violated = None
+    expect = "net"
+    for number, line in enumerate(read_lines(report_path), 1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("Net: ") and expect in ("net", "any"):
+            if net_violated is False:
+                raise ReportError(f"{report_path.name} line {number}: the net above breaks no rule")
+            nets += 1
+            net_violated = pin_violated = False
+            expect = "pin"
+        elif re.fullmatch(r"Pin: +\S+ \(\S+\)", text) and expect in ("pin", "any"):
+            pin_violated = False
+            expect = "layer"
+        elif text.startswith("Layer: ") and expect in ("layer", "any"):
+            expect = "ratio"
+        elif re.fullmatch(rf"(Partial|Cumulative) area ratio: +{NUMBER}", text) and expect in ("ratio", "any"):
+            expect = "any"
+        elif match := re.fullmatch(rf"Required ratio: +{NUMBER} \([A-Za-z ]+\)( \(VIOLATED\))?", text):
+            if expect != "any":
+                raise ReportError(f"{report_path.name} line {number} not understood: {text}")
+            if match[1] and not pin_violated:
+                pins += 1
+                pin_violated = net_violated = True
+        else:
+            raise ReportError(f"{report_path.name} line {number} not understood: {text}")
+    if expect not in ("net", "any") or net_violated is False:
+        raise ReportError(f"{report_path.name} ends inside a net without a violation")
+
+    log = "\n".join(read_lines(log_path))
+    logged_nets = re.findall(r"Found (\d+) net violations\.", log)
+    logged_pins = re.findall(r"Found (\d+) pin violations\.", log)
+    if not logged_nets or not logged_pins:
+        raise ReportError(f"{log_path.name} gives no antenna check")
+    if (int(logged_nets[-1]), int(logged_pins[-1])) != (nets, pins):
+        raise ReportError(
+            f"{report_path.name} lists {nets} nets and {pins} pins breaking antenna rules, "
+            f"{log_path.name} ends at {logged_nets[-1]} and {logged_pins[-1]}"
+        )
+    return nets
+
+
 def worst(slack, check):
     return min(slack[corner, check] for corner in CORNERS)
 
@@ -120,8 +168,13 @@ def figures(folder):
     final = final_setup_slack(reports / "6_finish.rpt")
     if abs(final - setup) > AGREEMENT_NS:
         raise ReportError(f"the final report gives {final} ns of setup slack, the corner report {setup} ns")
-    violations = route_violations(reports / "5_route_drc.rpt", folder / "logs" / STAGE / "5_2_route.log")
-    values = {"setup_slack_ns": setup, "hold_slack_ns": worst(slack, "hold"), "route_violations": violations}
+    route_log = folder / "logs" / STAGE / "5_2_route.log"
+    values = {
+        "setup_slack_ns": setup,
+        "hold_slack_ns": worst(slack, "hold"),
+        "route_violations": route_violations(reports / "5_route_drc.rpt", route_log),
+        "antenna_violations": antenna_violations(reports / "drt_antennas.log", route_log),
+    }
     return values, slack
 
 

@@ -24,20 +24,27 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-# Synthesis gives about 88,000 um2 of cells, which puts the core near 400 um square. The stock
-# 17.5 um margin holds the power ring.
-export CORE_UTILIZATION  = 55
+# Synthesis gives about 88,000 um2 of cells, which puts the core near 343 um square. The stock
+# 17.5 um margin holds the power ring. The floorplan step reads FASTROUTE_TCL and keeps its
+# layer adjustments in the database, so a change to it needs the flow rerun from here.
+export CORE_UTILIZATION  = 75
 export CORE_ASPECT_RATIO = 1
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # PLACEMENT
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.80
 
 # CLOCK TREE
 # Liberty limits every net to a fanout of 8, clock nets too.
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
+
+# ROUTING
+# Only the two routing steps take threads, as many as flow/run.sh gives them.
+export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/route_threads.tcl
+export PRE_DETAIL_ROUTE_TCL  = $(FLOW_DIR)/route_threads.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_antennas.tcl
 
 # FILL
 # Decap cells carry metal of their own, so only plain fillers are used.

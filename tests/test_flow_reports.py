@@ -110,6 +110,63 @@ def test_garbled_drc_report_fails(tmp_path, damage):
         flow.route_violations(path, CASES / "flow_route.log")
 
 
+# ANTENNA VIOLATIONS
+def test_antenna_violations_are_counted_and_match_the_log():
+    assert flow.antenna_violations(CASES / "flow_antennas.rpt", CASES / "flow_route.log") == 4
+
+
+def test_empty_antenna_report_is_zero_only_when_the_log_ends_at_zero(tmp_path):
+    report = tmp_path / "drt_antennas.log"
+    report.write_text("")
+    log = tmp_path / "5_2_route.log"
+    counts = "[INFO ANT-0002] Found {} net violations.\n[INFO ANT-0001] Found {} pin violations.\n"
+    log.write_text(counts.format(3, 3) + counts.format(0, 0))
+    assert flow.antenna_violations(report, log) == 0
+    log.write_text(counts.format(0, 0) + counts.format(3, 3))
+    with pytest.raises(flow.ReportError, match="ends at 3"):
+        flow.antenna_violations(report, log)
+
+
+def test_antenna_pins_are_checked_apart_from_nets(tmp_path):
+    text = (CASES / "flow_antennas.rpt").read_text()
+    first_net = text.split("\n\n\nNet: ")[0]
+    second_pin = first_net.replace("Net: _00083_\n", "").replace("word50\\[28\\]", "word50\\[29\\]")
+    report = tmp_path / "drt_antennas.log"
+    report.write_text(text.replace(first_net, first_net + "\n" + second_pin, 1))
+    log = tmp_path / "5_2_route.log"
+    log.write_text("[INFO ANT-0002] Found 4 net violations.\n[INFO ANT-0001] Found 5 pin violations.\n")
+    assert flow.antenna_violations(report, log) == 4
+    log.write_text("[INFO ANT-0002] Found 4 net violations.\n[INFO ANT-0001] Found 4 pin violations.\n")
+    with pytest.raises(flow.ReportError, match="5 pins"):
+        flow.antenna_violations(report, log)
+
+
+def test_missing_antenna_report_or_count_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.antenna_violations(tmp_path / "drt_antennas.log", CASES / "flow_route.log")
+    log = damaged(tmp_path / "5_2_route.log", "flow_route.log", ("[INFO ANT-0001] Found 4 pin violations.\n", ""))
+    log.write_text(log.read_text().replace("[INFO ANT-0001] Found 1 pin violations.\n", ""))
+    with pytest.raises(flow.ReportError, match="no antenna check"):
+        flow.antenna_violations(CASES / "flow_antennas.rpt", log)
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        ("(VIOLATED)\n      Partial area ratio:  964.60", "\n      Partial area ratio:  964.60"),
+        ("Net: tx_data[59]\n", ""),
+        ("  Pin:   input183/A (sg13g2_buf_1)\n", ""),
+        ("Partial area ratio:    0.33\n", "Partial area ratio:    n/a\n"),
+        ("Required ratio:   20.00 (Gate area) \n", "Required ratio: 20.00\n"),
+        ("Cumulative area ratio: 1004.38\n", "Cumulative area ratio: 1004.38\nError: ANT-0008\n"),
+    ],
+)
+def test_garbled_antenna_report_fails(tmp_path, damage):
+    path = damaged(tmp_path / "drt_antennas.log", "flow_antennas.rpt", damage)
+    with pytest.raises(flow.ReportError):
+        flow.antenna_violations(path, CASES / "flow_route.log")
+
+
 # WHOLE RUN FOLDER
 def run_folder(folder, corner_report, finish_report="flow_finish.rpt"):
     reports = folder / "reports" / flow.STAGE
@@ -119,6 +176,7 @@ def run_folder(folder, corner_report, finish_report="flow_finish.rpt"):
     copy(corner_report, reports, "6_corner_slack.rpt")
     copy(finish_report, reports, "6_finish.rpt")
     copy("flow_route_drc.rpt", reports, "5_route_drc.rpt")
+    copy("flow_antennas.rpt", reports, "drt_antennas.log")
     copy("flow_route.log", logs, "5_2_route.log")
     return folder
 
@@ -128,6 +186,14 @@ def test_figures_of_a_run_folder(tmp_path):
     assert values["setup_slack_ns"] == pytest.approx(0.1234)
     assert values["hold_slack_ns"] == pytest.approx(0.042)
     assert values["route_violations"] == 3
+    assert values["antenna_violations"] == 4
+
+
+def test_missing_antenna_report_fails_the_run(tmp_path):
+    folder = run_folder(tmp_path, "flow_corner_slack_slow_first.rpt")
+    (folder / "reports" / flow.STAGE / "drt_antennas.log").unlink()
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.figures(folder)
 
 
 def test_unbounded_crossing_fails_the_run(tmp_path):
