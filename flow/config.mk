@@ -41,9 +41,6 @@ export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
 # ROUTING
-# Only the two routing steps take threads, as many as flow/run.sh gives them.
-export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/route_threads.tcl
-export PRE_DETAIL_ROUTE_TCL  = $(FLOW_DIR)/route_threads.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_antennas.tcl
 
 # FILL
