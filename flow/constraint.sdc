@@ -20,11 +20,12 @@ set_load 0.01 [all_outputs]
 # PORTS
 # A port to the host or the lane leaves 20% of its clock's period outside, which covers the tree
 # and clock-to-output of a register like ours on the same clock (0.7 and 0.4 ns at slow for
-# clk160). An input's least delay is that register's clock insertion alone at fast, early
-# derate included, which our own trees reach at 0.23 ns for clk160 and 0.20 ns for reg_clk.
+# clk160). An input's least delay is that register's clock insertion alone at fast. Our own
+# routed trees start at 0.19 ns there (clk160 and reg_clk alike), 0.18 ns with the early derate,
+# and 0.15 ns stays under that.
 set lane_inputs [get_ports {tx_valid tx_data[*] tx_k[*] rx_data[*]}]
 set_input_delay -clock clk160 -max 1.25 $lane_inputs
-set_input_delay -clock clk160 -min 0.20 $lane_inputs
+set_input_delay -clock clk160 -min 0.15 $lane_inputs
 
 set lane_outputs [get_ports {dcc_code[*] dcd_strobe dcd_swap}]
 set_output_delay -clock clk160 -max 1.25 $lane_outputs
@@ -42,7 +43,7 @@ set_input_delay -clock clk320 -min 0.0 [get_ports rst_lane_n]
 
 set host_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we reg_re}]
 set_input_delay -clock reg_clk -max 5.0 $host_inputs
-set_input_delay -clock reg_clk -min 0.18 $host_inputs
+set_input_delay -clock reg_clk -min 0.15 $host_inputs
 
 set host_outputs [get_ports {reg_rdata[*] ffe_pre[*] ffe_post[*] tx_en ready error dac_saturated}]
 set_output_delay -clock reg_clk -max 5.0 $host_outputs
