@@ -77,3 +77,19 @@ def test_bench_points_stand_over_ngspice_count(tmp_path):
     runs = {run.name: run for run in ci_cost.read_tree(tmp_path)}
     assert runs["spec/clockpath/typ"].time_points == 32737
     assert runs["spec/clockpath/slow"].time_points == 36831
+
+
+def test_equations_are_the_largest_deck_of_a_run(tmp_path):
+    # A run of several decks is as large as its largest matrix, in either order of the logs.
+    make_run(tmp_path, "spec/model/typ", 0.0, 60.0,
+             {"a.log": "Circuit Equations = 950\n", "b.log": "Circuit Equations = 2312\n"})
+    make_run(tmp_path, "spec/model/slow", 0.0, 60.0,
+             {"a.log": "Circuit Equations = 2312\n", "b.log": "Circuit Equations = 950\n"})
+    make_run(tmp_path, "spec/driver/typ", 0.0, 60.0, {"post.log": "cpu_s = 30\n"})
+    runs = {run.name: run for run in ci_cost.read_tree(tmp_path)}
+    assert runs["spec/model/typ"].equations == 2312
+    assert runs["spec/model/slow"].equations == 2312
+    assert runs["spec/driver/typ"].equations is None
+    make_run(tmp_path / "bad", "spec/model/typ", 0.0, 60.0, {"a.log": "Circuit Equations = many\n"})
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.read_tree(tmp_path / "bad")

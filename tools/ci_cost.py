@@ -8,6 +8,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*(cpu_s|sim_ns|time_points)\s*=\s*(\S+)\s*$")
 NGSPICE_POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\S+)\s*$")
+NGSPICE_EQUATIONS = re.compile(r"^\s*Circuit Equations\s*=\s*(\S+)\s*$")
 
 
 class CostError(Exception):
@@ -22,6 +23,7 @@ class Run:
     cpu_s: float | None
     sim_ns: float | None
     time_points: float | None
+    equations: float | None = None
 
     @property
     def wall_s(self):
@@ -51,6 +53,7 @@ def read_run(folder, root):
     # ngspice log of the folder may hold, is taken only where the bench prints none.
     figures = {}
     ngspice_points = None
+    equations = None
     for log in sorted(folder.glob("*.log")):
         for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
             where = f"{log}:{number}"
@@ -61,10 +64,12 @@ def read_run(folder, root):
                 figures[name] = _number(match.group(2), where)
             elif (match := NGSPICE_POINTS.match(line)) and ngspice_points is None:
                 ngspice_points = _number(match.group(1), where)
+            elif match := NGSPICE_EQUATIONS.match(line):
+                equations = max(equations or 0.0, _number(match.group(1), where))
     if "time_points" not in figures and ngspice_points is not None:
         figures["time_points"] = ngspice_points
     name = folder.relative_to(root).as_posix()
-    return Run(name, start, end, figures.get("cpu_s"), figures.get("sim_ns"), figures.get("time_points"))
+    return Run(name, start, end, figures.get("cpu_s"), figures.get("sim_ns"), figures.get("time_points"), equations)
 
 
 def read_tree(root):
@@ -95,12 +100,13 @@ def _cell(value, digits=0):
 def tables(trees, origin=None):
     runs = [(label, run) for label, tree in trees for run in tree]
     origin = min(run.start for _, run in runs) if origin is None else origin
-    lines = ["| configuration | run | started (min) | wall (min) | CPU s | simulated ns | time points | CPU s per ns |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| configuration | run | started (min) | wall (min) | CPU s | simulated ns | time points | CPU s per ns | equations |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for label, run in sorted(runs, key=lambda item: (item[1].start, item[0], item[1].name)):
         per_ns = run.cpu_s / run.sim_ns if run.cpu_s is not None and run.sim_ns else None
         lines.append(f"| {label} | {run.name} | {(run.start - origin) / 60:.1f} | {run.wall_s / 60:.1f} | "
-                     f"{_cell(run.cpu_s)} | {_cell(run.sim_ns, 1)} | {_cell(run.time_points)} | {_cell(per_ns, 2)} |")
+                     f"{_cell(run.cpu_s)} | {_cell(run.sim_ns, 1)} | {_cell(run.time_points)} | {_cell(per_ns, 2)} | "
+                     f"{_cell(run.equations)} |")
 
     groups = {}
     for label, run in runs:
