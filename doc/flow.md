@@ -2,10 +2,10 @@
 
 The logic (`casel_logic` and every module below it, without the two co-simulation tops) is placed
 and routed by the kit's stock OpenROAD flow (ORFS) on the sg13g2 standard cells. flow/run.sh runs
-the flow's `finish` target with its work folder moved into the project's build tree, on one core.
-The command bench `flow` (bench/flow.py) runs that script and reads the flow's own reports. `make
-flow` does the same in build/flow/run and then draws doc/flow_routed.png from the final GDS with
-flow/routed_png.py.
+the flow's `finish` target with its work folder moved into the project's build tree, on as many
+threads as the machine gives it, 8 at most. The command bench `flow` (bench/flow.py) runs that
+script and reads the flow's own reports. `make flow` does the same in build/flow/run and then
+draws doc/flow_routed.png from the final GDS with flow/routed_png.py.
 
 ![Routed logic](flow_routed.png)
 
@@ -18,12 +18,22 @@ flow/config.mk keeps the stock platform settings except for these:
 | synthesis | slang front end with `--ignore-timing`, ABC aimed at 6.25 ns | the RTL is SystemVerilog with a package, and the gearbox's modelled clock-to-output is a simulation delay |
 | corners | `CORNERS = slow fast`, the kit's 1.08 V 125 C and 1.32 V -40 C Liberty | repair and reports see both corners in one session |
 | repair margins | 50 ps for setup and for hold | |
-| floorplan | 55% utilisation, square core, 17.5 um margin for the power ring, placement density 0.60 | about 88,000 um2 of cells after synthesis |
+| floorplan | 75% utilisation, square core, 17.5 um margin for the power ring, placement density 0.80 | about 88,000 um2 of cells after synthesis, so a 343 um core |
 | tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl) | the platform's tracks miss the cells' site and row grid |
-| global routing | layer adjustment 0.3 on Metal2 to Metal5 (flow/fastroute.tcl) | |
+| global routing | layer adjustment 0.9 on Metal2, 0.5 on Metal3, 0.1 on Metal4 and Metal5 (flow/fastroute.tcl) | Metal2 is where the router reaches the cells' pins, so long wires are kept off it |
+| antennas | a second repair of the global routes with a 30% ratio margin (flow/global_route_antennas.tcl) | a net that crosses a limit only once routed in detail costs the router a whole second pass |
 | clock tree | cluster size 8, 100 um between buffers | Liberty limits every net to a fanout of 8, clock nets too |
 | fill | sg13g2_fill_1, _2, _4 and _8, no decap cells, placed by the stock step after routing | fillers placed ahead of the router left no room for the diode that its antenna repair inserts, and the run stopped (DPL-0036) |
+| threads | every step on `nproc` threads, 8 at most, read without signoff's OMP_NUM_THREADS=1 | routing takes most of the run and scales with threads |
 | final reports | flow/corner_report.tcl after the stock final report | worst setup and hold slack at each corner, and crossing endpoints left without a bound |
+
+The flow places the 333 port bits itself. A first global placement runs without them
+(3_1_place_gp_skip_io), each bit then takes the free slot on the die edge nearest the cells it
+drives or is driven by (3_2_place_iop), and the full placement follows with the pins fixed. We
+keep that step as it is.
+
+The layer adjustments are read at the floorplan and kept in the database, so a change to
+flow/fastroute.tcl takes effect only on a run from the floorplan on (doc/notes/flow-layer-adjustment.md).
 
 The flow's `make lvs` fails as installed, so it is not run.
 
@@ -45,21 +55,25 @@ logic bench assumes 180 ps), and its hold takes no credit for it.
 
 | ports | clock | input or output delay, max and min (ns) |
 |---|---|---|
-| tx_valid, tx_data, tx_k, rx_data | clk160 | 1.25, 0 |
+| tx_valid, tx_data, tx_k, rx_data | clk160 | 1.25, 0.15 |
 | dcc_code, dcd_strobe, dcd_swap | clk160 | 1.25, 0 |
 | word50 | clk320 | 0.6, 0 |
 | rst_lane_n | clk320 | 0.5, 0 |
-| reg_addr, reg_wdata, reg_we, reg_re | reg_clk | 5, 0 |
+| reg_addr, reg_wdata, reg_we, reg_re | reg_clk | 5, 0.15 |
 | reg_rdata, ffe_pre, ffe_post, tx_en, ready, error, dac_saturated | reg_clk | 5, 0 |
 
 - Ports to the host and the lane leave 20% of their clock's period outside. That covers the tree
   and clock-to-output of a register like ours on the same clock, about 0.7 and 0.4 ns at slow for
   clk160.
+- An input's least delay is the clock insertion of that launching register alone, at fast with
+  the early derate. Our own routed trees start at about 0.18 ns there for clk160 and reg_clk, so
+  0.15 ns stays under them (doc/notes/flow-input-hold-delay.md).
 - The TSPC registers load word50 on the ck16 edge that leads the next clk320 edge at the port by
   the divide-by-5's delay. The 0.6 ns cover that advance and the TSPC setup, and the logic's own
   clock insertion and clock-to-output are timed by the flow, as the word50 budget of CASEL
   architecture, Clocks, reset and interfaces, asks. Hold takes the advance as zero.
 - The divider chain releases rst_lane_n 0.10 to 0.15 ns after a clk320 edge, so 0.5 ns bounds it.
+  It is not launched by a register, so its hold takes no insertion.
 - Every input is driven by sg13g2_buf_4 and every output carries 10 fF.
 
 reg_clk has no phase relation to the lane clocks, and every crossing in the RTL is synchronised
@@ -80,35 +94,65 @@ of these bounds, and the bench fails unless there is none.
 
 ## Results
 
-`signoff sim signoff/casel.toml flow` ran the whole flow in
-build/signoff/casel.sim.flow/spec/flow/typ/flow. Its figures come from the routed layout, with
-OpenROAD's own extraction (the platform's RCX rules, one RC set for both Liberty corners) and the
-derate.
+The bench prints the worst setup and hold slack over both corners, the detailed router's
+violations and the nets that break an antenna rule after routing. It fails on a missing or
+unreadable report, on an unbounded crossing, and where the final report and the corner report
+disagree on setup slack. Its figures come from the routed layout, with OpenROAD's own extraction
+(the platform's RCX rules, one RC set for both Liberty corners) and the derate.
 
-| figure | slow | fast |
+We ran the configuration at the landing, `bash flow/run.sh` on ef14cf9 on one core, and read its
+folder with the bench's own readers. The new configuration ran as `signoff sim
+signoff/casel.toml flow` on e538132 on the machine's 8 cores, so on eight threads, while other
+work (layout builds and single-core simulations) shared the machine. Both runs are of the routed
+layout, with the figures below read from the flow's own reports and logs.
+
+| figure | landing configuration, ef14cf9 | new configuration, e538132 |
 |---|---|---|
-| worst setup slack (ns) | 0.303 | 1.766 |
-| worst hold slack (ns) | 0.238 | 0.076 |
+| worst setup slack at slow (ns) | 0.303 | 0.368 |
+| worst hold slack at slow (ns) | 0.238 | 0.077 |
+| worst setup slack at fast (ns) | 1.766 | 1.808 |
+| worst hold slack at fast (ns) | 0.076 | 0.083 |
+| detailed-route violations | 0 | 0 |
+| antenna violations after routing | 0, after a diode and a second routing pass | 0, one diode from global routing |
+| crossing endpoints without a bound | 0 | 0 |
+| cell area after the final report | 98,373 um2, 62% of the core | 96,229 um2, 83% of the core |
+| die | 435.75 um square | 378.18 um square |
+| routed wire (mm) | 229.4 | 214.3 |
+| Metal2, Metal3, Metal4, Metal5 (mm) | 99.7, 103.4, 19.1, 7.1 | 46.5, 85.4, 62.3, 20.1 |
+| detailed-route passes to 0 violations | 4, then 4 more after the diode | 4 (1,279, 135, 149, 0) |
+| detailed-route step (wall min, CPU min) | 57.0, 57.0 on one thread | 5.5, 28.5 on eight threads |
+| whole flow (wall min, CPU min) | 67.0, 63.6 | 11.3, 42.4 |
 
-| figure | value |
-|---|---|
-| detailed-route violations | 0 |
-| antenna violations after the router's own repair | 0 (one diode inserted) |
-| crossing endpoints without a bound | 0 |
-| standard cells, fillers aside | 6935, 98,373 um2, 62% of the core |
-| flip-flops | 526 |
-| die | 435.75 um square |
-| routed wire | 229 mm, 89% of it on Metal2 and Metal3 |
-| run time on one core | 32 minutes (1,932 s wall, 1,927 s CPU), 27 of them in detailed routing |
+The bench printed setup_slack_ns = 0.3675, hold_slack_ns = 0.0768, route_violations = 0 and
+antenna_violations = 0. The worst hold moved to slow: at the landing every input left 0 ns at hold,
+the repair padded the input paths at fast and slow gained as well. With the least input delays it
+pads far fewer paths (4 hold buffers), and a reg_wdata path at slow keeps 0.077 ns, above the
+50 ps margin.
 
-The bench printed setup_slack_ns = 0.3028, hold_slack_ns = 0.076 and route_violations = 0.
-`make flow` gave the same figures and the same netlist in build/flow/run, in 39 minutes on a busier
-machine.
+## Run time
 
-Detailed routing dominates the run. Its first pass leaves about 2,700 violations, mostly Metal2
-spacing and shorts, and each of the first three passes takes six to seven minutes on one core, so
-the flow takes three times the 10 minutes given to it in CASEL architecture, Benches and
-sign-off.
+Steps of the run on e538132, from the flow's own step logs (wall and CPU of each OpenROAD or Yosys
+call), against the landing run on one thread.
+
+| step | landing, one thread (wall s) | e538132, eight threads (wall s) | e538132 (CPU s) |
+|---|---|---|---|
+| synthesis | 37 | 38 | 38 |
+| floorplan and placement | 103 | 103 | 213 |
+| clock tree | 36 | 27 | 38 |
+| global routing (pin access included) | 309 | 88 | 439 |
+| detailed routing | 3,421 | 330 | 1,709 |
+| fill and final reports | 60 | 48 | 56 |
+| whole flow | 4,017 | 675 | 2,543 |
+
+The detailed router's first three passes each reroute every net, so the cost is set by how hard
+each net is to route, not by how many violations the first pass leaves. Metal2 was the hard
+layer: the cells' pins are reached through it, and at the landing global routing put 43% of its
+wire there. The run that compared layer adjustments is in doc/notes/flow-route-cost.md.
+
+In runs of an earlier commit of this configuration (53ac813) on one, two and four threads, every
+step wrote the same database (the flow's own sha1 of each step's database in flow.log, from
+synthesis to the final fill), and the multi-threaded router gave the same violations at every
+pass. The flow was not run on two cores for this commit.
 
 ## Timing faults found by the flow
 
