@@ -71,17 +71,19 @@ set_false_path -hold -from [get_clocks clk160] -to $into_host
 
 # Held data gets one period of the clock that takes it. Handshake data stays still from the
 # request toggle until the acknowledge returns, and is loaded two synchroniser stages after the
-# request. The loop's codes stop before done is raised, and the sequencer and register block
-# use them only once done has passed its synchroniser.
+# request. The loop's codes stop on the clk160 edge that raises done, and the result registers
+# take them on the third reg_clk edge after done reaches its synchroniser, so at least two
+# reg_clk periods later. Nothing else in reg_clk reads the codes.
 set control_held [get_cells {control_handshake.held_q*}]
 set checker_held [get_cells {checker_handshake.held_q*}]
 set loop_results [get_cells {loop.search_straight* loop.search_swapped* loop.dcc_code*}]
+set result_registers [get_pins {results.dcc_final*/D results.straight_final*/D results.swapped_final*/D}]
 set_max_delay 6.25 -ignore_clock_latency -from $control_held -to [get_clocks clk160]
 set_false_path -hold -from $control_held -to [get_clocks clk160]
 set_max_delay 25.0 -ignore_clock_latency -from $checker_held -to [get_clocks reg_clk]
 set_false_path -hold -from $checker_held -to [get_clocks reg_clk]
-set_max_delay 25.0 -ignore_clock_latency -from $loop_results -to [get_clocks reg_clk]
-set_false_path -hold -from $loop_results -to [get_clocks reg_clk]
+set_max_delay 25.0 -ignore_clock_latency -from $loop_results -to $result_registers
+set_false_path -hold -from $loop_results -to $result_registers
 
 # ASYNCHRONOUS INPUTS
 # rst_n is asserted at any time and released into the reset synchroniser. dcd_decision is the

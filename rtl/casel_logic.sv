@@ -75,9 +75,10 @@ module casel_logic (
   logic                calibration_done;
   logic [7:0]          search_straight;
   logic [7:0]          search_swapped;
-  logic [7:0]          dcc_final_reg;
-  logic [7:0]          search_straight_reg;
-  logic [7:0]          search_swapped_reg;
+  logic                results_loaded;
+  logic [7:0]          dcc_final;
+  logic [7:0]          straight_final;
+  logic [7:0]          swapped_final;
 
   // duty-cycle loop and checker
   logic                decision_lane;
@@ -119,9 +120,9 @@ module casel_logic (
       .tx_en               (tx_en),
       .state               (state),
       .cause               (cause),
-      .dcc_final           (dcc_final_reg),
-      .search_straight     (search_straight_reg),
-      .search_swapped      (search_swapped_reg),
+      .dcc_final           (dcc_final),
+      .search_straight     (straight_final),
+      .search_swapped      (swapped_final),
       .checker_count       (checker_count),
       .checker_locked      (checker_locked)
   );
@@ -176,9 +177,9 @@ module casel_logic (
       .start_timeout      (start_timeout),
       .offset_bound       (offset_bound),
       .calibration_request(calibration_request),
-      .calibration_done   (calibration_done),
-      .search_straight    (search_straight),
-      .search_swapped     (search_swapped),
+      .calibration_done   (results_loaded),
+      .search_straight    (straight_final),
+      .search_swapped     (swapped_final),
       .state              (state),
       .cause              (cause),
       .codes_loaded       (codes_loaded),
@@ -189,8 +190,8 @@ module casel_logic (
   );
 
   // CALIBRATION HANDSHAKE
-  // The request and done levels each pass a two-flop synchroniser. The loop's search codes
-  // stay still once done is raised, so the sequencer reads them after it sees done.
+  // The request and done levels each pass a two-flop synchroniser. The sequencer and the read
+  // mux see the loop's codes only through the result registers below.
   synchroniser calibration_request_synchroniser (
       .clk               (clk160),
       .rst_n             (rst_lane_n),
@@ -227,11 +228,18 @@ module casel_logic (
       .search_swapped (search_swapped)
   );
 
-  // The loop's code and search results are read over the bus only once done has crossed, when
-  // they no longer change.
-  assign dcc_final_reg       = calibration_done ? dcc_code : '0;
-  assign search_straight_reg = calibration_done ? search_straight : '0;
-  assign search_swapped_reg  = calibration_done ? search_swapped : '0;
+  calibration_results results (
+      .reg_clk         (reg_clk),
+      .rst_n           (rst_reg_n),
+      .calibration_done(calibration_done),
+      .dcc_code        (dcc_code),
+      .search_straight (search_straight),
+      .search_swapped  (search_swapped),
+      .loaded          (results_loaded),
+      .dcc_final       (dcc_final),
+      .straight_final  (straight_final),
+      .swapped_final   (swapped_final)
+  );
 
   // PRBS CHECKER
   always_ff @(posedge clk160 or negedge rst_lane_n) begin

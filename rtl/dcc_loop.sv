@@ -35,7 +35,7 @@ module dcc_loop #(
   logic [7:0]  trial_bit;
   logic [7:0]  next_bit;
   logic [7:0]  updated;
-  logic [8:0]  sum;
+  logic [9:0]  sum;
   logic [8:0]  balance;
 
   // DECISION
@@ -53,9 +53,10 @@ module dcc_loop #(
 
   // BALANCE
   // Each search ends on the last code below its trip, so the balance is (a + b + 1)/2, rounded
-  // half up. a = b = 255 would round to 256, which the DAC does not have.
-  assign sum     = 9'(straight_q) + 9'(swapped_q) + 9'd2;
-  assign balance = sum >> 1;
+  // half up. The sum takes ten bits, because a = b = 255 gives 512. That rounds to 256, which the
+  // DAC does not have, so the code is held at 255.
+  assign sum     = 10'(straight_q) + 10'(swapped_q) + 10'd2;
+  assign balance = sum[9:1];
 
   always_ff @(posedge clk160 or negedge rst_lane_n) begin
     if (!rst_lane_n) begin

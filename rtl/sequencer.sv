@@ -14,7 +14,7 @@ module sequencer #(
     input  logic [15:0]                   start_timeout,
     input  logic [7:0]                    offset_bound,
 
-    // calibration handshake, results steady once done is seen
+    // calibration handshake, results in reg_clk registers once done is seen
     output logic                          calibration_request,
     input  logic                          calibration_done,
     input  logic [7:0]                    search_straight,
@@ -47,6 +47,8 @@ module sequencer #(
   assign start_limit       = {start_timeout, 10'd0};
 
   // CALIBRATION RESULT
+  // Code 0 is never tried, so a trip at code 1 ends its search at 0 like a trip below the DAC's
+  // range. The lower rail is therefore flagged one code early.
   assign difference = (search_straight > search_swapped) ? search_straight - search_swapped
                                                          : search_swapped - search_straight;
   assign saturated  = (search_straight == 8'd0) || (search_straight == 8'd255) ||
