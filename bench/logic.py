@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -10,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # Every case of tb/test_logic.py with the number of parameter sets it runs. A case missing from
 # the results counts as failed.
 CASES = {
-    "test_bringup_lands_within_one_code_of_balance": 12,
+    "test_bringup_freezes_first_code_at_or_above_balance": 12,
     "test_calibration_cannot_succeed_beyond_dac_range": 2,
     "test_stuck_decision_is_a_detector_error": 2,
+    "test_directed_trips_at_the_rails": 5,
     "test_detector_offset_stays_within_one_code": 4,
     "test_trip_between_codes_stays_within_one_code": 3,
     "test_no_clock_is_reported_when_ckin_is_absent": 1,
@@ -29,9 +31,10 @@ CASES = {
     "test_encoder_keeps_disparity_and_run_length_rules": 1,
     "test_checker_counts_injected_errors_exactly": 2,
     "test_reset_in_the_middle_of_a_search": 1,
-    "test_reset_with_unknown_inputs_gives_known_outputs": 1,
+    "test_reset_with_unknown_data_gives_known_state": 1,
 }
 UNKNOWN_FILE = "reset_unknown_outputs.json"
+RESET_CASE = "test_reset_with_unknown_data_gives_known_state"
 
 
 def sources():
@@ -89,7 +92,20 @@ def unknown_outputs(folder):
         return None
 
 
-def run(folder):
+def chosen_cases(names):
+    """The listed cases named on the command line, all of them when none is named."""
+    unknown = [name for name in names if name not in CASES]
+    if unknown:
+        raise SystemExit(f"not a case of the logic bench: {', '.join(unknown)}")
+    return {name: CASES[name] for name in names} if names else dict(CASES)
+
+
+def case_filter(cases):
+    """cocotb's test filter for the cases, with every parameter set of each."""
+    return r"\.(" + "|".join(re.escape(case) for case in cases) + r")(/|$)"
+
+
+def run(folder, cases=CASES):
     from cocotb_tools.runner import get_runner
 
     folder.mkdir(parents=True, exist_ok=True)
@@ -113,6 +129,7 @@ def run(folder):
             build_dir=folder / "sim_build",
             test_dir=folder,
             results_xml=str(folder / "results.xml"),
+            test_filter=None if cases == CASES else case_filter(cases),
             seed=1,
             log_file=folder / "sim.log",
         )
@@ -120,14 +137,17 @@ def run(folder):
         pass
 
 
-def main():
+def main(arguments=None):
+    cases = chosen_cases(sys.argv[1:] if arguments is None else arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
-    run(folder)
-    failures, notes, complete = count_failures(folder / "results.xml")
-    unknown = unknown_outputs(folder)
+    run(folder, cases)
+    failures, notes, complete = count_failures(folder / "results.xml", cases)
     for note in notes:
         print(note)
     print(f"failures = {failures}")
+    if RESET_CASE not in cases:
+        return 0 if complete else 1
+    unknown = unknown_outputs(folder)
     if unknown is None:
         print(f"reset_unknown_outputs not measured: {UNKNOWN_FILE} missing or unreadable")
         return 1

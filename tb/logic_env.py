@@ -52,8 +52,30 @@ CAUSE_START_TIMEOUT = 5
 
 INPUTS = ["tx_valid", "tx_data", "tx_k", "rx_data", "reg_addr", "reg_wdata", "reg_we", "reg_re",
           "dcd_decision"]
+DATA_INPUTS = ["tx_data", "tx_k", "rx_data", "reg_addr", "reg_wdata"]
 OUTPUTS = ["reg_rdata", "word50", "ffe_pre", "ffe_post", "dcc_code", "dcd_strobe", "dcd_swap",
            "tx_en", "ready", "error", "dac_saturated"]
+
+# STATE REGISTERS
+# Control state under the top, by instance path. An unknown state can leave every output known,
+# because Icarus takes an unknown condition as false.
+STATE_REGISTERS = [
+    "bringup.state_q", "bringup.cause_q", "bringup.elapsed_q",
+    "loop.state_q", "loop.bit_q", "loop.count_q", "loop.straight_q", "loop.swapped_q", "loop.done",
+    "results.loaded", "results.dcc_final", "results.straight_final", "results.swapped_final",
+    "watchdog.activity_q", "watchdog.activity_seen_q", "watchdog.ticks_q", "watchdog.silence_q",
+    "control_handshake.request_q", "control_handshake.acknowledge_q", "control_handshake.held_q",
+    "checker_handshake.request_q", "checker_handshake.acknowledge_q",
+    "prbs_check.prbs15_q", "prbs_check.comparing_q",
+    "words.prbs7.state_q", "words.prbs15.state_q", "words.encoder.disparity_q",
+    "words.word_toggle_q", "words.halves.seen_toggle_q",
+]
+
+# DCC CODE
+# A search ends on the last code below its trip, the first code at which the detector reads the
+# high half as the longer. With an offset the two trips straddle the balance point, so the
+# frozen code may lie up to half a code below it.
+OFFSET_ALLOWANCE_CODES = 0.5
 
 
 @dataclass
@@ -80,6 +102,29 @@ def reset_chain(release, ck8_phase=0):
     )
 
 
+def search_end(path, swap):
+    """Code on which a search with the given swap level ends around the detector `path`."""
+    for code in range(256):
+        if path.decision(code, swap) != swap:
+            return max(code - 1, 0)
+    return 255
+
+
+def frozen_code(straight, swapped):
+    """(a + b + 1)/2 rounded half up, held at the DAC's top code."""
+    return min((straight + swapped + 2) // 2, 255)
+
+
+@dataclass
+class TripDetector:
+    """A directed detector that reads the high half as the longer from code `trip` up, at either
+    swap level. A trip of 256 is beyond the top code and 0 at or below the bottom one."""
+    trip: int
+
+    def decision(self, code, swap):
+        return int((code >= self.trip) != bool(swap))
+
+
 def balance_point(path):
     """Fractional code at which the model's even/odd mismatch crosses zero, or None."""
     values = [path.mismatch_ps(code) for code in range(256)]
@@ -104,6 +149,12 @@ class Bench:
     clocks: list = field(default_factory=list)
     trace: list = field(default_factory=list)
     detector_task: object = None
+
+    def signal(self, path):
+        handle = self.dut
+        for name in path.split("."):
+            handle = getattr(handle, name)
+        return handle
 
     # SET-UP
     def idle_inputs(self):

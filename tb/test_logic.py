@@ -5,15 +5,15 @@ from pathlib import Path
 import cocotb
 from cocotb import start_soon
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
-from cocotb.types import Logic, LogicArray
+from cocotb.types import LogicArray
 
 from model.clockpath import ClockPath
 from tb import reference
 from tb.logic_env import (
     CAUSE_DAC_SATURATED, CAUSE_DETECTOR, CAUSE_NO_CLOCK, CAUSE_START_TIMEOUT, CHECKER_COUNT,
-    CHECKER_STATUS, CLAMP, CONTROL, DCC_CODE, DCC_SEARCHES, FFE_POST, FFE_PRE, INPUTS, MODE,
-    MODE_BYPASS, MODE_ENCODER, MODE_PRBS15, OUTPUTS, REG_CLK_PERIOD, START_TIMEOUT, STATE_ERROR,
-    Bench, balance_point,
+    CHECKER_STATUS, CLAMP, CONTROL, DATA_INPUTS, DCC_CODE, DCC_SEARCHES, FFE_POST, FFE_PRE, MODE,
+    MODE_BYPASS, MODE_ENCODER, MODE_PRBS15, OFFSET_ALLOWANCE_CODES, OUTPUTS, START_TIMEOUT,
+    STATE_ERROR, STATE_REGISTERS, Bench, TripDetector, balance_point, frozen_code, search_end,
 )
 
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
@@ -22,6 +22,11 @@ OFFSETS_MV = [-12.0, -6.0, 6.0, 12.0]        # up to 4 sigma of the 3 mV input p
 TRIP_FRACTIONS = [0.25, 0.5, 0.75]
 PRE = 4
 POST = 42                                     # top bit of ffe_post set
+PRBS15_PERIOD = 32767
+# Trip code of the directed detector, then the code both searches end on, the frozen code and
+# whether the calibration passes. A trip at code 1 is flagged with the one below the range.
+RAIL_TRIPS = {0: (0, 1, False), 1: (0, 1, False), 2: (1, 2, True), 255: (254, 255, True),
+              256: (255, 255, False)}
 RESET_CHECK_NS = 6000
 MASK50 = (1 << 50) - 1
 TEST_LIMIT_US = 200                           # simulated time, so a hung case fails
@@ -49,6 +54,28 @@ async def bring_up_to_ready(bench, corner="typ", duty=0.5, pre=PRE, post=POST):
     result = await bench.bring_up(path, pre, post)
     assert result["ready"] == 1 and result["error"] == 0, f"bring-up ended with {result}, expected ready"
     return path, result
+
+
+async def check_frozen_code(bench, path, result, allowance=0.0):
+    """The searches end on the last code below each trip, the pin and DCC_CODE both hold their
+    rounded mean, and that code is the first at or above the balance point, less the allowance.
+    An allowance of None leaves the balance point out, for a detector that has none."""
+    searches = await bench.read(DCC_SEARCHES)
+    straight, swapped = searches & 0xFF, searches >> 8
+    expected = (search_end(path, 0), search_end(path, 1))
+    assert (straight, swapped) == expected, \
+        f"searches ended at {straight} and {swapped}, expected {expected[0]} and {expected[1]} from the trips"
+    code = frozen_code(straight, swapped)
+    register = await bench.read(DCC_CODE)
+    assert result["dcc_code"] == code and register == code, \
+        f"dcc_code pin {result['dcc_code']} and DCC_CODE {register}, expected {code} from searches {straight} and {swapped}"
+    balance = None if allowance is None else balance_point(path)
+    if allowance is not None:
+        assert balance is not None, "the model has no balance point inside the DAC range"
+        assert balance - allowance <= code < balance + 1, \
+            f"dcc_code {code} is not the first code at or above the balance point {balance:.2f}" + \
+            (f" within {allowance} code" if allowance else "")
+    return straight, swapped, balance
 
 
 async def drive_words(bench, words):
@@ -103,23 +130,21 @@ async def encoded_stream(bench, characters, lead_words=4):
 # BRING-UP AROUND THE MODEL
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
 @cocotb.parametrize(corner=CORNERS, duty=DUTIES)
-async def test_bringup_lands_within_one_code_of_balance(dut, corner, duty):
+async def test_bringup_freezes_first_code_at_or_above_balance(dut, corner, duty):
     bench = Bench(dut)
     await bench.power_on()
     path = ClockPath.for_corner(corner, duty=duty)
-    balance = balance_point(path)
-    assert balance is not None, f"{corner} {duty:.0%}: the model has no balance point inside the DAC range"
+    assert balance_point(path) is not None, f"{corner} {duty:.0%}: the model has no balance point inside the DAC range"
     result = await bench.bring_up(path, PRE, POST)
 
     assert result["ready"] == 1 and result["error"] == 0, f"expected ready without error, got {result}"
-    assert abs(result["dcc_code"] - balance) <= 1, \
-        f"dcc_code {result['dcc_code']}, expected within one code of the balance point {balance:.2f}"
     assert (result["ffe_pre"], result["ffe_post"], result["tx_en"]) == (PRE, POST, 1), \
         f"expected pre {PRE}, post {POST} and tx_en at ready, got {result}"
     searches = [step.search for step in bench.trace]
     assert searches == ["straight", "swapped"] * 8, f"expected 16 alternating decisions, got {searches}"
-    assert await bench.read(DCC_CODE) == result["dcc_code"], "DCC_CODE does not read the frozen code"
-    report(dut, f"bring-up {corner} {duty:.0%}: dcc_code {result['dcc_code']}, balance {balance:.2f}")
+    straight, swapped, balance = await check_frozen_code(bench, path, result)
+    report(dut, f"bring-up {corner} {duty:.0%}: searches {straight} and {swapped}, dcc_code {result['dcc_code']}, "
+                f"balance {balance:.2f}")
 
 
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
@@ -130,15 +155,17 @@ async def test_calibration_cannot_succeed_beyond_dac_range(dut, duty):
     path = ClockPath.for_corner("fast", duty=duty)
     assert balance_point(path) is None, f"fast {duty:.0%} was meant to lie beyond the DAC's range"
     result = await bench.bring_up(path, PRE, POST)
-    searches = await bench.read(DCC_SEARCHES)
 
     assert result["error"] == 1 and result["ready"] == 0, f"expected error without ready, got {result}"
     assert result["dac_saturated"] == 1, "expected dac_saturated"
     assert result["cause"] == CAUSE_DAC_SATURATED, \
         f"cause {result['cause']} read over the bus, expected {CAUSE_DAC_SATURATED} (DAC saturated)"
     assert result["tx_en"] == 0, "tx_en must stay low after a failed calibration"
-    assert {searches & 0xFF, searches >> 8} <= {0, 255}, f"searches ended at {searches:#06x}, expected rails"
-    report(dut, f"fast {duty:.0%}: error cause {result['cause']}, searches {searches:#06x}")
+    straight, swapped, _ = await check_frozen_code(bench, path, result, allowance=None)
+    rail = 255 if duty < 0.5 else 0
+    assert (straight, swapped) == (rail, rail), f"searches ended at {straight} and {swapped}, expected both at {rail}"
+    report(dut, f"fast {duty:.0%}: error cause {result['cause']}, searches {straight} and {swapped}, "
+                f"dcc_code {result['dcc_code']}")
 
 
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
@@ -148,13 +175,35 @@ async def test_stuck_decision_is_a_detector_error(dut, level):
     await bench.power_on()
     path = ClockPath.for_corner("typ", duty=0.5, stuck=level)
     result = await bench.bring_up(path, PRE, POST)
-    searches = await bench.read(DCC_SEARCHES)
 
     assert result["error"] == 1 and result["ready"] == 0, f"expected error without ready, got {result}"
     assert result["cause"] == CAUSE_DETECTOR, f"cause {result['cause']}, expected {CAUSE_DETECTOR} (detector)"
-    assert sorted([searches & 0xFF, searches >> 8]) == [0, 255], \
-        f"searches ended at {searches:#06x}, expected one at 0 and one at 255"
-    report(dut, f"decision stuck at {level}: cause {result['cause']}, searches {searches:#06x}")
+    straight, swapped, _ = await check_frozen_code(bench, path, result, allowance=None)
+    expected = (0, 255) if level else (255, 0)
+    assert (straight, swapped) == expected, f"searches ended at {straight} and {swapped}, expected {expected}"
+    report(dut, f"decision stuck at {level}: cause {result['cause']}, searches {straight} and {swapped}, "
+                f"dcc_code {result['dcc_code']}")
+
+
+@cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
+@cocotb.parametrize(trip=list(RAIL_TRIPS))
+async def test_directed_trips_at_the_rails(dut, trip):
+    bench = Bench(dut)
+    await bench.power_on()
+    end, code, passes = RAIL_TRIPS[trip]
+    path = TripDetector(trip)
+    result = await bench.bring_up(path, PRE, POST)
+
+    straight, swapped, _ = await check_frozen_code(bench, path, result, allowance=None)
+    assert (straight, swapped, result["dcc_code"]) == (end, end, code), \
+        f"trip {trip}: searches {straight} and {swapped}, dcc_code {result['dcc_code']}, expected {end}, {end} and {code}"
+    if passes:
+        assert result["ready"] == 1 and result["dac_saturated"] == 0, f"trip {trip} is in range, got {result}"
+    else:
+        assert result["error"] == 1 and result["dac_saturated"] == 1 and result["cause"] == CAUSE_DAC_SATURATED, \
+            f"trip {trip} is beyond the DAC's range, expected error with cause {CAUSE_DAC_SATURATED}, got {result}"
+    report(dut, f"trip at {trip}: searches {straight} and {swapped}, dcc_code {result['dcc_code']}, "
+                f"{'ready' if passes else 'dac_saturated'}")
 
 
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
@@ -163,14 +212,11 @@ async def test_detector_offset_stays_within_one_code(dut, offset_mv):
     bench = Bench(dut)
     await bench.power_on()
     path = ClockPath.for_corner("slow", duty=0.45, detector_offset_mv=offset_mv)
-    balance = balance_point(path)
     result = await bench.bring_up(path, PRE, POST)
-    searches = await bench.read(DCC_SEARCHES)
 
     assert result["ready"] == 1, f"expected ready with a {offset_mv:+.0f} mV offset, got {result}"
-    assert abs(result["dcc_code"] - balance) <= 1, \
-        f"dcc_code {result['dcc_code']}, expected within one code of {balance:.2f}"
-    report(dut, f"offset {offset_mv:+.0f} mV: searches {searches & 0xFF} and {searches >> 8}, "
+    straight, swapped, balance = await check_frozen_code(bench, path, result, OFFSET_ALLOWANCE_CODES)
+    report(dut, f"offset {offset_mv:+.0f} mV: searches {straight} and {swapped}, "
                 f"dcc_code {result['dcc_code']}, balance {balance:.2f}")
 
 
@@ -204,8 +250,7 @@ async def test_trip_between_codes_stays_within_one_code(dut, fraction):
 
     assert abs(balance - target) < 0.01, f"balance {balance:.3f}, expected {target:.2f} from the duty search"
     assert result["ready"] == 1, f"expected ready, got {result}"
-    assert abs(result["dcc_code"] - balance) <= 1, \
-        f"dcc_code {result['dcc_code']}, expected within one code of {balance:.2f}"
+    await check_frozen_code(bench, path, result, OFFSET_ALLOWANCE_CODES)
     report(dut, f"balance {balance:.2f} at {duty:.4f} duty: dcc_code {result['dcc_code']}")
 
 
@@ -343,13 +388,14 @@ async def test_prbs15_follows_its_polynomial(dut):
     await Timer(1, "us")
     halves = await bench.loaded_halves(680)
     received = bits_from_halves(halves)
-    state = reference.register_from_bits(15, received)
-    expected = reference.prbs_bits(15, len(received), state)
+    expected = reference.prbs_bits(15, PRBS15_PERIOD + len(received))
+    start = find(expected[:PRBS15_PERIOD + 99], received[:100])
 
-    wrong = sum(a != b for a, b in zip(received, expected))
+    assert start >= 0, "the first 100 bits received are nowhere in x^15 + x^14 + 1 from seed 15'h7fff"
+    wrong = sum(a != b for a, b in zip(received, expected[start:]))
     assert wrong == 0, f"{wrong} of {len(received)} bits differ from x^15 + x^14 + 1, expected 0"
-    assert len(received) > 32767, f"{len(received)} bits, expected more than one period of 32767"
-    report(dut, f"PRBS15: {len(received)} bits match x^15 + x^14 + 1")
+    assert len(received) > PRBS15_PERIOD, f"{len(received)} bits, expected more than one period of {PRBS15_PERIOD}"
+    report(dut, f"PRBS15: {len(received)} bits match x^15 + x^14 + 1 from bit {start} after the seed")
 
 
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
@@ -483,23 +529,22 @@ async def test_reset_in_the_middle_of_a_search(dut):
     await Timer(200, "ns")
     await bench.release_reset()
     result = await bench.bring_up(path, PRE, POST)
-    balance = balance_point(path)
     assert result["ready"] == 1, f"expected ready after the second release, got {result}"
     assert bench.trace[0].code == 128 and len(bench.trace) == 16, "the search must restart from code 128"
-    assert abs(result["dcc_code"] - balance) <= 1, \
-        f"dcc_code {result['dcc_code']}, expected within one code of {balance:.2f}"
+    await check_frozen_code(bench, path, result)
     report(dut, f"reset after 5 decisions: code 128 in reset, then {result['dcc_code']} at ready")
 
 
 @cocotb.test(timeout_time=TEST_LIMIT_US, timeout_unit="us")
-async def test_reset_with_unknown_inputs_gives_known_outputs(dut):
-    """Every input but the clocks and resets is unknown. Each output is sampled at every reg_clk
-    and clk160 edge from the first reg_clk edge after rst_n is released for 6 us, which covers
-    the clock wait and a whole calibration on an unknown decision."""
+async def test_reset_with_unknown_data_gives_known_state(dut):
+    """The data inputs are unknown, the bus controls idle and the detector follows the typ model.
+    Each output and state register is sampled at every reg_clk and clk160 edge for 6 us from the
+    first reg_clk edge after rst_n is released, which covers the clock wait and a whole
+    calibration."""
     bench = Bench(dut)
-    for name in INPUTS:
-        signal = getattr(dut, name)
-        signal.value = LogicArray("X" * len(signal)) if len(signal) > 1 else Logic("X")
+    bench.idle_inputs()
+    for name in DATA_INPUTS:
+        getattr(dut, name).value = LogicArray("X" * len(getattr(dut, name)))
     dut.rst_n.value = 1
     dut.rst_lane_n.value = 1
     bench.start_reg_clock()
@@ -507,8 +552,11 @@ async def test_reset_with_unknown_inputs_gives_known_outputs(dut):
     await bench.assert_reset()
     release = start_soon(bench.release_reset(ckin=True))
     await RisingEdge(dut.rst_n)
+    bench.start_detector(ClockPath.for_corner("typ", duty=0.5))
     await RisingEdge(dut.reg_clk)
 
+    watched = {name: getattr(dut, name) for name in OUTPUTS}
+    watched.update({name: bench.signal(name) for name in STATE_REGISTERS})
     unknown = set()
     end = bench.now() + RESET_CHECK_NS * 1000
     edges = 0
@@ -518,8 +566,8 @@ async def test_reset_with_unknown_inputs_gives_known_outputs(dut):
         while bench.now() < end:
             await RisingEdge(clock)
             edges += 1
-            for name in OUTPUTS:
-                if not getattr(dut, name).value.is_resolvable:
+            for name, signal in watched.items():
+                if not signal.value.is_resolvable:
                     unknown.add(name)
 
     await release
@@ -528,5 +576,7 @@ async def test_reset_with_unknown_inputs_gives_known_outputs(dut):
         await task
     Path("reset_unknown_outputs.json").write_text(json.dumps({"unknown_outputs": sorted(unknown),
                                                               "edges": edges}))
-    assert not unknown, f"outputs unknown after reset: {sorted(unknown)}, expected none"
-    report(dut, f"reset with unknown inputs: {len(unknown)} unknown outputs over {edges} clock edges")
+    assert len(bench.trace) == 16, f"{len(bench.trace)} decisions in 6 us, expected a whole calibration of 16"
+    assert not unknown, f"unknown after reset: {sorted(unknown)}, expected none"
+    report(dut, f"reset with unknown data: {len(unknown)} unknown of {len(watched)} outputs and state registers "
+                f"over {edges} clock edges, {len(bench.trace)} decisions")
