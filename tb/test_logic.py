@@ -250,8 +250,9 @@ async def test_trip_between_codes_stays_within_one_code(dut, fraction):
 
     assert abs(balance - target) < 0.01, f"balance {balance:.3f}, expected {target:.2f} from the duty search"
     assert result["ready"] == 1, f"expected ready, got {result}"
-    await check_frozen_code(bench, path, result, OFFSET_ALLOWANCE_CODES)
-    report(dut, f"balance {balance:.2f} at {duty:.4f} duty: dcc_code {result['dcc_code']}")
+    straight, swapped, _ = await check_frozen_code(bench, path, result, OFFSET_ALLOWANCE_CODES)
+    report(dut, f"balance {balance:.2f} at {duty:.4f} duty: searches {straight} and {swapped}, "
+                f"dcc_code {result['dcc_code']}")
 
 
 # CLOCK WATCHDOG
