@@ -4,7 +4,8 @@ Design review
 The faults below were found in the plan before design work, by working cases through it with
 short arithmetic on the kit's model parameters. A second reading of the plan and the
 specification added cases S1 to S5, a reading of the first lane's cost and plan added T1 to
-T6, and U1 was found in the clock-path runs. Each fault keeps its failing case, its severity,
+T6, U1 was found in the clock-path runs, and V5 and V6 come from the review of the landed
+design. Each fault keeps its failing case, its severity,
 the fix, the test or run that covers it and its status in this tree. A fault whose part is not
 built yet stays open here and in signoff/pending.
 
@@ -246,3 +247,39 @@ built yet stays open here and in signoff/pending.
        outside the clean-clone CI); +-20 mV of level offset moves the mean trip by 4.5 to 4.8 ps at typ
        against 3.5 ps for the tap's crossings, an over-read of 1.3 times (1.6 at slow_cold),
        which R7's budget does not hold yet
+   * - V5
+     - major
+     - The loop summed its two searches in 9 bits, so when both ended at 255 (a bench duty beyond
+       the DAC's range) the sum wrapped and the loop froze code 0, parking the DAC at the
+       opposite rail with dac_saturated set. A trip at code 1 and a trip below code 0 both end a
+       search at 0, so that in-range balance reads as saturated.
+     - A 10-bit sum, so 255/255 freezes 255. The lower rail is flagged one code early, so a
+       trip at code 1 stays saturated, as doc/logic.md (Rails) states. In-range behaviour is
+       unchanged.
+     - logic bench rail cases reading the pin and DCC_CODE, a directed case with trips at 0, 1,
+       2, 255 and beyond 255, pytest with the 9-bit sum patched into a copy
+     - met: fast at 30% ends at 255/255 with dcc_code 255 on the pin and in DCC_CODE, and the
+       directed trips freeze 1, 1, 2, 255 and 255, with ready at 2 and 255 only (``signoff sim
+       signoff/casel.toml logic`` on 764cdab, 44 runs without failure). With the 9-bit sum those
+       two 255/255 runs fail and the other 5 of the 7 pass (tests/test_logic_faults.py). Every
+       in-range frozen code of the bench is the same as on d637bda, and the clock-path point at
+       typ keeps 182 at 45% and 75 at 55% with ui_mismatch_ps of 0.201 and 0.200 ps (``signoff
+       sim signoff/casel.toml clockpath --corner typ --samples 0`` on a1f744a, extracted mux
+       block)
+   * - V6
+     - major
+     - Three logic bench cases could not fail. The DCC cases passed with the mean rounded down,
+       the PRBS15 case took its reference from the received bits (an all-zero word passed), and
+       the reset case with every input unknown passed with the sequencer's state reset removed,
+       because unknown bus controls move nothing.
+     - The DCC cases check each search against the model's trip, the frozen code on the pin and
+       in DCC_CODE, and that code against the balance point. The PRBS15 reference starts from
+       seed 15'h7fff and the received bits are found in it. The reset case keeps the bus
+       controls idle and the decision on the typ model, puts X on the data inputs only and
+       counts 29 control state registers with the outputs.
+     - logic bench, and pytest with a deliberate-bug patch for each case applied to a copy
+       (tests/cases/logic_*.patch)
+     - met: on 764cdab the rounded-down mean fails 6 of its 8 runs, the all-zero PRBS15 word
+       1 of 1, the state register without reset 1 of 1 with reset_unknown_outputs at 2, and the
+       9-bit sum 2 of 7, while the unpatched copy passes all 12 (pytest). The whole bench passes
+       its 44 runs (``signoff sim signoff/casel.toml logic``)

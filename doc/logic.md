@@ -2,8 +2,8 @@
 
 The logic is synthesisable SystemVerilog in rtl/, one module a file, with `casel_logic` at the
 top. It holds the word path (PRBS7 and PRBS15 generators, 8b/10b encoder with bypass, 100-to-50
-gearbox), the PRBS checker, the register block, the bring-up sequencer, the reg_clk watchdog and
-the duty-cycle loop. Three clock domains meet in it:
+gearbox), the PRBS checker, the register block, the bring-up sequencer, the reg_clk watchdog, the
+duty-cycle loop and the loop's result registers on reg_clk. Three clock domains meet in it:
 
 - clk160 runs the word register, encoder, checker and duty-cycle loop, and clk320 the gearbox.
   Both leave reset on rst_lane_n.
@@ -57,12 +57,52 @@ the last of them. Only that search's code moves.
   Each search therefore ends on the last code below its trip point.
 - The frozen code is (a + b + 1)/2 rounded half up, which lies within one code of the balance
   point. It stays on dcc_code until reset. With no detector offset both searches end on the
-  same code, so the frozen code is the first code at or above the balance point.
+  same code, so the frozen code is the first code at or above the balance point. With an offset
+  the two trips straddle the balance point, and the frozen code may lie up to half a code below
+  it.
 - |a - b| above OFFSET_BOUND is a detector error. A search ending at 0 or 255 sets
   dac_saturated and, unless the detector cause comes first, the DAC-saturated cause.
 
 With the reset SEARCH_WAIT of 8 cycles a decision takes 13 clk160 cycles, so the 16 decisions
 take 1.3 us.
+
+### Rails
+
+The loop halves a + b + 2, which gives (a + b + 1)/2 rounded half up, and forms that sum in
+ten bits. Both searches end at 255 when even code 255 leaves the high half the shorter, and
+their sum of 512 does not fit in nine. The mean of 256 is not a DAC code, so the loop freezes
+255 and parks the DAC at the rail the searches ran to. Both searches at 0 freeze code 1.
+
+Code 0 is never tried, so a search ends at 0 both when its trip lies at code 1 and when the high
+half is already the longer at code 0. We take both as saturated, so the lower rail is flagged
+one code early, and a trip at code 1 is reported like one below the range. That costs one step
+of the DAC's reach on the low side (about 0.2 ps at fast), against the 25 ps or more that the
+range is drawn for. Trying code 0 would take a seventeenth decision and a flag of its own beside
+the two codes. At the top a search ends at 255 only when code 255 is still below its trip, so a
+trip at code 255 passes.
+
+| trip of both searches | searches end | frozen code | result |
+|---|---|---|---|
+| below code 0 or at code 1 | 0, 0 | 1 | error, DAC saturated |
+| code 2 | 1, 1 | 2 | ready |
+| code 255 | 254, 254 | 255 | ready |
+| beyond code 255 | 255, 255 | 255 | error, DAC saturated |
+
+### Result registers
+
+The search codes and dcc_code come from clk160 and are not synchronised. They stop on the
+clk160 edge that raises done. Once done has passed its two-flop synchroniser, the next reg_clk
+edge loads the three codes into registers of their own (calibration_results), and the
+sequencer's checks and the DCC_CODE and DCC_SEARCHES reads take them from there only. The
+registers load once and clear when done falls with a lane reset, so no reg_clk logic sees a
+code that moves. The sequencer judges the result one reg_clk cycle after done has crossed.
+
+That cycle is 31 ps of the clock-path bench's fast reg_clk after the sixteenth strobe, so the
+bench's timing stays as it was. `signoff sim signoff/casel.toml clockpath --corner typ --samples
+0` on a1f744a, whose RTL is that of 764cdab (transistors with the mux block extracted, 761 and
+758 CPU s), read back searches 181 and 181 with frozen code 182 at 45% duty and 74, 74 and 75
+at 55%. The logic finished at 127.17 ns of the 130.5 ns run, and ui_mismatch_ps was 0.201 and
+0.200 ps, the nominal typ figures of the clock-path results.
 
 ## Word path
 
@@ -97,7 +137,8 @@ pattern or a write to CHECKER_COUNT clears the count and restarts the hunt.
 | rst_n | pin, reg_clk | reset synchroniser |
 | mode, checker controls, SEARCH_WAIT | reg_clk, clk160 | control handshake (request and acknowledge through two-flop synchronisers) |
 | calibration request | reg_clk, clk160 | two-flop synchroniser |
-| calibration done, search codes, frozen code | clk160, reg_clk | two-flop synchroniser on done; the codes are read only once done is seen, when they no longer change |
+| calibration done | clk160, reg_clk | two-flop synchroniser |
+| search codes, frozen code | clk160, reg_clk | loaded once into reg_clk result registers on the edge after done is seen, at least two reg_clk periods after they stopped |
 | checker count and lock | clk160, reg_clk | checker handshake |
 | clk160 activity | clk160, reg_clk | two-flop synchroniser |
 | dcd_decision | detector, clk160 | two-flop synchroniser |
@@ -115,37 +156,74 @@ ngspice's d_cosim (simulation="ivlng").
 | word50_lower | out | 25 | word50[24] first |
 
 The Icarus shim passes at most 32 bits a port, hence the split. The top holds both resets high
-for its first picosecond, so a reset held low from time zero still reaches the flops.
+for its first picosecond, so a reset held low from time zero still reaches the flops. With
+reg_clk low the sequencer and the result registers never run in this top, and the lane deck
+takes dcc_code and the FFE codes from the cocotb bring-up (Verification below). `make
+logic-cosim` on 764cdab compared 600 bits of word50 without error.
 
 ## Verification
 
 We check the logic with a cocotb bench in Icarus (tb/test_logic.py), run by bench/logic.py,
-which prints `failures` and `reset_unknown_outputs`. The bench closes the loop around the
-clock-path model of each corner (model/params), and its reference models (tb/reference.py) are
-the PRBS polynomials as bit-serial registers and the 8b/10b tables typed from the standard. A
-case that fails, does not run or leaves no result counts as a failure.
+which prints `failures` and `reset_unknown_outputs`, the number of outputs and state registers
+left unknown in the reset case. `python3 bench/logic.py CASE ...` runs only the named cases. The
+bench closes the loop around the clock-path model of each corner (model/params), and its
+reference models (tb/reference.py) are the PRBS polynomials as bit-serial registers and the
+8b/10b tables typed from the standard. A case that fails, does not run or leaves no result
+counts as a failure.
 
-The last run was `signoff sim signoff/casel.toml logic` (39 cases, about 35 CPU seconds), with
-the model parameters of all four corners as they stood in the tree:
+Every DCC case reads DCC_SEARCHES and DCC_CODE over the bus. Each search must end on the last
+code below its trip, which the bench finds from the model's decisions code by code, and the pin
+and DCC_CODE must both hold (a + b + 1)/2 rounded half up, held at 255. With the model's clock
+path the frozen code must also lie at or above the balance point and less than one code above
+it, less half a code where the case adds a detector offset. The reset case drives X on the data
+inputs (tx_data, tx_k, rx_data, reg_addr, reg_wdata) while the bus controls stay idle and the
+decision follows the typ model, because Icarus takes an unknown condition as false, so unknown
+controls would leave everything at its reset value. It samples the outputs and 29 control state
+registers (sequencer, loop, result registers, watchdog, handshakes, checker and word path).
+
+The last run was `signoff sim signoff/casel.toml logic` on 764cdab (44 runs of 21 cases, 31 CPU
+seconds), with the model parameters of all four corners as they stood in the tree:
 
 | case | runs | result |
 |---|---|---|
-| bring-up at 45, 50 and 55% duty on each corner's model | 12 | ready, dcc_code 0.18 to 1.00 code above the balance point |
-| duty of 30% and 70% at fast, beyond the DAC's range | 2 | error, dac_saturated, cause 4 read over the bus |
-| decision stuck low and high | 2 | error, cause 3, searches at 0 and 255 |
-| detector offset of -12, -6, +6 and +12 mV at slow, 45% | 4 | searches up to 37 codes apart, dcc_code 192 against a balance of 192.0 |
-| balance point at 0.25, 0.5 and 0.75 of a code (typ, 3 mV offset) | 3 | within 0.75 code |
+| bring-up at 45, 50 and 55% duty on each corner's model | 12 | ready, both searches on the model's trips, dcc_code 0.03 to 0.95 code above the balance point |
+| duty of 30% and 70% at fast, beyond the DAC's range | 2 | error, dac_saturated, cause 4 read over the bus, searches 255 and 255 with dcc_code 255, and 0 and 0 with dcc_code 1 |
+| decision stuck low and high | 2 | error, cause 3, searches 255 and 0 or 0 and 255, dcc_code 128 |
+| directed detector tripping at code 0, 1, 2, 255 and beyond 255 | 5 | as in the rail table above |
+| detector offset of -12, -6, +6 and +12 mV at slow, 45% | 4 | searches up to 29 codes apart, dcc_code 176 against a balance of 175.90 |
+| balance point at 0.25, 0.5 and 0.75 of a code (typ, 3 mV offset) | 3 | searches 123 and 131 or 132, dcc_code 128 against 127.25 to 127.75 |
 | ckin absent | 1 | error with cause 1 at 25.7 us |
-| clk160 stopped after ready | 1 | error with cause 1 after 0.75 us |
+| clk160 stopped after ready | 1 | error with cause 1 after 0.93 us |
 | start bit written late, codes written after ready | 1 | codes zero until start, new codes at the outputs by the end of each write |
 | no start bit, START_TIMEOUT of 1 | 1 | error with cause 5 |
 | each bit of ffe_post and ffe_pre, clamps | 2 | pass |
-| PRBS7 from the first load edge, PRBS15 over a whole period | 2 | 2000 and 34000 bits without error |
+| PRBS7 from the first load edge | 1 | 2000 bits without error |
+| PRBS15 over a whole period | 1 | found 17550 bits after seed 15'h7fff, then 34000 bits without error |
 | bypass word, bit 0 first | 1 | pass |
 | encoder against the code tables, K28.5 idle, rules over 2000 random characters | 3 | pass |
 | checker with 26 injected errors, PRBS7 and PRBS15 | 2 | 26 counted in each |
 | reset in the middle of a search | 1 | code 128 in reset, ready after the next release |
-| reset with every data and bus input unknown, outputs sampled for 6 us | 1 | no unknown output over 1201 clock edges |
+| reset with unknown data inputs | 1 | none of 11 outputs and 29 state registers unknown over 1201 clock edges, 16 decisions taken |
+
+The frozen codes of every in-range case (the 12 bring-ups, the 4 offsets, the 3 balance points
+and the reset in the middle of a search) are the same as with the 9-bit sum and the masked codes
+of d637bda (`python3 bench/logic.py` on a copy of d637bda, 39 cases, all passing).
+
+Four deliberate bugs (tests/cases/logic_*.patch) are each applied with `patch -p1` to a copy of
+the project by tests/test_logic_faults.py, which runs the cases that the bug should break on the
+patched copy and on an unpatched one:
+
+| patch | cases run | runs | unpatched copy, passed and failed | patched copy, passed and failed |
+|---|---|---|---|---|
+| logic_mean_rounded_down (mean rounded down) | balance points, directed rails | 8 | 8, 0 | 2, 6 |
+| logic_prbs15_all_zero (an all-zero PRBS15 word) | PRBS15 | 1 | 1, 0 | 0, 1 |
+| logic_sequencer_state_without_reset (the sequencer's state register not reset) | reset with unknown data | 1 | 1, 0, reset_unknown_outputs 0 | 0, 1, reset_unknown_outputs 2 (state_q and elapsed_q) |
+| logic_sum_nine_bits (the 9-bit sum) | beyond the DAC's range, directed rails | 7 | 7, 0 | 5, 2 |
+
+The rounded-down mean still passes the balance point at 0.75 of a code, where the searches end on
+123 and 132 and an odd sum rounds alike either way, and the trip beyond 255, where 255/255 gives
+255 either way. The 9-bit sum fails only the two cases that end at 255/255 (fast at 30% and the
+trip beyond 255), where it freezes code 0. These counts come from pytest on 764cdab.
 
 The bring-up run for the lane and model benches is `python3 -m tb.bringup --params PARAMS.json
 --duty 0.45 --pre P --post Q --resets 20 --out RESULT.json`. It brings the logic up around the
@@ -159,8 +237,13 @@ the model's load_to_pad_ui.
 that the model picks there, pre 6 and post 44) and plots doc/training_trace.png. That run froze
 dcc_code at 178 after every one of the 20 resets, and every latency was 114.154 UI (97.12 UI from
 the word's clk160 edge to its load edge with the bench's 180 ps divider delay, plus 17.034 UI
-from the model), so the spread was 0.
+from the model), so the spread was 0. That trace was not remade here. With the model parameters
+now in the tree the same bring-up (`python3 -m tb.bringup --params model/params/slow.json --duty
+0.45 --pre 6 --post 44 --resets 20`) freezes 176 after every reset, with every latency
+114.154 UI, on 764cdab as on d637bda, and its 16 decisions are the same on both. That is the run
+whose outputs at ready the lane deck takes, so the result registers leave the lane's codes as
+they were.
 
 `make logic-synth` reads the logic with read_slang (timing controls ignored, which drops only the
-gearbox's modelled clock-to-output) and synthesises it with Yosys. It gave 6690 generic cells,
-586 of them flops, and no latch.
+gearbox's modelled clock-to-output) and synthesises it with Yosys. On 764cdab it gave 6605
+generic cells, 551 of them flops, and no latch.
