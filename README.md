@@ -110,9 +110,9 @@ The 55% point at fast was not run with this detector. A decision now takes 10.5 
 
 The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The mux
 block passes the kit's DRC and LVS (signoff/mux_block.toml). The logic goes through the kit's
-stock OpenROAD flow with +0.303 ns of setup slack and +0.076 ns of hold slack, the worst of its
-slow and fast corners with a 5% derate, and no route violation (`signoff sim signoff/casel.toml
-flow`, outside the clean-clone CI, doc/flow.md).
+stock OpenROAD flow with +0.385 ns of setup slack and +0.078 ns of hold slack, the worst of its
+slow and fast corners with a 5% derate, and no route or antenna violation (`signoff sim
+signoff/casel.toml flow` on a1f744a, outside the clean-clone CI, doc/flow.md).
 
 Four planted faults (tests/faults) each turn a passing row into a failing one: the post4
 group's tap switch drawn on the main tail (model_eye_width, 0.12 to 0.21 UI), the post5 group's

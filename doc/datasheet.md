@@ -142,9 +142,10 @@ to 0.15 mA at typ. doc/clockpath.md has the runs and the residual budget term by
 A lane of 1,068 PRBS7 bits ran without error at typ and at slow (`make lane-long`, extracted):
 128.3 and 125.6 mVppd of far-end eye, 0.776 and 0.760 UI, 18.45 and 16.58 pJ/bit.
 
-The logic's routed layout from the stock OpenROAD flow (`make flow`, doc/flow.md), with +0.303 ns
-of setup slack and +0.076 ns of hold slack at its slow and fast corners with a 5% derate, and no
-route violation:
+The logic's routed layout from the stock OpenROAD flow (`make flow`, doc/flow.md). The flow of
+a1f744a (`signoff sim signoff/casel.toml flow`) left +0.385 ns of setup slack and +0.078 ns of
+hold slack at its slow and fast corners with a 5% derate, and no route violation. The picture
+is from an earlier `make flow`:
 
 ![routed logic](flow_routed.png)
 

@@ -2,7 +2,8 @@
 
 The logic (`casel_logic` and every module below it, without the two co-simulation tops) is placed
 and routed by the kit's stock OpenROAD flow (ORFS) on the sg13g2 standard cells. flow/run.sh runs
-the flow's `finish` target with its work folder moved into the project's build tree, on one core.
+the flow's `finish` target with its work folder moved into the project's build tree, on as many
+threads as the machine has cores, 8 at most.
 The command bench `flow` (bench/flow.py) runs that script and reads the flow's own reports. `make
 flow` does the same in build/flow/run and then draws doc/flow_routed.png from the final GDS with
 flow/routed_png.py.
@@ -18,9 +19,9 @@ flow/config.mk keeps the stock platform settings except for these:
 | synthesis | slang front end with `--ignore-timing`, ABC aimed at 6.25 ns | the RTL is SystemVerilog with a package, and the gearbox's modelled clock-to-output is a simulation delay |
 | corners | `CORNERS = slow fast`, the kit's 1.08 V 125 C and 1.32 V -40 C Liberty | repair and reports see both corners in one session |
 | repair margins | 50 ps for setup and for hold | |
-| floorplan | 55% utilisation, square core, 17.5 um margin for the power ring, placement density 0.60 | about 88,000 um2 of cells after synthesis |
+| floorplan | 75% utilisation, square core, 17.5 um margin for the power ring, placement density 0.80 | about 88,000 um2 of cells after synthesis |
 | tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl) | the platform's tracks miss the cells' site and row grid |
-| global routing | layer adjustment 0.3 on Metal2 to Metal5 (flow/fastroute.tcl) | |
+| global routing | layer adjustment 0.9 on Metal2, 0.5 on Metal3, 0.1 on Metal4 and Metal5 (flow/fastroute.tcl), antenna repair with a 30% margin after global routing (flow/global_route_antennas.tcl) | Metal2 carries the cells' pin access, and a net just under an antenna limit after global routing can cross it in detailed routing |
 | clock tree | cluster size 8, 100 um between buffers | Liberty limits every net to a fanout of 8, clock nets too |
 | fill | sg13g2_fill_1, _2, _4 and _8, no decap cells, placed by the stock step after routing | fillers placed ahead of the router left no room for the diode that its antenna repair inserts, and the run stopped (DPL-0036) |
 | final reports | flow/corner_report.tcl after the stock final report | worst setup and hold slack at each corner, and crossing endpoints left without a bound |
@@ -45,16 +46,18 @@ logic bench assumes 180 ps), and its hold takes no credit for it.
 
 | ports | clock | input or output delay, max and min (ns) |
 |---|---|---|
-| tx_valid, tx_data, tx_k, rx_data | clk160 | 1.25, 0 |
+| tx_valid, tx_data, tx_k, rx_data | clk160 | 1.25, 0.15 |
 | dcc_code, dcd_strobe, dcd_swap | clk160 | 1.25, 0 |
 | word50 | clk320 | 0.6, 0 |
 | rst_lane_n | clk320 | 0.5, 0 |
-| reg_addr, reg_wdata, reg_we, reg_re | reg_clk | 5, 0 |
+| reg_addr, reg_wdata, reg_we, reg_re | reg_clk | 5, 0.15 |
 | reg_rdata, ffe_pre, ffe_post, tx_en, ready, error, dac_saturated | reg_clk | 5, 0 |
 
 - Ports to the host and the lane leave 20% of their clock's period outside. That covers the tree
   and clock-to-output of a register like ours on the same clock, about 0.7 and 0.4 ns at slow for
   clk160.
+- An input's least delay is the launching register's clock insertion alone at fast. Our own
+  routed trees start at 0.18 ns there with the early derate, and 0.15 ns stays under that.
 - The TSPC registers load word50 on the ck16 edge that leads the next clk320 edge at the port by
   the divide-by-5's delay. The 0.6 ns cover that advance and the TSPC setup, and the logic's own
   clock insertion and clock-to-output are timed by the flow, as the word50 budget of CASEL
@@ -72,43 +75,47 @@ no clock group and no false path beyond those hold checks.
 | handshake requests and acknowledges, calibration request and done, clk160 activity | two-flop synchroniser | 6.25 | one clk160 period leaves the first stage most of a cycle to settle |
 | control handshake data into clk160 | held while the request is open, loaded two stages after the request | 6.25 | one period of the clock that loads it |
 | checker handshake data into reg_clk | as above | 25 | one period of the clock that loads it |
-| the loop's search codes and dcc_code into the sequencer and read mux | still before done rises, used only after done's synchroniser | 25 | one reg_clk period, since done takes two reg_clk edges |
+| the loop's search codes and dcc_code into the result registers | still from the clk160 edge that raises done, loaded once on the reg_clk edge after done's synchroniser | 25 | one reg_clk period, half the least time from the codes' last change to the load |
 | rst_n, dcd_decision | reset synchroniser, two-flop synchroniser | 6.25 | as a synchroniser's first stage |
+
+The loop's codes are bounded into the D pins of the three result registers only
+(calibration_results), the one place in reg_clk that reads them. A path from them to any other
+reg_clk register stays outside the bound and shows up in the corner report.
 
 The corner report lists every endpoint between reg_clk and clk160 or clk320 that is not under one
 of these bounds, and the bench fails unless there is none.
 
 ## Results
 
-`signoff sim signoff/casel.toml flow` ran the whole flow in
-build/signoff/casel.sim.flow/spec/flow/typ/flow. Its figures come from the routed layout, with
-OpenROAD's own extraction (the platform's RCX rules, one RC set for both Liberty corners) and the
-derate.
+`taskset -c 4-7 signoff sim signoff/casel.toml flow` on a1f744a ran the whole flow on four
+threads in build/signoff/casel.sim.flow/spec/flow/typ/flow. Its figures come from the routed
+layout, with OpenROAD's own extraction (the platform's RCX rules, one RC set for both Liberty
+corners) and the derate.
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.303 | 1.766 |
-| worst hold slack (ns) | 0.238 | 0.076 |
+| worst setup slack (ns) | 0.385 | 1.730 |
+| worst hold slack (ns) | 0.078 | 0.105 |
 
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| antenna violations after the router's own repair | 0 (one diode inserted) |
+| antenna violations after the router's own repair | 0 (three diodes inserted after global routing) |
 | crossing endpoints without a bound | 0 |
-| standard cells, fillers aside | 6935, 98,373 um2, 62% of the core |
-| flip-flops | 526 |
-| die | 435.75 um square |
-| routed wire | 229 mm, 89% of it on Metal2 and Metal3 |
-| run time on one core | 32 minutes (1,932 s wall, 1,927 s CPU), 27 of them in detailed routing |
+| standard cells, fillers aside | 6782, 96,132 um2, 81% of the core |
+| flip-flops | 551 |
+| die | 380.39 um square |
+| routed wire | 208 mm, 62% of it on Metal2 and Metal3 |
+| run time on four threads | 947 s wall, 2,403 s CPU, of which detailed routing took 495 s wall and 1,560 s CPU |
 
-The bench printed setup_slack_ns = 0.3028, hold_slack_ns = 0.076 and route_violations = 0.
-`make flow` gave the same figures and the same netlist in build/flow/run, in 39 minutes on a busier
-machine.
+The bench printed setup_slack_ns = 0.3854, hold_slack_ns = 0.0775, route_violations = 0 and
+antenna_violations = 0, so both slacks stay above the 50 ps repair margins. The result registers
+account for 25 of the flip-flops (24 code bits and the load flag). The corner report found no
+path from the loop's codes into reg_clk outside their bound. `make flow` and doc/flow_routed.png
+were not rerun.
 
-Detailed routing dominates the run. Its first pass leaves about 2,700 violations, mostly Metal2
-spacing and shorts, and each of the first three passes takes six to seven minutes on one core, so
-the flow takes three times the 10 minutes given to it in CASEL architecture, Benches and
-sign-off.
+Detailed routing still takes half the run. Its first pass leaves 1,148 violations and the second
+189, each pass taking about two minutes on four threads.
 
 ## Timing faults found by the flow
 
