@@ -86,8 +86,12 @@ no clock group and no false path beyond those hold checks.
 | handshake requests and acknowledges, calibration request and done, clk160 activity | two-flop synchroniser | 6.25 | one clk160 period leaves the first stage most of a cycle to settle |
 | control handshake data into clk160 | held while the request is open, loaded two stages after the request | 6.25 | one period of the clock that loads it |
 | checker handshake data into reg_clk | as above | 25 | one period of the clock that loads it |
-| the loop's search codes and dcc_code into the sequencer and read mux | still before done rises, used only after done's synchroniser | 25 | one reg_clk period, since done takes two reg_clk edges |
+| the loop's search codes and dcc_code into the result registers | still from the clk160 edge that raises done, loaded once on the reg_clk edge after done's synchroniser | 25 | one reg_clk period, half the least time from the codes' last change to the load |
 | rst_n, dcd_decision | reset synchroniser, two-flop synchroniser | 6.25 | as a synchroniser's first stage |
+
+The loop's codes are bounded into the D pins of the three result registers only
+(calibration_results), the one place in reg_clk that reads them. A path from them to any other
+reg_clk register stays outside the bound and shows up in the corner report.
 
 The corner report lists every endpoint between reg_clk and clk160 or clk320 that is not under one
 of these bounds, and the bench fails unless there is none.
@@ -153,6 +157,34 @@ In runs of an earlier commit of this configuration (53ac813) on one, two and fou
 step wrote the same database (the flow's own sha1 of each step's database in flow.log, from
 synthesis to the final fill), and the multi-threaded router gave the same violations at every
 pass. The flow was not run on two cores for this commit.
+
+## With the result registers
+
+The logic then gained the result registers that load the loop's codes into reg_clk (doc/logic.md),
+and `taskset -c 4-7 signoff sim signoff/casel.toml flow` on a1f744a ran the whole flow again on
+four threads in build/signoff/casel.sim.flow/spec/flow/typ/flow.
+
+| figure | a1f744a |
+|---|---|
+| worst setup slack at slow and fast (ns) | 0.385, 1.730 |
+| worst hold slack at slow and fast (ns) | 0.078, 0.105 |
+| detailed-route violations | 0 |
+| antenna violations after the router's own repair | 0 (three diodes inserted after global routing) |
+| crossing endpoints without a bound | 0 |
+| standard cells, fillers aside | 6782, 96,132 um2, 81% of the core |
+| flip-flops | 551 |
+| die | 380.39 um square |
+| routed wire | 208 mm, 62% of it on Metal2 and Metal3 |
+| run time on four threads | 947 s wall, 2,403 s CPU, of which detailed routing took 495 s wall and 1,560 s CPU |
+
+The bench printed setup_slack_ns = 0.3854, hold_slack_ns = 0.0775, route_violations = 0 and
+antenna_violations = 0, so both slacks stay above the 50 ps repair margins. The result registers
+account for 25 of the flip-flops (24 code bits and the load flag). The corner report found no
+path from the loop's codes into reg_clk outside their bound. `make flow` and doc/flow_routed.png
+were not rerun.
+
+Detailed routing still takes half the run. Its first pass leaves 1,148 violations and the second
+189, each pass taking about two minutes on four threads.
 
 ## Timing faults found by the flow
 
