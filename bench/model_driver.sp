@@ -1,6 +1,6 @@
-CASEL model driver, pulse response of one tap through pads, package and channel
+CASEL model driver, pulse response of one tap from its output mux through pads, package and channel
 .option warn=1
-.param pulsemain=0.3 pulsepre=0 pulsepost=0
+.param pulsemain=0.25 pulsepre=0 pulsepost=0
 .param pre=8 post=22
 .param tstart=200p tui=62.5p tedge=15p
 
@@ -10,23 +10,52 @@ vdd vdd 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
-* MUX OUTPUTS
-* Each pair stands for one mux's collectors: vcc and vcc - 0.3 V open circuit behind its
-* collector loads (100 ohm main, 110 ohm taps), 15 ps 20-80 edges. The tap under test goes
-* high for one UI from tstart and the others stay low.
-.param low={vcc-0.3} trise={tedge/0.6} twidth={tui-tedge/0.6}
-vmainp smainp 0 pulse({low} {low+pulsemain} {tstart} {trise} {trise} {twidth} 1)
-vmainn smainn 0 pulse({vcc} {vcc-pulsemain} {tstart} {trise} {trise} {twidth} 1)
-vprep sprep 0 pulse({low} {low+pulsepre} {tstart} {trise} {trise} {twidth} 1)
-vpren spren 0 pulse({vcc} {vcc-pulsepre} {tstart} {trise} {trise} {twidth} 1)
-vpostp spostp 0 pulse({low} {low+pulsepost} {tstart} {trise} {trise} {twidth} 1)
-vpostn spostn 0 pulse({vcc} {vcc-pulsepost} {tstart} {trise} {trise} {twidth} 1)
-rmainp smainp mainp 100
-rmainn smainn mainn 100
-rprep sprep prep 110
-rpren spren pren 110
-rpostp spostp postp 110
-rpostn spostn postn 110
+* MUX OUTPUT STAGES
+* Each tap is driven by a copy of its output mux from the schematic mux block, with its select
+* held and its a input pulsed. The a and b inputs come from latch outputs: 250 ohm loads from
+* vcc less the 25 mV shift, 250 mV swing, 15 ps 20-80 edges. The tap under test goes high for
+* one UI from tstart and the others stay low. The hold sources lift the tap under test's input
+* for the operating point that gives the step's final value.
+.param latchhigh={vcc-0.025} latchlow={vcc-0.275} trise={tedge/0.6} twidth={tui-tedge/0.6}
+.csparam pulsemain={pulsemain}
+.csparam pulsepre={pulsepre}
+.csparam pulsepost={pulsepost}
+vmainp smainp 0 pulse({latchlow} {latchlow+pulsemain} {tstart} {trise} {trise} {twidth} 1)
+vmainn smainn 0 pulse({latchhigh} {latchhigh-pulsemain} {tstart} {trise} {trise} {twidth} 1)
+vprep sprep 0 pulse({latchlow} {latchlow+pulsepre} {tstart} {trise} {trise} {twidth} 1)
+vpren spren 0 pulse({latchhigh} {latchhigh-pulsepre} {tstart} {trise} {trise} {twidth} 1)
+vpostp spostp 0 pulse({latchlow} {latchlow+pulsepost} {tstart} {trise} {trise} {twidth} 1)
+vpostn spostn 0 pulse({latchhigh} {latchhigh-pulsepost} {tstart} {trise} {trise} {twidth} 1)
+vholdmainp hmainp smainp 0
+vholdmainn hmainn smainn 0
+vholdprep hprep sprep 0
+vholdpren hpren spren 0
+vholdpostp hpostp spostp 0
+vholdpostn hpostn spostn 0
+rmainp hmainp amainp 250
+rmainn hmainn amainn 250
+rprep hprep aprep 250
+rpren hpren apren 250
+rpostp hpostp apostp 250
+rpostn hpostn apostn 250
+vlatchlow slatchlow 0 {latchlow}
+vlatchhigh slatchhigh 0 {latchhigh}
+rbmainp slatchlow bmainp 250
+rbmainn slatchhigh bmainn 250
+rbprep slatchlow bprep 250
+rbpren slatchhigh bpren 250
+rbpostp slatchlow bpostp 250
+rbpostn slatchhigh bpostn 250
+
+* Static select from the clock followers, about one Vbe below the buffer's 300 mV levels.
+vselect sselp 0 {vcc-0.9}
+vdeselect sseln 0 {vcc-1.2}
+rselect sselp selp 10
+rdeselect sseln seln 10
+
+xstagemain amainp amainn bmainp bmainn selp seln mainp mainn vbn vcc 0 stage_mux_main
+xstagepre aprep apren bprep bpren selp seln prep pren vbn vcc 0 stage_mux_tap
+xstagepost apostp apostn bpostp bpostn selp seln postp postn vbn vcc 0 stage_mux_tap
 cwmainp mainp 0 15f                    $ wire estimate, as in the lane
 cwmainn mainn 0 15f
 cwprep prep 0 15f
@@ -86,12 +115,15 @@ xreceiver rxp rxn receiver
 .control
 * PULSE RESPONSE
 * A 5 ps step ceiling keeps the main cursor within 0.5% of a 1 ps run at a fifth of the CPU.
-* Only the pads and the receiver pins are saved.
+* Only the mux outputs, the pads and the receiver pins are saved.
 set wr_singlescale
-save v(padp) v(padn) v(rxp) v(rxn)
+save v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn) v(padp) v(padn) v(rxp) v(rxn)
 tran 1p 10n 0 5p
 let pad = v(padp)-v(padn)
 let rx = v(rxp)-v(rxn)
+let muxmain = v(mainp)-v(mainn)
+let muxpre = v(prep)-v(pren)
+let muxpost = v(postp)-v(postn)
 meas tran padbase find pad at=150p
 meas tran rxbase find rx at=150p
 meas tran padpeak max pad from=150p to=1n
@@ -106,8 +138,26 @@ echo pad_base_mv = $&pad_base
 echo rx_base_mv = $&rx_base
 echo pad_excursion_mv = $&pad_excursion
 echo rx_excursion_mv = $&rx_excursion
-* The model reads the pad and receiver-pin voltages on a 1 ps grid.
-linearize pad rx
-wrdata pulse.txt pad rx
+* The model reads the mux outputs, the pads and the receiver pins on a 1 ps grid.
+linearize pad rx muxmain muxpre muxpost
+wrdata pulse.txt pad rx muxmain muxpre muxpost
+
+* FINAL VALUE
+* The operating point with the tap under test's input held high is the step's final value.
+let holdmain = pulsemain
+let holdpre = pulsepre
+let holdpost = pulsepost
+let dropmain = -pulsemain
+let droppre = -pulsepre
+let droppost = -pulsepost
+alter vholdmainp dc = $&holdmain
+alter vholdmainn dc = $&dropmain
+alter vholdprep dc = $&holdpre
+alter vholdpren dc = $&droppre
+alter vholdpostp dc = $&holdpost
+alter vholdpostn dc = $&droppost
+op
+let rx_dc = (v(rxp)-v(rxn))*1e3
+echo rx_dc_mv = $&rx_dc
 .endc
 .end

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench.measure import detector as detector_measure  # noqa: E402
 from bench.measure.netlist import folded_cells  # noqa: E402
+from model import tail  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
 CLOCK_DECK = ROOT / "bench" / "model_clockpath.sp"
@@ -30,8 +31,10 @@ DAC_CODES = (0, 64, 192, 255)
 DUTY_CODES = {0.45: 192, 0.55: 64}  # near where each duty's searches end
 REFERENCE_CODES = {"pre": 8, "post": 22}
 UNITS = 128
-SOURCE_SWING = 0.3
+SOURCE_SWING = 0.25  # the latch outputs that drive the output muxes
 SLOT_START_PS = 212.5  # tstart plus half the 25 ps ramp of bench/model_driver.sp
+MUX_BLOCK = ROOT / "spice" / "mux_block.sp"
+OUTPUT_STAGES = ("mux_clockside", "mux_main", "mux_tap")
 LEAD_PS = 400.0  # pulse kept from this long before the main cursor's peak
 
 # Every npn13G2 has a thermal time constant of rth times cth, 4.9 to 5.5 ns for Nx = 1 to 10.
@@ -395,27 +398,52 @@ def _crossing(time, signal, level):
     above = signal >= level
     index = int(np.argmax(above[1:] & ~above[:-1])) + 1
     if not above[index] or index == 0:
-        raise ModelError("the pad never crosses half its pulse height")
+        raise ModelError("the pulse never crosses half its height")
     return time[index - 1] + (level - signal[index - 1]) / (signal[index] - signal[index - 1]) * (time[index] - time[index - 1])
+
+
+def output_stages(folder):
+    """The schematic mux block's output muxes as top-level cells named stage_*, for the driver runs.
+
+    They are nested in the mux block, so they are copied out of it and renamed, which keeps them
+    clear of whichever mux block the netlist holds.
+    """
+    text = MUX_BLOCK.read_text()
+    cells = []
+    for name in OUTPUT_STAGES:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", text, flags=re.M | re.S)
+        if not match:
+            raise ModelError(f"{MUX_BLOCK.name} holds no subcircuit {name}")
+        cells.append(match.group(0))
+    body = "\n\n".join(cells)
+    for name in OUTPUT_STAGES:
+        body = re.sub(rf"\b{name}\b", f"stage_{name}", body)
+    path = Path(folder).resolve() / "output_stages.sp"
+    path.write_text(body + "\n")
+    return path
 
 
 def driver_run(folder, header, netlist, tap):
     values = {f"pulse{name}": SOURCE_SWING if name == tap else 0 for name in ("main", "pre", "post")}
     values.update(REFERENCE_CODES)
-    includes = [ROOT / "spice" / "package.sp", ROOT / "spice" / "channel.sp"]
-    names = ["pad_base_mv", "rx_base_mv", "pad_excursion_mv", "rx_excursion_mv"]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    includes = [ROOT / "spice" / "package.sp", ROOT / "spice" / "channel.sp", output_stages(folder)]
+    names = ["pad_base_mv", "rx_base_mv", "pad_excursion_mv", "rx_excursion_mv", "rx_dc_mv"]
     figures = _run_deck(folder, DRIVER_DECK, header, netlist, values, names, includes)
     path = Path(folder) / "pulse.txt"
     if not path.exists():
         raise ModelError(f"the driver run in {folder} wrote no pulse.txt")
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 3 or len(data) < 1000:
-        raise ModelError(f"{path} does not hold the pad and receiver columns of a whole run")
+    if data.ndim != 2 or data.shape[1] < 6 or len(data) < 1000:
+        raise ModelError(f"{path} does not hold the pad, receiver and mux columns of a whole run")
     time_ps = data[:, 0] * 1e12
     before = time_ps < SLOT_START_PS - 20
+    mux = data[:, 3 + TAPS.index(tap)]
     figures["time_ps"] = time_ps
     figures["pad"] = (data[:, 1] - np.mean(data[before, 1])) / 2
     figures["rx"] = (data[:, 2] - np.mean(data[before, 2])) / 2
+    figures["mux"] = (mux - np.mean(mux[before])) / 2
+    figures["final"] = (figures["rx_dc_mv"] * 1e-3 - np.mean(data[before, 2])) / 2
     return figures
 
 
@@ -423,29 +451,51 @@ TAPS = ("main", "pre", "post")
 
 
 def pulse_params(runs):
-    """The three taps' pulses at the receiver from LEAD_PS before the main cursor's peak, and the mux-to-pad delay."""
-    taps = TAPS
+    """The three taps' pulses at the receiver from LEAD_PS before the main cursor's peak, their tail
+    laws and the mux-to-pad delay.
+
+    Each tap's slot starts where its own mux output crosses half its pulse height, so the three
+    taps line up at the mux outputs as the mux clock would line them.
+    """
     time_ps = runs["main"]["time_ps"]
     step = float(np.median(np.diff(time_ps)))
-    peak = time_ps[int(np.argmax(runs["main"]["rx"]))]
-    keep = time_ps >= peak - LEAD_PS
-    for tap in taps:
+    for tap in TAPS:
         if not np.allclose(runs[tap]["time_ps"], time_ps):
             raise ModelError("the driver runs were not written on the same time grid")
     if runs["main"]["rx"].max() <= 0 or runs["pre"]["rx"].min() >= 0 or runs["post"]["rx"].min() >= 0:
         raise ModelError("a tap's pulse at the receiver has the wrong sign: main must rise, pre and post fall")
 
+    starts = {tap: _crossing(time_ps, runs[tap]["mux"], 0.5 * runs[tap]["mux"].max()) for tap in TAPS}
+    peak = time_ps[int(np.argmax(runs["main"]["rx"]))] - starts["main"]
+    grid = np.arange(peak - LEAD_PS, time_ps[-1] - max(starts.values()), step)
+    pulses = {tap: np.interp(grid + starts[tap], time_ps, runs[tap]["rx"]) for tap in TAPS}
+    reference_time, reference = tail.channel_remaining()
+    try:
+        share, _ = tail.share_at_end(grid, pulses["main"], UI_PS, reference_time, reference)
+    except tail.TailError as error:
+        raise ModelError(f"the main tap's step: {error}")
+    laws = {}
+    for tap in TAPS:
+        final = tail.step_at_end(grid, pulses[tap], UI_PS) / (1 - share)
+        try:
+            law = tail.fit(grid, pulses[tap], final, float(peak), UI_PS)
+        except tail.TailError as error:
+            raise ModelError(f"the {tap} tap's tail: {error}")
+        law["operating_point"] = float(runs[tap]["final"])
+        laws[tap] = {name: round(float(value), 9) for name, value in law.items()}
+
     pad = runs["main"]["pad"]
-    mux_to_pad = _crossing(time_ps, pad, 0.5 * pad.max()) - SLOT_START_PS
+    mux_to_pad = _crossing(time_ps, pad, 0.5 * pad.max()) - starts["main"]
     units = {"pre": REFERENCE_CODES["pre"], "post": REFERENCE_CODES["post"],
              "main": UNITS - REFERENCE_CODES["pre"] - REFERENCE_CODES["post"]}
     return {
         "step_ps": step,
-        "start_ps": round(float(time_ps[keep][0] - SLOT_START_PS), 3),
+        "start_ps": round(float(grid[0]), 3),
         "units": units,
-        "main": [round(float(value), 7) for value in runs["main"]["rx"][keep]],
-        "pre": [round(float(value), 7) for value in runs["pre"]["rx"][keep]],
-        "post": [round(float(value), 7) for value in runs["post"]["rx"][keep]],
+        "main": [round(float(value), 7) for value in pulses["main"]],
+        "pre": [round(float(value), 7) for value in pulses["pre"]],
+        "post": [round(float(value), 7) for value in pulses["post"]],
+        "tail": laws,
         "mux_to_pad_ps": round(float(mux_to_pad), 2),
         "warnings": int(sum(run["warnings"] for run in runs.values())),
         "cpu_s": round(sum(run["cpu_s"] for run in runs.values()), 1),
@@ -488,7 +538,9 @@ def measure(folder, header, netlist, vdd, vcc, jobs=1, corner=None):
         "generated_by": COMMAND,
         "corner": corner or os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "source": ("transistor runs of bench/model_clockpath.sp, bench/detector.sp and bench/model_driver.sp "
-                   "on the leaf cells as signoff gives them, a drawn cell as extracted"),
+                   "on the leaf cells as signoff gives them, a drawn cell as extracted; the driver runs take "
+                   "their taps from copies of the schematic mux block's output muxes, and each tap's pulse "
+                   "beyond the run follows its tail law"),
         "vdd": vdd,
         "vcc": vcc,
         "ui_ps": UI_PS,
