@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
 from bench.measure import eye as eye_measure  # noqa: E402
 from bench.measure.waveform import WaveformError  # noqa: E402
 from model import parameters  # noqa: E402
+from model import tail  # noqa: E402
 
 UNITS = 128
 PRE_MAX = 15
@@ -28,6 +29,7 @@ FINE_STEP_PS = 0.1
 VOLTAGE_BINS = 2048
 SEARCH_STEP_PS = 2.0
 SEARCH_BINS = 1024
+TAIL_BITS = 4000  # bits before the table whose tails add to the ISI's variance
 
 
 class LinkError(RuntimeError):
@@ -53,7 +55,8 @@ class Responses:
 
     Each tap's pulse response is taken per unit of tail current at the reference codes and
     scaled by that tap's units. A step response is the sum of its pulse response delayed by
-    whole UI, so a slot of any length is s(t - start) - s(t - end).
+    whole UI, so a slot of any length is s(t - start) - s(t - end). Beyond the run each step
+    follows its tap's tail law to the step's final value.
     """
 
     def __init__(self, params, pre, post):
@@ -69,11 +72,15 @@ class Responses:
         length = len(pulse["main"])
         self.time = self.start + self.step * np.arange(length)
         self.steps = {}
+        self.scale = {}
+        self.laws = {}
         for tap in TAPS:
-            h = units[tap] * np.asarray(pulse[tap], dtype=float) / float(pulse["units"][tap])
+            self.scale[tap] = units[tap] / float(pulse["units"][tap])
+            h = self.scale[tap] * np.asarray(pulse[tap], dtype=float)
             delays = self.ui * np.arange(int((self.time[-1] - self.time[0]) / self.ui) + 1)
             self.steps[tap] = sum(np.interp(self.time - delay, self.time, h, left=0.0) for delay in delays)
-        self.final = {tap: s[-1] for tap, s in self.steps.items()}
+            self.laws[tap] = pulse["tail"][tap]
+        self.final = {tap: self.scale[tap] * float(self.laws[tap]["final"]) for tap in TAPS}
         main = np.abs(np.asarray(pulse["main"], dtype=float))
         if not np.any(main > 0):
             raise LinkError("the main tap's pulse response is zero")
@@ -81,8 +88,28 @@ class Responses:
         self.centre = float((self.time[above[0]] + self.time[above[-1]]) / 2)
 
     def step_at(self, tap, t):
-        """Step response of one tap, settled before the run and held after its end."""
-        return np.interp(t, self.time, self.steps[tap], left=0.0, right=self.final[tap])
+        """Step response of one tap, settled before the run and on its tail law after the run's end."""
+        t = np.asarray(t, dtype=float)
+        value = np.interp(t, self.time, self.steps[tap], left=0.0, right=self.final[tap])
+        beyond = t > self.time[-1]
+        if np.any(beyond):
+            value = np.array(value, dtype=float)
+            value[beyond] = self.final[tap] - self.scale[tap] * tail.remaining(self.laws[tap], t[beyond], self.ui)
+        return value
+
+    def tail_variance(self, phases, first):
+        """Variance of the ISI at each phase from the TAIL_BITS bits before bit n + first.
+
+        Their cursors are the tail laws' pulses, with the slots on whole UI.
+        """
+        j = first - 1 - np.arange(TAIL_BITS)
+        weights = np.zeros((TAIL_BITS, len(phases)))
+        for tap in TAPS:
+            if self.laws[tap]["amplitude"] == 0:
+                continue
+            t = np.asarray(phases, dtype=float)[None, :] - ((j + SLOT[tap]) * self.ui)[:, None]
+            weights += self.scale[tap] * tail.pulse(self.laws[tap], t, self.ui)
+        return np.sum(weights ** 2, axis=0)
 
 
 def edges(count, ui, dcd_ps, first=0):
@@ -116,24 +143,26 @@ def _reach(responses):
     return np.arange(-earlier, later + 1)
 
 
-def _isi_cdf(weights, bins):
-    """Distribution of sum(b_j w_j) over equiprobable b_j = +-1, per phase.
+def _isi_cdf(weights, bins, variance=None):
+    """Distribution of sum(b_j w_j) over equiprobable b_j = +-1, per phase, plus a Gaussian term.
 
-    weights is (cursors, phases). Returns the grid spacing per phase and P(isi <= level) on
-    the grid (level - centre bin) * spacing, shape (phases, bins). The grid leaves room for
-    every weight to round up by half a bin.
+    weights is (cursors, phases) and variance, per phase, that of the far tails. Returns the
+    grid spacing per phase and P(isi <= level) on the grid (level - centre bin) * spacing,
+    shape (phases, bins). The grid leaves room for every weight to round up by half a bin and
+    for 8 sigma of the Gaussian term.
     """
     count, phases = weights.shape
     centre = bins // 2
     if centre <= count + 1:
         raise LinkError(f"{bins} voltage bins are too few for {count} cursors")
-    spacing = (np.sum(np.abs(weights), axis=0) + 1e-15) / (centre - count - 1)
+    sigma = np.sqrt(np.zeros(phases) if variance is None else np.asarray(variance, dtype=float))
+    spacing = (np.sum(np.abs(weights), axis=0) + 8 * sigma + 1e-15) / (centre - count - 1)
     shifts = np.rint(np.abs(weights) / spacing).astype(int)
 
     # Each cursor moves the distribution by +-shift bins, a factor cos(omega shift) on its
     # transform. The grid leaves room for every shift, so the circular transform is exact.
     omega = 2 * np.pi * np.fft.rfftfreq(bins)
-    transform = np.ones((phases, len(omega)))
+    transform = np.exp(-0.5 * np.outer(sigma / spacing, omega) ** 2)
     for row in shifts[np.any(shifts != 0, axis=1)]:
         transform *= np.cos(np.outer(row, omega))
     pdf = np.fft.irfft(transform * np.exp(-1j * omega * centre)[None, :], n=bins, axis=1)
@@ -156,11 +185,12 @@ def _transition_error(responses, phases, dcd_ps, bins):
     exactly 2 Q sigma of width to the random jitter.
     """
     reach = _reach(responses)
+    variance = responses.tail_variance(phases, reach[0])
     worst = np.zeros(len(phases))
     for parity in (0, 1):
         table = cursors(responses, phases, parity, dcd_ps, reach)
         main, before, after = (table[reach == j][0] for j in (0, -1, 1))
-        spacing, cdf = _isi_cdf(table[np.abs(reach) > 1], bins)
+        spacing, cdf = _isi_cdf(table[np.abs(reach) > 1], bins, variance)
 
         def error(b_before, b_after):
             return _below(cdf, spacing, -(main + b_before * before + b_after * after))
@@ -262,11 +292,12 @@ def _level(responses, centre, dcd_ps, sigma, ber, bins, step=FINE_STEP_PS):
     weights = ndtr((near - centre + step / 2) / sigma) - ndtr((near - centre - step / 2) / sigma)
     weights = weights / weights.sum()
     reach = _reach(responses)
+    variance = responses.tail_variance(near, reach[0])
     levels = []
     for parity in (0, 1):
         table = cursors(responses, near, parity, dcd_ps, reach)
         main = table[reach == 0][0]
-        spacing, cdf = _isi_cdf(table[reach != 0], bins)
+        spacing, cdf = _isi_cdf(table[reach != 0], bins, variance)
         grid = (np.arange(bins) - bins // 2)[None, :] * spacing[:, None] + main[:, None]
         axis = np.linspace(grid.min(), grid.max(), 4 * bins)
         mixture = sum(weights[row] * np.interp(axis, grid[row], cdf[row], left=0.0, right=1.0)

@@ -1,6 +1,13 @@
 import json
 import math
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import tail  # noqa: E402
 
 FOLDER = Path(__file__).resolve().parent / "params"
 CORNERS = ("typ", "slow", "slow_cold", "fast")
@@ -82,6 +89,13 @@ def check_pulse(params, where="params"):
     for tap in ("main", "pre", "post"):
         if _number(pulse["units"].get(tap), f"{where}: pulse.units.{tap}") <= 0:
             raise ParamsError(f"{where}: pulse.units.{tap} must be positive")
+    if not isinstance(pulse.get("tail"), dict):
+        raise ParamsError(f"{where}: pulse.tail is missing")
+    for tap in ("main", "pre", "post"):
+        try:
+            tail.check(pulse["tail"].get(tap))
+        except tail.TailError as error:
+            raise ParamsError(f"{where}: pulse.tail.{tap}: {error}")
 
 
 def check(params, where="params"):

@@ -1,20 +1,28 @@
 import numpy as np
 import pytest
 
-from model import link
+from model import link, tail
 
 UI = 62.5
 STEP = 0.5
 
 
+def settled(time, values):
+    """A tail law that adds nothing: the pulse has settled by the run's end."""
+    return {"origin_ps": float(time[0]) - UI, "end_ps": float(time[-1]), "amplitude": 0.0, "exponent": 1.5,
+            "cutoff_ps": 1e12, "final": tail.step_at_end(time, np.asarray(values, dtype=float), UI)}
+
+
 def params_from(main, pre=None, post=None, lead=100.0, units=128):
     zero = np.zeros_like(main)
+    pulses = {"main": main, "pre": zero if pre is None else pre, "post": zero if post is None else post}
+    time = -lead + STEP * np.arange(len(main))
     return {
         "ui_ps": UI,
         "load_to_pad_ui": 18.0,
         "pulse": {"step_ps": STEP, "start_ps": -lead, "units": {"main": units, "pre": 1, "post": 1},
-                  "main": list(main), "pre": list(zero if pre is None else pre),
-                  "post": list(zero if post is None else post)},
+                  **{tap: list(values) for tap, values in pulses.items()},
+                  "tail": {tap: settled(time, values) for tap, values in pulses.items()}},
     }
 
 
@@ -173,3 +181,70 @@ def test_latency_must_be_there():
     params["load_to_pad_ui"] = "soon"
     with pytest.raises(link.LinkError):
         link.load_to_pad_ui(params)
+
+
+# TAIL LAW
+
+def with_tail(amplitude=0.002, exponent=1.5, cutoff=50000.0):
+    params = params_from(rectangle())
+    time = -100.0 + STEP * np.arange(len(params["pulse"]["main"]))
+    law = {"origin_ps": 0.0, "end_ps": float(time[-1]), "amplitude": amplitude, "exponent": exponent,
+           "cutoff_ps": cutoff}
+    law["final"] = tail.step_at_end(time, np.asarray(params["pulse"]["main"]), UI) + float(
+        tail.remaining(law, time[-1], UI))
+    params["pulse"]["tail"]["main"] = law
+    return params, law
+
+
+def test_missing_tail_fails():
+    params = params_from(rectangle())
+    del params["pulse"]["tail"]
+    with pytest.raises(link.LinkError, match="tail"):
+        link.Responses(params, 0, 0)
+    params = params_from(rectangle())
+    params["pulse"]["tail"]["pre"]["final"] = "nan"
+    with pytest.raises(link.LinkError, match="final"):
+        link.Responses(params, 0, 0)
+
+
+def test_step_follows_the_tail_law_to_its_final_value():
+    params, law = with_tail()
+    responses = link.Responses(params, 0, 0)
+    end = responses.time[-1]
+    assert responses.step_at("main", np.array([end + 0.01]))[0] == pytest.approx(responses.steps["main"][-1], abs=1e-6)
+    assert responses.step_at("main", np.array([end + 1e8]))[0] == pytest.approx(law["final"], abs=1e-9)
+    assert responses.step_at("main", np.array([end + 5000.0]))[0] == pytest.approx(
+        law["final"] - float(tail.remaining(law, end + 5000.0, UI)), abs=1e-12)
+
+
+def test_tail_variance_sums_the_far_cursors():
+    params, law = with_tail()
+    responses = link.Responses(params, 0, 40)  # the main tap at 88 of its 128 units
+    phases = np.array([10.0, 40.0])
+    first = -20
+    j = first - 1 - np.arange(link.TAIL_BITS)
+    expected = [np.sum((88 / 128 * tail.pulse(law, phase - j * UI, UI)) ** 2) for phase in phases]
+    assert responses.tail_variance(phases, first) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("sigma", [0.001, 0.004])
+def test_gaussian_term_of_the_isi(sigma):
+    from scipy.special import ndtr
+    weights = np.array([[0.01], [-0.003]])
+    spacing, cdf = link._isi_cdf(weights, 4096, np.array([sigma ** 2]))
+    level = -0.013 - 2 * sigma
+    expected = 0.25 * ndtr(level / sigma + 0.013 / sigma)
+    assert link._below(cdf, spacing, np.array([level]))[0] == pytest.approx(expected, rel=0.05)
+
+
+def test_tail_lowers_the_eye():
+    settled = link.statistical_eye(link.Responses(params_from(lossy()), 0, 0), 0.0)
+    params = params_from(lossy())
+    time = -100.0 + STEP * np.arange(len(params["pulse"]["main"]))
+    law = {"origin_ps": 0.0, "end_ps": float(time[-1]), "amplitude": 0.004, "exponent": 1.5, "cutoff_ps": 1e6}
+    law["final"] = tail.step_at_end(time, np.asarray(params["pulse"]["main"]), UI) + float(
+        tail.remaining(law, time[-1], UI))
+    params["pulse"]["tail"]["main"] = law
+    tailed = link.statistical_eye(link.Responses(params, 0, 0), 0.0)
+    assert tailed["height"] < settled["height"] - 0.001
+    assert tailed["width_ui"] < settled["width_ui"]
