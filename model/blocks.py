@@ -37,6 +37,10 @@ MUX_BLOCK = ROOT / "spice" / "mux_block.sp"
 OUTPUT_STAGES = ("mux_clockside", "mux_main", "mux_tap")
 LEAD_PS = 400.0  # pulse kept from this long before the main cursor's peak
 
+# The pulses are kept to 9.3 ns into the run, where the tail law takes over. The reflection from
+# the far end reaches the pads at 9.7 ns, and at slow the receiver's pulse bends from 9.4 ns.
+KEEP_END_PS = 9300.0
+
 # Every npn13G2 has a thermal time constant of rth times cth, 4.9 to 5.5 ns for Nx = 1 to 10.
 # A 16 ns run at code 0 (typ) drifted along an exponential of 6.0 ns once the bias line had
 # settled, so each case is carried to its settled value along a 6 ns exponential from two windows.
@@ -467,7 +471,9 @@ def pulse_params(runs):
 
     starts = {tap: _crossing(time_ps, runs[tap]["mux"], 0.5 * runs[tap]["mux"].max()) for tap in TAPS}
     peak = time_ps[int(np.argmax(runs["main"]["rx"]))] - starts["main"]
-    grid = np.arange(peak - LEAD_PS, time_ps[-1] - max(starts.values()), step)
+    if time_ps[-1] < KEEP_END_PS:
+        raise ModelError(f"the driver runs end at {time_ps[-1]:.0f} ps, before the {KEEP_END_PS:.0f} ps that is kept")
+    grid = np.arange(peak - LEAD_PS, KEEP_END_PS - max(starts.values()), step)
     pulses = {tap: np.interp(grid + starts[tap], time_ps, runs[tap]["rx"]) for tap in TAPS}
     reference_time, reference = tail.channel_remaining()
     try:

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-FIT_PS = 2000.0  # last part of the run that the power law is fitted to
+FIT_PS = 1500.0  # last part of the run that the power law is fitted to
 FIT_START_UI = 40.0  # the fitted part starts at least this long after the main peak
 FIT_SCATTER = 0.05  # rms of the log residual above which the run's end is not a power law
 EXPONENT_RANGE = (1.05, 4.0)
