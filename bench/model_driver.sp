@@ -15,7 +15,7 @@ xbias iref vbn vcc 0 bias
 * held and its a input pulsed. The a and b inputs come from latch outputs: 250 ohm loads from
 * vcc less the 25 mV shift, 250 mV swing, 15 ps 20-80 edges. The tap under test goes high for
 * one UI from tstart and the others stay low. The hold sources lift the tap under test's input
-* for the operating point that gives the step's final value.
+* for the operating point after the run.
 .param latchhigh={vcc-0.025} latchlow={vcc-0.275} trise={tedge/0.6} twidth={tui-tedge/0.6}
 .csparam pulsemain={pulsemain}
 .csparam pulsepre={pulsepre}
@@ -142,8 +142,10 @@ echo rx_excursion_mv = $&rx_excursion
 linearize pad rx muxmain muxpre muxpost
 wrdata pulse.txt pad rx muxmain muxpre muxpost
 
-* FINAL VALUE
-* The operating point with the tap under test's input held high is the step's final value.
+* HELD OPERATING POINT
+* The operating point with the tap under test's input held high. The parameters keep it beside the
+* tail law, which takes its final value from the fitted channel instead, because the limiting
+* stages' 1-UI pulses sum to 8 to 12% less than this.
 let holdmain = pulsemain
 let holdpre = pulsepre
 let holdpost = pulsepost

@@ -246,3 +246,21 @@ built yet stays open here and in signoff/pending.
        outside the clean-clone CI); +-20 mV of level offset moves the mean trip by 4.5 to 4.8 ps at typ
        against 3.5 ps for the tap's crossings, an over-read of 1.3 times (1.6 at slow_cold),
        which R7's budget does not hold yet
+   * - V9
+     - minor
+     - Found in the review of the landed design. The tap pulses stopped 78 UI after the peak with
+       about 8.8% of the step still to come, and came from ideal sources into the predrivers, not
+       the mux block's output stage.
+     - Each driver run takes its taps from copies of the schematic mux block's output muxes (the
+       extracted block is flat). The pulses are kept to 9.3 ns and carried on by a power law
+       fitted to their last 1.5 ns, cut off so that the step reaches the final value that the
+       fitted channel's share still to come gives (6.56%). The model adds the far tails' ISI as a
+       Gaussian term.
+     - ``make model-params`` on b4c7ca3; ``python3 model/tail.py model/params/*.json`` against
+       an inverse FFT of the fitted channel's SDD21; ``signoff sim signoff/casel.toml model
+       --corner slow`` on 3fa5596; tests/test_model_tail.py
+     - open (signoff/pending review_V9): the law leaves at most 0.13% of the step at typ,
+       slow_cold and fast, 0.29 to 0.54% for main and post at slow and 1.16% for pre at slow,
+       where every driver run drifts by about 63 uV at the pads; model_eye_width and
+       latency_repeat met at slow (0.6348 UI, 0 UI), block_cpu_s 181.1 s at slow in the model
+       bench and 208.4 to 268.5 s in ``make model-params`` under load

@@ -73,9 +73,8 @@ def step_at_end(time_ps, values, ui):
 def fit(time_ps, pulse_values, final, origin_ps, ui):
     """The tail law of one tap's pulse, anchored on the step's final value.
 
-    time_ps is the run's grid from the slot start and final the step's settled value (an
-    operating point of the same path). The step at the run's end is the pulse summed at whole
-    UI back from there.
+    time_ps is the run's grid from the slot start and final the step's settled value. The step
+    at the run's end is the pulse summed at whole UI back from there.
     """
     time_ps = np.asarray(time_ps, dtype=float)
     values = np.asarray(pulse_values, dtype=float)

@@ -78,7 +78,7 @@ def test_final_value_already_passed_fails():
 
 
 def test_short_run_fails():
-    time, values, law = run(end=ORIGIN + 40 * UI + 1500.0)
+    time, values, law = run(end=ORIGIN + tail.FIT_START_UI * UI + tail.FIT_PS - 100.0)
     with pytest.raises(tail.TailError, match="too soon"):
         tail.fit(time, values, 0.3, ORIGIN, UI)
 

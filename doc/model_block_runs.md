@@ -6,7 +6,7 @@ The link model takes its parameters at every corner from transistor runs of thre
 |---|---|---|
 | bench/model_clockpath.sp | 1, stepping through six cases | DCC skew at codes 0, 64, 192 and 255 (50% duty), the share of the bench duty that reaches the mux clock (45% at code 192, 55% at code 64), the tap's swing |
 | bench/detector.sp | 1 | gain, trips with swap low and high, settling, ripple, current |
-| bench/model_driver.sp | 3, one a tap | pulse response of main, pre and post at the receiver pins, mux-to-pad delay |
+| bench/model_driver.sp | 3, one a tap | pulse response of main, pre and post at the receiver pins from each tap's output mux, its tail law, mux-to-pad delay |
 
 The model and lane benches make these runs at their corner, and then one more clock-path run at the logic's code and the bench duty after the bring-up, whose mismatch is the residual DCD of the model's eye. `make model-params` makes the first three for the committed parameter files. The model bench prints the CPU time of the block runs as block_cpu_s and that of the residual run as residual_cpu_s, and no row binds either.
 
@@ -176,3 +176,91 @@ We ran `python3 model/blocks.py typ --jobs 2` on 27220e2 and on 4933f37 into two
 | 4933f37, fingers folded | 42.8 | 42.9 | 94.1 | 179.8 | 1 min 35 s | 17.9 |
 
 A Newton iteration of the clock-path run costs 3.6 ms against 5.9 ms. The 2.3 ms saved come to 12 us for each of the 190 instances folded away, near the 13 us that an sg13_lv PSP instance costs. The block runs come to 13% less CPU, because the detector and driver runs do not change. Before, the clock-path and driver runs in turn outlasted the detector run, and now the detector run sets the wall time.
+
+## Driver runs from the output muxes
+
+Each driver run now takes its taps from copies of the output muxes of the schematic mux block (spice/mux_block.sp), the main mux for main and the tap mux for pre and post, in place of the ideal CML sources of before. The extracted netlist of the mux block is flat, so its output stage cannot be instanced alone, and the schematic block has the same stage. model/blocks.py copies the three nested cells out of the schematic into each run folder under the names stage_mux_main, stage_mux_tap and stage_mux_clockside. Each copy has its select held on its a side from a static source one Vbe below the clock buffer's levels behind 10 ohm, and its a input comes from a latch-like source: 250 ohm from vcc less 25 mV, a 250 mV swing and 15 ps 20-80 edges. The b inputs stay low. The tap under test goes high for one UI, the others stay low. The parameter files say so in their source line.
+
+The copies bring two changes that the ideal sources hid. The tap muxes load their outputs with 200 ohm where the old sources had 110 ohm, and the real stage's output crosses its midpoint about 8.5 ps after its input on the rising edge and 5 ps after it on the falling one, so its pulse is 3.5 ps shorter than the UI (a hand run of the three driver runs of a05758a's deck at typ). Each tap's slot now starts where its own mux output crosses half its pulse height, so the three taps stay lined up at the mux outputs as the clock lines them, and the mux-to-pad delay is read from the main mux's output.
+
+## Tail law
+
+The pulses are kept to 9.3 ns into the run, about 68 UI after the main cursor's peak (see the note on the driver tail for why not to 10 ns). Beyond that each tap's pulse follows
+
+    h(t) = A ((t - t_peak) / UI)^-p exp(-(t - t_end) / T)
+
+with t from the slot start, t_peak the main cursor's peak and t_end the end of the kept pulse. A and p are a least-squares fit of log |h| against log k over the last 1.5 ns kept (44 to 68 UI after the peak). The cutoff T is then set so that the law's pulse, summed at whole UI beyond t_end, takes the step from its value at t_end to its final value. The fit stops the run with an error when the part starts less than 40 UI after the peak, changes sign, scatters by more than 0.05 in log about the power law, falls outside k^-1.05 to k^-4, or when the final value lies behind the step or beyond what the uncut power law carries.
+
+The final value is the step at t_end divided by one minus the share of the fitted channel's step still to come at t_end. That share comes from the fitted channel's SDD21 (the passive fit and the lossless lines of model/channel.py) by an inverse FFT on a 1 MHz grid to 40 GHz, with the channel's step laid on the main tap's step where each reaches half its final value. At every corner it is 6.56%. The operating point of the same deck with the tap under test's input held high was tried first as the anchor and failed, because the limiting stages' DC step lies 9 to 13% above the final value that their 1-UI pulses sum to (see the note on the driver tail). Each parameter file keeps that operating point beside the law as `operating_point`.
+
+The model extends each step along the law and adds the cursors of the 4,000 bits before its table to the ISI as a Gaussian of their variance (see the link model).
+
+## Check against the fitted channel
+
+`python3 model/tail.py model/params/*.json` compares each tap's law with the fitted channel's step from t_end to 3 us. The channel's share still to come, on a 200 kHz grid, is scaled to the step's distance from its final value at t_end, and the table gives the largest difference between the two steps as a share of the final value. The figures are from the parameter files that `make model-params` made on b4c7ca3 (schematic cells, the mux block extracted).
+
+| corner | tap | p | T (ns) | largest difference (% of the final value) |
+|---|---|---|---|---|
+| typ | main, pre, post | 1.496, 1.496, 1.495 | 270.8, 268.2, 271.4 | 0.127, 0.125, 0.128 |
+| slow | main, pre, post | 1.526, 1.214, 1.378 | 575.2, 22.6, 62.5 | 0.288, 1.164, 0.535 |
+| slow_cold | main, pre, post | 1.495, 1.493, 1.494 | 272.4, 263.5, 269.7 | 0.129, 0.122, 0.128 |
+| fast | main, pre, post | 1.495, 1.495, 1.495 | 264.4, 261.2, 264.0 | 0.122, 0.119, 0.122 |
+
+What the law leaves out stays under 1% of the step everywhere except pre at slow, at 1.16%. At slow every driver run carries a drift that does not depend on the pulse: the pads move by about 63 uV between 3 and 9 ns into the run, and the receiver pins bend from 9.4 ns. The ideal-source deck of d637bda shows the same drift at slow (one run of its main tap by hand, 46 uV at the pads at 5 ns and 63 uV at 9 ns). It is small against main's tail, but pre's tail at the end of the fit is about 20 uV, so its fitted exponent falls to 1.21. We did not find its cause.
+
+## Parameters at every corner
+
+The previous parameters are the committed files of d637bda (ideal sources, runs to 10 ns, no tail law). This version's are from `make model-params` on b4c7ca3, two ngspice runs at a time. The clock-path and detector figures are the same in both to the last digit, and only their CPU times differ. The previous step is taken at the 10 ns end of its runs, this version's at 9.3 ns.
+
+| corner | main peak, previous and this version (mV) | pre and post peaks, previous; this version (mV) | main step at the run's end, previous and this version (mV) | main final value (mV) | main operating point (mV) | mux to pad, previous and this version (ps) | load_to_pad_ui, previous and this version |
+|---|---|---|---|---|---|---|---|
+| typ | 113.1, 108.8 | -9.20 and -25.33; -8.70 and -24.01 | 283.2, 266.6 | 285.3 | 311.7 | 18.58, 17.34 | 16.977, 16.957 |
+| slow | 125.3, 118.9 | -10.28 and -28.24; -9.62 and -26.54 | 308.2, 285.3 | 305.4 | 338.4 | 22.15, 21.45 | 17.034, 17.023 |
+| slow_cold | 104.3, 100.2 | -8.45 and -23.34; -7.97 and -22.06 | 260.6, 245.2 | 262.4 | 287.5 | 19.63, 18.38 | 16.994, 16.974 |
+| fast | 98.4, 95.1 | -7.99 and -22.01; -7.63 and -21.03 | 251.1, 237.8 | 254.5 | 278.3 | 15.62, 13.97 | 16.930, 16.904 |
+
+The real stage lowers the main peak by 3.4 to 5.1% and the taps' peaks by 4.5 to 6.4%. The mux-to-pad delay is now read from the mux output rather than from the ideal source's ramp, which takes 0.7 to 1.7 ps off it.
+
+## CPU of the driver runs
+
+`make model-params` on b4c7ca3, two ngspice runs at a time, at a load of 4.4 to 6 on 8 cores, 9 minutes of wall time for the four corners:
+
+| corner | clock path (CPU s) | driver, three runs (CPU s) | detector (CPU s) | block_cpu_s |
+|---|---|---|---|---|
+| typ | 46.2 | 63.8 | 98.4 | 208.4 |
+| slow | 50.5 | 93.9 | 124.1 | 268.5 |
+| slow_cold | 57.5 | 75.9 | 117.0 | 250.4 |
+| fast | 62.6 | 69.9 | 119.4 | 251.9 |
+
+The block runs in that run are over the 250 s aimed for at slow, slow_cold and fast, while the model bench at slow gave 181.1 s (below). The output mux copies add 56 npn to each run, 40 of them the main mux's clock emitters, and the operating point adds about 760 Newton iterations. A main-tap run at slow took 28.3 CPU s against 16.3 s for the ideal-source deck of d637bda, the two side by side, both with 2,021 time points. We tried two cheaper copies and kept neither. With each clock side of the main mux as one npn with m=20 the run took 18.1 s, but the pulse's sum moved by 0.5%, and with only the idle side folded (in a 9.4 ns run without the operating point) the level of every slow run after 4 ns moved by 79 uV, which stopped the main tap's fit.
+
+
+## Eye with the new pulses and the tail law
+
+The statistical eye at 1e-12 with 0.5 ps rms random jitter, at pre 6 and post 44 and no DCD, from `statistical_eye()` in model/link.py on 3fa5596 with each corner's parameter files: the previous files of d637bda, this version's with the tail laws set to nothing (the step held at its value at 9.3 ns), and this version's as committed. These are model figures.
+
+| corner | previous (UI, mV) | this version without the tail law (UI, mV) | this version (UI, mV) |
+|---|---|---|---|
+| typ | 0.6548, 95.76 | 0.6553, 93.58 | 0.6546, 93.27 |
+| slow | 0.6369, 101.71 | 0.6364, 98.79 | 0.6363, 98.55 |
+| slow_cold | 0.6521, 86.42 | 0.6515, 86.73 | 0.6508, 86.47 |
+| fast | 0.6643, 86.22 | 0.6706, 83.68 | 0.6700, 83.48 |
+
+The tail law takes 0.2 to 0.3 mV and at most 0.0007 UI off the eye. At these codes the pre and post taps' tails cancel most of main's, so the far cursors' sum has a sigma of 0.28 mV at typ, against 1.23 mV with main alone at 128 units. Most of the change from the previous files comes from the real output muxes.
+
+## Model bench at slow
+
+`signoff sim signoff/casel.toml model --corner slow` on 3fa5596 (folder build/signoff/casel.sim.model/spec/model/slow, schematic cells with the mux block as signoff gives it) made its block runs again, with the same pulses as the committed slow file to every digit, and gave:
+
+| figure | value |
+|---|---|
+| model's balance code at 45% and the DCD it predicts there | 176, +0.032 ps |
+| codes proposed by the model | pre 6, post 44 |
+| codes at ready | dcc_code 176, ffe_pre 6, ffe_post 44, tx_en 1 |
+| residual DCD at that code | -0.143 ps |
+| eye width at 1e-12 (model_eye_width, at least 0.3 UI) | 0.6348 UI, met |
+| eye height at 1e-12 | 98.52 mV |
+| latency spread over 20 resets (latency_repeat, at most 0) | 0 UI, met |
+| block_cpu_s (clock path, detector, driver runs), residual_cpu_s, cpu_s of the bench | 181.1 s (34.9, 80.7, 65.5 s), 18.1 s, 269.5 s (2 min 54 s of wall time, load 5.3 to 5.9) |
+
+The bench's block runs at slow came to 181.1 CPU s against 268.5 s in `make model-params` a quarter of an hour earlier, with the same decks, so the CPU figures of this document vary with the machine's load by half or more.

@@ -5,9 +5,9 @@ The NumPy model in model/ stands for the lane in training, in the logic's bench 
 | deck | blocks as transistors | what the model takes | runs a corner |
 |---|---|---|---|
 | bench/model_clockpath.sp | clock input, DCC buffer with the 8-bit DAC, clock tree, the mux block with its predriver followers, the other branches loaded by their input pairs | even minus odd UI (high minus low time) at the mux block's local clock, settled, at codes 0, 64, 192 and 255 and 50% duty, at code 192 and 45% and at code 64 and 55%; the clock's swing | 1 with the six cases in turn, plus one for the residual |
-| bench/model_driver.sp | three predrivers, driver, pads, bond wires, twinax macromodel, far-end pads and receiver | pulse response of each tap at the receiver pins, pre 8 and post 22 | 3 |
+| bench/model_driver.sp | each tap's output mux, three predrivers, driver, pads, bond wires, twinax macromodel, far-end pads and receiver | pulse response of each tap at the receiver pins, pre 8 and post 22, and its tail law | 3 |
 
-The mux block's outputs are stood in for by a CML source per tap: vcc and vcc - 0.3 V open circuit behind the mux's collector loads (100 ohm main, 110 ohm taps), 15 ps 20-80 edges.
+Each predriver is driven by a copy of its tap's output mux from the schematic mux block (the main mux for main, the tap mux for pre and post), with the select held and the data input pulsed from a latch-like source (250 ohm, 250 mV, 15 ps 20-80 edges). The extracted mux block is flat, so its output stage cannot be instanced alone, and the schematic has the same stage. The document on the model's block runs gives the tail law that carries each pulse beyond the run.
 
 ## Equations
 
@@ -15,13 +15,13 @@ With symbols b = +-1 and slot edges e_m, the receiver voltage is
 
     v(t) = sum over taps and slots m of d_tap,m [s_tap(t - e_m) - s_tap(t - e_m+1)]
 
-where d_main,m = b_m, d_pre,m = b_m+1 and d_post,m = b_m-1. Each step response s_tap is the sum of its pulse response delayed by whole UI, scaled from the reference codes to the tap's units (main 128 - pre - post, pre, post). The pre and post pulses come out negative from the transistors, because those pairs are cross-wired, and the model keeps their measured sign. With an even/odd mismatch D (high minus low time of the mux clock), even slots last 62.5 + D/2 ps and odd slots 62.5 - D/2 ps, so every other edge moves by D/2 and the eye narrows by D/2.
+where d_main,m = b_m, d_pre,m = b_m+1 and d_post,m = b_m-1. Each step response s_tap is the sum of its pulse response delayed by whole UI, scaled from the reference codes to the tap's units (main 128 - pre - post, pre, post). Beyond the run the step follows the tap's tail law to its final value, s(t) = final - R(t), where R(t) is the law's pulse summed at t + UI, t + 2 UI and on. The pre and post pulses come out negative from the transistors, because those pairs are cross-wired, and the model keeps their measured sign. With an even/odd mismatch D (high minus low time of the mux clock), even slots last 62.5 + D/2 ps and odd slots 62.5 - D/2 ps, so every other edge moves by D/2 and the eye narrows by D/2.
 
 The clock path is `ClockPath` in model/clockpath.py: the skew against code interpolated linearly between the run codes, plus the share of the bench duty's high-minus-low time that reaches the mux clock. The detector is the architecture's until the transistor detector is characterised: the RC average gives swing/125 ps per ps of mismatch (2.55 mV/ps at the 319 mV measured at typ), the swap exchanges the inputs at the tap, and the offset sits behind the swap.
 
 ## Statistical eye
 
-The eye is estimated at 1e-12 with 0.5 ps rms Gaussian random jitter on the sampling instant. No other noise is assumed. For every sampling phase the model builds the distribution of the intersymbol interference exactly over the bits that reach the sample (about 90 cursors, every pattern equally likely) on a voltage grid. The error rate at a phase is that of a bit following a transition, on the worse side and for the worse of even and odd bits. This is the convention of jitter budgets (a transition density of one), so an ideal pulse loses exactly 2 x 7.03 x 0.5 ps of width. The jitter is then averaged in.
+The eye is estimated at 1e-12 with 0.5 ps rms Gaussian random jitter on the sampling instant. No other noise is assumed. For every sampling phase the model builds the distribution of the intersymbol interference exactly over the bits that reach the sample (about 80 cursors, every pattern equally likely) on a voltage grid. The 4,000 bits before those reach the sample through the tail laws alone. Their cursors are each far below a grid step, so their sum is taken as a Gaussian of the same variance, which is slightly pessimistic at 1e-12 because the true sum is bounded. The error rate at a phase is that of a bit following a transition, on the worse side and for the worse of even and odd bits. This is the convention of jitter budgets (a transition density of one), so an ideal pulse loses exactly 2 x 7.03 x 0.5 ps of width. The jitter is then averaged in.
 
 - Eye width is the span of phases about the best one whose error rate is at most 1e-12, with its edges placed on a 0.1 ps grid.
 - Eye height is twice the level that a 1 falls below with probability 1e-12 at the middle of that span, over every pattern and the jitter.
@@ -47,7 +47,8 @@ The model bench prints eye_width_ui and latency_spread_ui for its rows, with the
 ## Limits
 
 - The driver is linear in its tap units and symmetric in the bits. Each tap's pulse is taken at pre 8 and post 22 and scaled.
-- The pulse responses end 10 ns into the run, about 5 ns after the main cursor. The tail there is 0.14 mV of a 114 mV cursor at typ.
+- The pulse responses are kept to 9.3 ns into the run, about 68 UI after the main cursor, and the tail law carries them from there. The law's step stays within 0.13% of the final value of the fitted channel's step at typ, slow_cold and fast and within 1.16% at slow, and by the anchor 6.56% of the final value is still to come at 9.3 ns.
+- The model is linear in the pulses. With the tail law, the 1-UI pulses of the limiting stages sum to 90 to 92% of the main tap's operating point with its input held high and to 88 to 90% of pre's and post's, so long runs of one bit settle higher on transistors than in the model.
 - A rate from the model is an estimate, with the 0.5 ps rms random jitter as its only random term.
 
 ## Results
