@@ -51,6 +51,8 @@ def source_text(params):
     source = params.get("source", "")
     if not source:
         raise BathtubError("the model parameters do not say what they were simulated on")
+    if "schematic mux block's output muxes" in source:
+        return "output muxes from the schematic"
     return "mux block extracted" if "extracted" in source else "schematic"
 
 

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from model import bathtub
+from model import bathtub, parameters
 
 RESULT = {"corner": "slow", "duty": 0.45, "dcc_code": 178, "dcd_ps": -0.26, "pre": 6, "post": 44,
           "eye_width_ui": 0.6345, "eye_height_mv": 101.6, "prbs_height_mv": 120.56, "prbs_width_ui": 0.76}
@@ -57,6 +57,7 @@ def test_narrowest_eye_in_both_orders():
 def test_source_of_the_pulse_responses():
     assert bathtub.source_text({"source": "transistor runs, a drawn cell as extracted"}) == "mux block extracted"
     assert bathtub.source_text({"source": "transistor runs of the schematics"}) == "schematic"
+    assert bathtub.source_text(parameters.load("typ")) == "output muxes from the schematic"
     with pytest.raises(bathtub.BathtubError):
         bathtub.source_text({})
 
