@@ -35,6 +35,14 @@ Each run covers the first 20 ns at typ and 45% (reset, the clock wait and most o
 | lumps | the ten shift register and six divider clock pairs as one instance each with m | 5,366 | 28,862 | 101 | the tap moves by +0.09 to +0.12 ps, because m through the subcircuit does not scale the npn13G2 exactly |
 | wait | clk160 at eight times ckin in the clock wait, first 28 ns | 7,035 | 36,837 | 164 | the first two decisions come 4.06 ns earlier with the tap within 0.022 ps and the average within 0.06 mV at their strobes |
 
+The lane's tolerances (abstol 1e-9, vntol 1e-4) were tried later over a whole run at typ and 45%
+on the current logic, beside the same deck with the defaults (hand runs in
+build/clockpath/hand/typ45_tol and typ45_base, extracted mux block, a machine shared with five
+other simulations). They took 158,450 Newton iterations against 163,148 (2.9% fewer) on the same
+32,737 time points, 714 against 769 CPU s, the same codes (181, 181, 182) and ui_mismatch_ps of
+0.2011 against 0.2014 ps. We kept the defaults, because 3% fewer iterations does not justify a
+change that every corner would have to confirm.
+
 A full run at typ and 45% with the fingers folded and the timing before this work (183.9 ns) took 46,078 time points and 225,611 iterations in 979 CPU s, and gave the same trace, codes (181, 181, 182) and ui_mismatch_ps (0.203 ps) as the run of record on the unfolded block. The deck before this work took 46,078 points and 270,938 iterations in 1,853 CPU s at slow_cold and 45% on the same machine.
 
 ## Simulated time
