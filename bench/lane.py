@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from bench.measure import energy, eye, latency, prbs, soa  # noqa: E402
 from bench.measure.netlist import deck_parameter as deck_text, folded_cells, spice_number  # noqa: E402
 from bench.measure.waveform import WaveformError, crossings, read_wrdata, rising_crossings  # noqa: E402
-from model import blocks, link, parameters  # noqa: E402
+from model import blocks, link, parameters, traffic  # noqa: E402
 from model.clockpath import ClockPath  # noqa: E402
 from tb import bringup  # noqa: E402
 from tools import prepare_run  # noqa: E402
@@ -23,6 +23,7 @@ from tools import prepare_run  # noqa: E402
 DECK = ROOT / "bench" / "lane.sp"
 IMAGE = "casel_lane_cosim.vvp"
 LENGTH = "length.spice"
+CHOICE_FILE = "code_choice.json"
 LONG_BITS = 1000
 UI = 62.5e-12
 WORD_BITS = 50
@@ -30,6 +31,8 @@ PRBS7_PERIOD = 127
 FAR_DELAYS = (1e-9, 12e-9)
 PAD_DELAYS = (0.2e-9, 4e-9)
 CLOCK_SETTLE = 1e-9
+HELD_WINDOW = 1e-9
+HELD_LEVEL_MIN = 0.02
 RESETS = 20
 BLOCK_JOBS = 3
 CODE_RANGES = {"dcc_code": 255, "ffe_pre": 15, "ffe_post": 44, "tx_en": 1}
@@ -65,12 +68,28 @@ def check_ready(outputs):
     return {name: int(outputs[name]) for name in CODE_RANGES}
 
 
+def propose(params, dcd_ps, folder):
+    """The model's choice of FFE codes, kept in code_choice.json with every pair it scored and
+    printed with its flags. A choice with a shut eye is returned like any other."""
+    try:
+        choice = traffic.choose_codes(params, dcd_ps)
+    except link.LinkError as error:
+        raise SystemExit(f"the model could not score the FFE codes: {error}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / CHOICE_FILE).write_text(json.dumps(choice.record(), indent=1) + "\n")
+    for flag in choice.flags:
+        print(f"FFE code choice flagged: {flag}")
+    return choice
+
+
 def model_bench(folder, header, netlist, vdd, vcc, corner, jobs=BLOCK_JOBS):
     """Block runs, the model's codes, the logic brought up around the model, and the model's eye.
 
     The codes the model proposes are chosen with the DCD that the clock-path model predicts at
-    its own balance code. The eye is then taken with the codes the logic holds at ready and the
-    DCD of a transistor run of the clock path at the logic's dcc_code.
+    its own balance code, and the choice is kept in code_choice.json. The eye is then taken with
+    the codes the logic holds at ready and the DCD of a transistor run of the clock path at the
+    logic's dcc_code. A pair of codes that leaves the eye shut still goes through, so the eye's
+    row fails on its width of 0.
     """
     duty = deck_parameter("duty")
     try:
@@ -82,10 +101,8 @@ def model_bench(folder, header, netlist, vdd, vcc, corner, jobs=BLOCK_JOBS):
     path = ClockPath.from_params(params, duty)
     balance = balance_code(path)
     predicted_dcd = path.mismatch_ps(balance)
-    try:
-        proposed = link.choose_codes(params, predicted_dcd)
-    except link.LinkError as error:
-        raise SystemExit(f"the model found no FFE codes: {error}")
+    choice = propose(params, predicted_dcd, folder)
+    proposed = (choice.pre, choice.post)
 
     try:
         result = bringup.run(folder / "bringup", folder / "blocks" / "params.json", duty, *proposed, RESETS)
@@ -108,6 +125,9 @@ def model_bench(folder, header, netlist, vdd, vcc, corner, jobs=BLOCK_JOBS):
         "balance_code": balance,
         "predicted_dcd_ps": predicted_dcd,
         "proposed": proposed,
+        "choice_width_ui": choice.width_ui,
+        "choice_height_mv": choice.height * 1e3,
+        "choice_flags": choice.flags,
         "codes": codes,
         "dcd_ps": dcd,
         "eye_width_ui": statistical["width_ui"],
@@ -127,6 +147,9 @@ def report_model(model, prefix=""):
         **model["codes"],
         "model_ffe_pre": pre,
         "model_ffe_post": post,
+        "model_coded_width_ui": model["choice_width_ui"],
+        "model_coded_height_mv": model["choice_height_mv"],
+        "model_code_flags": len(model["choice_flags"]),
         "predicted_dcd_ps": model["predicted_dcd_ps"],
         "dcd_ps": model["dcd_ps"],
         f"{prefix}eye_width_ui": model["eye_width_ui"],
@@ -283,9 +306,40 @@ def prbs_run(folder, vdd):
     return fast, release[0], edges[first:], words[first:]
 
 
+def held_bit(time, pad, first_load):
+    """The bit whose level the pads held before the first load edge of the run.
+
+    Before its first load the driver sends its streams' reset level, which the model takes as a
+    run of that bit. A pad that does not sit steady on one side there is refused.
+    """
+    time, pad = np.asarray(time, dtype=float), np.asarray(pad, dtype=float)
+    level = pad[(time >= first_load - HELD_WINDOW) & (time < first_load)]
+    if len(level) < 2:
+        raise WaveformError("the pad record holds nothing before the first load edge")
+    mean = float(np.mean(level))
+    if abs(mean) < HELD_LEVEL_MIN or np.ptp(level) > abs(mean):
+        raise WaveformError(f"the pads held no steady level before the first load edge "
+                            f"({mean * 1e3:.1f} mV, spread {np.ptp(level) * 1e3:.1f} mV)")
+    return int(mean > 0)
+
+
+def sent_before(folder, vdd, fast, start):
+    """The bits the driver sent ahead of the load edge at start, oldest first: the held bit, then
+    every word loaded before it in the run, bit 0 first."""
+    names = [f"v(w{k})" for k in range(WORD_BITS)]
+    columns = read_wrdata(Path(folder) / "lane_words.txt", ["load", *names])
+    edges = rising_crossings(columns["time"], columns["load"], vdd / 2)
+    if not len(edges):
+        raise WaveformError("the word record holds no load edge")
+    earlier = edges[edges < start - UI / 2]
+    table = np.array([np.interp(earlier, columns["time"], columns[name]) for name in names]).T
+    words = (table > vdd / 2).astype(int).reshape(-1)
+    return np.concatenate([[held_bit(fast["time"], fast["pad"], edges[0])], words]).astype(int)
+
+
 def figures(folder, log, run, cpu):
     """The lane's figures, the reason for each one that could not be measured, the bits that the
-    far-end eye compared and the index of the first of them in the PRBS7 stream."""
+    far-end eye compared and the bits the driver sent before them, oldest first, or None."""
     fast, release, edges, words = prbs_run(folder, run["vdd"])
     end = fast["time"][-1]
     if end < run["stop"] - 1e-12:
@@ -326,20 +380,26 @@ def figures(folder, log, run, cpu):
     values["lane_cpu_s"] = cpu
     values["cpu_s_per_bit"] = cpu / (run["stop"] / UI)
     values.update(statistics(log))
-    return values, missing, bits[far.first_bit:far.first_bit + far.bits_compared], far.first_bit
+    try:
+        history = np.concatenate([sent_before(folder, run["vdd"], fast, edges[0]), bits[:far.first_bit]])
+    except WaveformError as error:
+        history = None
+        missing["model_error_pct"] = f"the bits sent before the compared ones are not known: {error}"
+    return values, missing, bits[far.first_bit:far.first_bit + far.bits_compared], history
 
 
-def model_agreement(model, bits, first):
-    """The model's PRBS7 eye over the bits the transistor lane compared.
+def model_agreement(model, bits, history):
+    """The model's PRBS7 eye over the bits the transistor lane compared, after the bits the lane
+    sent before them.
 
-    Word bit 0 rides on the even stream, which the mux passes while its clock is low, and the
-    model's first slot is a high-half slot. A stream that starts on an even bit therefore takes
-    the DCD with its sign turned.
+    history starts with the held bit and then whole words. Word bit 0 rides on the even stream,
+    which the mux passes while its clock is low, and the model's first slot, where the held bit
+    sits, is a high-half slot. Every word bit 0 then falls on a low-half slot, as on the chip,
+    and the DCD keeps its sign.
     """
     codes = model["codes"]
-    dcd = -model["dcd_ps"] if first % 2 == 0 else model["dcd_ps"]
     try:
-        return link.prbs_eye(model["params"], codes["ffe_pre"], codes["ffe_post"], dcd, bits)
+        return link.prbs_eye(model["params"], codes["ffe_pre"], codes["ffe_post"], model["dcd_ps"], bits, history)
     except link.LinkError as error:
         raise SystemExit(f"the model's PRBS7 eye failed: {error}")
 
@@ -383,19 +443,21 @@ def lane_bench(folder, header, netlist, vdd, vcc, corner, model, model_cpu, stop
     record_run(folder, corner, vdd, vcc)
     log, cpu = simulate(folder)
     try:
-        values, missing, bits, first = figures(folder, log, read_run(folder), cpu)
+        values, missing, bits, history = figures(folder, log, read_run(folder), cpu)
     except (WaveformError, ValueError) as error:
         raise SystemExit(f"lane measurement failed: {error}")
 
-    agreement = model_agreement(model, bits, first)
-    if agreement["bits_compared"] != len(bits):
-        raise SystemExit(f"the model's eye compared {agreement['bits_compared']} bits, the lane's {len(bits)}")
-    values["model_prbs_height_mv"] = agreement["height_mv"]
-    values["model_prbs_width_ui"] = agreement["width_ui"]
-    try:
-        values["model_error_pct"] = model_error_pct(agreement["height_mv"], values["eye_height_mv"])
-    except WaveformError as error:
-        missing["model_error_pct"] = str(error)
+    if history is not None:
+        agreement = model_agreement(model, bits, history)
+        if agreement["bits_compared"] != len(bits):
+            raise SystemExit(f"the model's eye compared {agreement['bits_compared']} bits, the lane's {len(bits)}")
+        values["model_prbs_height_mv"] = agreement["height_mv"]
+        values["model_prbs_width_ui"] = agreement["width_ui"]
+        values["model_history_bits"] = len(history)
+        try:
+            values["model_error_pct"] = model_error_pct(agreement["height_mv"], values["eye_height_mv"])
+        except WaveformError as error:
+            missing["model_error_pct"] = str(error)
     values["model_cpu_s"] = model_cpu
     values["cpu_s"] = earlier_cpu + prepare_run.cpu_seconds()
 

@@ -26,11 +26,10 @@ logic-synth:
 # The trace runs with the FFE codes that the model picks at slow, as the model bench does.
 training-trace: $(TRACE_PARAMS)
 	mkdir -p build/logic/trace
-	$(PYTHON) -c 'from model import clockpath, link, parameters; \
-	  params = parameters.read("$(TRACE_PARAMS)"); path = clockpath.ClockPath.from_params(params, 0.45); \
-	  balance = min(range(256), key=lambda code: abs(path.mismatch_ps(code))); \
-	  print(*link.choose_codes(params, path.mismatch_ps(balance)))' > build/logic/trace/codes.txt
+	$(PYTHON) model/traffic.py $(TRACE_PARAMS) --duty 0.45 --record build/logic/trace/code_choice.json \
+	  > build/logic/trace/codes.txt
 	$(PYTHON) -m tb.bringup --params $(TRACE_PARAMS) --duty 0.45 \
 	  --pre $$(cut -d' ' -f1 build/logic/trace/codes.txt) --post $$(cut -d' ' -f2 build/logic/trace/codes.txt) \
 	  --resets 20 --out build/logic/trace/result.json --folder build/logic/trace/run
-	$(PYTHON) tb/plot_training_trace.py build/logic/trace/result.json doc/training_trace.png --corner slow
+	$(PYTHON) tb/plot_training_trace.py build/logic/trace/result.json doc/training_trace.png --corner slow \
+	  --choice build/logic/trace/code_choice.json

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, link, parameters  # noqa: E402
+from model import blocks, link, parameters, traffic  # noqa: E402
 from model.clockpath import ClockPath  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
@@ -43,7 +43,8 @@ def evaluate(corner, folder, duty):
     code = balance_code(params, duty)
     dcd = blocks.residual_dcd_ps(folder, folder / "header.spice", netlist, float(entry["vdd"]),
                                  float(entry["params"]["vcc"]), code, duty)
-    pre, post = link.choose_codes(params, dcd)
+    choice = traffic.choose_codes(params, dcd)
+    pre, post = choice.pre, choice.post
     eye = link.statistical_eye(link.Responses(params, pre, post), dcd)
     prbs = link.prbs_eye(params, pre, post, dcd, prbs7(PRBS_BITS))
     after = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -54,6 +55,9 @@ def evaluate(corner, folder, duty):
         "dcd_ps": round(dcd, 3),
         "pre": pre,
         "post": post,
+        "code_flags": choice.flags,
+        "coded_width_ui": round(choice.width_ui, 4),
+        "coded_height_mv": round(choice.height * 1e3, 2),
         "eye_width_ui": round(eye["width_ui"], 4),
         "eye_height_mv": round(eye["height"] * 1e3, 2),
         "prbs_height_mv": round(prbs["height_mv"], 2),

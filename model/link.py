@@ -287,57 +287,6 @@ def eye_height_mv(params, pre, post, dcd_ps):
     return statistical_eye(Responses(params, pre, post), dcd_ps)["height"] * 1e3
 
 
-# The codes are chosen for the far-end rows that the transistor lane must meet at slow.
-ROW_WIDTH_UI = 0.45
-ROW_HEIGHT = 0.070
-
-
-def margin(width_ui, height):
-    """The smaller of the eye's width and height, each as a share of its far-end row."""
-    return min(width_ui / ROW_WIDTH_UI, height / ROW_HEIGHT)
-
-
-def _score(params, pre, post, dcd_ps, fine):
-    responses = Responses(params, pre, post)
-    if fine:
-        eye = statistical_eye(responses, dcd_ps)
-    else:
-        eye = statistical_eye(responses, dcd_ps, bins=SEARCH_BINS, fine=False, step=SEARCH_STEP_PS)
-    return eye["width_ui"], eye["height"]
-
-
-def best_of(scores):
-    """Codes of the largest margin; among equal margins, the wider eye. scores maps codes to (width, height)."""
-    if not scores:
-        raise LinkError("no codes were scored")
-    return max(scores, key=lambda codes: (round(margin(*scores[codes]), 4), scores[codes][0]))
-
-
-def choose_codes(params, dcd_ps):
-    """FFE codes that maximise the smaller of the eye's width and height at 1e-12 against the rows.
-
-    The width and height are those of the statistical eye with 0.5 ps rms random jitter, each
-    divided by its far-end row (0.45 UI, 70 mVppd). A coarse grid of codes is scored on a 2 ps
-    phase grid, then every code within three of the best on each axis, and the six best again
-    with their edges on the 0.1 ps grid.
-    """
-    scores = {}
-    for pre in range(0, PRE_MAX + 1, 3):
-        for post in range(0, POST_MAX + 1, 4):
-            scores[(pre, post)] = _score(params, pre, post, dcd_ps, False)
-    pre_best, post_best = best_of(scores)
-    for pre in range(max(pre_best - 3, 0), min(pre_best + 3, PRE_MAX) + 1):
-        for post in range(max(post_best - 3, 0), min(post_best + 3, POST_MAX) + 1):
-            if (pre, post) not in scores:
-                scores[(pre, post)] = _score(params, pre, post, dcd_ps, False)
-    finalists = sorted(scores, key=lambda codes: margin(*scores[codes]), reverse=True)[:6]
-    fine = {codes: _score(params, *codes, dcd_ps, True) for codes in finalists}
-    best = best_of(fine)
-    if fine[best][0] <= 0:
-        raise LinkError("no pair of FFE codes opens the eye at 1e-12")
-    return best
-
-
 # PRBS EYE
 
 def waveform(responses, pre, post, dcd_ps, bits, step=1.0):
@@ -362,16 +311,21 @@ def waveform(responses, pre, post, dcd_ps, bits, step=1.0):
     return time, signal
 
 
-def prbs_eye(params, pre, post, dcd_ps, bits):
+def prbs_eye(params, pre, post, dcd_ps, bits, history=()):
     """Inner eye of the given bits at the receiver pins, no random jitter, model.
 
-    The height and width are those of bench/measure/eye.py, applied to the model's waveform.
+    history holds the bits sent before them, oldest first, and only the given bits are
+    compared. The line is taken as settled at the first bit sent. The height and width are
+    those of bench/measure/eye.py, applied to the model's waveform.
     """
     responses = Responses(params, pre, post)
-    time, signal = waveform(responses, pre, post, dcd_ps, bits)
+    bits = np.asarray(bits, dtype=int)
+    history = np.asarray(history, dtype=int).reshape(-1)
+    time, signal = waveform(responses, pre, post, dcd_ps, np.concatenate([history, bits]))
     peak = responses.centre
+    start = len(history) * responses.ui
     try:
-        result = eye_measure.measure(time * 1e-12, signal, np.asarray(bits, dtype=int), 0.0, responses.ui * 1e-12,
+        result = eye_measure.measure(time * 1e-12, signal, bits, start * 1e-12, responses.ui * 1e-12,
                                      ((peak - responses.ui) * 1e-12, (peak + responses.ui) * 1e-12),
                                      min_bits=len(bits) // 2)
     except WaveformError as error:

@@ -134,18 +134,67 @@ def test_model_error_needs_an_open_lane_eye(model_mv, lane_mv):
         lane.model_error_pct(model_mv, lane_mv)
 
 
-@pytest.mark.parametrize("first, sign", [(0, -1), (37, 1), (120, -1)])
-def test_model_eye_takes_the_dcd_of_the_first_slot(monkeypatch, first, sign):
+def test_model_eye_takes_the_bits_sent_before_and_the_dcd_as_it_is(monkeypatch):
     seen = {}
 
-    def prbs_eye(params, pre, post, dcd_ps, bits):
-        seen.update(pre=pre, post=post, dcd=dcd_ps, bits=list(bits))
+    def prbs_eye(params, pre, post, dcd_ps, bits, history):
+        seen.update(pre=pre, post=post, dcd=dcd_ps, bits=list(bits), history=list(history))
         return {"height_mv": 100.0, "width_ui": 0.7, "bit_errors": 0, "bits_compared": len(bits)}
 
     monkeypatch.setattr(lane.link, "prbs_eye", prbs_eye)
     model = {"params": {}, "codes": {"dcc_code": 193, "ffe_pre": 5, "ffe_post": 44, "tx_en": 1}, "dcd_ps": 0.8}
-    lane.model_agreement(model, [1, 0, 1, 1], first)
-    assert seen == {"pre": 5, "post": 44, "dcd": sign * 0.8, "bits": [1, 0, 1, 1]}
+    lane.model_agreement(model, [1, 0, 1, 1], [0, 1, 1, 0])
+    assert seen == {"pre": 5, "post": 44, "dcd": 0.8, "bits": [1, 0, 1, 1], "history": [0, 1, 1, 0]}
+
+
+@pytest.mark.parametrize("level, bit", [(-0.104, 0), (0.087, 1)])
+def test_the_held_bit_is_the_side_the_pads_sat_on(level, bit):
+    time = np.linspace(0, 5e-9, 501)
+    pad = np.where(time < 0.5e-9, 0.0, level) + 0.002 * np.sin(time * 7e9)
+    assert lane.held_bit(time, pad, 4.8e-9) == bit
+
+
+@pytest.mark.parametrize("pad", [
+    lambda time: np.zeros_like(time),                                  # undriven
+    lambda time: 0.3 * np.sin(2 * np.pi * time / 125e-12),             # already toggling
+])
+def test_pads_without_a_steady_level_fail(pad):
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(WaveformError):
+        lane.held_bit(time, pad(time), 4.8e-9)
+    with pytest.raises(WaveformError):
+        lane.held_bit(time, pad(time), 0.0)
+
+
+def write_words(path, edges, words, vdd=1.2):
+    """A word record as the deck writes it: load rising at each edge, the words held between."""
+    times = np.arange(0.0, edges[-1] + 1e-9, 10e-12)
+    load = np.zeros_like(times)
+    table = np.zeros((len(times), lane.WORD_BITS))
+    for index, edge in enumerate(edges):
+        load[(times >= edge) & (times < edge + 0.5e-9)] = vdd
+        table[times >= edge - 0.2e-9] = vdd * np.asarray(words[index])
+    names = " ".join(f"v(w{k})" for k in range(lane.WORD_BITS))
+    rows = [" ".join(f"{value:.6e}" for value in (t, l, *w)) for t, l, w in zip(times, load, table)]
+    path.write_text(f"time load {names}\n" + "\n".join(rows) + "\n")
+
+
+def test_the_bits_sent_before_are_the_held_bit_and_every_earlier_word(tmp_path):
+    generator = np.random.default_rng(4)
+    words = generator.integers(0, 2, (3, lane.WORD_BITS))
+    edges = [4.8e-9, 7.9e-9, 11.0e-9]
+    write_words(tmp_path / "lane_words.txt", edges, words)
+    time = np.linspace(0, 12e-9, 1201)
+    fast = {"time": time, "pad": np.where(time < 0.5e-9, 0.0, -0.1)}
+    sent = lane.sent_before(tmp_path, 1.2, fast, edges[2])
+    assert list(sent) == [0, *words[0], *words[1]]
+    assert list(lane.sent_before(tmp_path, 1.2, fast, edges[0])) == [0]
+
+
+def test_a_missing_word_record_fails(tmp_path):
+    time = np.linspace(0, 12e-9, 1201)
+    with pytest.raises(WaveformError):
+        lane.sent_before(tmp_path, 1.2, {"time": time, "pad": np.full_like(time, -0.1)}, 7.9e-9)
 
 
 # RUN LENGTH

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import link
+from model import link, traffic
 
 UI = 62.5
 STEP = 0.5
@@ -79,34 +79,11 @@ def test_post_tap_of_the_wrong_sign_lowers_the_chosen_eye():
     tap = -lossy() / 128
     right = params_from(main, tap, tap)
     wrong = params_from(main, tap, -tap)
-
-    def chosen(params):
-        pre, post = link.choose_codes(params, 0.0)
-        eye = link.statistical_eye(link.Responses(params, pre, post), 0.0)
-        return post, link.margin(eye["width_ui"], eye["height"])
-
-    post, best = chosen(right)
-    assert post > 0
+    chosen = traffic.choose_codes(right, 0.0)
+    assert chosen.post > 0
     plain = link.statistical_eye(link.Responses(right, 0, 0), 0.0)
-    assert best > link.margin(plain["width_ui"], plain["height"])
-    assert chosen(wrong)[1] < best - 0.05
-
-
-def test_margin_is_the_smaller_share_of_the_rows():
-    assert link.margin(0.45, 0.140) == pytest.approx(1.0)
-    assert link.margin(0.90, 0.070) == pytest.approx(1.0)
-    assert link.margin(0.30, 0.035) == pytest.approx(0.5)
-
-
-def test_largest_margin_is_picked_in_both_orders():
-    # 0.60 UI and 50 mV give 0.71, 0.50 UI and 90 mV give 1.11
-    assert link.best_of({(1, 2): (0.60, 0.050), (3, 4): (0.50, 0.090)}) == (3, 4)
-    assert link.best_of({(3, 4): (0.50, 0.090), (1, 2): (0.60, 0.050)}) == (3, 4)
-
-
-def test_equal_margins_go_to_the_wider_in_both_orders():
-    assert link.best_of({(1, 2): (0.50, 0.070), (3, 4): (0.60, 0.070)}) == (3, 4)
-    assert link.best_of({(3, 4): (0.60, 0.070), (1, 2): (0.50, 0.070)}) == (3, 4)
+    assert chosen.height > plain["height"]
+    assert traffic.choose_codes(wrong, 0.0).height < chosen.height - 0.01
 
 
 # PRBS EYE
@@ -135,6 +112,35 @@ def test_prbs_eye_of_an_ideal_pulse():
     assert eye["bit_errors"] == 0
     narrowed = link.prbs_eye(params_from(rectangle()), 0, 0, 8.0, prbs7(254))
     assert (eye["width_ui"] - narrowed["width_ui"]) * UI == pytest.approx(4.0, abs=0.6)
+
+
+def test_prbs_eye_takes_the_bits_sent_before_it():
+    # whole-UI cursors, so each bit's centre is the sum of the cursors times the bits before it
+    cursors = [0.1, 0.02] + [0.002] * 30
+    t = -100.0 + 0.5 * np.arange(int(2300.0 / 0.5))
+    pulse = sum(np.where((t >= k * UI) & (t < (k + 1) * UI), value, 0.0) for k, value in enumerate(cursors))
+    params = params_from(pulse)
+    bits = np.array(prbs7(60))
+    history = np.array([1] * 30 + [0, 1, 0])
+
+    def inner(sent, compared):
+        symbols = 2.0 * np.concatenate([np.full(len(cursors), sent[0]), sent]) - 1.0
+        centres = np.convolve(symbols, cursors)[len(cursors):len(cursors) + len(sent)][-compared:]
+        ones = centres[bits[-compared:] == 1]
+        zeros = centres[bits[-compared:] == 0]
+        return 1e3 * (ones.min() - zeros.max())
+
+    with_history = link.prbs_eye(params, 0, 0, 0.0, bits, history)
+    held = link.prbs_eye(params, 0, 0, 0.0, bits)
+    assert with_history["bits_compared"] == len(bits)
+    assert with_history["height_mv"] == pytest.approx(inner(np.concatenate([history, bits]), len(bits)), abs=0.01)
+    assert held["height_mv"] == pytest.approx(inner(bits, len(bits)), abs=0.01)
+    assert abs(with_history["height_mv"] - held["height_mv"]) > 5.0
+
+
+def test_garbled_history_fails():
+    with pytest.raises(link.LinkError):
+        link.prbs_eye(params_from(rectangle()), 0, 0, 0.0, prbs7(40), [0, 2, 1])
 
 
 def test_prbs_eye_closes_with_heavy_loss():
