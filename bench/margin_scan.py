@@ -26,7 +26,8 @@ FIGURES = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "soa_
 # RUN FOLDERS
 
 def base_folder(build, corner):
-    """Header, cells and the codes that the logic reaches around this corner's model."""
+    """Header, cells and the model bench of this corner, with the codes that the logic reaches
+    around the model."""
     folder = build / "base"
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -38,15 +39,17 @@ def base_folder(build, corner):
     model = lane.model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner)
     lane.report_model(model)
     (folder / "codes.json").write_text(json.dumps(model["codes"], indent=2) + "\n")
-    return folder, model["codes"], vdd, vcc
+    return folder, model, vdd, vcc
 
 
-def scan_run(build, base, corner, codes, post, vdd, vcc, keep=False):
+def scan_run(build, base, corner, codes, post, vdd, vcc, keep=False, model=None):
+    """One lane run at the codes with ffe_post stepped, kept in result.json. With the model bench
+    given, the model's PRBS7 eye over the same bits and history is added."""
     folder = build / f"post{post}"
     chosen = {**codes, "ffe_post": post}
     if keep and (folder / "result.json").exists():
         kept = json.loads((folder / "result.json").read_text())
-        if kept.get("codes") == chosen:
+        if kept.get("codes") == chosen and (model is None or "model_error_pct" in kept):
             return kept
     if folder.exists():
         shutil.rmtree(folder)
@@ -54,10 +57,20 @@ def scan_run(build, base, corner, codes, post, vdd, vcc, keep=False):
     lane.record_run(folder, corner, vdd, vcc)
     log, cpu = lane.simulate(folder)
     try:
-        values, missing, _, _ = lane.figures(folder, log, lane.read_run(folder), cpu)
+        values, missing, bits, history = lane.figures(folder, log, lane.read_run(folder), cpu)
     except (WaveformError, ValueError) as error:
         raise SystemExit(f"post {post}: lane measurement failed: {error}")
-    result = {"post": post, "codes": chosen, **{name: values[name] for name in FIGURES}, "missing": missing}
+    result = {"post": post, "codes": chosen, **{name: values[name] for name in FIGURES}, "missing": missing,
+              "lane_cpu_s": values["lane_cpu_s"]}
+    if model is not None:
+        if history is None:
+            raise SystemExit(f"post {post}: {missing['model_error_pct']}")
+        agreement = lane.model_agreement({**model, "codes": chosen}, bits, history)
+        try:
+            error = lane.model_error_pct(agreement["height_mv"], values["eye_height_mv"])
+        except WaveformError as failure:
+            raise SystemExit(f"post {post}: {failure}")
+        result.update(model_prbs_height_mv=agreement["height_mv"], model_error_pct=error)
     (folder / "result.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
 
@@ -135,7 +148,8 @@ def main():
             raise SystemExit(f"the scan's codes cannot be read: {error}")
         posts = sorted(set(args.posts) | {codes["ffe_post"]})
     else:
-        base, codes, vdd, vcc = base_folder(build, args.corner)
+        base, model, vdd, vcc = base_folder(build, args.corner)
+        codes = model["codes"]
         posts = sorted(set(args.posts) | {codes["ffe_post"]})
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(lambda post: scan_run(build, base, args.corner, codes, post, vdd, vcc, args.keep), posts))
