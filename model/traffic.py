@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import link  # noqa: E402
+from model import link, tail  # noqa: E402
 from tb import reference  # noqa: E402
 
 CHARACTER_BITS = 10
@@ -130,8 +130,22 @@ def _stage(state, stage, weights, spacing, table, half, mask=None):
     return result
 
 
+def _far_weights(responses, phases, before):
+    """Cursors of the link.TAIL_BITS bits before bit n + before, on their taps' tail laws, the
+    oldest first, with the slots on whole UI."""
+    j = before - link.TAIL_BITS + np.arange(link.TAIL_BITS)
+    weights = np.zeros((link.TAIL_BITS, len(phases)))
+    for tap in link.TAPS:
+        law = responses.laws[tap]
+        if law["amplitude"] == 0:
+            continue
+        t = phases[None, :] - ((j + link.SLOT[tap]) * responses.ui)[:, None]
+        weights += responses.scale[tap] * tail.pulse(law, t, responses.ui)
+    return weights
+
+
 def _tables(responses, phases, dcd_ps):
-    """Cursor tables of both parities and the bits they reach, with the part left to the bound.
+    """Cursor tables of both parities and the bits they reach, with the bound of the part left out.
 
     Codeword bit a (word bit 0) rides on the even stream, which the mux passes while its clock
     is low, and the model's slot parity 0 is a high-half slot, so character bit p takes model
@@ -139,16 +153,17 @@ def _tables(responses, phases, dcd_ps):
     """
     reach = link._reach(responses)
     earliest = -CHARACTERS_FOLLOWED * CHARACTER_BITS
+    far = _far_weights(responses, phases, int(reach[0]))
     tables, bounds = {}, np.zeros(len(phases))
     for parity in (0, 1):
         table = link.cursors(responses, phases, parity, dcd_ps, reach)
         left = reach < earliest
-        if np.any(left):
-            # By parts, a tail beyond the followed characters moves a sample by at most half
-            # the disparity span times its total variation, taken from zero and back to zero.
-            rest = table[left]
-            variation = np.abs(rest[0]) + np.sum(np.abs(np.diff(rest, axis=0)), axis=0) + np.abs(rest[-1])
-            bounds = np.maximum(bounds, DISPARITY_SPAN / 2 * variation)
+
+        # By parts, the bits left out move a sample by at most half the disparity span times
+        # their cursors' total variation, taken from zero and back to zero.
+        rest = np.vstack([far, table[left]])
+        variation = np.abs(rest[0]) + np.sum(np.abs(np.diff(rest, axis=0)), axis=0) + np.abs(rest[-1])
+        bounds = np.maximum(bounds, DISPARITY_SPAN / 2 * variation)
         tables[parity] = table[~left]
     return reach[reach >= earliest], tables, bounds
 

@@ -4,7 +4,7 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from model import link, traffic
+from model import link, tail, traffic
 from tb import reference
 
 UI = 62.5
@@ -22,14 +22,22 @@ def cursor_pulse(cursors, length=1400.0):
     return pulse
 
 
+def settled(time, values):
+    """A tail law that adds nothing: the pulse has settled by the run's end."""
+    return {"origin_ps": float(time[0]) - UI, "end_ps": float(time[-1]), "amplitude": 0.0, "exponent": 1.5,
+            "cutoff_ps": 1e12, "final": tail.step_at_end(time, np.asarray(values, dtype=float), UI)}
+
+
 def params_from(main, post=None, pre=None):
     zero = np.zeros_like(main)
+    pulses = {"main": main, "pre": zero if pre is None else pre, "post": zero if post is None else post}
+    time = -LEAD + STEP * np.arange(len(main))
     return {
         "ui_ps": UI,
         "load_to_pad_ui": 18.0,
         "pulse": {"step_ps": STEP, "start_ps": -LEAD, "units": {"main": 128, "pre": 1, "post": 1},
-                  "main": list(main), "pre": list(zero if pre is None else pre),
-                  "post": list(zero if post is None else post)},
+                  **{tap: list(values) for tap, values in pulses.items()},
+                  "tail": {tap: settled(time, values) for tap, values in pulses.items()}},
     }
 
 
@@ -159,6 +167,28 @@ def test_a_tail_beyond_the_followed_characters_is_bounded_by_the_disparity_span(
     cut = traffic.worst(responses(near), phase, 0.0)[0]
     long = traffic.worst(responses(near + [0.0] * 12 + [tail] * 5), phase, 0.0)[0]
     assert cut - long == pytest.approx(traffic.DISPARITY_SPAN * tail, rel=1e-6)
+
+
+def test_a_tail_law_beyond_the_run_is_bounded_by_the_disparity_span():
+    # a run that ends on a flat tail, which the law carries on as k^-1.5 from the run's end
+    cursors = [MAIN, 0.02, 0.01] + [0.002] * 5
+    main = cursor_pulse(cursors, length=len(cursors) * UI + 10.0)
+    params = params_from(main)
+    time = -LEAD + STEP * np.arange(len(main))
+    origin = -UI
+    law = {"origin_ps": origin, "end_ps": float(time[-1]), "amplitude": 0.002 * ((time[-1] - origin) / UI) ** 1.5,
+           "exponent": 1.5, "cutoff_ps": 1e12, "final": 0.0}
+    law["final"] = tail.step_at_end(time, main, UI) + float(tail.remaining(law, np.array([time[-1]]), UI)[0])
+    params["pulse"]["tail"]["main"] = law
+    responses = link.Responses(params, 0, 0)
+    phase = np.array([UI / 2])
+    reach = link._reach(responses)
+    far = traffic._far_weights(responses, phase, int(reach[0]))[:, 0]
+    assert np.all(np.diff(far) > 0) and far[-1] < 0.002
+    bound = traffic._tables(responses, phase, 0.0)[2][0]
+    assert bound == pytest.approx(traffic.DISPARITY_SPAN * far[-1], rel=1e-6)
+    assert traffic.worst(responses, phase, 0.0)[0] == pytest.approx(enumerated_worst(
+        link.cursors(responses, phase, 1, 0.0, reach)[::-1, 0][reach[::-1] <= 0]) - bound, abs=1e-9)
 
 
 # CODES
