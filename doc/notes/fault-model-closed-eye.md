@@ -23,5 +23,11 @@ per unit at post code 22, which sets bit 4, so it sees the post tap at 6 of 22 u
 eye is then 0.12 to 0.21 UI at the four corners, under the row's 0.3 UI, and the bench prints
 it (build/faults/post4_switch_on_main_tail/sim_model, schematic with the mux block extracted).
 
-A gross error in the post tap still stops the bench rather than failing the row. A model bench
-that printed eye_width_ui = 0 with the codes it tried would let the faults check catch it.
+A gross error in the post tap then still stopped the bench rather than failing the row.
+
+## Later fix
+
+The code choice no longer raises when no pair opens the eye. It takes the pair nearest to
+opening, flags it, and the bring-up and the residual run go on, so the model bench prints
+eye_width_ui = 0 and the row fails on that figure. The test of a shut eye runs the bench's choice
+step on pulses that no pair of codes opens and reads the printed width of 0.

@@ -25,9 +25,22 @@ The eye is estimated at 1e-12 with 0.5 ps rms Gaussian random jitter on the samp
 
 - Eye width is the span of phases about the best one whose error rate is at most 1e-12, with its edges placed on a 0.1 ps grid.
 - Eye height is twice the level that a 1 falls below with probability 1e-12 at the middle of that span, over every pattern and the jitter.
-- The codes maximise the smaller of the width and the height at 1e-12, each divided by its far-end row (0.45 UI, 70 mVppd), and among equal margins the width. A grid of every third pre and fourth post code is scored first, then every code within three of the best, then the six best on the fine grid.
 
-The PRBS eye for the comparison with the transistor lane uses bench/measure/eye.py on the model's waveform of the given bits, without random jitter. The line is taken as settled at the first bit before the sequence starts.
+This eye is the model_eye_width row's. With independent bits, runs of 20 to 40 equal bits are likelier than 1e-12, and they line the twinax's long tail up, so it is the conservative figure.
+
+## Code choice
+
+The lane carries 8b/10b, whose runs are at most 5 bits long and whose running sum of symbols never spans more than 6, so the codes are chosen on the eye of that traffic (model/traffic.py). The eye takes the data characters of the code with every byte equally likely, each character as its six-bit and four-bit sub-blocks. The six-bit sub-block leaves one of four contexts (the disparity after it, and whether the alternate D.x.A7 form follows), and the distribution of the sampled bit's distance from the threshold is carried through the sub-blocks that reach it, from either disparity and with the sampled bit at each of the ten places of its character. Each sub-block's sum is rounded to the voltage grid. The rate is per bit, so it counts every error of 8b/10b data, and the height and jitter are treated as in the statistical eye above.
+
+Bits beyond the 24 characters followed and the 4,000 bits that reach the sample through the tail laws alone are not in the distribution. By parts, their sum is at most 3 times the total variation of their cursors (half the disparity span, with the cursors taken from zero and back to zero), and the eye is lowered by that bound. With the present pulses no character lies beyond the 24, and the far tails' bound is under 1 mV.
+
+The choice is the pair of codes with the highest 8b/10b eye at 1e-12 among those at least 0.45 UI wide (the far-end width row). When none reaches 0.45 UI the widest is taken, and when none opens, the one nearest to opening. The search scores a grid of every third pre and fourth post code, then every code within two of the best on each axis, by the width of the worst-case 8b/10b eye (no jitter, every sequence) and the 1e-12 height at its middle. The six best are then scored on their eyes at 1e-12, with each edge found within 8 ps of the worst-case eye's edge. The search takes 60 to 95 s of Python a corner.
+
+The choice is printed by the model bench and kept in code_choice.json in its run folder, with every pair scored. It is flagged when a code lies at either end of its range (pre 0 or 15, post 0 or 44), when no pair reaches 0.45 UI and when no pair opens the eye, and the model bench prints model_code_flags, the number of flags. The training trace (`make training-trace`) shows the codes and any flag. A choice that leaves the eye shut goes through the bring-up like any other, so the model bench prints an eye width of 0 for the model_eye_width row.
+
+## PRBS eye
+
+The PRBS eye for the comparison with the transistor lane uses bench/measure/eye.py on the model's waveform of the given bits, without random jitter, and compares only those bits. The bits the lane sent before them come first, and the line is taken as settled at the first of them.
 
 ## Latency
 
@@ -38,11 +51,13 @@ load_to_pad_ui is made from the divider's load phase and one measured delay. The
 bench/lane.py serves both command benches. At the corner it runs these steps, and any step that fails stops the bench with its reason:
 
 1. The two block decks above and the detector bench, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the detector run beside the others. The parameters are written to blocks/params.json in the run folder, and the bench prints the CPU time of these runs as block_cpu_s and that of the residual run of step 4 as residual_cpu_s.
-2. The clock-path model's own balance code at the deck's 45% bench duty, and the DCD that the model predicts there. The model chooses its FFE codes with that DCD, because the transistor DCD at the logic's code is only known after the logic has run.
+2. The clock-path model's own balance code at the deck's 45% bench duty, and the DCD that the model predicts there. The model chooses its FFE codes with that DCD, because the transistor DCD at the logic's code is only known after the logic has run, and keeps the choice in code_choice.json.
 3. The cocotb bring-up (tb/bringup.py): the logic in Icarus around the clock-path model, the model's codes written over the register bus, start set, and dcc_code, ffe_pre, ffe_post, tx_en, ready, error, dac_saturated and the cause read at ready. Then 20 resets at random release phases give latency_spread_ui. A bring-up that ends with ready low, error or dac_saturated set, or tx_en low stops the bench.
 4. A transistor run of the clock path at the logic's dcc_code, whose DCD and the logic's ffe_pre and ffe_post give the statistical eye at 1e-12.
 
-The model bench prints eye_width_ui and latency_spread_ui for its rows, with the codes at ready, the codes the model proposed, both DCDs, the eye height at 1e-12 and cpu_s. The lane bench prints the same figures with the eye under model_eye_width_ui and model_eye_height_mv, runs the transistor deck with the codes at ready, and then takes the model's PRBS7 eye over exactly the bits that its far-end eye compared, with the DCD of the transistor clock-path run. model_error_pct is the difference of the two eye heights as a share of the transistor eye height. Word bit 0 rides on the even stream, which the mux passes while its clock is low, and the model's first slot is a high-half slot, so the DCD changes sign when the first compared bit is even.
+The model bench prints eye_width_ui and latency_spread_ui for its rows, with the codes at ready, the codes the model proposed and their 8b/10b eye, both DCDs, the eye height at 1e-12 and cpu_s. The lane bench prints the same figures with the eye under model_eye_width_ui and model_eye_height_mv, runs the transistor deck with the codes at ready, and then takes the model's PRBS7 eye over exactly the bits that its far-end eye compared, with the DCD of the transistor clock-path run.
+
+The model's PRBS7 eye gets the history that the lane had. Before its first load edge the driver holds its streams' reset level, and the lane then loads the first PRBS7 word once before rst_lane_n rises and again at the first load edge after it, where the compared bits start. The lane bench reads the held level's side from the pad record in the last nanosecond before the first load edge and takes it as a run of that bit, then adds every word of the record loaded before the compared ones. A pad that does not sit steady on one side there (under 20 mV, or moving by more than its level) leaves model_error_pct not measured. model_error_pct is the difference of the two eye heights as a share of the transistor eye height. Word bit 0 rides on the even stream, which the mux passes while its clock is low, and the model's first slot, where the held bit sits, is a high-half slot, so every word bit 0 falls on a low-half slot and the DCD keeps its sign.
 
 ## Limits
 
