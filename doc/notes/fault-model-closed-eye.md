@@ -31,3 +31,14 @@ The code choice no longer raises when no pair opens the eye. It takes the pair n
 opening, flags it, and the bring-up and the residual run go on, so the model bench prints
 eye_width_ui = 0 and the row fails on that figure. The test of a shut eye runs the bench's choice
 step on pulses that no pair of codes opens and reads the printed width of 0.
+
+Both faults were run again on patched copies of 840c54e with `signoff sim signoff/casel.toml
+model --corner typ` (build/faults/NAME, schematic with the mux block extracted, typ only):
+
+| fault | codes chosen | flags | model_eye_width | CPU (s) |
+|---|---|---|---|---|
+| post pair swapped (hand patch) | pre 9, post 0 | post 0 at the bottom of its range; no pair reaches 0.45 UI (the widest 8b/10b eye is 0.259 UI, 29.6 mV) | 0 UI, missed | 327 |
+| post4_switch_on_main_tail | pre 11, post 41 | none (8b/10b eye 0.466 UI, 68.5 mV) | 0.072 UI, missed | 341 |
+
+With the post pair swapped the bench now runs to its end and the row fails on a width of 0, and
+the planted fault still fails the row.
