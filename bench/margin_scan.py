@@ -60,8 +60,7 @@ def scan_run(build, base, corner, codes, post, vdd, vcc, keep=False, model=None)
         values, missing, bits, history = lane.figures(folder, log, lane.read_run(folder), cpu)
     except (WaveformError, ValueError) as error:
         raise SystemExit(f"post {post}: lane measurement failed: {error}")
-    result = {"post": post, "codes": chosen, **{name: values[name] for name in FIGURES}, "missing": missing,
-              "lane_cpu_s": values["lane_cpu_s"]}
+    result = {"post": post, "codes": chosen, **{name: values[name] for name in FIGURES}, "missing": missing}
     if model is not None:
         if history is None:
             raise SystemExit(f"post {post}: {missing['model_error_pct']}")

@@ -246,6 +246,38 @@ built yet stays open here and in signoff/pending.
        outside the clean-clone CI); +-20 mV of level offset moves the mean trip by 4.5 to 4.8 ps at typ
        against 3.5 ps for the tap's crossings, an over-read of 1.3 times (1.6 at slow_cold),
        which R7's budget does not hold yet
+   * - V7
+     - major
+     - Found in the review of the landed design. The model chose ffe_post 44 at slow, where the
+       transistor lane's eye was 126.2 mVppd against 153.3 at post 32. The choice scored the
+       width of an independent-bit eye at 1e-12, whose runs of 20 to 40 equal bits line up the
+       twinax's long tail and reward the largest post code.
+     - The codes are chosen on the 8b/10b eye at 1e-12 (data characters with uniform bytes, runs
+       of at most 5, disparity span 6), the highest among the pairs at least 0.45 UI wide. A code
+       at either end of its range is flagged in the bench's output, in code_choice.json and in
+       the training trace, and a pair that leaves the eye shut goes through to an eye width of 0.
+     - ``make code-scan`` started on 840c54e (doc/code_scan.md); ``signoff sim
+       signoff/casel.toml lane --corner slow_cold`` and ``--corner fast`` on 3c14d77;
+       tests/test_model_traffic.py
+     - open (signoff/pending finding_model_post_choice): at typ the model's post 33 is the lane's
+       best scanned (141.3 mVppd); at slow its post 31 gives 146.8 mVppd, 94.5% of the best
+       scanned (155.3 at post 35) against 95% (doc/notes/model-code-scan-slow.md). slow_cold
+       (pre 6, post 32) and fast (pre 3, post 36) carry PRBS7 with no error at 128.1 and
+       124.9 mVppd. All extracted mux block, the rest schematic
+   * - V8
+     - minor
+     - Found in the review of the landed design. model_agreement (9 to 11%) measured the model's
+       held start (bit 0 repeated before the run), and the row checked the chosen code only.
+     - The lane bench gives the model the bits its driver sent before the compared ones: the
+       side the pads held before the first load edge, taken as a run of that bit, and every
+       word loaded before. The code scan compares the model at every scanned code.
+     - lane.model_error_pct; ``make code-scan`` started on 840c54e; tests/test_model_link.py
+       and tests/test_lane_bench.py
+     - open (signoff/pending finding_model_scan_agreement): model_error_pct 4.16% at slow_cold
+       and 1.46% at fast (bench lane on 3c14d77); on the slow run of d637bda at post 44 the
+       lane's history takes the model from 114.8 to 125.54 mV against the lane's 125.57
+       (doc/notes/model-prbs-history.md). Over the scan the model is within 9.77% of the lane
+       at every typ code, and within 9.13% at slow except post 23, where it is 10.11% above
    * - V9
      - minor
      - Found in the review of the landed design. The tap pulses stopped 78 UI after the peak with

@@ -163,6 +163,10 @@ with the mux block extracted):
 
 ![far-end eye against post code](margin_scan_slow.png)
 
+The codes that the model now chooses are run against their neighbours in doc/code_scan.md
+(`make code-scan`, transistor lane with the mux block extracted): at typ the model's post 33 is
+the lane's best scanned, and at slow its post 31 gives 94.5% of the best scanned eye.
+
 The twinax macromodel's loss (`make channel`, model/channel.py):
 
 ![twinax loss](channel_loss.png)

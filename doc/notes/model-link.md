@@ -68,6 +68,17 @@ The model's PRBS7 eye gets the history that the lane had. Before its first load 
 
 ## Results
 
+The present choice was run in the model benches of the code scan at slow and typ (`make code-scan` started on 840c54e, build/code_scan/CORNER/base) and of `signoff sim signoff/casel.toml lane --corner slow_cold` and `--corner fast` on 3c14d77 (build/signoff/part4_CORNER), all with the mux block extracted and the rest schematic. The lane's eye is that of its run at the model's codes, and the model's PRBS7 eye is taken over the same bits after the lane's own history.
+
+| corner | codes at ready (dcc_code, pre, post) | DCD left (ps) | 8b/10b eye at 1e-12 (mV, UI) | independent-bit eye at 1e-12 (mV, UI) | lane eye (mVppd, UI) | model PRBS7 eye (mV) | model_error_pct | block runs (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 180, 7, 33 | +0.085 | 137.6, 0.719 | 96.3, 0.588 | 141.3, 0.784 | 132.3 | 6.37 | 207.8 |
+| slow | 176, 5, 31 | -0.143 | 147.2, 0.705 | 95.0, 0.552 | 146.8, 0.768 | 146.1 | 0.46 | 231.4 |
+| slow_cold | 174, 6, 32 | +0.139 | 127.4, 0.720 | 83.0, 0.566 | 128.1, 0.792 | 122.8 | 4.16 | 252.5 |
+| fast | 183, 3, 36 | +0.060 | 122.1, 0.741 | 83.8, 0.613 | 124.9, 0.792 | 123.1 | 1.46 | 257.5 |
+
+No choice was flagged. The code search took 60 to 95 s of Python a corner. The independent-bit eye is narrower than with the earlier choice at post 39 to 44 (0.633 to 0.646 UI), and stays above the 0.3 UI of model_eye_width. The tables below come from the earlier choice, which maximised the smaller of the width and height margins of the independent-bit eye.
+
 The parameters come from `python3 model/blocks.py CORNER --jobs 2` (the command of `make model-params`, folders build/model/params/CORNER) and the figures from `python3 model/evaluate.py CORNER` (build/model/evaluate/CORNER), all on the schematic. The evaluation stands in for the logic at a 45% bench clock: it takes the code where the clock-path model balances, runs the clock path there as transistors for the DCD that is left, and chooses the codes with that DCD.
 
 | corner | DCC code | DCD left (ps) | pre | post | eye width at 1e-12 (UI) | eye height at 1e-12 (mV) | PRBS7 eye, 254 bits (mV, UI) | block runs (CPU s) | residual run and model (CPU s) |
