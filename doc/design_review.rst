@@ -4,7 +4,7 @@ Design review
 The faults below were found in the plan before design work, by working cases through it with
 short arithmetic on the kit's model parameters. A second reading of the plan and the
 specification added cases S1 to S5, a reading of the first lane's cost and plan added T1 to
-T6, U1 was found in the clock-path runs, and V5 and V6 come from the review of the landed
+T6, U1 was found in the clock-path runs, and V1 to V11 come from the review of the landed
 design. Each fault keeps its failing case, its severity,
 the fix, the test or run that covers it and its status in this tree. A fault whose part is not
 built yet stays open here and in signoff/pending.
@@ -242,11 +242,52 @@ built yet stays open here and in signoff/pending.
        made by two input pairs on the tap, the second crossed, with one tail on. The input
        pairs' offsets are ahead of the swap, at the tap's slope.
      - detector bench level-offset case (detector.level_offset_ps), dcc_ui_mismatch_samples
-     - met for the row: 0.32 to 0.69 ps at 45% and 0.12 to 0.41 ps at 55% over signoff's typ
-       samples (``signoff sim`` in build/limiter/cp_typ45 and cp_typ55, extracted mux block,
-       outside the clean-clone CI); +-20 mV of level offset moves the mean trip by 4.5 to 4.8 ps at typ
+     - met for the row: 0.08 to 0.55 ps at 45% and 0.12 to 0.93 ps at 55% over signoff's four
+       typ samples (clean-clone CI run of f8c646b, extracted mux block); +-20 mV of level offset
+       moves the mean trip by 4.5 to 4.8 ps at typ (detector bench of the same run, 8 samples)
        against 3.5 ps for the tap's crossings, an over-read of 1.3 times (1.6 at slow_cold),
        which R7's budget does not hold yet
+   * - V1
+     - blocker
+     - Found in the review of the landed design. The mux block is one 470 um row with its clock
+       buffer at one end. Extracted with wire resistance, its mux bench at typ gives 2.27 ps of
+       even/odd UI at main against the 0.3 ps row, 17.4 mA and a lowest Vce of 0.39 V, and the
+       detector taps the clock port beside the buffer, so the loop cannot see it.
+     - A compact floorplan with the clock buffer beside the main mux and both clock sides
+       mirrored, the detector's tap at main's clock-pair bases, and the block's configuration
+       extracting resistance (locked rows mux_clock_slope and mux_vce_floor).
+     - mux bench with ``parasitics = "rc"`` at every corner
+     - open (signoff/pending finding_mux_clock_wire_r): the redraw is not done; ``signoff sim
+       signoff/mux_block.toml mux --corner typ`` with ``parasitics = "rc"`` on a clone of d637bda
+       gave 2.27 ps, 20.9 mV/ps, 17.4 mA and 0.392 V, 154 CPU s
+   * - V2
+     - major
+     - Found in the review of the landed design. Switching pairs run into saturation: the SR
+       select pairs at 0.24 to 0.37 V of Vce at every corner, the HBT divider's gates, the reset
+       synchroniser's hold pairs and the main mux's data pairs down to 0.27 V at slow, against
+       the 0.4 V floor that no row held.
+     - Levels mended per block, not bias; the locked row npn_vce_floor.
+     - lane.npn_vce_min_v at every corner
+     - open (signoff/pending casel:spec:npn_vce_floor and finding_vce_floor): the lane bench does
+       not print the figure yet
+   * - V3
+     - major
+     - Found in the review of the landed design. The SR clock is estimated at 40 fF a side with
+       no resistance and driven by one follower pair for both registers, while a drawn row of
+       ten latches and five selects is about 430 um long.
+     - Wire estimates from a floorplan with resistance, a centre-fed follower pair per register,
+       the load-line follower sized for its load.
+     - lead at the clock bases at every corner, skew sweep
+     - open (signoff/pending review_V3): not started
+   * - V4
+     - major
+     - Found in the review of the landed design. The skew sweep moved the SR clock 15 ps either
+       way at two corners without reaching a failing edge, and the mux and clock-path benches
+       hold E0 and O0 static, so the lead's margin is unknown.
+     - A sweep to both failing edges at all four corners with data, and the lead set in the
+       middle third of the window.
+     - ``make skew-sweep``, doc/skew_sweep.md
+     - open (signoff/pending review_V4): not started
    * - V5
      - major
      - The loop summed its two searches in 9 bits, so when both ended at 255 (a bench duty beyond
@@ -333,3 +374,30 @@ built yet stays open here and in signoff/pending.
        where every driver run drifts by about 63 uV at the pads; model_eye_width and
        latency_repeat met at slow (0.6348 UI, 0 UI), block_cpu_s 181.1 s at slow in the model
        bench and 208.4 to 268.5 s in ``make model-params`` under load
+   * - V10
+     - minor
+     - Found in the review of the landed design. The flow routed on one core for 27 minutes at
+       55% utilisation with a uniform layer adjustment, and in a clean-clone CI run it took 64
+       minutes and sat on CI's critical path.
+     - 75% utilisation and density 0.80, layer adjustment 0.9 on Metal2, 0.5 on Metal3 and 0.1
+       on Metal4 and Metal5, antenna repair with a 30% margin after global routing, least input
+       delays of 0.15 ns, every step on up to 8 threads.
+     - flow bench in the clean-clone CI run of f8c646b; doc/flow.md; doc/ci_cost.md
+     - open (signoff/pending finding_flow_cost): 11.0 minutes of wall time and 41.3 CPU minutes in
+       that run against 10 minutes, with setup slack 0.385 ns and hold slack 0.078 ns at slow and
+       no route or antenna violation; it starts last of the benches
+   * - V11
+     - major
+     - Found in the review of the landed design. CI took 93 minutes of its 120-minute stop at the
+       last landing against 35 aimed for, and 182.5 minutes in a clean-clone run of the same
+       commit. 16 clock-path runs of 828 to 1,278 CPU s against 300 dominated.
+     - Tail fingers folded in the benches, a decision of 7.5 to 9.5 ns with the settling each
+       corner needs, cheaper driver and detector benches, model block runs at 2.5 ps steps with
+       folded cells, the lane's clock stopped one flight time before the end, the flow on threads,
+       and CPU printed by every simulating bench and tabled by tools/ci_cost.py.
+     - clean-clone CI run of f8c646b; doc/ci_cost.md; doc/notes/clockpath-bench-cost.md
+     - open (signoff/pending finding_clockpath_cost, finding_lane_cost): that run took 65.1
+       minutes and 426.5 CPU minutes against 35 and 240. A clock-path run costs 690 to 1,042
+       CPU s (211 CPU minutes for the 16), a lane 776 to 1,088 CPU s of ngspice, the model's
+       block runs 211 to 249 CPU s a corner, a driver run 36 to 42 and a detector run 100 to
+       113 CPU s

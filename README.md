@@ -29,7 +29,7 @@ Every bench runs at the typical, slow, slow_cold and fast corners of the specifi
 - The model bench runs the blocks as transistors (pulse responses of the three taps through the
   predrivers, driver, pads, package, channel and receiver, and the DCC buffer's skew against
   code), builds the statistical eye at 1e-12 with 0.5 ps rms random jitter in model/, picks the
-  FFE codes that maximise it, and then brings the logic up in Icarus around that model: the
+  FFE codes with the highest eye of 8b/10b traffic at least 0.45 UI wide, and then brings the logic up in Icarus around that model: the
   two duty-cycle searches, the host's code writes, the start bit and ready. The model's detector
   takes its gain and both swapped trip points from the transistor detector at each corner.
 - The lane bench does the same and then runs the whole transistor lane (bench/lane.sp, a plain
@@ -49,104 +49,93 @@ Every bench runs at the typical, slow, slow_cold and fast corners of the specifi
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run on commit ca2c305 (2026-12-20:
-`signoff run signoff/mux_block.toml`, SIGNOFF PASS, then `signoff run signoff/casel.toml`,
-SIGNOFF OPEN with only the pending rows failing). The source column says what made each figure. "Extracted" means the mux block's
-netlist as Magic extracted it from the drawn layout in the same run, with every other block as
-its schematic; the model is the NumPy link model built from transistor block runs of the same
-run.
+Every figure below comes from one clean-clone run of .ci/run on commit f8c646b (2026-12-21, 8
+cores, nothing else on the machine): `signoff run signoff/mux_block.toml` ended SIGNOFF PASS and
+`signoff run signoff/casel.toml` SIGNOFF OPEN with only npn_vce_floor failing, which is pending. The source column says what made each figure.
+"Extracted" means the mux block's netlist as Magic extracted it from the drawn layout in the same
+run (capacitance only), with every other block as its schematic. The model is the NumPy link
+model built from transistor block runs of the same run.
 
 | row | limit | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
 | PRBS7 bits compared | at least 254 | 276 | 276 | 276 | 277 | extracted, bench lane |
-| far-end eye height (mVppd) | at least 70 at slow | 128.6 | 126.2 | 126.6 | 126.3 | extracted, bench lane |
-| far-end eye width (UI) | at least 0.45 at slow | 0.784 | 0.760 | 0.800 | 0.808 | extracted, bench lane |
-| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.562 | 0.409 | 0.424 | 0.662 | extracted, bench lane |
-| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.46 | 16.55 | 16.09 | 20.35 | extracted, bench lane |
+| far-end eye height (mVppd) | at least 70 at slow | 141.4 | 147.0 | 128.1 | 124.9 | extracted, bench lane |
+| far-end eye width (UI) | at least 0.45 at slow | 0.784 | 0.760 | 0.792 | 0.792 | extracted, bench lane |
+| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.585 | 0.442 | 0.457 | 0.679 | extracted, bench lane |
+| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.47 | 16.55 | 16.09 | 20.36 | extracted, bench lane |
 | lane operating-area warnings after the supply ramp | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
-| codes at ready: dcc_code, ffe_pre, ffe_post | | 183, 5, 43 | 178, 6, 44 | 177, 5, 41 | 186, 6, 39 | logic around the model, bench lane |
-| model eye width at 1e-12 (UI) | at least 0.3 | 0.646 | 0.635 | 0.633 | 0.634 | model, bench lane |
-| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench lane |
-| model against transistor PRBS7 eye height (%) | at most 20 | 9.3 | 9.0 | 10.3 | 10.7 | model and extracted, bench lane |
-| lane CPU per simulated bit (s) | | 1.55 | 1.44 | 1.93 | 1.92 | bench lane |
-| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.42, 0.16 | 0.09, 0.05 | 0.06, 0.03 | 0.54, 0.30 | extracted, bench clockpath |
-| frozen dcc_code at 45% and 55% | | 183, 75 | 178, 79 | 175, 82 | 187, 70 | logic on transistors, bench clockpath |
-| clock-path CPU a run, 45% and 55% (s) | | 1372, 1383 | 1327, 1289 | 1654, 1616 | 1664, 1721 | bench clockpath |
+| lowest npn Vce of the lane (V) | at least 0.4 | not printed yet | | | | pending, bench lane |
+| codes at ready: dcc_code, ffe_pre, ffe_post | | 180, 7, 33 | 176, 5, 31 | 174, 6, 32 | 183, 3, 36 | logic around the model, bench lane |
+| model eye width at 1e-12, independent bits (UI) | at least 0.3 | 0.588 | 0.552 | 0.566 | 0.613 | model, bench model |
+| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench model |
+| model against transistor PRBS7 eye height (%) | at most 20 | 6.5 | 0.6 | 4.2 | 1.5 | model and extracted, bench lane |
+| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.20, 0.20 | 0.45, 0.27 | 0.49, 0.05 | 0.27, 0.29 | extracted, bench clockpath |
+| the same over the 4 mismatch samples, 45% and 55% (ps) | at most 3 | 0.08 to 0.55, 0.12 to 0.93 | | | | extracted, bench clockpath |
+| frozen dcc_code at 45% and 55% (nominal) | | 182, 75 | 179, 78 | 176, 82 | 186, 70 | logic on transistors, bench clockpath |
+| detector error over 8 samples (ps) | at most 2 | 0.02 to 0.10 | | | | schematic, bench detector |
 | mux block alone, even/odd UI at main (ps) | at most 0.3 | 0.181 | 0.149 | 0.164 | 0.181 | extracted, bench mux |
+| mux block clock slope at main's clock bases (mV/ps) | at least 20 | 25.1 | 21.5 | 21.7 | 28.7 | extracted, bench mux |
 | mux block supply (mA) | 20 at typ (budget) | 19.76 | 18.90 | 17.92 | 20.61 | extracted, bench mux |
 | mux block npn Vce, lowest and highest (V) | 0.4 to 1.6 | 0.477, 1.240 | 0.414, 1.206 | 0.528, 1.293 | 0.523, 1.269 | extracted, bench mux |
 | launch swing, FFE off (mVppd) | at least 650 | 830 | 898 | 766 | 743 | schematic, bench driver |
-| de-emphasis at post code 44 (dB) | at least 9 | 10.15 | 10.15 | 10.15 | 10.15 | schematic, bench driver |
-| largest de-emphasis step (dB) | at most 1.0 | 0.425 | 0.424 | 0.425 | 0.426 | schematic, bench driver |
-| swing with tx_en low (mVppd) | | -1.5 | -1.8 | -1.4 | -1.3 | schematic, bench driver |
+| de-emphasis at post code 44 (dB) | at least 9 | 10.13 | 10.12 | 10.12 | 10.14 | schematic, bench driver |
+| largest de-emphasis step (dB) | at most 1.0 | 0.424 | 0.423 | 0.424 | 0.425 | schematic, bench driver |
+| swing with tx_en low (mVppd) | | -1.5 | -1.7 | -1.4 | -1.3 | schematic, bench driver |
 | twinax loss at 8 GHz (dB) | 13.8 to 14.2 | 14.00 | | | | macromodel, bench channel |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
+| flow setup and hold slack, worst of slow and fast (ns) | at least 0, 0 | 0.385, 0.078 | | | | routed logic, bench flow |
 
 The duty-cycle loop closes on transistors at every corner: the real logic runs its two searches
-around the clock input, DCC buffer, clock tree, extracted mux block and detector, and in that CI
-run left at most 0.54 ps of even/odd mismatch at the main output (fast, 45%) against the 3 ps
-row. With the kit's mismatch at typ it left up to 5.99 ps in one of signoff's four samples,
-because the detector then averaged the levels of the mux block's local clock, and a level
-offset ahead of its swap read as duty.
+around the clock input, DCC buffer, clock tree, extracted mux block and detector, and leaves at
+most 0.49 ps of even/odd mismatch at main without mismatch (slow_cold, 45%) and 0.93 ps over the
+kit's mismatch samples at typ (55%), against the 3 ps row. With mismatch the two searches end up
+to 24 codes apart (sample 3 at 55%: 56 and 80), and their mean removes the detector's offset.
 
-The detector now limits the tap behind the swap before its RC average, and decides within 0.8
-to 1.2 ns of the strobe. Those rows in the table above come from the detector that averaged
-levels. With the limiting detector, runs outside the clean-clone CI (`signoff sim` of the
-clockpath and detector benches, extracted mux block, folders under build/limiter) gave:
-
-| figure | typ | slow | slow_cold | fast | source |
-|---|---|---|---|---|---|
-| even/odd UI at main after the loop, 45% and 55% (ps) | 0.20, 0.20 | 0.45, 0.27 | 0.48, 0.05 | 0.26 at 45% | extracted, bench clockpath |
-| the same over signoff's 4 mismatch samples, 45% and 55% (ps) | 0.32 to 0.69, 0.12 to 0.41 | | | | extracted, bench clockpath |
-| frozen dcc_code at 45% (nominal) | 182 | | 176 | 186 | logic on transistors, bench clockpath |
-| clock-path CPU a run (s) | 828 to 992 | 902 to 951 | 1,059 to 1,232 | 1,278 | bench clockpath |
-| detector error over 8 samples (ps) | 0 to 0.14 | | | | schematic, bench detector |
-
-The slow points and the 55% point at slow_cold come from the clean-clone CI run of 751a145,
-which had not finished when this was written; the typ samples there repeated the figures above.
-The 55% point at fast was not run with this detector. A decision now takes 10.5 ns in the bench instead of 17.5 ns, and a run simulates
-183.9 ns instead of 300.75 ns (doc/clockpath.md).
+The FFE codes are chosen on the model's eye of 8b/10b traffic at 1e-12, the highest eye at
+least 0.45 UI wide (doc/notes/model-code-choice.md). At slow the lane at the model's post 31
+gives 146.8 mVppd, 94.5% of the best of the code scan (155.3 at post 35, `make code-scan`,
+doc/code_scan.md, extracted), against the 95% aimed for; at typ the model's post 33 is the best
+scanned. The model, given the bits the lane sent before the compared ones, is within 0.6 to
+6.5% of the transistor eye at the chosen codes.
 
 The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The mux
 block passes the kit's DRC and LVS (signoff/mux_block.toml). The logic goes through the kit's
-stock OpenROAD flow with +0.385 ns of setup slack and +0.078 ns of hold slack, the worst of its
-slow and fast corners with a 5% derate, and no route or antenna violation (`signoff sim
-signoff/casel.toml flow` on a1f744a, outside the clean-clone CI, doc/flow.md).
+stock OpenROAD flow with no route or antenna violation (doc/flow.md).
 
-Four planted faults (tests/faults) each turn a passing row into a failing one: the post4
-group's tap switch drawn on the main tail (model_eye_width, 0.12 to 0.21 UI), the post5 group's
-sink drawn with half its units (deemphasis_monotonic), bit 5 of ffe_post dropped at the logic's
-output (logic_bench, 15 failures) and lckn detoured over the main mux in the layout
-(mux_ui_mismatch, 0.52 to 0.67 ps, with DRC and LVS clean). The mux block's fault ran in
-`signoff run signoff/mux_block.toml`; the other three were shown with `signoff sim` on patched
-copies (build/faults), and the faults check of signoff/casel.toml has not yet finished a run.
+Four planted faults (tests/faults) each turn a passing row into a failing one in the faults
+check of their configuration: the post4 group's tap switch drawn on the main tail
+(model_eye_width), the post5 group's sink drawn with half its units (deemphasis_monotonic), bit 5
+of ffe_post dropped at the logic's output (logic_bench) and lckn detoured over the main mux in
+the layout (mux_ui_mismatch, with DRC and LVS clean).
 
-The whole .ci/run of ca2c305 took 79.5 minutes of wall time on 8 cores, most of it the 16
-clock-path runs of 21 to 29 CPU minutes each, ahead of the lane (1.44 to 1.93 CPU s per
-simulated bit, 7,693 to 7,704 time points a corner).
+The whole .ci/run took 65.1 minutes of wall time and 426.5 CPU minutes on 8 cores, against the
+35 minutes and 240 CPU minutes that CI is given, most of it the 16 clock-path runs (690 to
+1,042 CPU s each, 211 CPU minutes) and the four lanes (1,137 to 1,440 CPU s each with their
+block runs). doc/ci_cost.md tables every run.
 
-Longer runs are make targets outside CI (doc/long_runs.md). The model's eye at 1e-12 is 0.631
-to 0.645 UI at the four corners (`make bathtub-corners`, doc/bathtub.md, model).
+Longer runs are make targets outside CI (doc/long_runs.md). They, the bathtub (doc/bathtub.md)
+and the margin scan (doc/margin_scan.md) were made with the codes of the earlier choice (post 39
+to 44) and the pulses before the tail law, and have not been rerun.
 
-Hand runs outside CI add these figures and findings:
+Hand runs outside CI add these findings, which stay on signoff/pending until they are mended:
 
-- The far-end eye at slow against ffe_post (`make margin-scan`, doc/margin_scan.md, extracted):
-  the logic, training around the model, chose post 44 and got 126 mVppd, while post 32 gives
-  153 mVppd and post 36 gives 151. The model over-equalises at slow.
+- The shift registers' select pairs sit at 0.24 to 0.37 V of Vce at every corner (`make
+  startup-corners`, schematic), under the 0.4 V floor.
 - The shift registers' load window (`make srload`, doc/srload_window.md, schematic) is positive
   at every locked and crossed corner, with a hold margin of 50 ps at fast against our target of
   100 ps each way.
-- The shift registers' select pairs sit at 0.24 to 0.37 V of Vce at every corner (`make
-  startup-corners`, schematic), under the 0.4 V floor that no warning counts.
 - The DCC DAC reaches only 23.6 ps at the slowmos_fastpass_hot crossing (doc/crossed_corners.md).
+- With wire resistance extracted, the drawn mux block gives 2.27 ps of even/odd UI at main at typ
+  against its 0.3 ps row (`signoff sim signoff/mux_block.toml mux` with `parasitics = "rc"`),
+  which its redraw must mend. Until then mux_clock_slope and mux_vce_floor are read on the
+  capacitance-only netlist, where the block's clock port and the main mux's clock-pair bases are
+  one node.
 
-These stay on signoff/pending as findings until they are mended.
-
-The far-end eye at typ from the same CI run's lane (doc/eye_typ.png, extracted; `make eye`
-remakes it), the far-end eye at slow against post code (extracted), the mux block's layout, and
-the duty-cycle training of the logic around the model at slow (`make training-trace`, model,
-made before the mux block was mended and drawn, not remade since):
+The far-end eye at typ (doc/eye_typ.png, extracted, from an earlier CI run with the earlier
+codes; `make eye` remakes it), the far-end eye at slow against post code (extracted, earlier
+codes), the mux block's layout, and the duty-cycle training of the logic around the model at
+slow (`make training-trace`, model):
 
 ![far-end eye at typ](doc/eye_typ.png)
 

@@ -100,56 +100,59 @@ not transistors).
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run on commit ca2c305 (2026-12-20,
-signoff/mux_block.toml SIGNOFF PASS, signoff/casel.toml SIGNOFF OPEN with only the pending rows failing). "Extracted" means the mux block's netlist
-extracted from its layout in the same run, with every other block as its schematic.
+Every figure below comes from one clean-clone run of .ci/run on commit f8c646b (2026-12-21,
+signoff/mux_block.toml SIGNOFF PASS, signoff/casel.toml SIGNOFF OPEN with only npn_vce_floor
+failing, which is pending). "Extracted" means the mux block's netlist extracted from its layout
+in the same run (capacitance only), with every other block as its schematic.
 
 | row | limit | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
 | PRBS7 bits compared | at least 254 | 276 | 276 | 276 | 277 | extracted, bench lane |
-| far-end eye height (mVppd) | at least 70 at slow | 128.6 | 126.2 | 126.6 | 126.3 | extracted, bench lane |
-| far-end eye width (UI) | at least 0.45 at slow | 0.784 | 0.760 | 0.800 | 0.808 | extracted, bench lane |
-| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.562 | 0.409 | 0.424 | 0.662 | extracted, bench lane |
-| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.46 | 16.55 | 16.09 | 20.35 | extracted, bench lane |
+| far-end eye height (mVppd) | at least 70 at slow | 141.4 | 147.0 | 128.1 | 124.9 | extracted, bench lane |
+| far-end eye width (UI) | at least 0.45 at slow | 0.784 | 0.760 | 0.792 | 0.792 | extracted, bench lane |
+| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.585 | 0.442 | 0.457 | 0.679 | extracted, bench lane |
+| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.47 | 16.55 | 16.09 | 20.36 | extracted, bench lane |
 | lane operating-area warnings after the supply ramp | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
-| codes at ready: dcc_code, ffe_pre, ffe_post | | 183, 5, 43 | 178, 6, 44 | 177, 5, 41 | 186, 6, 39 | logic around the model, bench lane |
-| model eye width at 1e-12 (UI) | at least 0.3 | 0.646 | 0.635 | 0.633 | 0.634 | model, bench lane |
-| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench lane |
-| model against transistor PRBS7 eye height (%) | at most 20 | 9.3 | 9.0 | 10.3 | 10.7 | model and extracted, bench lane |
-| lane CPU per simulated bit (s) | | 1.55 | 1.44 | 1.93 | 1.92 | bench lane |
-| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.42, 0.16 | 0.09, 0.05 | 0.06, 0.03 | 0.54, 0.30 | extracted, bench clockpath |
-| frozen dcc_code at 45% and 55% | | 183, 75 | 178, 79 | 175, 82 | 187, 70 | logic on transistors, bench clockpath |
-| clock-path CPU a run, 45% and 55% (s) | | 1372, 1383 | 1327, 1289 | 1654, 1616 | 1664, 1721 | bench clockpath |
+| lowest npn Vce of the lane (V) | at least 0.4 | not printed yet | | | | pending, bench lane |
+| codes at ready: dcc_code, ffe_pre, ffe_post | | 180, 7, 33 | 176, 5, 31 | 174, 6, 32 | 183, 3, 36 | logic around the model, bench lane |
+| model eye width at 1e-12, independent bits (UI) | at least 0.3 | 0.588 | 0.552 | 0.566 | 0.613 | model, bench model |
+| latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench model |
+| model against transistor PRBS7 eye height (%) | at most 20 | 6.5 | 0.6 | 4.2 | 1.5 | model and extracted, bench lane |
+| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.20, 0.20 | 0.45, 0.27 | 0.49, 0.05 | 0.27, 0.29 | extracted, bench clockpath |
+| the same over the 4 mismatch samples, 45% and 55% (ps) | at most 3 | 0.08 to 0.55, 0.12 to 0.93 | | | | extracted, bench clockpath |
+| frozen dcc_code at 45% and 55% (nominal) | | 182, 75 | 179, 78 | 176, 82 | 186, 70 | logic on transistors, bench clockpath |
+| detector error over 8 samples (ps) | at most 2 | 0.02 to 0.10 | | | | schematic, bench detector |
 | mux block alone, even/odd UI at main (ps) | at most 0.3 | 0.181 | 0.149 | 0.164 | 0.181 | extracted, bench mux |
+| mux block clock slope at main's clock bases (mV/ps) | at least 20 | 25.1 | 21.5 | 21.7 | 28.7 | extracted, bench mux |
 | mux block supply (mA) | 20 at typ (budget) | 19.76 | 18.90 | 17.92 | 20.61 | extracted, bench mux |
 | mux block npn Vce, lowest and highest (V) | 0.4 to 1.6 | 0.477, 1.240 | 0.414, 1.206 | 0.528, 1.293 | 0.523, 1.269 | extracted, bench mux |
 | launch swing, FFE off (mVppd) | at least 650 | 830 | 898 | 766 | 743 | schematic, bench driver |
-| de-emphasis at post code 44 (dB) | at least 9 | 10.15 | 10.15 | 10.15 | 10.15 | schematic, bench driver |
-| largest de-emphasis step (dB) | at most 1.0 | 0.425 | 0.424 | 0.425 | 0.426 | schematic, bench driver |
-| swing with tx_en low (mVppd) | | -1.5 | -1.8 | -1.4 | -1.3 | schematic, bench driver |
+| de-emphasis at post code 44 (dB) | at least 9 | 10.13 | 10.12 | 10.12 | 10.14 | schematic, bench driver |
+| largest de-emphasis step (dB) | at most 1.0 | 0.424 | 0.423 | 0.424 | 0.425 | schematic, bench driver |
+| swing with tx_en low (mVppd) | | -1.5 | -1.7 | -1.4 | -1.3 | schematic, bench driver |
 | twinax loss at 8 GHz (dB) | 13.8 to 14.2 | 14.00 | | | | macromodel, bench channel |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
+| flow setup and hold slack, worst of slow and fast (ns) | at least 0, 0 | 0.385, 0.078 | | | | routed logic, bench flow |
 
-The clock-path and detector rows above come from the detector that averaged the levels of the
-mux block's local clock, which left up to 5.99 ps in one of signoff's typ samples. The detector
-now limits the tap behind its swap. With it, runs outside the clean-clone CI (`signoff sim`,
-extracted mux block, build/limiter) left 0.20 ps at typ, 0.48 ps at slow_cold and 0.26 ps at
-fast at 45%, and 0.32 to 0.69 ps at 45% and 0.12 to 0.41 ps at 55% over signoff's four typ
-samples; the detector bench gave 0 to 0.14 ps over its 8 samples, and the detector draws 0.14
-to 0.15 mA at typ. doc/clockpath.md has the runs and the residual budget term by term.
+With the kit's mismatch at typ the two searches end up to 24 codes apart, and their mean leaves
+at most 0.93 ps at main. The detector draws 0.14 to 0.15 mA at typ. doc/clockpath.md has the
+runs and the residual budget term by term.
+
+The longer runs below, the bathtub and the margin scan were made with the codes of the earlier
+code choice (post 39 to 44) and the tap pulses before the tail law, and have not been rerun.
 
 A lane of 1,068 PRBS7 bits ran without error at typ and at slow (`make lane-long`, extracted):
 128.3 and 125.6 mVppd of far-end eye, 0.776 and 0.760 UI, 18.45 and 16.58 pJ/bit.
 
 The logic's routed layout from the stock OpenROAD flow (`make flow`, doc/flow.md). The flow of
-a1f744a (`signoff sim signoff/casel.toml flow`) left +0.385 ns of setup slack and +0.078 ns of
-hold slack at its slow and fast corners with a 5% derate, and no route violation. The picture
-is from an earlier `make flow`:
+the same CI run left +0.385 ns of setup slack and +0.078 ns of hold slack at its slow and fast
+corners with a 5% derate, and no route or antenna violation. The picture is from an earlier
+`make flow`, before the present utilisation and layer adjustment:
 
 ![routed logic](flow_routed.png)
 
-The far-end eye at typ (eye_typ.png, from the transistor lane at typ of the same CI run, mux block extracted; `make eye` remakes it):
+The far-end eye at typ (eye_typ.png, from the transistor lane at typ of the clean-clone CI run of ca2c305 with post 43, mux block extracted; `make eye` remakes it):
 
 ![far-end eye at typ](eye_typ.png)
 
