@@ -277,14 +277,14 @@ built yet stays open here and in signoff/pending.
        ten latches and five selects is about 430 um long.
      - Wire estimates from a floorplan with resistance, a centre-fed follower pair per register,
        the load-line follower sized for its load.
-     - lead at the clock bases at every corner, skew sweep
+     - SR-to-mux clock advance at the clock bases at every corner, skew sweep
      - open (signoff/pending review_V3): not started
    * - V4
      - major
      - Found in the review of the landed design. The skew sweep moved the SR clock 15 ps either
        way at two corners without reaching a failing edge, and the mux and clock-path benches
-       hold E0 and O0 static, so the lead's margin is unknown.
-     - A sweep to both failing edges at all four corners with data, and the lead set in the
+       hold E0 and O0 static, so the margin of the SR-to-mux clock advance is unknown.
+     - A sweep to both failing edges at all four corners with data, and the advance set in the
        middle third of the window.
      - ``make skew-sweep``, doc/skew_sweep.md
      - open (signoff/pending review_V4): not started

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from bench.measure import eye as eye_measure  # noqa: E402
 from model import link, tail  # noqa: E402
 from tb import reference  # noqa: E402
 
@@ -303,12 +304,7 @@ def worst_span(responses, dcd_ps, step=0.5):
     best = int(np.argmax(distance))
     if distance[best] <= 0:
         return None, float(phases[best])
-    left = best
-    while left > 0 and distance[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < len(phases) - 1 and distance[right + 1] > 0:
-        right += 1
+    left, right = eye_measure.open_span(distance, best)
     return (float(phases[left]), float(phases[right])), float(phases[best])
 
 

@@ -264,3 +264,12 @@ def test_wrdata_repeated_time_merged_only_when_asked(tmp_path):
     falling.write_text(" time v(a)\n 0 1\n 2e-12 2\n 1e-12 3\n")
     with pytest.raises(WaveformError):
         read_wrdata(falling, ["v(a)"], merge_repeated_times=True)
+
+
+def test_open_span_stops_at_the_first_closed_point_each_side():
+    from bench.measure.eye import open_span
+    values = [1.0, -1.0, 0.5, 2.0, 0.1, 0.0, 3.0]
+    assert open_span(values, 3) == (2, 4)
+    assert open_span(values, 0) == (0, 0)
+    assert open_span(values, 6) == (6, 6)
+    assert open_span([0.2, 0.3, 0.4], 1) == (0, 2)

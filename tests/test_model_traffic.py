@@ -6,6 +6,7 @@ import pytest
 
 from model import link, tail, traffic
 from tb import reference
+from pulse_params import params_from
 
 UI = 62.5
 STEP = 0.5
@@ -22,28 +23,9 @@ def cursor_pulse(cursors, length=1400.0):
     return pulse
 
 
-def settled(time, values):
-    """A tail law that adds nothing: the pulse has settled by the run's end."""
-    return {"origin_ps": float(time[0]) - UI, "end_ps": float(time[-1]), "amplitude": 0.0, "exponent": 1.5,
-            "cutoff_ps": 1e12, "final": tail.step_at_end(time, np.asarray(values, dtype=float), UI)}
-
-
-def params_from(main, post=None, pre=None):
-    zero = np.zeros_like(main)
-    pulses = {"main": main, "pre": zero if pre is None else pre, "post": zero if post is None else post}
-    time = -LEAD + STEP * np.arange(len(main))
-    return {
-        "ui_ps": UI,
-        "load_to_pad_ui": 18.0,
-        "pulse": {"step_ps": STEP, "start_ps": -LEAD, "units": {"main": 128, "pre": 1, "post": 1},
-                  **{tap: list(values) for tap, values in pulses.items()},
-                  "tail": {tap: settled(time, values) for tap, values in pulses.items()}},
-    }
-
-
 def responses(cursors, post=None, post_code=0):
     main = cursor_pulse(cursors)
-    return link.Responses(params_from(main, None if post is None else cursor_pulse(post)), 0, post_code)
+    return link.Responses(params_from(main, post=None if post is None else cursor_pulse(post)), 0, post_code)
 
 
 CODES = {disparity: [reference.encode(byte, False, disparity) for byte in range(256)] for disparity in (-1, 1)}
@@ -220,7 +202,7 @@ def test_bounded_runs_choose_a_lower_post_code_than_independent_bits():
     assert coded[best] > 1.25 * coded[32]
 
     main, post = tail_channel()
-    choice = traffic.choose_codes(params_from(cursor_pulse(main), cursor_pulse(post)), 0.0)
+    choice = traffic.choose_codes(params_from(cursor_pulse(main), post=cursor_pulse(post)), 0.0)
     assert choice.pre == 0 and abs(choice.post - best) <= 2
     assert coded[choice.post] > 0.99 * coded[best]
     assert choice.height == pytest.approx(2 * coded[choice.post], rel=0.01)
@@ -231,7 +213,7 @@ def test_a_choice_at_the_top_of_the_post_range_is_flagged():
     # a first post-cursor that only 64 post units would cancel
     main = cursor_pulse([MAIN, 0.6 * MAIN], length=400.0)
     post = cursor_pulse([-0.6 * MAIN / 128], length=400.0)
-    choice = traffic.choose_codes(params_from(main, post), 0.0)
+    choice = traffic.choose_codes(params_from(main, post=post), 0.0)
     assert choice.post == link.POST_MAX
     assert "ffe_post 44 lies at the top of its range (0 to 44)" in choice.flags
 
@@ -268,7 +250,7 @@ def test_a_shut_eye_is_chosen_and_the_model_bench_prints_a_width_of_zero(tmp_pat
     # three equal cursors outvote the sampled bit at every phase, and the post tap adds to them
     main = cursor_pulse([MAIN, MAIN, MAIN], length=400.0)
     post = cursor_pulse([0.5 * MAIN / 128], length=400.0)
-    params = params_from(main, post)
+    params = params_from(main, post=post)
     choice = lane.propose(params, 0.0, tmp_path)
     assert choice.shut
     record = json.loads((tmp_path / lane.CHOICE_FILE).read_text())

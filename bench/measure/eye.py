@@ -5,6 +5,17 @@ import numpy as np
 from .waveform import WaveformError
 
 
+def open_span(values, index):
+    """First and last index of the run of positive values that holds index."""
+    left = index
+    while left > 0 and values[left - 1] > 0:
+        left -= 1
+    right = index
+    while right < len(values) - 1 and values[right + 1] > 0:
+        right += 1
+    return left, right
+
+
 @dataclass
 class Eye:
     delay: float           # load edge to bit centre at this node, s
@@ -76,12 +87,7 @@ def measure(time, signal, bits, first_edge, ui, delays, step=0.5e-12, min_bits=1
     inner = np.array([result[1] for result in scored])
     best = int(np.argmax(inner))
     if inner[best] > 0:
-        left = best
-        while left > 0 and inner[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < len(inner) - 1 and inner[right + 1] > 0:
-            right += 1
+        left, right = open_span(inner, best)
         width = min((right - left) * step / ui, 1.0)
         best = (left + right) // 2
     else:
