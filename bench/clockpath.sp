@@ -122,30 +122,69 @@ rloadn vcc on 333
 xtail tail vbn vss vss sg13_lv_nmos w=36u l=0.5u ng=4
 .ends lowerpairs
 
-* SHIFT REGISTER LOADS
-* Two registers of ten latches on the SR clock and five load selects each on ld, 0.9 mA a pair.
-xsrload10 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload11 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload12 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload13 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload14 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload15 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload16 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload17 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload18 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload19 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload20 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload21 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload22 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload23 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload24 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload25 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload26 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload27 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload28 cksrp cksrn vbn vcc 0 lowerpairs
-xsrload29 cksrp cksrn vbn vcc 0 lowerpairs
-cwsrp cksrp 0 40f                      $ wire estimate, two clock lines along ten latches
-cwsrn cksrn 0 40f
+* SHIFT REGISTER CLOCK INPUTS
+* Each register's clock follower pair and clock line as in spice/cml_sr5.sp, fed through the
+* lane's feeds. Each flop's two latch clock pairs are lumped as one pair of two emitters at the
+* flop's tap, under a common collector resistor that holds the collectors near the latch's
+* emitter level.
+.subckt flopclock inp inn vbn vcc vss
+xinp top inp tail vss npn13G2 Nx=2
+xinn top inn tail vss npn13G2 Nx=2
+rtop vcc top 450
+xtail tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+.ends flopclock
+.subckt srclock ckp ckn vbn vcc vss
+xfollowp vcc ckp clk2p vss npn13G2 Nx=2
+xfollown vcc ckn clk2n vss npn13G2 Nx=2
+xdropp clk2p sinkp vss rppd w=4u l=5.18u
+xdropn clk2n sinkn vss rppd w=4u l=5.18u
+xsinkp sinkp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+xsinkn sinkn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+rclk1p clk2p clk1p 25.2
+rclk0p clk1p clk0p 25.2
+rclk3p clk2p clk3p 25.2
+rclk4p clk3p clk4p 25.2
+rclk1n clk2n clk1n 25.2
+rclk0n clk1n clk0n 25.2
+rclk3n clk2n clk3n 25.2
+rclk4n clk3n clk4n 25.2
+cclk0p clk0p vss 11.56f
+cclk1p clk1p vss 11.56f
+cclk2p clk2p vss 11.56f
+cclk3p clk3p vss 11.56f
+cclk4p clk4p vss 11.56f
+cclk0n clk0n vss 11.56f
+cclk1n clk1n vss 11.56f
+cclk2n clk2n vss 11.56f
+cclk3n clk3n vss 11.56f
+cclk4n clk4n vss 11.56f
+cclk0 clk0p clk0n 1.33f
+cclk1 clk1p clk1n 1.33f
+cclk2 clk2p clk2n 1.33f
+cclk3 clk3p clk3n 1.33f
+cclk4 clk4p clk4n 1.33f
+xflop0 clk0p clk0n vbn vcc vss flopclock
+xflop1 clk1p clk1n vbn vcc vss flopclock
+xflop2 clk2p clk2n vbn vcc vss flopclock
+xflop3 clk3p clk3n vbn vcc vss flopclock
+xflop4 clk4p clk4n vbn vcc vss flopclock
+.ends srclock
+rwcksrpe cksrp cksrpe 11.7                      $ feeds to the two registers, 40 um of metal4 each
+rwcksrne cksrn cksrne 11.7
+rwcksrpo cksrp cksrpo 11.7
+rwcksrno cksrn cksrno 11.7
+cwcksrp cksrp 0 5.4f
+cwcksrn cksrn 0 5.4f
+cwcksrpe cksrpe 0 2.7f
+cwcksrne cksrne 0 2.7f
+cwcksrpo cksrpo 0 2.7f
+cwcksrno cksrno 0 2.7f
+xsreven cksrpe cksrne vbn vcc 0 srclock
+xsrodd cksrpo cksrno vbn vcc 0 srclock
+
+* LOAD SELECTS
+* Two registers of five load selects each on ld, 0.9 mA a pair. The capacitance is that of the
+* lane's two ld feeds and the registers' ld lines, lumped.
 xldload0 ldp ldn vbn vcc 0 lowerpairs
 xldload1 ldp ldn vbn vcc 0 lowerpairs
 xldload2 ldp ldn vbn vcc 0 lowerpairs
@@ -156,8 +195,8 @@ xldload6 ldp ldn vbn vcc 0 lowerpairs
 xldload7 ldp ldn vbn vcc 0 lowerpairs
 xldload8 ldp ldn vbn vcc 0 lowerpairs
 xldload9 ldp ldn vbn vcc 0 lowerpairs
-cwldp ldp 0 20f                        $ wire estimate, two load lines
-cwldn ldn 0 20f
+cwldp ldp 0 103f
+cwldn ldn 0 103f
 
 * MUX BLOCK CLOCK BUFFER
 * Copy of the mux block's local buffer and followers, with its seven latch and select pairs.
@@ -200,7 +239,7 @@ cwck16b ck16b 0 5f
 .control
 set wr_singlescale
 let ui = 125e-12
-save ckmuxp ckmuxn lckp lckn cksrp cksrn rstp rstn c16p c16n ckdivp ckdivn ldp ldn
+save ckmuxp ckmuxn lckp lckn xsreven.clk4p xsreven.clk4n rstp rstn c16p c16n ckdivp ckdivn ldp ldn
 + rst_n ck16 rst16_n clk320 rst320_n clk160
 
 * DAC RANGE AND SIGN
@@ -290,9 +329,9 @@ let mismatch = high-low
 echo "code 128 after reset high_ps $&high low_ps $&low ui_mismatch_ps $&mismatch"
 
 * BRANCH SKEW
-* The mux block's latches see lck, the shift registers' flops see cksr.
+* The mux block's latches see lck, the even register's last flop sees clk4 at the end of its line.
 let dl = v(lckp)-v(lckn)
-let ds = v(cksrp)-v(cksrn)
+let ds = v(xsreven.clk4p)-v(xsreven.clk4n)
 meas tran tl when dl=0 rise=1 td=$&reset_start
 meas tran ts when ds=0 rise=1 td=$&tl
 meas tran tm when dm=0 rise=1 td=$&reset_start

@@ -118,8 +118,16 @@ cw_ckb_p ckb_p 0 10f
 cw_ckb_n ckb_n 0 10f
 cw_ckmux_p ckmux_p 0 15f
 cw_ckmux_n ckmux_n 0 15f
-cw_cksr_p cksr_p 0 40f
-cw_cksr_n cksr_n 0 40f
+rw_cksr_pe cksr_p cksr_pe 11.7                  $ feeds to the two registers, 40 um of metal4 each
+rw_cksr_ne cksr_n cksr_ne 11.7
+rw_cksr_po cksr_p cksr_po 11.7
+rw_cksr_no cksr_n cksr_no 11.7
+cw_cksr_p cksr_p 0 5.4f
+cw_cksr_n cksr_n 0 5.4f
+cw_cksr_pe cksr_pe 0 2.7f
+cw_cksr_ne cksr_ne 0 2.7f
+cw_cksr_po cksr_po 0 2.7f
+cw_cksr_no cksr_no 0 2.7f
 cw_ckdiv_p ckdiv_p 0 15f
 cw_ckdiv_n ckdiv_n 0 15f
 
@@ -161,13 +169,10 @@ cw_dpren dpren 0 20f
 cw_dpostp dpostp 0 20f
 cw_dpostn dpostn 0 20f
 
-* SHIFT REGISTER, DIVIDER AND RESET CLOCK INPUTS
-* Each instance is two clock pairs of the branch's flops, lumped as one pair of two emitters
-* under cascodes that stand for the latch above it. Ten carry the twenty 0.9 mA latch pairs of
-* the two shift registers, six the twelve 0.6 mA pairs of the HBT divider and the reset flops.
-* One lump of twenty emitters for the shift registers stopped the start-up with a nan in its
-* self-heating node within the first picosecond.
-.subckt lowerpair inp inn vbn vcc vss width=36u
+* DIVIDER AND RESET CLOCK INPUTS
+* Each instance is two clock pairs of the divider and reset flops at 0.6 mA, lumped as one pair
+* of two emitters under cascodes that stand for the latch above it.
+.subckt lowerpair inp inn vbn vcc vss width=24u
 xinp cp inp tail vss npn13G2 Nx=2
 xinn cn inn tail vss npn13G2 Nx=2
 xcasp op vcc cp vss npn13G2 Nx=2
@@ -176,22 +181,62 @@ rloadp vcc op 167
 rloadn vcc on 167
 xtail tail vbn vss vss sg13_lv_nmos w={2*width} l=0.5u ng=8
 .ends lowerpair
-xsr0 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr1 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr2 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr3 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr4 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr5 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr6 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr7 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr8 cksr_p cksr_n vbn vcc 0 lowerpair
-xsr9 cksr_p cksr_n vbn vcc 0 lowerpair
 xdiv0 ckdiv_p ckdiv_n vbn vcc 0 lowerpair width=24u
 xdiv1 ckdiv_p ckdiv_n vbn vcc 0 lowerpair width=24u
 xdiv2 ckdiv_p ckdiv_n vbn vcc 0 lowerpair width=24u
 xdiv3 ckdiv_p ckdiv_n vbn vcc 0 lowerpair width=24u
 xdiv4 ckdiv_p ckdiv_n vbn vcc 0 lowerpair width=24u
 xdiv5 ckdiv_p ckdiv_n vbn vcc 0 lowerpair width=24u
+
+* SHIFT REGISTER CLOCK INPUTS
+* Each register's clock follower pair and clock line as in spice/cml_sr5.sp, fed through the
+* lane's feeds. Each flop's two latch clock pairs are lumped as one pair of two emitters at the
+* flop's tap, under a common collector resistor that holds the collectors near the latch's
+* emitter level.
+.subckt flopclock inp inn vbn vcc vss
+xinp top inp tail vss npn13G2 Nx=2
+xinn top inn tail vss npn13G2 Nx=2
+rtop vcc top 450
+xtail tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+.ends flopclock
+.subckt srclock ckp ckn vbn vcc vss
+xfollowp vcc ckp clk2p vss npn13G2 Nx=2
+xfollown vcc ckn clk2n vss npn13G2 Nx=2
+xdropp clk2p sinkp vss rppd w=4u l=5.18u
+xdropn clk2n sinkn vss rppd w=4u l=5.18u
+xsinkp sinkp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+xsinkn sinkn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+rclk1p clk2p clk1p 25.2
+rclk0p clk1p clk0p 25.2
+rclk3p clk2p clk3p 25.2
+rclk4p clk3p clk4p 25.2
+rclk1n clk2n clk1n 25.2
+rclk0n clk1n clk0n 25.2
+rclk3n clk2n clk3n 25.2
+rclk4n clk3n clk4n 25.2
+cclk0p clk0p vss 11.56f
+cclk1p clk1p vss 11.56f
+cclk2p clk2p vss 11.56f
+cclk3p clk3p vss 11.56f
+cclk4p clk4p vss 11.56f
+cclk0n clk0n vss 11.56f
+cclk1n clk1n vss 11.56f
+cclk2n clk2n vss 11.56f
+cclk3n clk3n vss 11.56f
+cclk4n clk4n vss 11.56f
+cclk0 clk0p clk0n 1.33f
+cclk1 clk1p clk1n 1.33f
+cclk2 clk2p clk2n 1.33f
+cclk3 clk3p clk3n 1.33f
+cclk4 clk4p clk4n 1.33f
+xflop0 clk0p clk0n vbn vcc vss flopclock
+xflop1 clk1p clk1n vbn vcc vss flopclock
+xflop2 clk2p clk2n vbn vcc vss flopclock
+xflop3 clk3p clk3n vbn vcc vss flopclock
+xflop4 clk4p clk4n vbn vcc vss flopclock
+.ends srclock
+xsreven cksr_pe cksr_ne vbn vcc 0 srclock
+xsrodd cksr_po cksr_no vbn vcc 0 srclock
 
 * DETECTOR
 xdetector tapp tapn strobe swap decision vbn vcc vdd 0 detector

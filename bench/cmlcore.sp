@@ -3,9 +3,11 @@
 
 * TIMING
 .param period=125p
-.param sr_start={1000p + sr_skew}
-* The mux clock source leads by 20 ps plus the local clock buffer, so the mux latch clock
-* leads the SR clock by 20 ps at typ. The sweep moves sr_skew only.
+* The mux clock source leads by 20 ps plus the local clock buffer. The SR clock source starts
+* 9.5 ps earlier, for the registers' own followers and lines behind the 250 ohm source, so the
+* SR clock at the last flop lags the mux latch clock by 19 ps at typ. The sweep moves sr_skew only.
+.param sr_advance=9.5p
+.param sr_start={1000p + sr_skew - sr_advance}
 .param mux_lead=25p
 .param mux_start={1000p - mux_lead}
 .param load_delay=25p
@@ -17,18 +19,24 @@ iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
 * CLOCK AND LOAD SOURCES
-* Each source swings at C level through 50 ohm into a follower copy, which gives the E level
-* of the clock tree and divider outputs at every corner.
+* The SR clock source swings at C level through 250 ohm, as the clock tree's third stage,
+* into the registers' own followers, through the feeds of the lane. The mux clock and ld
+* sources swing at C level through 50 ohm into a follower copy, which gives the E level of the
+* clock tree and divider outputs at every corner.
 vsrckp srcksp 0 pulse({vcc - 0.3} {vcc} {sr_start - 7.5p} 15p 15p {period/2 - 15p} {period})
 vsrckn srcksn 0 pulse({vcc} {vcc - 0.3} {sr_start - 7.5p} 15p 15p {period/2 - 15p} {period})
-rsrckp srcksp srckbp 50
-xfollowsrckp vcc srckbp srckp 0 npn13G2 Nx=2
-xdropsrckp srckp srckkp 0 rppd w=4u l=3u
-xsinksrckp srckkp vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-rsrckn srcksn srckbn 50
-xfollowsrckn vcc srckbn srckn 0 npn13G2 Nx=2
-xdropsrckn srckn srckkn 0 rppd w=4u l=3u
-xsinksrckn srckkn vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
+rsrckp srcksp srckp 250
+rsrckn srcksn srckn 250
+csrckp srckp 0 15.4f   $ tree output node and the two feeds' near halves
+csrckn srckn 0 15.4f
+rsrckep srckp srckep 11.7   $ feed to the even register, 40 um of metal4
+rsrcken srckn srcken 11.7
+rsrckop srckp srckop 11.7   $ feed to the odd register
+rsrckon srckn srckon 11.7
+csrckep srckep 0 2.7f
+csrcken srcken 0 2.7f
+csrckop srckop 0 2.7f
+csrckon srckon 0 2.7f
 vmuxckp muxcksp 0 pulse({vcc - 0.3} {vcc} {mux_start - 7.5p} 15p 15p {period/2 - 15p} {period})
 vmuxckn muxcksn 0 pulse({vcc} {vcc - 0.3} {mux_start - 7.5p} 15p 15p {period/2 - 15p} {period})
 rmuxckp muxcksp muxckbp 50
@@ -39,8 +47,8 @@ rmuxckn muxcksn muxckbn 50
 xfollowmuxckn vcc muxckbn muxckn 0 npn13G2 Nx=2
 xdropmuxckn muxckn muxckkn 0 rppd w=4u l=3u
 xsinkmuxckn muxckkn vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-vldp ldsp 0 pulse({vcc - 0.3} {vcc} {sr_start + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
-vldn ldsn 0 pulse({vcc} {vcc - 0.3} {sr_start + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
+vldp ldsp 0 pulse({vcc - 0.3} {vcc} {sr_start + sr_advance + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
+vldn ldsn 0 pulse({vcc} {vcc - 0.3} {sr_start + sr_advance + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
 rldp ldsp ldbp 50
 xfollowldp vcc ldbp ldp 0 npn13G2 Nx=2
 xdropldp ldp ldkp 0 rppd w=4u l=3u
@@ -49,6 +57,16 @@ rldn ldsn ldbn 50
 xfollowldn vcc ldbn ldn 0 npn13G2 Nx=2
 xdropldn ldn ldkn 0 rppd w=4u l=3u
 xsinkldn ldkn vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
+cldp ldp 0 5.4f   $ the two feeds' near halves
+cldn ldn 0 5.4f
+rldep ldp ldep 11.7   $ feed to the even register, 40 um of metal4
+rlden ldn lden 11.7
+rldop ldp ldop 11.7   $ feed to the odd register
+rldon ldn ldon 11.7
+cldep ldep 0 2.7f
+clden lden 0 2.7f
+cldop ldop 0 2.7f
+cldon ldon 0 2.7f
 
 * STREAMS
 * Stream m carries bit m + 10j of the PRBS7 pattern in word j, held 312.5 ps either side of
@@ -127,8 +145,8 @@ cs9p s9p 0 10f   $ wire estimate
 cs9n s9n 0 10f   $ wire estimate
 
 * SHIFT REGISTERS
-xeven s0p s0n s2p s2n s4p s4n s6p s6n s8p s8n ldp ldn srckp srckn e0p e0n enp enn vbn vcc 0 cml_sr5
-xodd s1p s1n s3p s3n s5p s5n s7p s7n s9p s9n ldp ldn srckp srckn o0p o0n onp onn vbn vcc 0 cml_sr5
+xeven s0p s0n s2p s2n s4p s4n s6p s6n s8p s8n ldep lden srckep srcken e0p e0n enp enn vbn vcc 0 cml_sr5
+xodd s1p s1n s3p s3n s5p s5n s7p s7n s9p s9n ldop ldon srckop srckon o0p o0n onp onn vbn vcc 0 cml_sr5
 ce0p e0p 0 10f   $ wire estimate
 ce0n e0n 0 10f   $ wire estimate
 co0p o0p 0 10f   $ wire estimate
@@ -171,6 +189,17 @@ cpostn postn 0 10f   $ wire estimate
 .csparam sample_first=1590p
 .control
 tran 0.5p 8n 0 2p
+
+* SR CLOCK LAG
+* From the mux block's latch clock to the clock at flop 4 of the even register, rising edges.
+let dlatch = v(tapp) - v(tapn)
+let dsr = v(xeven.clk4p) - v(xeven.clk4n)
+meas tran tlatch when dlatch=0 rise=1 td=3n
+let early = tlatch - 60p
+meas tran tsr when dsr=0 rise=1 td=$&early
+let sr_lag_ps = (tsr - tlatch)*1e12
+print sr_lag_ps
+
 linearize v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn)
 let main = v(mainp) - v(mainn)
 let pre = v(prep) - v(pren)

@@ -86,12 +86,11 @@ xloadmain mainp mainn vbn vcc 0 followerload
 xloadpre prep pren vbn vcc 0 followerload
 xloadpost postp postn vbn vcc 0 followerload
 
-* SHIFT REGISTER AND DIVIDER INPUT STAGES
-* Each instance is two clock pairs of the branch's flops, lumped as one pair of two emitters
-* under cascodes that stand for the latch above it. Ten carry the twenty latch pairs of the two
-* shift registers, six the twelve pairs of the divider and reset flops at 0.6 mA. Lumps of four
-* emitters stop the operating point converging.
-.subckt lowerpair inp inn vbn vcc vss width=36u
+* DIVIDER INPUT STAGES
+* Each instance is two clock pairs of the divider and reset flops at 0.6 mA, lumped as one pair
+* of two emitters under cascodes that stand for the latch above it. Lumps of four emitters stop
+* the operating point converging.
+.subckt lowerpair inp inn vbn vcc vss width=24u
 xinp cp inp tail vss npn13G2 Nx=2
 xinn cn inn tail vss npn13G2 Nx=2
 xcasp op vcc cp vss npn13G2 Nx=2
@@ -100,18 +99,6 @@ rloadp vcc op 167
 rloadn vcc on 167
 xtail tail vbn vss vss sg13_lv_nmos w={2*width} l=0.5u ng=8
 .ends lowerpair
-xsr0 cksrp cksrn vbn vcc 0 lowerpair
-xsr1 cksrp cksrn vbn vcc 0 lowerpair
-xsr2 cksrp cksrn vbn vcc 0 lowerpair
-xsr3 cksrp cksrn vbn vcc 0 lowerpair
-xsr4 cksrp cksrn vbn vcc 0 lowerpair
-xsr5 cksrp cksrn vbn vcc 0 lowerpair
-xsr6 cksrp cksrn vbn vcc 0 lowerpair
-xsr7 cksrp cksrn vbn vcc 0 lowerpair
-xsr8 cksrp cksrn vbn vcc 0 lowerpair
-xsr9 cksrp cksrn vbn vcc 0 lowerpair
-cwsrp cksrp 0 40f                      $ wire estimate, two clock lines along ten latches
-cwsrn cksrn 0 40f
 xdiv0 ckdivp ckdivn vbn vcc 0 lowerpair width=24u
 xdiv1 ckdivp ckdivn vbn vcc 0 lowerpair width=24u
 xdiv2 ckdivp ckdivn vbn vcc 0 lowerpair width=24u
@@ -120,6 +107,66 @@ xdiv4 ckdivp ckdivn vbn vcc 0 lowerpair width=24u
 xdiv5 ckdivp ckdivn vbn vcc 0 lowerpair width=24u
 cwdivp ckdivp 0 15f                    $ wire estimate
 cwdivn ckdivn 0 15f
+
+* SHIFT REGISTER CLOCK INPUTS
+* Each register's clock follower pair and clock line as in spice/cml_sr5.sp, fed through the
+* lane's feeds. Each flop's two latch clock pairs are lumped as one pair of two emitters at the
+* flop's tap, under a common collector resistor that holds the collectors near the latch's
+* emitter level.
+.subckt flopclock inp inn vbn vcc vss
+xinp top inp tail vss npn13G2 Nx=2
+xinn top inn tail vss npn13G2 Nx=2
+rtop vcc top 450
+xtail tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+.ends flopclock
+.subckt srclock ckp ckn vbn vcc vss
+xfollowp vcc ckp clk2p vss npn13G2 Nx=2
+xfollown vcc ckn clk2n vss npn13G2 Nx=2
+xdropp clk2p sinkp vss rppd w=4u l=5.18u
+xdropn clk2n sinkn vss rppd w=4u l=5.18u
+xsinkp sinkp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+xsinkn sinkn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+rclk1p clk2p clk1p 25.2
+rclk0p clk1p clk0p 25.2
+rclk3p clk2p clk3p 25.2
+rclk4p clk3p clk4p 25.2
+rclk1n clk2n clk1n 25.2
+rclk0n clk1n clk0n 25.2
+rclk3n clk2n clk3n 25.2
+rclk4n clk3n clk4n 25.2
+cclk0p clk0p vss 11.56f
+cclk1p clk1p vss 11.56f
+cclk2p clk2p vss 11.56f
+cclk3p clk3p vss 11.56f
+cclk4p clk4p vss 11.56f
+cclk0n clk0n vss 11.56f
+cclk1n clk1n vss 11.56f
+cclk2n clk2n vss 11.56f
+cclk3n clk3n vss 11.56f
+cclk4n clk4n vss 11.56f
+cclk0 clk0p clk0n 1.33f
+cclk1 clk1p clk1n 1.33f
+cclk2 clk2p clk2n 1.33f
+cclk3 clk3p clk3n 1.33f
+cclk4 clk4p clk4n 1.33f
+xflop0 clk0p clk0n vbn vcc vss flopclock
+xflop1 clk1p clk1n vbn vcc vss flopclock
+xflop2 clk2p clk2n vbn vcc vss flopclock
+xflop3 clk3p clk3n vbn vcc vss flopclock
+xflop4 clk4p clk4n vbn vcc vss flopclock
+.ends srclock
+rwcksrpe cksrp cksrpe 11.7                   $ feeds to the two registers, 40 um of metal4 each
+rwcksrne cksrn cksrne 11.7
+rwcksrpo cksrp cksrpo 11.7
+rwcksrno cksrn cksrno 11.7
+cwcksrp cksrp 0 5.4f
+cwcksrn cksrn 0 5.4f
+cwcksrpe cksrpe 0 2.7f
+cwcksrne cksrne 0 2.7f
+cwcksrpo cksrpo 0 2.7f
+cwcksrno cksrno 0 2.7f
+xsreven cksrpe cksrne vbn vcc 0 srclock
+xsrodd cksrpo cksrno vbn vcc 0 srclock
 
 * MUX CLOCK
 * The mux clock is the local clock where it drives the muxes' clock pairs, the detector's tap.

@@ -36,8 +36,10 @@ xbias iref vbn vcc 0 bias
 * CLOCK SOURCES
 * Each 8 GHz source swings 300 mV under vcc (C level) with 15 ps edges through 50 ohm into
 * a follower copy, which gives E level at every corner. The sources hang from vcc so that
-* no base is driven above a collector while the supplies ramp. The SR and mux followers
-* are those of bench/cmlcore.sp, the divider followers those of the clock tree.
+* no base is driven above a collector while the supplies ramp. The mux follower is that of
+* bench/cmlcore.sp, the divider followers those of the clock tree. The SR clock stays at C
+* level through 250 ohm, as the clock tree's third stage, into the registers' own followers
+* through the feeds of the lane.
 .subckt follower_sr source out vbn vcc vss
 rsource source base 50
 xfollow vcc base out vss npn13G2 Nx=2
@@ -58,8 +60,8 @@ xfollowan ckasn ckdivan vbn vcc 0 follower_div
 
 vckbp ckbsp vcc pulse(-0.3 0 {load_edge - 7.5p} 15p 15p {period/2 - 15p} {period})
 vckbn ckbsn vcc pulse(0 -0.3 {load_edge - 7.5p} 15p 15p {period/2 - 15p} {period})
-xfollowsrp ckbsp cksrp vbn vcc 0 follower_sr
-xfollowsrn ckbsn cksrn vbn vcc 0 follower_sr
+rsrp ckbsp cksrp 250
+rsrn ckbsn cksrn 250
 xfollowbp ckbsp ckdivbp vbn vcc 0 follower_div
 xfollowbn ckbsn ckdivbn vbn vcc 0 follower_div
 
@@ -72,8 +74,16 @@ cwdivap ckdivap 0 15f   $ wire estimate
 cwdivan ckdivan 0 15f   $ wire estimate
 cwdivbp ckdivbp 0 15f   $ wire estimate
 cwdivbn ckdivbn 0 15f   $ wire estimate
-cwsrp cksrp 0 40f   $ wire estimate
-cwsrn cksrn 0 40f   $ wire estimate
+cwsrp cksrp 0 15.4f   $ tree output node and the two feeds' near halves
+cwsrn cksrn 0 15.4f
+rwsrep cksrp cksrep 11.7   $ feed to the even register, 40 um of metal4
+rwsren cksrn cksren 11.7
+rwsrop cksrp cksrop 11.7   $ feed to the odd register
+rwsron cksrn cksron 11.7
+cwsrep cksrep 0 2.7f
+cwsren cksren 0 2.7f
+cwsrop cksrop 0 2.7f
+cwsron cksron 0 2.7f
 cwmuxp ckmuxp 0 15f   $ wire estimate
 cwmuxn ckmuxn 0 15f   $ wire estimate
 
@@ -99,8 +109,16 @@ xdiva ckdivap ckdivan rstap rstan lda_p lda_n c16a_p c16a_n vbn vcc 0 div5_hbt
 xdivb ckdivbp ckdivbn rstbp rstbn ldb_p ldb_n c16b_p c16b_n vbn vcc 0 div5_hbt
 cwlda_p lda_p 0 30f   $ wire estimate
 cwlda_n lda_n 0 30f   $ wire estimate
-cwldb_p ldb_p 0 30f   $ wire estimate
-cwldb_n ldb_n 0 30f   $ wire estimate
+cwldb_p ldb_p 0 5.4f   $ the two feeds' near halves
+cwldb_n ldb_n 0 5.4f
+rwldbe_p ldb_p ldbe_p 11.7   $ feed to the even register, 40 um of metal4
+rwldbe_n ldb_n ldbe_n 11.7
+rwldbo_p ldb_p ldbo_p 11.7   $ feed to the odd register
+rwldbo_n ldb_n ldbo_n 11.7
+cwldbe_p ldbe_p 0 2.7f
+cwldbe_n ldbe_n 0 2.7f
+cwldbo_p ldbo_p 0 2.7f
+cwldbo_n ldbo_n 0 2.7f
 cwc16a_p c16a_p 0 10f   $ wire estimate
 cwc16a_n c16a_n 0 10f   $ wire estimate
 cwc16b_p c16b_p 0 10f   $ wire estimate
@@ -203,9 +221,9 @@ xconv9 s9 sb9 cs9_p cs9_n vbn vcc vdd 0 cmos_to_cml
 
 * SHIFT REGISTERS
 xsreven cs0_p cs0_n cs2_p cs2_n cs4_p cs4_n cs6_p cs6_n cs8_p cs8_n
-+ ldb_p ldb_n cksrp cksrn e0_p e0_n en_p en_n vbn vcc 0 cml_sr5
++ ldbe_p ldbe_n cksrep cksren e0_p e0_n en_p en_n vbn vcc 0 cml_sr5
 xsrodd cs1_p cs1_n cs3_p cs3_n cs5_p cs5_n cs7_p cs7_n cs9_p cs9_n
-+ ldb_p ldb_n cksrp cksrn o0_p o0_n on_p on_n vbn vcc 0 cml_sr5
++ ldbo_p ldbo_n cksrop cksron o0_p o0_n on_p on_n vbn vcc 0 cml_sr5
 
 * MUX BLOCK
 xmux e0_p e0_n o0_p o0_n en_p en_n ckmuxp ckmuxn mainp mainn prep pren postp postn tapp tapn vbn vcc 0 mux_block
@@ -277,15 +295,16 @@ cwon_n on_n 0 15f   $ wire estimate
 .control
 set wr_singlescale
 set wr_vecnames
-save vbn cksrp cksrn ldb_p ldb_n c16a_p c16a_n c16b_p c16b_n e0_p e0_n o0_p o0_n ck16 ld320
+save vbn xsreven.clk2p xsreven.clk2n ldbe_p ldbe_n c16a_p c16a_n c16b_p c16b_n e0_p e0_n o0_p o0_n ck16 ld320
 + cs0_p cs0_n cs1_p cs1_n cs2_p cs2_n cs3_p cs3_n cs4_p cs4_n cs5_p cs5_n cs6_p cs6_n cs7_p cs7_n
 + cs8_p cs8_n cs9_p cs9_n
 tran 2p $&tstop 0 $&tmax uic
 meas tran vbn_start find v(vbn) at=$&settle
 let vbn_end_time = tstop - 1p
 meas tran vbn_end find v(vbn) at=$&vbn_end_time
-let cksr = v(cksrp) - v(cksrn)
-let ldb = v(ldb_p) - v(ldb_n)
+* The clock and ld that select 2 of the even register sees, at the centre of its row.
+let cksr = v(xsreven.clk2p) - v(xsreven.clk2n)
+let ldb = v(ldbe_p) - v(ldbe_n)
 let c16a = v(c16a_p) - v(c16a_n)
 let c16b = v(c16b_p) - v(c16b_n)
 let e0 = v(e0_p) - v(e0_n)

@@ -31,7 +31,7 @@ PROBES = [
     ("clock_input", "clock_input", "clock_input", "xmt", "v.xlane.xckin.vsense_xmt"),
     ("dcc_buffer", "dcc_buffer", "dcc_buffer", "xmt", "v.xlane.xdcc.vsense_xmt"),
     ("clock_tree_stage", "clock_tree", "clock_tree", "xmmt", "v.xlane.xtree.vsense_xmmt"),
-    ("clock_tree_follower", "clock_tree", "clock_tree", "xmfsp", "v.xlane.xtree.vsense_xmfsp"),
+    ("sr_clock_follower", "cml_sr5", "cml_sr5", "xsinkp", "v.xlane.xsreven.vsense_xsinkp"),
     ("reset_sync", "reset_sync", "reset_sync", "xmm1t", "v.xlane.xreset.vsense_xmm1t"),
     ("divider", "div5_hbt", "div5_hbt", "xmm1t", "v.xlane.xdiv5h.vsense_xmm1t"),
     ("cml_to_cmos", "cml_to_cmos", "cml_to_cmos", "xmsp", "v.xlane.xtoclk.vsense_xmsp"),

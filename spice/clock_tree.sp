@@ -25,10 +25,10 @@ xrae at as vss rppd w=2u l=4.92u   $ 670 ohm
 xmat as vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * SHIFT REGISTER BRANCH TRIM
-* This load slows the first stage so that the SR clock lags the mux branch by about
-* 40 ps, 20 ps for the mux block's own clock buffer and 20 ps of lead.
-xtap ap vcc cap_cmim w=7u l=7u   $ 75 fF, about 13 ps with the 250 ohm load
-xtan an vcc cap_cmim w=7u l=7u   $ 75 fF
+* This load slows the first stage so that the SR clock at the latches lags the mux block's latch
+* clock by about 20 ps, with the registers' own followers and clock lines behind the branch.
+xtap ap vcc cap_cmim w=6u l=6u   $ 55 fF, about 10 ps with the 250 ohm load
+xtan an vcc cap_cmim w=6u l=6u   $ 55 fF
 
 * SHIFT REGISTER BRANCH SECOND STAGE
 xrbp vcc bp vss rppd w=2u l=1.674u   $ 250 ohm
@@ -39,24 +39,18 @@ xrbe bt bs vss rppd w=2u l=4.92u   $ 670 ohm
 xmbt bs vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * SHIFT REGISTER BRANCH THIRD STAGE
-xrcp vcc cp vss rppd w=2u l=1.674u   $ 250 ohm
-xrcn vcc cn vss rppd w=2u l=1.674u   $ 250 ohm
-xqc1 cn bp ct vss npn13G2 Nx=2   $ 1.2 mA
-xqc2 cp bn ct vss npn13G2 Nx=2   $ 1.2 mA
+* Its collectors are the branch's output. Each register has its own follower pair at the centre
+* of its row.
+xrcp vcc srp vss rppd w=2u l=1.674u   $ 250 ohm
+xrcn vcc srn vss rppd w=2u l=1.674u   $ 250 ohm
+xqc1 srn bp ct vss npn13G2 Nx=2   $ 1.2 mA
+xqc2 srp bn ct vss npn13G2 Nx=2   $ 1.2 mA
 xrce ct cs vss rppd w=2u l=4.92u   $ 670 ohm
 xmct cs vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
-* SHIFT REGISTER FOLLOWERS
-xqfsp vcc cp srp vss npn13G2 Nx=3   $ 3 mA into about 30 lower-pair bases and the clock line
-xqfsn vcc cn srn vss npn13G2 Nx=3   $ 3 mA
-xrfsp srp fsp vss rppd w=4u l=3.45u   $ 240 ohm puts the follower sink drain near 0.75 V
-xrfsn srn fsn vss rppd w=4u l=3.45u   $ 240 ohm
-xmfsp fsp vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA
-xmfsn fsn vbn vss vss sg13_lv_nmos w=120u l=0.5u ng=30   $ 3 mA
-
 * DIVIDER FOLLOWERS
-xqfdp vcc cp divp vss npn13G2 Nx=1   $ 0.8 mA into the divider and reset flops
-xqfdn vcc cn divn vss npn13G2 Nx=1   $ 0.8 mA
+xqfdp vcc srp divp vss npn13G2 Nx=1   $ 0.8 mA into the divider and reset flops
+xqfdn vcc srn divn vss npn13G2 Nx=1   $ 0.8 mA
 xrfdp divp fdp vss rppd w=1u l=3.18u   $ 890 ohm puts the follower sink drain near 0.75 V
 xrfdn divn fdn vss rppd w=1u l=3.18u   $ 890 ohm
 xmfdp fdp vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8   $ 0.8 mA
@@ -69,7 +63,7 @@ cwap ap vss 5f   $ wire estimate
 cwan an vss 5f   $ wire estimate
 cwbp bp vss 5f   $ wire estimate
 cwbn bn vss 5f   $ wire estimate
-cwcp cp vss 10f   $ wire estimate
-cwcn cn vss 10f   $ wire estimate
+cwcp srp vss 10f   $ wire estimate
+cwcn srn vss 10f   $ wire estimate
 
 .ends clock_tree

@@ -41,9 +41,9 @@ xconv9 s9 sb9 cs9_p cs9_n vbn vcc vdd vss cmos_to_cml
 
 * HALF-RATE SHIFT REGISTERS
 xsreven cs0_p cs0_n cs2_p cs2_n cs4_p cs4_n cs6_p cs6_n cs8_p cs8_n
-+ ld_p ld_n cksr_p cksr_n e0_p e0_n en_p en_n vbn vcc vss cml_sr5
++ lde_p lde_n cksre_p cksre_n e0_p e0_n en_p en_n vbn vcc vss cml_sr5
 xsrodd cs1_p cs1_n cs3_p cs3_n cs5_p cs5_n cs7_p cs7_n cs9_p cs9_n
-+ ld_p ld_n cksr_p cksr_n o0_p o0_n on_p on_n vbn vcc vss cml_sr5
++ ldo_p ldo_n cksro_p cksro_n o0_p o0_n on_p on_n vbn vcc vss cml_sr5
 
 * MUX BLOCK, PREDRIVERS, DRIVER, PADS
 xmux e0_p e0_n o0_p o0_n en_p en_n ckmux_p ckmux_n main_p main_n pre_p pre_n post_p post_n tap_p tap_n vbn vcc vss mux_block
@@ -58,6 +58,31 @@ xpadn padn vcc vss pad
 * DUTY-CYCLE DETECTOR
 xdetector tap_p tap_n strobe swap decision vbn vcc vdd vss detector
 
+* SR CLOCK AND LOAD FEEDS
+* The clock tree's SR branch and the HBT divider sit between the two register rows. Each
+* register's clock and ld feeds are 40 um of metal4, 0.3 um wide, to the centre of its row:
+* 11.7 ohm with 5.4 fF to ground, one pi section.
+rw_cksre_p cksr_p cksre_p 11.7
+rw_cksre_n cksr_n cksre_n 11.7
+rw_cksro_p cksr_p cksro_p 11.7
+rw_cksro_n cksr_n cksro_n 11.7
+cw_cksr_p cksr_p vss 5.4f
+cw_cksr_n cksr_n vss 5.4f
+cw_cksre_p cksre_p vss 2.7f
+cw_cksre_n cksre_n vss 2.7f
+cw_cksro_p cksro_p vss 2.7f
+cw_cksro_n cksro_n vss 2.7f
+rw_lde_p ld_p lde_p 11.7
+rw_lde_n ld_n lde_n 11.7
+rw_ldo_p ld_p ldo_p 11.7
+rw_ldo_n ld_n ldo_n 11.7
+cw_ld_p ld_p vss 5.4f
+cw_ld_n ld_n vss 5.4f
+cw_lde_p lde_p vss 2.7f
+cw_lde_n lde_n vss 2.7f
+cw_ldo_p ldo_p vss 2.7f
+cw_ldo_n ldo_n vss 2.7f
+
 * WIRE ESTIMATES
 cw_cka_p cka_p vss 10f
 cw_cka_n cka_n vss 10f
@@ -65,12 +90,8 @@ cw_ckb_p ckb_p vss 10f
 cw_ckb_n ckb_n vss 10f
 cw_ckmux_p ckmux_p vss 15f
 cw_ckmux_n ckmux_n vss 15f
-cw_cksr_p cksr_p vss 40f
-cw_cksr_n cksr_n vss 40f
 cw_ckdiv_p ckdiv_p vss 15f
 cw_ckdiv_n ckdiv_n vss 15f
-cw_ld_p ld_p vss 30f
-cw_ld_n ld_n vss 30f
 cw_c16_p c16_p vss 10f
 cw_c16_n c16_n vss 10f
 cw_rst8_p rst8_p vss 10f

@@ -32,12 +32,16 @@ schematic, run folders build/startup/held_CORNER).
 | CMOS | vdd | 0 | TSPC streams, divider outputs, static codes |
 
 Data inputs of a two-level stage sit on the upper pair and take C level. Clock and select inputs
-sit on the lower pair and take E level; the block that drives a clock has the follower. Every
+sit on the lower pair and take E level. The block that drives a clock has the follower, except
+for the shift registers, which take their clock at C level and carry their own follower pair at
+the centre of each row. Every
 switching npn keeps Vce of at least 0.4 V and at most 1.6 V (the model's vce_max) at every corner.
 Tails are NMOS current sinks. A differential pair is named NAMEp and NAMEn.
 
 Inside the mux block the latches swing 250 mV under a common drop of 25 mV, which gives the
 pairs they drive the Vce they need at slow. The block's inputs and outputs keep C level.
+Every latch and select of the shift registers has the same levels, the last slave included, so
+the mux block's E0, O0 and En inputs sit 25 mV under vcc and swing 250 mV.
 
 ## Blocks
 
@@ -46,7 +50,7 @@ pairs they drive the Vce they need at slow. The block's inputs and outputs keep 
 | bias.sp | iref vbn vcc vss | 100 uA reference to vbn |
 | clock_input.sp | inp inn outp outn vbn vcc vss | 100 ohm differential termination of ckin and the first CML buffer |
 | dcc_buffer.sp | inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd vss | skew buffer with the 8-bit current DAC of 255 equal elements (c7 the MSB, CMOS levels, code 128 balanced) |
-| clock_tree.sp | inp inn muxp muxn srp srn divp divn vbn vcc vss | branches to the mux block, both shift registers and the HBT divider |
+| clock_tree.sp | inp inn muxp muxn srp srn divp divn vbn vcc vss | branches to the mux block (E level), both shift registers (C level, collectors of the SR branch) and the HBT divider (E level) |
 | div5_hbt.sp | ckp ckn rstp rstn ldp ldn c16p c16n vbn vcc vss | 8 GHz to 1.6 GHz, SR load enable (one 8 GHz cycle in five) |
 | reset_sync.sp | rst_n ckp ckn rstp rstn ck16 rst16_n ck320 rst320_n vbn vcc vdd vss | reset released on 8 GHz, then on 1.6 GHz, then on 320 MHz |
 | cml_to_cmos.sp | inp inn out outb vbn vcc vdd vss | 1.6 GHz CML clock to the TSPC clock |
@@ -54,7 +58,7 @@ pairs they drive the Vce they need at slow. The block's inputs and outputs keep 
 | div2_cmos.sp | ck rst_n clk160 vdd vss | 320 MHz to 160 MHz |
 | tspc_sr5.sp | d0 d1 d2 d3 d4 ld ck q qb vdd vss | 5:1 load-and-shift register, d0 sent first |
 | cmos_to_cml.sp | a ab outp outn vbn vcc vdd vss | 1.6 Gb/s stream to C level |
-| cml_sr5.sp | d0p d0n ... d4p d4n ldp ldn ckp ckn qp qn nxp nxn vbn vcc vss | 5-bit CML shift register; q is the last flop, nx its D input |
+| cml_sr5.sp | d0p d0n ... d4p d4n ldp ldn ckp ckn qp qn nxp nxn vbn vcc vss | 5-bit CML shift register with its clock follower pair (2 mA a side) and the RC lines of its clock and ld along the row. ck takes C level and ld E level. q is the last flop, nx its D input |
 | mux_block.sp | e0p e0n o0p o0n enp enn ckp ckn mainp mainn prep pren postp postn lckp lckn vbn vcc vss | five latches, three 2:1 muxes, local 8 GHz clock buffer; lckp/lckn is the local clock at the muxes' clock pairs, the detector's tap; drawn in Magic (layout/mux_block.tcl) |
 | detector.sp | tapp tapn strobe swap decision vbn vcc vdd vss | duty-cycle detector: two npn input pairs on the tap, the second crossed, of which swap turns one on; an npn limiter whose levels a tail sets; three-pole rppd and cap_cmim average; npn preamplifier; StrongARM and a decision latch that strobe low precharges |
 | predriver.sp | inp inn outp outn vbn vcc vss | CML stage with followers, one per tap |
