@@ -125,12 +125,12 @@ xtail tail vbn vss vss sg13_lv_nmos w=36u l=0.5u ng=4
 * SHIFT REGISTER CLOCK INPUTS
 * Each register's clock follower pair and clock line as in spice/cml_sr5.sp, fed through the
 * lane's feeds. Each flop's two latch clock pairs are lumped as one pair of two emitters at the
-* flop's tap, under a common collector resistor that holds the collectors near the latch's
-* emitter level.
+* flop's tap. One npn with its base at vcc stands for the latches' upper pairs and holds both
+* collectors one Vbe under vcc, as the latches' emitter nodes are, through the supply ramp too.
 .subckt flopclock inp inn vbn vcc vss
+xupper vcc vcc top vss npn13G2 Nx=2
 xinp top inp tail vss npn13G2 Nx=2
 xinn top inn tail vss npn13G2 Nx=2
-rtop vcc top 450
 xtail tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=8
 .ends flopclock
 .subckt srclock ckp ckn vbn vcc vss
