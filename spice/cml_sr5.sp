@@ -1,8 +1,9 @@
 .subckt cml_sr5 d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n ldp ldn ckp ckn qp qn nxp nxn vbn vcc vss
 
 * LATCH
-* Transparent while trackp is above trackn. The 250 mV swing and the common 25 mV drop give the
-* pair that each output drives 75 mV more Vce than a 300 mV output from vcc would.
+* Transparent while trackp is above trackn. The 250 mV swing gives every pair of the register
+* 50 mV more Vce than 300 mV would. The common 25 mV drop cancels from stage to stage inside the
+* register and gives the mux block's pairs behind the last slave 25 mV more.
 .subckt sr_latch dp dn trackp trackn qp qn vbn vcc vss
 xdrop vcc top vss rppd w=8u l=0.51u   $ 25 ohm, 25 mV at 1 mA
 xloadp top qp vss rppd w=2u l=1.66u   $ 250 ohm, 250 mV at 1 mA

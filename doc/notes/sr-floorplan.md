@@ -18,7 +18,7 @@ The clock and ld lines follow the mux block's clock tracks: metal4, 0.3 um wide,
 | line to ground | 134.7 aF/um (20.2 area, 99.1 fringe, 15.5 to the neighbour on the outer side) |
 | line to its pair partner | 15.5 aF/um |
 
-Every line is taken over dense metal3 of the cells along its whole length, which is the larger of the kit's two cases (over substrate it would be 61 aF/um). The drawn mux block's local clock came to 0.145 fF/um with its taps, against 0.135 fF/um here.
+Every line is taken over dense metal3 of the cells along its whole length, the larger of the kit's cases. Over bare substrate the area and fringe terms would give 61 aF/um instead of 119. The drawn mux block's local clock came to 0.145 fF/um with its taps, against 0.135 fF/um here.
 
 | wire | layer, width | length | R | C to ground | C to partner | model |
 |---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ Every line is taken over dense metal3 of the cells along its whole length, which
 | ld feed, one side, per register | metal4, 0.3 um | 40 um | 11.7 ohm | 5.4 fF | 0.6 fF, left out | one pi section in spice/lane.sp |
 | slave k to select k + 1 | metal3, 0.4 um | about 29 um | 6 ohm, left out | 4 fF | | one capacitor |
 
-Each pi section puts half its capacitance at either end. An 85.8 um section has an RC product of 0.29 ps and the whole clock line, fed at its centre, an Elmore delay under 2 ps to its ends with the bases on it, so two sections from the centre to each end are enough.
+Each pi section puts half its capacitance at either end, and the ladder's nodes are the points where the bases tap the line. An 85.8 um section alone has an RC product of 0.29 ps. With the bases on it, the clock at flops 0 and 4 lags the clock at the followers by 2.3 ps at typ (make sr-lead CORNER=typ on b74400f).
 
-The first register fed flop 0's shift pair from q, a ring that would run the row's whole length and put about 55 fF on q, where the mux block takes E0 or O0. Flop 0 now takes d4 on both of its select pairs. The bit it shifts in was always overwritten by the next load before it reached q.
+Flop 0's shift pair used to take q, a ring that would run the row's whole length and put about 55 fF on q, where the mux block takes E0 or O0. Flop 0 now takes d4 on both of its select pairs. The bit it shifts in was always overwritten by the next load before it reached q.
 
 ## Clock followers
 
@@ -48,3 +48,30 @@ The ld followers are those of the HBT divider (spice/div5_hbt.sp, xqfp and xqfn,
 | in all | 103.2 fF to ground and 11.8 fF to the other side, against the 50 fF that the lumped estimates gave |
 
 The farthest select base sits 62.1 ohm from the follower's emitter (feed plus half a line).
+
+## Clock-path benches
+
+The clock-path loop bench (bench/clockpath_loop.sp), the model's clock-path bench (bench/model_clockpath.sp) and the DAC bench (bench/clockpath.sp) loaded the tree's SR output with ten lower-pair copies of two emitters under cascodes and 40 fF a side. They now carry the lane's two feeds and two copies of a register's clock input: the follower pair, the clock line as in spice/cml_sr5.sp, and at each flop's tap one pair of two emitters (both latches' clock devices) under one npn whose base sits at vcc, which stands for the latches' upper pairs. (See the note on the clock-path load's Vce for a first copy that failed.)
+
+The loop bench with the schematic cells has 191 npn13G2 instead of 199, 106 sg13_lv_nmos instead of 104, 109 rppd instead of 107, the same 51 plain resistors and 91 capacitors instead of 57 (counted from the deck and its cells).
+
+## Runs
+
+Every run below used the schematic of every block but the mux block, which was extracted with capacitance only (build/extracted/mux_block.spice). CPU times were taken on a machine shared with other runs.
+
+| run | command | commit | corner | CPU s | figures |
+|---|---|---|---|---|---|
+| CML core, before | python3 bench/cmlcore_vce.py on the bench and netlists of 34e2ca8 | 34e2ca8 | typ | 170 | lowest SR Vce 0.295 V, no wrong bit, smallest sample 155 mV |
+| CML core lag, before | bench/cmlcore.sp of 34e2ca8 by hand with a lag probe on its SR clock net | 34e2ca8 | typ | 154 | SR clock 18.7 ps behind the mux latch clock |
+| CML core | python3 bench/cmlcore_vce.py FOLDER CORNER | b74400f | typ, slow, slow_cold, fast | 324, 241, 243, 360 | lowest SR Vce 0.510, 0.461, 0.555 and 0.548 V, no wrong bit (note on the Vce floor) |
+| SR lead, before | bench/srlead.sp by hand on 34e2ca8's lane, clock tree and registers, probes on cksr, twice | 34e2ca8 | typ | 223, 223 | 17.9 ps, 22.6 mV/ps |
+| SR lead, 75 fF trim | make sr-lead CORNER=typ | b74400f with the trim caps of 34e2ca8 | typ | 226 | 22.3, 20.0 and 22.3 ps at flops 0, 2 and 4 |
+| SR lead | make sr-lead CORNER=typ | b74400f | typ | 211 | 19.8, 17.5 and 19.8 ps, 19.4 mV/ps at flop 4 |
+| clock path, first load copy | make clockpath CORNER=typ DUTY=0.45 (signoff sim, nominal) | b74400f | typ, 45% | 578 | codes 181, 181, 182, ui_mismatch_ps 0.432, 64 operating-area warnings in the bench's load copy |
+| clock path | make clockpath CORNER=typ DUTY=0.45 (signoff sim, nominal) | 9563472 | typ, 45% | 604 | codes 181, 181, 182, ui_mismatch_ps 0.377, no warning, 130.5 ns simulated |
+| start-up | make startup CORNER=slow (rst_n held) | b74400f | slow | 259 | every probed tail within 2% by 1.815 ns (the SR clock followers' sink by 1.739 ns), no operating-area warning, 111.8 mA from vcc |
+| lane | lane.py's prepare_by_hand with the block runs one at a time, then ngspice -b bench/lane.sp in the folder and lane.py's figures on its output | b74400f | slow_cold | 528 (blocks and bring-up) and 891 (lane) | codes 173, 6, 32, no bit error in 276 compared, far-end eye 125.5 mVppd and 0.784 UI, first bit 0.424 ns, 16.34 pJ/bit, no operating-area warning |
+
+The clock-path run of the last landing at typ and 45% gave the same codes, 0.20 ps of mismatch and 690 to 790 CPU s (CI of f8c646b). The mismatch moved by 0.18 ps at the same final code, well inside the 3 ps row, and the run is cheaper. The lane at slow_cold gave 0 errors in 276 bits, 128.1 mVppd, 0.792 UI and 16.09 pJ/bit before (CI of f8c646b). The 0.25 pJ/bit more is the 2 mA that the two follower pairs add to the tree's 6 mA. The SR clock's edge at the end of the line is slower than the shared follower's was at its output, 19.4 against 22.6 mV/ps from -120 to +120 mV at typ. The CML core bench samples more margin than before at typ all the same (166 against 155 mV). The start-up's latest tail at slow, 1.815 ns, compares with the 1.80 ns that doc/blocks.md gives for the same bench before. The new sinks put 320 um of gate width on vbn where the tree's pair had 240 um. The lane's block runs for the codes were made with the first clock-path load copy, whose resistor only matters during the ramp.
+
+Not run: the lead at slow, slow_cold and fast, the skew sweep, the SR load window (bench/srload.sp, whose SR clock and ld now come through the lane's feeds), the start-up corners and any crossed corner.
