@@ -67,6 +67,7 @@ Every run below used the schematic of every block but the mux block, which was e
 | SR lead, before | bench/srlead.sp by hand on 34e2ca8's lane, clock tree and registers, probes on cksr, twice | 34e2ca8 | typ | 223, 223 | 17.9 ps, 22.6 mV/ps |
 | SR lead, 75 fF trim | make sr-lead CORNER=typ | b74400f with the trim caps of 34e2ca8 | typ | 226 | 22.3, 20.0 and 22.3 ps at flops 0, 2 and 4 |
 | SR lead | make sr-lead CORNER=typ | b74400f | typ | 211 | 19.8, 17.5 and 19.8 ps, 19.4 mV/ps at flop 4 |
+| SR lead at slow, slow_cold and fast, before and after | make sr-lead CORNER=..., and bench/srlead.sp by hand on 34e2ca8 | 5d0e925 and 34e2ca8 | slow, slow_cold, fast | 192, 192, 252 and 151, 209, 226 | 14.8 to 23.0 ps after, 15.4 to 20.7 ps before (note on the SR clock lead) |
 | clock path, first load copy | make clockpath CORNER=typ DUTY=0.45 (signoff sim, nominal) | b74400f | typ, 45% | 578 | codes 181, 181, 182, ui_mismatch_ps 0.432, 64 operating-area warnings in the bench's load copy |
 | clock path | make clockpath CORNER=typ DUTY=0.45 (signoff sim, nominal) | 9563472 | typ, 45% | 604 | codes 181, 181, 182, ui_mismatch_ps 0.377, no warning, 130.5 ns simulated |
 | start-up | make startup CORNER=slow (rst_n held) | b74400f | slow | 259 | every probed tail within 2% by 1.815 ns (the SR clock followers' sink by 1.739 ns), no operating-area warning, 111.8 mA from vcc |
@@ -74,4 +75,4 @@ Every run below used the schematic of every block but the mux block, which was e
 
 The clock-path run of the last landing at typ and 45% gave the same codes, 0.20 ps of mismatch and 690 to 790 CPU s (CI of f8c646b). The mismatch moved by 0.18 ps at the same final code, well inside the 3 ps row, and the run is cheaper. The lane at slow_cold gave 0 errors in 276 bits, 128.1 mVppd, 0.792 UI and 16.09 pJ/bit before (CI of f8c646b). The 0.25 pJ/bit more is the 2 mA that the two follower pairs add to the tree's 6 mA. The SR clock's edge at the end of the line is slower than the shared follower's was at its output, 19.4 against 22.6 mV/ps from -120 to +120 mV at typ. The CML core bench samples more margin than before at typ all the same (166 against 155 mV). The start-up's latest tail at slow, 1.815 ns, compares with the 1.80 ns that doc/blocks.md gives for the same bench before. The new sinks put 320 um of gate width on vbn where the tree's pair had 240 um. The lane's block runs for the codes were made with the first clock-path load copy, whose resistor only matters during the ramp.
 
-Not run: the lead at slow, slow_cold and fast, the skew sweep, the SR load window (bench/srload.sp, whose SR clock and ld now come through the lane's feeds), the start-up corners and any crossed corner.
+Not run: the skew sweep, the SR load window (bench/srload.sp, whose SR clock and ld now come through the lane's feeds), the start-up corners and any crossed corner.
