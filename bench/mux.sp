@@ -38,13 +38,14 @@ cckp ckp 0 15f   $ wire estimate, as in the lane
 cckn ckn 0 15f   $ wire estimate, as in the lane
 
 * DATA
-* Each input comes from a copy of the shift register's output stage, a 1 mA pair with 300 ohm
-* loads, steered by a level 0 or 300 mV below vcc with 20 ps edges. E0 is one and O0 zero until
+* Each input comes from a copy of the shift register's output stage, a 1 mA pair with 250 ohm
+* loads under a 25 ohm common drop, steered by a level 0 or 300 mV below vcc with 20 ps edges. E0 is one and O0 zero until
 * static_zero, so main toggles every UI. E0 then falls and main holds zero. At static_one both go
 * high and main holds one. En stays high, so pre and post toggle throughout.
 .subckt data_source levelp leveln outp outn vbn vcc vss
-xloadp vcc outp vss rppd w=2u l=2.05u   $ 300 ohm, as the shift register's latches
-xloadn vcc outn vss rppd w=2u l=2.05u   $ 300 ohm, as the shift register's latches
+xdrop vcc top vss rppd w=8u l=0.51u   $ 25 ohm, as the shift register's latches
+xloadp top outp vss rppd w=2u l=1.66u   $ 250 ohm, as the shift register's latches
+xloadn top outn vss rppd w=2u l=1.66u   $ 250 ohm, as the shift register's latches
 xpairp outn levelp tail vss npn13G2 Nx=1
 xpairn outp leveln tail vss npn13G2 Nx=1
 xtail tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4
