@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from bench.measure import energy, eye, latency, prbs, soa  # noqa: E402
 from bench.measure.netlist import deck_parameter as deck_text, folded_cells, spice_number  # noqa: E402
+from bench.measure.netlist import instance_nets, npn_terminals, subcircuits, vce_floor  # noqa: E402
+from bench.measure.rawfile import read_ascii_raw  # noqa: E402
 from bench.measure.waveform import WaveformError, crossings, read_wrdata, rising_crossings  # noqa: E402
 from model import blocks, link, parameters, traffic  # noqa: E402
 from model.clockpath import ClockPath  # noqa: E402
@@ -24,6 +26,9 @@ DECK = ROOT / "bench" / "lane.sp"
 IMAGE = "casel_lane_cosim.vvp"
 LENGTH = "length.spice"
 CHOICE_FILE = "code_choice.json"
+LANE_CELL = ROOT / "spice" / "lane.sp"
+VCE_SAVES = "vce_saves.spice"
+VCE_RAW = "lane_vce.raw"
 LONG_BITS = 1000
 UI = 62.5e-12
 WORD_BITS = 50
@@ -231,6 +236,42 @@ def prepare(folder, header, netlist, codes, stop=None):
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)
 
 
+def lane_terminals(folder):
+    """Each npn13G2 of the lane in the run folder's cells as (name, collector net, emitter net).
+
+    Every block that the lane instantiates must be defined in the cells, so that a missing block
+    cannot drop its devices from the check."""
+    try:
+        cells = subcircuits([(Path(folder) / "cells_folded.spice").read_text(), LANE_CELL.read_text()])
+    except OSError as error:
+        raise WaveformError(f"the lane's cells cannot be read: {error}") from None
+    if "lane" not in cells:
+        raise WaveformError("the cells define no subcircuit lane")
+    ports, body, _ = cells["lane"]
+    models = {tokens[0]: [token for token in tokens if "=" not in token][-1] for tokens in body}
+    undefined = sorted(f"{name} ({model})" for name, model in models.items() if model not in cells)
+    if undefined:
+        raise WaveformError(f"the cells define no block for {', '.join(undefined)}")
+    nets = instance_nets(DECK.read_text(), "xlane")
+    if len(nets) != len(ports):
+        raise WaveformError(f"bench/lane.sp gives the lane {len(nets)} nets for {len(ports)} ports")
+    terminals = npn_terminals(cells, "lane", "xlane", dict(zip(ports, nets)))
+    if not terminals:
+        raise WaveformError("the lane has no npn13G2")
+    return terminals
+
+
+def write_vce_saves(folder):
+    """The .save list of every npn's collector and emitter net, which the deck includes."""
+    try:
+        terminals = lane_terminals(folder)
+    except WaveformError as error:
+        raise SystemExit(f"the lane's npn cannot be listed: {error}")
+    nets = sorted({net for _, collector, emitter in terminals for net in (collector, emitter) if net != "0"})
+    (Path(folder) / VCE_SAVES).write_text("".join(f".save v({net})\n" for net in nets))
+    print(f"lane npn: {len(terminals)} devices, {len(nets)} collector and emitter nets saved")
+
+
 def corner_folder(folder, corner_name):
     """Header and cells of a run by hand at a locked or crossed corner, and its supplies."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -243,12 +284,14 @@ def corner_folder(folder, corner_name):
 
 
 def prepare_by_hand(folder, corner_name):
-    """A folder in which `ngspice -b bench/lane.sp` runs at a locked or crossed corner, with the
-    codes that the logic reaches around that corner's model."""
+    """A folder in which `ngspice -b bench/lane.sp` or `lane.py deck` runs at a locked or crossed
+    corner, with the codes that the logic reaches around that corner's model. The block runs go two
+    at a time, as in a longer run."""
     vdd, vcc = corner_folder(folder, corner_name)
-    model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name)
+    model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name, jobs=2)
     report_model(model)
     prepare(folder, folder / "header.spice", folder / "cells.spice", model["codes"])
+    write_vce_saves(folder)
     record_run(folder, corner_name, vdd, vcc)
 
 
@@ -271,7 +314,7 @@ def read_run(folder):
 # SIMULATION
 
 def simulate(folder):
-    return prepare_run.run_ngspice(folder, DECK, ["lane_fast.txt", "lane_words.txt"], "lane_ngspice.log")
+    return prepare_run.run_ngspice(folder, DECK, ["lane_fast.txt", "lane_words.txt", VCE_RAW], "lane_ngspice.log")
 
 
 def statistics(log):
@@ -293,6 +336,23 @@ def sent_words(folder, vdd, after):
         raise WaveformError("fewer than three load edges after rst_lane_n: the dividers did not run")
     table = np.array([np.interp(edges, columns["time"], columns[name]) for name in names]).T
     return edges, (table > vdd / 2).astype(int)
+
+
+def npn_vce_floor(folder, start, stop):
+    """Lowest Vce of any npn of the lane from start to stop, the device's name within the lane and
+    the time, from the run's raw file of collector and emitter nets. The raw file is deleted once
+    read."""
+    terminals = lane_terminals(folder)
+    raw = Path(folder) / VCE_RAW
+    waves = read_ascii_raw(raw)
+    time = waves["time"]
+
+    def voltage(net):
+        return np.zeros_like(time) if net == "0" else waves[f"v({net})"]
+
+    lowest, device, when = vce_floor(terminals, voltage, time, start, stop)
+    raw.unlink()
+    return lowest, device.removeprefix("xlane."), when
 
 
 def prbs_run(folder, vdd):
@@ -372,6 +432,11 @@ def figures(folder, log, run, cpu):
     )
     window = (fast["time"] >= edges[0]) & sent
     values["soa_warnings"] = soa.count_warnings(log, after=deck_parameter("ramp"))
+    try:
+        values["npn_vce_min_v"], device, when = npn_vce_floor(folder, deck_parameter("ramp"), halt)
+        print(f"lowest npn Vce: {device} at {when * 1e9:.3f} ns")
+    except WaveformError as error:
+        missing["npn_vce_min_v"] = str(error)
     values["pad_bit_errors"] = near.bit_errors
     values["lane_reset_ns"] = release * 1e9
     values["first_prbs_load_ns"] = edges[0] * 1e9
@@ -429,6 +494,21 @@ def signoff_run():
     return folder, Path(header), Path(netlist), vdd, vcc, os.environ.get("SIGNOFF_CORNER", "unnamed")
 
 
+def run_deck(folder):
+    """The deck alone in a folder that `lane.py prepare` wrote, measured without the model."""
+    log, cpu = simulate(folder)
+    try:
+        values, missing, _, _ = figures(folder, log, read_run(folder), cpu)
+    except (WaveformError, ValueError) as error:
+        raise SystemExit(f"lane measurement failed: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, reason in missing.items():
+        print(f"{name} not measured: {reason}")
+    if missing:
+        raise SystemExit(f"lane figures missing: {', '.join(missing)}")
+
+
 def run_model():
     folder, header, netlist, vdd, vcc, corner = signoff_run()
     model = model_bench(folder, header, netlist, vdd, vcc, corner)
@@ -440,6 +520,7 @@ def lane_bench(folder, header, netlist, vdd, vcc, corner, model, model_cpu, stop
     """The transistor lane at the codes of the model bench, measured against the model. earlier_cpu
     is the CPU time of a model bench that ran in another process."""
     prepare(folder, header, netlist, model["codes"], stop)
+    write_vce_saves(folder)
     record_run(folder, corner, vdd, vcc)
     log, cpu = simulate(folder)
     try:
@@ -558,13 +639,16 @@ def main():
         run_model()
     elif mode == "prepare" and len(sys.argv) == 4:
         prepare_by_hand(Path(sys.argv[2]), sys.argv[3])
+    elif mode == "deck" and len(sys.argv) == 3:
+        run_deck(Path(sys.argv[2]))
     elif mode == "long-model" and len(sys.argv) == 4:
         long_model(Path(sys.argv[2]), sys.argv[3])
     elif mode == "long" and len(sys.argv) == 5:
         run_long(Path(sys.argv[2]), sys.argv[3], spice_number(sys.argv[4]))
     else:
         raise SystemExit("usage: lane.py lane | lane.py model | lane.py prepare RUN_FOLDER CORNER | "
-                         "lane.py long-model RUN_FOLDER CORNER | lane.py long RUN_FOLDER CORNER STOP")
+                         "lane.py deck RUN_FOLDER | lane.py long-model RUN_FOLDER CORNER | "
+                         "lane.py long RUN_FOLDER CORNER STOP")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
 CASEL lane bench, PRBS7 from the logic through pads, twinax and receiver
 
 * The run folder holds the corner (header.spice), the leaf blocks with each MOS's parallel fingers
-* as one instance (cells_folded.spice), the codes (codes.spice), the run length (length.spice) and
-* the logic's image (casel_lane_cosim.vvp). bench/lane.py writes them, and `make lane-deck` writes
-* them for a hand run.
+* as one instance (cells_folded.spice), the codes (codes.spice), the run length (length.spice), the
+* collector and emitter nets of every npn (vce_saves.spice) and the logic's image
+* (casel_lane_cosim.vvp). bench/lane.py writes them, and `make lane-deck` writes them for a hand run.
 .include header.spice
 .include cells_folded.spice
 .include codes.spice
+.include vce_saves.spice
 .include ../spice/lane.sp
 .include ../spice/package.sp
 .include ../spice/channel.sp
@@ -207,6 +208,8 @@ save v(w13) v(w14) v(w15) v(w16) v(w17) v(w18) v(w19) v(w20) v(w21) v(w22) v(w23
 save v(w25) v(w26) v(w27) v(w28) v(w29) v(w30) v(w31) v(w32) v(w33) v(w34) v(w35) v(w36)
 save v(w37) v(w38) v(w39) v(w40) v(w41) v(w42) v(w43) v(w44) v(w45) v(w46) v(w47) v(w48) v(w49)
 run
+set filetype=ascii
+write lane_vce.raw
 let rx = v(rxp) - v(rxn)
 let pad = v(padp) - v(padn)
 let common = (v(padp) + v(padn))/2

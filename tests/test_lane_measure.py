@@ -273,3 +273,110 @@ def test_open_span_stops_at_the_first_closed_point_each_side():
     assert open_span(values, 0) == (0, 0)
     assert open_span(values, 6) == (6, 6)
     assert open_span([0.2, 0.3, 0.4], 1) == (0, 2)
+
+
+# LOWEST NPN VCE
+
+def test_vce_floor_known_answer_inside_the_window():
+    from bench.measure.netlist import vce_floor
+    time = np.linspace(0, 10e-9, 101)
+    nets = {"c1": np.full(101, 2.4), "e1": np.full(101, 1.6), "c2": np.full(101, 2.5), "e2": np.full(101, 1.9)}
+    nets["c1"][40] = 2.05   # 0.45 V at 4 ns
+    nets["e2"][5] = 2.3     # before the window
+    nets["c2"][95] = 1.9    # after the window
+    found = vce_floor([("q1", "c1", "e1"), ("q2", "c2", "e2")], nets.__getitem__, time, 1e-9, 9e-9)
+    assert found == (pytest.approx(0.45), "q1", pytest.approx(4e-9))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_floor_takes_the_worst_device_in_either_order(order):
+    from bench.measure.netlist import vce_floor
+    time = np.linspace(0, 1e-9, 11)
+    nets = {"c": np.full(11, 2.5), "e1": np.full(11, 2.0), "e2": np.full(11, 2.0)}
+    nets["e1"][3] = 2.1   # q1 at 0.4 V
+    nets["e2"][7] = 2.2   # q2 at 0.3 V
+    terminals = [("q1", "c", "e1"), ("q2", "c", "e2")][::order]
+    assert vce_floor(terminals, nets.__getitem__, time, 0, 1e-9) == (pytest.approx(0.3), "q2", pytest.approx(0.7e-9))
+
+
+def test_vce_floor_fails_on_missing_or_garbled_input():
+    from bench.measure.netlist import vce_floor
+    time = np.linspace(0, 1e-9, 11)
+    nets = {"c": np.full(11, 2.5), "e": np.full(11, 1.5), "short": np.ones(5), "bad": np.full(11, np.nan)}
+    for terminals in [[], [("q1", "c", "gone")], [("q1", "c", "short")], [("q1", "c", "bad")]]:
+        with pytest.raises(WaveformError):
+            vce_floor(terminals, nets.__getitem__, time, 0, 1e-9)
+    with pytest.raises(WaveformError):
+        vce_floor([("q1", "c", "e")], nets.__getitem__, time, 2e-9, 3e-9)
+
+
+def lane_folder(tmp_path, skip=None):
+    """A run folder whose cells are the schematic blocks, with one left out if asked."""
+    import tomllib
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    with open(root / "signoff" / "casel.toml", "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    text = "".join((root / "spice" / f"{cell}.sp").read_text() for cell in cells if cell != skip)
+    (tmp_path / "cells_folded.spice").write_text(text)
+    return tmp_path
+
+
+def write_raw(path, time, vectors):
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(vectors) + 1}", f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(vectors)]
+    lines.append("Values:")
+    for point, moment in enumerate(time):
+        lines.append(f" {point}\t{moment:.9e}")
+        lines += [f"\t{values[point]:.9e}" for values in vectors.values()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_lane_vce_floor_names_the_device(tmp_path):
+    from bench import lane
+    folder = lane_folder(tmp_path)
+    terminals = lane.lane_terminals(folder)
+    assert len(terminals) > 300
+    assert ("xlane.xsreven.xselect0.xparallelp" in {name for name, _, _ in terminals})
+    time = np.linspace(0, 4e-9, 9)
+    nets = sorted({net for _, collector, emitter in terminals for net in (collector, emitter) if net != "0"})
+    # every emitter at least 0.8 V under its collector, and 0.35 V at one device at 2.5 ns
+    level = dict.fromkeys(nets, 2.5)
+    level["0"] = 0.0
+    for _ in range(20):
+        for _, collector, emitter in terminals:
+            if emitter != "0":
+                level[emitter] = min(level[emitter], level[collector] - 0.8)
+    assert min(level[collector] - level[emitter] for _, collector, emitter in terminals) >= 0.8 - 1e-9
+    vectors = {f"v({net})": np.full(9, level[net]) for net in nets}
+    name, collector, emitter = next(entry for entry in terminals if entry[0] == "xlane.xdiv5h.xqfp")
+    assert [entry[0] for entry in terminals if emitter in entry[1:]] == [name]
+    vectors[f"v({emitter})"][5] = level[collector] - 0.35
+    vectors[f"v({emitter})"][1] = level[collector] - 0.1   # before the start
+    write_raw(folder / lane.VCE_RAW, time, vectors)
+    lowest, device, when = lane.npn_vce_floor(folder, 0.6e-9, 3.6e-9)
+    assert lowest == pytest.approx(0.35)
+    assert device == "xdiv5h.xqfp"
+    assert when == pytest.approx(2.5e-9)
+
+
+def test_lane_vce_floor_fails_without_its_inputs(tmp_path):
+    from bench import lane
+    (tmp_path / "whole").mkdir()
+    folder = lane_folder(tmp_path / "whole")
+    with pytest.raises(WaveformError):
+        lane.npn_vce_floor(folder, 0.1e-9, 1e-9)
+    (folder / lane.VCE_RAW).write_text("Title: test\nNo. Variables: 2\nNo. Points: 1\nVariables:\n")
+    with pytest.raises(WaveformError):
+        lane.npn_vce_floor(folder, 0.1e-9, 1e-9)
+    write_raw(folder / lane.VCE_RAW, np.linspace(0, 1e-9, 3), {"v(vcc)": np.full(3, 2.5)})
+    with pytest.raises(WaveformError, match="no waveform"):
+        lane.npn_vce_floor(folder, 0.1e-9, 1e-9)
+    with pytest.raises(WaveformError, match="xdiv5h .div5_hbt."):
+        (tmp_path / "short").mkdir()
+        lane.lane_terminals(lane_folder(tmp_path / "short", skip="div5_hbt"))
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(WaveformError):
+        lane.lane_terminals(empty)

@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
 from bench.measure.waveform import WaveformError
 
 NPN = "npn13g2"
@@ -124,6 +126,40 @@ def vce_range(terminals, voltages, time, start):
         if vce.max() > highest[0]:
             highest = (float(vce.max()), name)
     return lowest, highest
+
+
+def instance_nets(text, instance):
+    """The nets of the named instance line of a deck, without its model."""
+    for line in logical_lines(text):
+        tokens = line.lower().split()
+        if tokens[0] == instance.lower():
+            return [token for token in tokens[1:-1] if "=" not in token]
+    raise WaveformError(f"the deck has no instance {instance}")
+
+
+def vce_floor(terminals, voltages, time, start, stop):
+    """Lowest collector-emitter voltage over every npn from start to stop, with the device and the time."""
+    if not terminals:
+        raise WaveformError("no npn to check")
+    time = np.asarray(time, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if not keep.any():
+        raise WaveformError(f"no time point lies between {start * 1e9:g} and {stop * 1e9:g} ns")
+    lowest = (float("inf"), "", 0.0)
+    for name, collector, emitter in terminals:
+        try:
+            waves = [np.asarray(voltages(net), dtype=float) for net in (collector, emitter)]
+        except KeyError as error:
+            raise WaveformError(f"no waveform for a terminal of {name}: {error}") from error
+        if any(wave.shape != time.shape for wave in waves):
+            raise WaveformError(f"a terminal waveform of {name} does not match the time axis")
+        vce = waves[0][keep] - waves[1][keep]
+        if not np.all(np.isfinite(vce)):
+            raise WaveformError(f"the Vce of {name} is not a number everywhere")
+        index = int(np.argmin(vce))
+        if vce[index] < lowest[0]:
+            lowest = (float(vce[index]), name, float(time[keep][index]))
+    return lowest
 
 
 def expanded_lines(path, seen=()):
