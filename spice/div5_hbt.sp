@@ -17,15 +17,21 @@
 * slow_cold streams were still changing. Edge 3 leaves at least 151 ps of setup, at slow,
 * and 50 ps of hold, at fast, because that spread takes 0.39 ns of the 0.625 ns bit.
 
+* LEVELS
+* The flops swing 225 mV, not the 300 mV of C level, and a keep resistor joins each latch's
+* track and hold emitters. With 300 mV and an idle emitter node left to float a leakage Vbe
+* below its base, the gates and pairs fell to 0.28 V of Vce at slow. The c16 gate keeps 300 mV
+* for the converter that follows it, and ld leaves its followers with 225 mV.
+
 * GATE REFERENCE
-* The gates compare single-ended C-level inputs with vcc - 0.15 V, the middle of the swing.
-xrvt vcc vref vss rppd w=1u l=9.46u   $ 2.5 kohm, 60 uA divider
-xrvb vref vss vss rppd w=1u l=151u   $ 39 kohm puts vref 0.15 V under vcc
+* The gates compare single-ended inputs with vcc - 0.11 V, the middle of the flops' swing.
+xrvt vcc vref vss rppd w=1u l=6.88u   $ 1.84 kohm, 61 uA divider
+xrvb vref vss vss rppd w=1u l=151u   $ 39 kohm puts vref 0.11 V under vcc
 xcvref vref vss cap_cmim w=5u l=5u   $ 38 fF holds vref against the gate currents
 
 * FLOP 1
-xrm1p vcc m1p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrm1n vcc m1n vss rppd w=1u l=1.674u   $ 500 ohm
+xrm1p vcc m1p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrm1n vcc m1n vss rppd w=1u l=1.187u   $ 375 ohm
 xqm1g0 m1p q2p m1u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
 xqm1g1 m1p q3p m1u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
 xqm1g2 m1p rstp m1u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
@@ -35,8 +41,9 @@ xqm1h2 m1p m1n m1h vss npn13G2 Nx=1   $ 0.6 mA
 xqm1c1 m1u ckn m1t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm1c2 m1h ckp m1t vss npn13G2 Nx=1   $ 0.6 mA
 xmm1t m1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
-xrs1p vcc q1p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrs1n vcc q1n vss rppd w=1u l=1.674u   $ 500 ohm
+xrkm1 m1u m1h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrs1p vcc q1p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrs1n vcc q1n vss rppd w=1u l=1.187u   $ 375 ohm
 xqs1d1 q1n m1p s1u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqs1d2 q1p m1n s1u vss npn13G2 Nx=1   $ 0.6 mA
 xqs1h1 q1n q1p s1h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -44,10 +51,11 @@ xqs1h2 q1p q1n s1h vss npn13G2 Nx=1   $ 0.6 mA
 xqs1c1 s1u ckp s1t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs1c2 s1h ckn s1t vss npn13G2 Nx=1   $ 0.6 mA
 xms1t s1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xrks1 s1u s1h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
 
 * FLOP 2
-xrm2p vcc m2p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrm2n vcc m2n vss rppd w=1u l=1.674u   $ 500 ohm
+xrm2p vcc m2p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrm2n vcc m2n vss rppd w=1u l=1.187u   $ 375 ohm
 xqm2d1 m2n q1p m2u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqm2d2 m2p q1n m2u vss npn13G2 Nx=1   $ 0.6 mA
 xqm2h1 m2n m2p m2h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -55,8 +63,9 @@ xqm2h2 m2p m2n m2h vss npn13G2 Nx=1   $ 0.6 mA
 xqm2c1 m2u ckn m2t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm2c2 m2h ckp m2t vss npn13G2 Nx=1   $ 0.6 mA
 xmm2t m2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
-xrs2p vcc q2p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrs2n vcc q2n vss rppd w=1u l=1.674u   $ 500 ohm
+xrkm2 m2u m2h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrs2p vcc q2p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrs2n vcc q2n vss rppd w=1u l=1.187u   $ 375 ohm
 xqs2d1 q2n m2p s2u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqs2d2 q2p m2n s2u vss npn13G2 Nx=1   $ 0.6 mA
 xqs2h1 q2n q2p s2h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -64,10 +73,11 @@ xqs2h2 q2p q2n s2h vss npn13G2 Nx=1   $ 0.6 mA
 xqs2c1 s2u ckp s2t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs2c2 s2h ckn s2t vss npn13G2 Nx=1   $ 0.6 mA
 xms2t s2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xrks2 s2u s2h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
 
 * FLOP 3
-xrm3p vcc m3p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrm3n vcc m3n vss rppd w=1u l=1.674u   $ 500 ohm
+xrm3p vcc m3p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrm3n vcc m3n vss rppd w=1u l=1.187u   $ 375 ohm
 xqm3d1 m3n q2p m3u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqm3d2 m3p q2n m3u vss npn13G2 Nx=1   $ 0.6 mA
 xqm3h1 m3n m3p m3h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -75,8 +85,9 @@ xqm3h2 m3p m3n m3h vss npn13G2 Nx=1   $ 0.6 mA
 xqm3c1 m3u ckn m3t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm3c2 m3h ckp m3t vss npn13G2 Nx=1   $ 0.6 mA
 xmm3t m3t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
-xrs3p vcc q3p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrs3n vcc q3n vss rppd w=1u l=1.674u   $ 500 ohm
+xrkm3 m3u m3h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrs3p vcc q3p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrs3n vcc q3n vss rppd w=1u l=1.187u   $ 375 ohm
 xqs3d1 q3n m3p s3u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqs3d2 q3p m3n s3u vss npn13G2 Nx=1   $ 0.6 mA
 xqs3h1 q3n q3p s3h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -84,10 +95,11 @@ xqs3h2 q3p q3n s3h vss npn13G2 Nx=1   $ 0.6 mA
 xqs3c1 s3u ckp s3t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs3c2 s3h ckn s3t vss npn13G2 Nx=1   $ 0.6 mA
 xms3t s3t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xrks3 s3u s3h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
 
 * LOAD FLOP
-xrm4p vcc m4p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrm4n vcc m4n vss rppd w=1u l=1.674u   $ 500 ohm
+xrm4p vcc m4p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrm4n vcc m4n vss rppd w=1u l=1.187u   $ 375 ohm
 xqm4g0 m4p q1n m4u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
 xqm4g1 m4p q2n m4u vss npn13G2 Nx=1   $ 0.6 mA, any input high clears the latch
 xqm4r m4n vref m4u vss npn13G2 Nx=1   $ reference side of the gate
@@ -96,8 +108,9 @@ xqm4h2 m4p m4n m4h vss npn13G2 Nx=1   $ 0.6 mA
 xqm4c1 m4u ckn m4t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm4c2 m4h ckp m4t vss npn13G2 Nx=1   $ 0.6 mA
 xmm4t m4t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
-xrs4p vcc q4p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrs4n vcc q4n vss rppd w=1u l=1.674u   $ 500 ohm
+xrkm4 m4u m4h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrs4p vcc q4p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrs4n vcc q4n vss rppd w=1u l=1.187u   $ 375 ohm
 xqs4d1 q4n m4p s4u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqs4d2 q4p m4n s4u vss npn13G2 Nx=1   $ 0.6 mA
 xqs4h1 q4n q4p s4h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -105,6 +118,7 @@ xqs4h2 q4p q4n s4h vss npn13G2 Nx=1   $ 0.6 mA
 xqs4c1 s4u ckp s4t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs4c2 s4h ckn s4t vss npn13G2 Nx=1   $ 0.6 mA
 xms4t s4t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
+xrks4 s4u s4h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
 
 * LOAD FOLLOWERS
 xqfp vcc q4p ldp vss npn13G2 Nx=1   $ 0.8 mA into ten load-mux select bases

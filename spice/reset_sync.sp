@@ -27,8 +27,10 @@ xswn dn clr st vss sg13_lv_nmos w=2u l=0.13u   $ same as the other switch
 xmst st vbn vss vss sg13_lv_nmos w=14u l=0.5u ng=3   $ 0.3 mA at the 0.31 V that the switches leave
 
 * 8 GHZ SYNCHRONISER
-xrm1p vcc m1p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrm1n vcc m1n vss rppd w=1u l=1.674u   $ 500 ohm
+* The flops and the reset OR swing 225 mV, and a keep resistor joins each latch's track and
+* hold emitters, so that the hold pairs keep 0.4 V of Vce at slow (0.32 V with 300 mV and none).
+xrm1p vcc m1p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrm1n vcc m1n vss rppd w=1u l=1.187u   $ 375 ohm
 xqm1d1 m1n arstp m1u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqm1d2 m1p arstn m1u vss npn13G2 Nx=1   $ 0.6 mA
 xqm1h1 m1n m1p m1h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -36,8 +38,9 @@ xqm1h2 m1p m1n m1h vss npn13G2 Nx=1   $ 0.6 mA
 xqm1c1 m1u ckn m1t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm1c2 m1h ckp m1t vss npn13G2 Nx=1   $ 0.6 mA
 xmm1t m1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
-xrs1p vcc q1p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrs1n vcc q1n vss rppd w=1u l=1.674u   $ 500 ohm
+xrkm1 m1u m1h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrs1p vcc q1p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrs1n vcc q1n vss rppd w=1u l=1.187u   $ 375 ohm
 xqs1d1 q1n m1p s1u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqs1d2 q1p m1n s1u vss npn13G2 Nx=1   $ 0.6 mA
 xqs1h1 q1n q1p s1h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -45,8 +48,9 @@ xqs1h2 q1p q1n s1h vss npn13G2 Nx=1   $ 0.6 mA
 xqs1c1 s1u ckp s1t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs1c2 s1h ckn s1t vss npn13G2 Nx=1   $ 0.6 mA
 xms1t s1t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
-xrm2p vcc m2p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrm2n vcc m2n vss rppd w=1u l=1.674u   $ 500 ohm
+xrks1 s1u s1h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrm2p vcc m2p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrm2n vcc m2n vss rppd w=1u l=1.187u   $ 375 ohm
 xqm2d1 m2n q1p m2u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqm2d2 m2p q1n m2u vss npn13G2 Nx=1   $ 0.6 mA
 xqm2h1 m2n m2p m2h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -54,8 +58,9 @@ xqm2h2 m2p m2n m2h vss npn13G2 Nx=1   $ 0.6 mA
 xqm2c1 m2u ckn m2t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqm2c2 m2h ckp m2t vss npn13G2 Nx=1   $ 0.6 mA
 xmm2t m2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
-xrs2p vcc q2p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xrs2n vcc q2n vss rppd w=1u l=1.674u   $ 500 ohm
+xrkm2 m2u m2h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
+xrs2p vcc q2p vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xrs2n vcc q2n vss rppd w=1u l=1.187u   $ 375 ohm
 xqs2d1 q2n m2p s2u vss npn13G2 Nx=1   $ 0.6 mA track pair
 xqs2d2 q2p m2n s2u vss npn13G2 Nx=1   $ 0.6 mA
 xqs2h1 q2n q2p s2h vss npn13G2 Nx=1   $ 0.6 mA hold pair
@@ -63,14 +68,15 @@ xqs2h2 q2p q2n s2h vss npn13G2 Nx=1   $ 0.6 mA
 xqs2c1 s2u ckp s2t vss npn13G2 Nx=1   $ 0.6 mA clock pair
 xqs2c2 s2h ckn s2t vss npn13G2 Nx=1   $ 0.6 mA
 xms2t s2t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6   $ 0.6 mA tail
+xrks2 s2u s2h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
 
 * RESET OR
 * rst is arst OR q2, so it rises with rst_n at once and falls one 8 GHz edge after q2.
-xrvt vcc vref vss rppd w=1u l=9.46u   $ 2.5 kohm, 60 uA divider
-xrvb vref vss vss rppd w=1u l=151u   $ 39 kohm puts vref 0.15 V under vcc
+xrvt vcc vref vss rppd w=1u l=6.88u   $ 1.84 kohm, 61 uA divider
+xrvb vref vss vss rppd w=1u l=151u   $ 39 kohm puts vref 0.11 V under vcc
 xcvref vref vss cap_cmim w=5u l=5u   $ 38 fF
-xrop vcc rstp vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
-xron vcc rstn vss rppd w=1u l=1.674u   $ 500 ohm
+xrop vcc rstp vss rppd w=1u l=1.187u   $ 375 ohm, 225 mV at 0.6 mA
+xron vcc rstn vss rppd w=1u l=1.187u   $ 375 ohm
 xqoa rstn arstp ou vss npn13G2 Nx=1   $ 0.6 mA
 xqob rstn q2p ou vss npn13G2 Nx=1   $ 0.6 mA
 xqor rstp vref ou vss npn13G2 Nx=1   $ reference side
