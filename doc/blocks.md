@@ -39,6 +39,11 @@ Tails are NMOS current sinks. A differential pair is named NAMEp and NAMEn.
 Inside the mux block the latches swing 250 mV under a common drop of 25 mV, which gives the
 pairs they drive the Vce they need at slow. The block's inputs and outputs keep C level.
 
+The flops of the HBT divider and the reset synchroniser swing 225 mV, and a 1.2 kohm keep
+resistor joins each latch's track and hold emitters, which keeps every npn of both blocks at
+0.43 V or more at slow. The divider's c16 output keeps C level, and its ld output takes E level
+with a 225 mV swing. The reset synchroniser's rst output to the divider swings 225 mV as well.
+
 ## Blocks
 
 | file | subcircuit ports | function |
