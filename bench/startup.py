@@ -46,6 +46,15 @@ PROBES = [
     ("driver_post", "driver", "driver", "xmunitpost5", "v.xlane.xdriver.vsense_xmunitpost5"),
 ]
 
+# PROBED TAILS OF A DRAWN BLOCK
+# The extracted netlist is flat and draws a tail as separate fingers, so the sense source goes
+# between the tail's net and every finger on it. figure name: (net, ngspice name of its sense source).
+EXTRACTED_PROBES = {
+    "mux_main": ("xmain_tail", "v.xlane.xmux.vsense_xmain_tail"),
+    "mux_latch": ("xhalfcycle_tail", "v.xlane.xmux.vsense_xhalfcycle_tail"),
+    "mux_follower": ("sinkp", "v.xlane.xmux.vsense_sinkp"),
+}
+
 # CASCODE BASES
 BASES = [("converter_base", "xlane.xconv0.base"), ("reset_sync_base", "xlane.xreset.cbase")]
 
@@ -76,12 +85,57 @@ def add_sense(text, subcircuit, device):
     raise SystemExit(f"no device {device} in subcircuit {subcircuit}")
 
 
+def add_net_sense(text, subcircuit, net):
+    """The cell text with a 0 V source between net and every MOS finger whose drain or source is on it."""
+    lines = text.splitlines()
+    depth = []
+    moved = 0
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            depth.append(tokens[1].lower())
+        elif keyword == ".ends":
+            if depth and depth[-1] == subcircuit and moved:
+                lines.insert(index, f"vsense_{net} {net} {net}_sense 0")
+                return "\n".join(lines) + "\n"
+            depth.pop()
+        elif depth and depth[-1] == subcircuit and len(tokens) > 5 and tokens[5].lower() in netlist.MOS_MODELS:
+            for position in (1, 3):
+                if tokens[position].lower() == net:
+                    tokens[position] = f"{net}_sense"
+                    moved += 1
+            lines[index] = " ".join(tokens)
+    raise SystemExit(f"no MOS finger on net {net} in subcircuit {subcircuit}")
+
+
+def drawn_cells():
+    with open(ROOT / "signoff" / "casel.toml", "rb") as handle:
+        return {entry["name"] for entry in tomllib.load(handle).get("cell", []) if entry.get("layout")}
+
+
+def probes(drawn):
+    """(figure name, ngspice name of its sense source) of every probed tail."""
+    found = []
+    for name, cell, _, _, source in PROBES:
+        found.append((name, EXTRACTED_PROBES[name][1] if cell in drawn else source))
+    return found
+
+
 def probe_cells(folder):
-    texts = {cell: (ROOT / "spice" / f"{cell}.sp").read_text() for cell in library_cells()}
-    for _, cell, subcircuit, device, _ in PROBES:
-        texts[cell] = add_sense(texts[cell], subcircuit, device)
+    """The probe copy of the cells: the extracted netlist of a drawn cell, the schematic of the others."""
+    drawn = drawn_cells()
+    paths = dict(zip(library_cells(), prepare_run.cell_netlists(library_cells())))
+    texts = {cell: path.read_text() for cell, path in paths.items()}
+    for name, cell, subcircuit, device, _ in PROBES:
+        if cell in drawn:
+            texts[cell] = add_net_sense(texts[cell], cell, EXTRACTED_PROBES[name][0])
+        else:
+            texts[cell] = add_sense(texts[cell], subcircuit, device)
     (folder / "cells.spice").write_text("* probe copy written by bench/startup.py\n" + "".join(texts.values()))
-    return list(texts.values())
+    return list(texts.values()), sorted(drawn)
 
 
 def lane_nets():
@@ -93,7 +147,7 @@ def lane_nets():
     raise SystemExit("bench/startup.sp has no xlane line")
 
 
-def write_run(folder, corner, texts, release):
+def write_run(folder, corner, texts, release, sources):
     prepare_run.prepare(folder, corner)
     lane_text = (ROOT / "spice" / "lane.sp").read_text()
     cells = netlist.subcircuits(texts + [lane_text])
@@ -103,7 +157,7 @@ def write_run(folder, corner, texts, release):
         raise SystemExit(f"bench/startup.sp gives the lane {len(nets)} nets for {len(ports)} ports")
     terminals = netlist.npn_terminals(cells, "lane", "xlane", dict(zip(ports, nets)))
     names = {f"v({net})" for _, collector, emitter in terminals for net in (collector, emitter) if net != "0"}
-    names |= {f"i({source})" for _, _, _, _, source in PROBES}
+    names |= {f"i({source})" for _, source in sources}
     names |= {f"v({node})" for _, node in BASES}
     names |= {"v(vbn)", "i(vvcc)", "i(vvdd)", "v(vcc)"}
     (folder / "saves.spice").write_text("".join(f".save {name}\n" for name in sorted(names)))
@@ -131,13 +185,13 @@ def simulate(folder):
     return log, cpu
 
 
-def figures(folder, log, terminals, settling):
+def figures(folder, log, terminals, settling, sources):
     """The bench's figures; settling times only when rst_n stays asserted, so nothing but the bias moves."""
     waves = read_ascii_raw(folder / "startup.raw")
     time = waves["time"]
     values = {}
     end = time >= time[-1] - CLOCK_PERIOD
-    for name, _, _, _, source in PROBES:
+    for name, source in sources:
         current = waves[f"i({source})"]
         values[f"{name}_ma"] = float(np.mean(current[end])) * 1e3
         if settling:
@@ -174,15 +228,17 @@ def main():
     release = 1.0 if arguments.release_ns is None else arguments.release_ns * 1e-9
     folder = arguments.folder
     folder.mkdir(parents=True, exist_ok=True)
-    texts = probe_cells(folder)
-    terminals = write_run(folder, arguments.corner, texts, release)
+    texts, drawn = probe_cells(folder)
+    sources = probes(drawn)
+    terminals = write_run(folder, arguments.corner, texts, release, sources)
     log, cpu = simulate(folder)
     try:
-        values, devices = figures(folder, log, terminals, arguments.release_ns is None)
+        values, devices = figures(folder, log, terminals, arguments.release_ns is None, sources)
     except (WaveformError, KeyError) as error:
         raise SystemExit(f"start-up measurement failed: {error}")
     held = "held for the whole run" if arguments.release_ns is None else f"released at {arguments.release_ns:g} ns"
-    print(f"corner {arguments.corner}, schematic, run folder {folder}, rst_n {held}")
+    netlists = f"{', '.join(drawn)} extracted, the other blocks schematic" if drawn else "schematic"
+    print(f"corner {arguments.corner}, {netlists}, run folder {folder}, rst_n {held}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     for name, device in devices.items():

@@ -231,3 +231,25 @@ def test_add_sense_fails_on_a_missing_device():
     from bench.startup import add_sense
     with pytest.raises(SystemExit):
         add_sense(".subckt cell a\nxm a a 0 0 sg13_lv_nmos\n.ends cell\n", "cell", "xtail")
+
+
+def test_add_net_sense_takes_every_finger_on_the_net_either_way_round():
+    from bench.startup import add_net_sense
+    text = ".subckt block a vbn vss\nX1 tail vbn vss vss sg13_lv_nmos w=4u l=0.5u\n" \
+        "X2 vss vbn tail vss sg13_lv_nmos w=4u l=0.5u\nX3 other vbn vss vss sg13_lv_nmos w=4u l=0.5u\n" \
+        "X4 a b tail vss npn13g2 nx=1\nC1 tail vss 1f\n.ends block\n"
+    probed = add_net_sense(text, "block", "tail").splitlines()
+    assert "X1 tail_sense vbn vss vss sg13_lv_nmos w=4u l=0.5u" in probed
+    assert "X2 vss vbn tail_sense vss sg13_lv_nmos w=4u l=0.5u" in probed
+    assert "X3 other vbn vss vss sg13_lv_nmos w=4u l=0.5u" in probed
+    assert "X4 a b tail vss npn13g2 nx=1" in probed and "C1 tail vss 1f" in probed
+    assert probed.count("vsense_tail tail tail_sense 0") == 1
+    assert probed.index("vsense_tail tail tail_sense 0") < probed.index(".ends block")
+
+
+def test_add_net_sense_fails_on_a_missing_net():
+    from bench.startup import add_net_sense
+    text = ".subckt block a vbn vss\nX1 tail vbn vss vss sg13_lv_nmos w=4u l=0.5u\n.ends block\n"
+    for subcircuit, net in [("block", "sink"), ("other", "tail")]:
+        with pytest.raises(SystemExit):
+            add_net_sense(text, subcircuit, net)
