@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench.measure import energy, eye, latency, prbs, soa  # noqa: E402
 from bench.measure.netlist import deck_parameter as deck_text, folded_cells, spice_number  # noqa: E402
-from bench.measure.netlist import instance_nets, npn_terminals, subcircuits, vce_floor  # noqa: E402
+from bench.measure.netlist import instance_nets, npn_terminals, subcircuits, vce_floors  # noqa: E402
 from bench.measure.rawfile import read_ascii_raw  # noqa: E402
 from bench.measure.waveform import WaveformError, crossings, read_wrdata, rising_crossings  # noqa: E402
 from model import blocks, link, parameters, traffic  # noqa: E402
@@ -340,8 +340,8 @@ def sent_words(folder, vdd, after):
 
 def npn_vce_floor(folder, start, stop):
     """Lowest Vce of any npn of the lane from start to stop, the device's name within the lane and
-    the time, from the run's raw file of collector and emitter nets. The raw file is deleted once
-    read."""
+    the time, and the same for each block of the lane, from the run's raw file of collector and
+    emitter nets. The raw file is deleted once read."""
     terminals = lane_terminals(folder)
     raw = Path(folder) / VCE_RAW
     waves = read_ascii_raw(raw)
@@ -350,9 +350,10 @@ def npn_vce_floor(folder, start, stop):
     def voltage(net):
         return np.zeros_like(time) if net == "0" else waves[f"v({net})"]
 
-    lowest, device, when = vce_floor(terminals, voltage, time, start, stop)
+    blocks = {block: (value, device.removeprefix("xlane."), when) for block, (value, device, when) in
+              vce_floors(terminals, voltage, time, start, stop, lambda name: name.split(".")[1]).items()}
     raw.unlink()
-    return lowest, device.removeprefix("xlane."), when
+    return min(blocks.values()), blocks
 
 
 def prbs_run(folder, vdd):
@@ -433,8 +434,10 @@ def figures(folder, log, run, cpu):
     window = (fast["time"] >= edges[0]) & sent
     values["soa_warnings"] = soa.count_warnings(log, after=deck_parameter("ramp"))
     try:
-        values["npn_vce_min_v"], device, when = npn_vce_floor(folder, deck_parameter("ramp"), halt)
+        (values["npn_vce_min_v"], device, when), blocks = npn_vce_floor(folder, deck_parameter("ramp"), halt)
         print(f"lowest npn Vce: {device} at {when * 1e9:.3f} ns")
+        for value, device, when in sorted(blocks.values()):
+            print(f"lowest npn Vce in {device.split('.')[0]}: {value:.3f} V, {device} at {when * 1e9:.3f} ns")
     except WaveformError as error:
         missing["npn_vce_min_v"] = str(error)
     values["pad_bit_errors"] = near.bit_errors

@@ -355,10 +355,13 @@ def test_lane_vce_floor_names_the_device(tmp_path):
     vectors[f"v({emitter})"][5] = level[collector] - 0.35
     vectors[f"v({emitter})"][1] = level[collector] - 0.1   # before the start
     write_raw(folder / lane.VCE_RAW, time, vectors)
-    lowest, device, when = lane.npn_vce_floor(folder, 0.6e-9, 3.6e-9)
+    (lowest, device, when), blocks = lane.npn_vce_floor(folder, 0.6e-9, 3.6e-9)
     assert lowest == pytest.approx(0.35)
     assert device == "xdiv5h.xqfp"
     assert when == pytest.approx(2.5e-9)
+    assert blocks["xdiv5h"] == (pytest.approx(0.35), "xdiv5h.xqfp", pytest.approx(2.5e-9))
+    assert blocks["xmux"][0] >= 0.8 - 1e-9 and blocks["xmux"][1].startswith("xmux.")
+    assert not (folder / lane.VCE_RAW).exists()
 
 
 def test_lane_vce_floor_fails_without_its_inputs(tmp_path):
@@ -380,3 +383,17 @@ def test_lane_vce_floor_fails_without_its_inputs(tmp_path):
     empty.mkdir()
     with pytest.raises(WaveformError):
         lane.lane_terminals(empty)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_floors_take_the_worst_device_of_each_group_in_either_order(order):
+    from bench.measure.netlist import vce_floors
+    time = np.linspace(0, 1e-9, 11)
+    nets = {"c": np.full(11, 2.5), "e1": np.full(11, 2.0), "e2": np.full(11, 2.0), "e3": np.full(11, 1.5)}
+    nets["e1"][3] = 2.1   # a.q1 at 0.4 V
+    nets["e2"][7] = 2.2   # a.q2 at 0.3 V
+    nets["e3"][5] = 1.9   # b.q3 at 0.6 V
+    terminals = [("a.q1", "c", "e1"), ("a.q2", "c", "e2"), ("b.q3", "c", "e3")][::order]
+    found = vce_floors(terminals, nets.__getitem__, time, 0, 1e-9, lambda name: name.split(".")[0])
+    assert found == {"a": (pytest.approx(0.3), "a.q2", pytest.approx(0.7e-9)),
+                     "b": (pytest.approx(0.6), "b.q3", pytest.approx(0.5e-9))}

@@ -137,15 +137,16 @@ def instance_nets(text, instance):
     raise WaveformError(f"the deck has no instance {instance}")
 
 
-def vce_floor(terminals, voltages, time, start, stop):
-    """Lowest collector-emitter voltage over every npn from start to stop, with the device and the time."""
+def vce_floors(terminals, voltages, time, start, stop, group=lambda name: ""):
+    """Lowest collector-emitter voltage from start to stop in each group of npn that group(name)
+    names, as {group: (Vce, device, time)}."""
     if not terminals:
         raise WaveformError("no npn to check")
     time = np.asarray(time, dtype=float)
     keep = (time >= start) & (time <= stop)
     if not keep.any():
         raise WaveformError(f"no time point lies between {start * 1e9:g} and {stop * 1e9:g} ns")
-    lowest = (float("inf"), "", 0.0)
+    lowest = {}
     for name, collector, emitter in terminals:
         try:
             waves = [np.asarray(voltages(net), dtype=float) for net in (collector, emitter)]
@@ -157,9 +158,15 @@ def vce_floor(terminals, voltages, time, start, stop):
         if not np.all(np.isfinite(vce)):
             raise WaveformError(f"the Vce of {name} is not a number everywhere")
         index = int(np.argmin(vce))
-        if vce[index] < lowest[0]:
-            lowest = (float(vce[index]), name, float(time[keep][index]))
+        key = group(name)
+        if key not in lowest or vce[index] < lowest[key][0]:
+            lowest[key] = (float(vce[index]), name, float(time[keep][index]))
     return lowest
+
+
+def vce_floor(terminals, voltages, time, start, stop):
+    """Lowest collector-emitter voltage over every npn from start to stop, with the device and the time."""
+    return vce_floors(terminals, voltages, time, start, stop)[""]
 
 
 def expanded_lines(path, seen=()):
