@@ -121,12 +121,15 @@ xms4t s4t vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4   $ 0.6 mA tail
 xrks4 s4u s4h vss rppd w=1u l=4.35u   $ 1.2 kohm, holds the idle pair's emitters within 0.1 V
 
 * LOAD FOLLOWERS
-xqfp vcc q4p ldp vss npn13G2 Nx=1   $ 0.8 mA into ten load-mux select bases
-xqfn vcc q4n ldn vss npn13G2 Nx=1   $ 0.8 mA
-xrfp ldp fp vss rppd w=1u l=2.16u   $ 625 ohm takes 0.5 V off the follower sink
-xrfn ldn fn vss rppd w=1u l=2.16u   $ 625 ohm
-xmfp fp vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4   $ 0.8 mA
-xmfn fn vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4   $ 0.8 mA
+* Each side of ld carries ten select bases and two feeds and register lines, 103 fF to ground
+* and 12 fF to the other side. A falling side slews at the sink current, so 2 mA gives the far
+* selects the 24 ps edge that 0.8 mA gave into the lumped 50 fF.
+xqfp vcc q4p ldp vss npn13G2 Nx=2   $ 2 mA into ten load-mux select bases
+xqfn vcc q4n ldn vss npn13G2 Nx=2   $ 2 mA
+xrfp ldp fp vss rppd w=2u l=1.91u   $ 280 ohm puts the sink's drain near 0.8 V while ld is low
+xrfn ldn fn vss rppd w=2u l=1.91u   $ 280 ohm
+xmfp fp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20   $ 2 mA
+xmfn fn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20   $ 2 mA
 
 * C16 GATE
 xrcp vcc c16p vss rppd w=1u l=1.674u   $ 500 ohm, 300 mV at 0.6 mA
