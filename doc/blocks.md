@@ -42,7 +42,8 @@ pairs they drive the Vce they need at slow. The block's inputs and outputs keep 
 The flops of the HBT divider and the reset synchroniser swing 225 mV, and a 1.2 kohm keep
 resistor joins each latch's track and hold emitters, which keeps every npn of both blocks at
 0.43 V or more at slow. The divider's c16 output keeps C level, and its ld output takes E level
-with a 225 mV swing. The reset synchroniser's rst output to the divider swings 225 mV as well.
+with a 225 mV swing from a 2 mA follower pair, sized for the registers' load lines. The reset
+synchroniser's rst output to the divider swings 225 mV as well.
 
 ## Blocks
 

@@ -47,6 +47,17 @@ Commit 1140357, start-up bench with rst_n released at 2 ns, schematic, lowest Vc
 
 The slow, slow_cold and fast runs were made on the working tree that became commit 1140357, with the same netlists.
 
+With the ld followers sized for the shift registers' load lines (commit 4f0068a, see the note on the ld followers) the same bench, now with the mux block extracted, gives:
+
+| corner | divider | device | reset synchroniser | device | ld followers | CPU s |
+|---|---|---|---|---|---|---|
+| typ | 0.489 V | xqs4h2 | 0.496 V | xqs2h1 | 0.798 V | 269 |
+| slow | 0.434 V | xqm4g0 | 0.450 V | xqs2h1 | 0.739 V | 286 |
+| slow_cold | 0.528 V | xqcg0 | 0.539 V | xqs2h1 | 0.809 V | 319 |
+| fast | 0.525 V | xqm1g0 | 0.534 V | xqs2h1 | 0.833 V | 339 |
+
+No run printed an operating-area warning after the ramp. The hand run of the lane at slow on that commit gave 0.431 V in the divider (xqs4h2) and 0.447 V in the reset synchroniser (xqs2h2) over the whole PRBS run (see the note on the lane's lowest Vce).
+
 The divider still divides by five. c16 repeats every 625 ps and ld is high for one 8 GHz cycle in five at every corner. The release and the divider's outputs move a little earlier, because the smaller swing is reached sooner:
 
 | edge at typ | before (ns) | after (ns) | shift |
@@ -56,6 +67,8 @@ The divider still divides by five. c16 repeats every 625 ps and ld is high for o
 | ld first rise | 2.5905 | 2.5854 | -5.1 ps |
 | ld first fall | 2.7154 | 2.7102 | -5.2 ps |
 
-The SR clock does not move, so ld reaches the load selects 5 ps earlier in its 125 ps pulse. The streams move with c16 and ck16, 3.7 ps earlier, which takes 3.7 ps from the SR load's hold side and gives it to setup. The SR load window itself (make srload) was not rerun.
+On commit 4f0068a the stronger followers move ld's first rise at typ to 2.5818 ns on the lumped load of this branch, 8.7 ps before the first design. On the registers' load lines of branch srclock it reaches the farthest select at 2.5851 ns, 5.4 ps before the first design's ld at the followers.
+
+The SR clock does not move, so ld reaches the load selects about 5 ps earlier in its 125 ps pulse. The streams move with c16 and ck16, 3.7 ps earlier, which takes 3.7 ps from the SR load's hold side and gives it to setup. The SR load window itself (make srload) was not rerun.
 
 The smaller ld swing also raised the shift registers' select pairs, whose Vce the floor still fails on: 0.327 to 0.369 V at typ and 0.265 to 0.325 V at slow (xselect0.xparalleln, same runs). Those pairs are mended in their own block, and their owner needs to know that ld now leaves at E level with 225 mV.
