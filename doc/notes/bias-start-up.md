@@ -68,3 +68,7 @@ Every tail settles within 1.6 ns, 0.4 ns inside the 2 ns limit at the slowest co
 Every warning after the ramp is on the two DAC cascodes of the DCC buffer, whose base divider has no capacitors and lags the ramp. They end by 0.19 ns, 0.09 ns after the ramp (fastmos_slowpass_cold), and releasing rst_n at 2 ns adds none. A probe copy of the DCC buffer with 96 fF from vcc and 28 fF to vss on that divider, as on the converter bases, removes every one of them: no warning at all at slow_cold_high and fastmos_slowpass_cold, the two corners with the most (build/bias/dccfix_CORNER, schematic). That block is not ours to change, so the fix is proposed to its owner.
 
 The lowest Vce after the ramp is not a start-up effect. From 1 ns on, with the 8 GHz clock running, the select pairs of the CML shift registers, the gates of the HBT divider, the data pairs of the main mux and the hold pairs of the reset synchroniser dip below 0.4 V while they switch (typ: 0.31, 0.35, 0.32 and 0.38 V; slow: 0.25, 0.28, 0.27 and 0.32 V). The main mux now runs at its nominal 3 mA, a 309 mV swing against 247 mV before. In the first lane, with every tail still about 10% low, its dip was 0.46 V at typ. The floor needs a change of levels in these stages, not of the bias. The divider and the reset synchroniser now swing 225 mV with keep resistors, and their lowest Vce is 0.488 and 0.495 V at typ and 0.434 and 0.448 V at slow (start-up bench with rst_n released at 2 ns, commit 1140357, schematic, see the note on the divider and reset synchroniser Vce).
+
+## With the mux block extracted
+
+Since commit 266f6fb the start-up bench takes the mux block as signoff extracts it, like the lane. Its three mux probes put the sense source between a tail's net and all of that tail's drawn fingers (xmain_tail, xhalfcycle_tail and sinkp). At typ with rst_n held (`make startup CORNER=typ`, 266 CPU s) every tail settles within 0.794 ns and vbn ends at 0.545 V. The extracted main mux tail carries 2.966 mA against 3.006 mA in the schematic run (vd_typ, rst_n released at 2 ns, commit 1140357), and the latch and follower tails agree within 0.01 mA. A run with rst_n released at 2 ns (build/startup/ext_typ, 253 CPU s) gave the same currents.

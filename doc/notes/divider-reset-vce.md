@@ -22,15 +22,15 @@ In a ring of equal flops a common drop in the loads cancels, because the emitter
 - The c16 gate keeps 300 mV, so the CMOS clock converter sees the levels it had. Its own pairs keep 0.442 V at slow.
 - No tail current changed.
 
-We tried four variants at slow (start-up bench as above, rst_n released at 2 ns, schematic, about 240 CPU s each). Time shifts are against the first rising edge of c16 and of ld in the unchanged run.
+We tried four variants at slow, each on a working tree of commit 34e2ca8 with only these two cells changed (start-up bench as above, build/startup/vX_slow, rst_n released at 2 ns, schematic). Time shifts are against the first rising edge of c16 and of ld in the unchanged run.
 
-| variant | swing | keep resistor | divider lowest Vce | reset lowest Vce | c16 shift | ld shift |
-|---|---|---|---|---|---|---|
-| before | 300 mV | none | 0.280 V (xqm4g0) | 0.320 V (xqs2h1) | | |
-| A | 250 mV | 1.2 kohm | 0.404 V (xqs4h2) | 0.418 V (xqs2h1) | -3.4 ps | -5.4 ps |
-| B | 200 mV | none | 0.411 V (xqm4g0) | 0.438 V (xqs2d2) | -3.1 ps | -3.6 ps |
-| C | 200 mV | 1.2 kohm | 0.448 V (xqcg1) | 0.480 V (xqs2h1) | -5.1 ps | -7.1 ps |
-| D | 225 mV | 1.2 kohm | 0.434 V (xqm4g0) | 0.448 V (xqs2h1) | -4.4 ps | -6.3 ps |
+| variant | swing | keep resistor | divider lowest Vce | reset lowest Vce | c16 shift | ld shift | CPU s |
+|---|---|---|---|---|---|---|---|
+| before | 300 mV | none | 0.280 V (xqm4g0) | 0.320 V (xqs2h1) | | | 248 |
+| A | 250 mV | 1.2 kohm | 0.404 V (xqs4h2) | 0.418 V (xqs2h1) | -3.4 ps | -5.4 ps | 246 |
+| B | 200 mV | none | 0.411 V (xqm4g0) | 0.438 V (xqs2d2) | -3.1 ps | -3.6 ps | 232 |
+| C | 200 mV | 1.2 kohm | 0.448 V (xqcg1) | 0.480 V (xqs2h1) | -5.1 ps | -7.1 ps | 237 |
+| D | 225 mV | 1.2 kohm | 0.434 V (xqm4g0) | 0.448 V (xqs2h1) | -4.4 ps | -6.3 ps | 244 |
 
 D was kept. A and B leave less than 15 mV at slow, and C gives the gates only 100 mV of single-ended margin and moves ld by 7 ps.
 
