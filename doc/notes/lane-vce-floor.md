@@ -45,3 +45,17 @@ The second run printed the lowest Vce of each block as well, over the same inter
 Every other block keeps 0.518 V or more. The energy rose by 0.32 pJ/bit with the divider's 2 mA ld followers, close to the 0.36 pJ/bit (2.4 mA from 2.375 V) they add at slow.
 
 The row therefore fails at slow on two causes that lie outside the divider and the reset synchroniser. The detector limiter's input pairs start with their collectors well below their emitters at the end of the supply ramp and stay under 0.4 V until 0.31 to 0.47 ns into the run at the four corners (start-up bench, commit 1140357, schematic). The shift registers' select pairs dip to 0.26 V in traffic, which their own mend on branch srclock addresses. With that branch's registers and this branch's divider, the start-up bench at typ left only the detector under 0.4 V (see the note on the ld followers).
+
+## The lane with the shift registers of branch srclock
+
+To see what is left once the registers are mended, we merged srclock (commit 5d0e925) into this branch (commit 9a25e83) in a scratch clone and ran the same two steps at slow there. The logic reached dcc_code 176, ffe_pre 7 and ffe_post 31 around that model (block runs 176.0 CPU s, residual run 12.0 CPU s). The lane carried PRBS7 with no error in 276 bits, an eye of 148.653 mV and 0.768 UI, the first bit 0.4096 ns after its load edge, 17.14 pJ/bit and no operating-area warning, in 7,686 time points, 30,573 iterations and 689 CPU s of ngspice (692 CPU s in all). lane.npn_vce_min_v was -0.079 V, again xdetector.xstraightb at 0.100 ns. Every other block kept 0.4 V:
+
+| block | lowest Vce | device |
+|---|---|---|
+| mux block | 0.411 V | xmain_xbp |
+| HBT divider | 0.434 V | xqm4g0 |
+| reset synchroniser | 0.452 V | xqs2h2 |
+| shift registers | 0.464 V | xmaster0.xdatan |
+| clock tree | 0.490 V | xqc2 |
+
+The model bench of the first hand run on this branch took 198.1 CPU s of block runs and 12.9 CPU s for the residual DCD, and the logic's bring-up was not timed.
