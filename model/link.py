@@ -1,3 +1,4 @@
+import copy
 import math
 import sys
 from pathlib import Path
@@ -69,13 +70,15 @@ class Responses:
         self.step = float(pulse["step_ps"])
         self.start = float(pulse.get("start_ps", 0.0))
         units = tap_units(pre, post)
+        self.units = units
+        self.reference = {tap: float(pulse["units"][tap]) for tap in TAPS}
         length = len(pulse["main"])
         self.time = self.start + self.step * np.arange(length)
         self.steps = {}
         self.scale = {}
         self.laws = {}
         for tap in TAPS:
-            self.scale[tap] = units[tap] / float(pulse["units"][tap])
+            self.scale[tap] = units[tap] / self.reference[tap]
             h = self.scale[tap] * np.asarray(pulse[tap], dtype=float)
             delays = self.ui * np.arange(int((self.time[-1] - self.time[0]) / self.ui) + 1)
             self.steps[tap] = sum(np.interp(self.time - delay, self.time, h, left=0.0) for delay in delays)
@@ -86,6 +89,22 @@ class Responses:
             raise LinkError("the main tap's pulse response is zero")
         above = np.nonzero(main >= 0.5 * main.max())[0]
         self.centre = float((self.time[above[0]] + self.time[above[-1]]) / 2)
+
+    def at_codes(self, pre, post):
+        """The same channel at other FFE codes, each tap's step scaled by the ratio of its units.
+
+        A code search takes every pair from one set of responses in which every tap carries
+        units, rather than summing the pulses again for each pair.
+        """
+        units = tap_units(pre, post)
+        if any(self.units[tap] == 0 for tap in TAPS):
+            raise LinkError("responses with a tap at 0 units cannot be scaled to other codes")
+        other = copy.copy(self)
+        other.units = units
+        other.scale = {tap: units[tap] / self.reference[tap] for tap in TAPS}
+        other.steps = {tap: self.steps[tap] * (units[tap] / self.units[tap]) for tap in TAPS}
+        other.final = {tap: other.scale[tap] * float(self.laws[tap]["final"]) for tap in TAPS}
+        return other
 
     def step_at(self, tap, t):
         """Step response of one tap, settled before the run and on its tail law after the run's end."""
@@ -125,12 +144,14 @@ def cursors(responses, phases, parity, dcd_ps, reach):
     each stream, which runs from edge(slot) to edge(slot + 1).
     """
     ui = responses.ui
+    phases = np.asarray(phases, dtype=float)
     table = np.zeros((len(reach), len(phases)))
-    for row, j in enumerate(reach):
-        for tap in TAPS:
-            slot = parity + j + SLOT[tap]
-            start, end = edges(2, ui, dcd_ps, first=slot) - parity * ui
-            table[row] += responses.step_at(tap, phases - start) - responses.step_at(tap, phases - end)
+    for tap in TAPS:
+        slots = parity + np.asarray(reach, dtype=int) + SLOT[tap]
+        start = slots * ui + np.where(slots % 2 == 1, dcd_ps / 2.0, 0.0) - parity * ui
+        end = (slots + 1) * ui + np.where((slots + 1) % 2 == 1, dcd_ps / 2.0, 0.0) - parity * ui
+        table += (responses.step_at(tap, phases[None, :] - start[:, None])
+                  - responses.step_at(tap, phases[None, :] - end[:, None]))
     return table
 
 

@@ -1,10 +1,11 @@
 import math
 import sys
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 import numpy as np
+from scipy import fft
 from scipy.special import ndtr
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,9 @@ CHARACTERS_FOLLOWED = 24
 
 SEARCH_BINS = 1024
 FINE_BINS = 2048
+# Beyond about ten lanes of positions and phases carried at once, every step's temporaries
+# come as fresh pages, which costs more than the loop over groups.
+LANES = 10
 FINALISTS = 6
 EDGE_REACH_PS = 8.0
 LOCAL_REACH = 2
@@ -34,10 +38,35 @@ WIDTH_FLOOR_UI = 0.45
 # 8B/10B STAGES
 
 @dataclass(frozen=True)
+class Links:
+    bits: np.ndarray     # (edges, sub-block bits) of symbols, sorted by the pair of states
+    starts: np.ndarray   # per pair: its first edge
+    left: np.ndarray     # per pair: state left, the pairs in order of the state reached
+    first: np.ndarray    # per state reached: its first pair
+
+
+@dataclass(frozen=True)
 class Stage:
     bits: tuple          # per state left: (edges, sub-block bits) of symbols
     following: tuple     # per state left: (edges,) state reached
     count: int           # states reached
+
+    @cached_property
+    def array(self):
+        """The bits of every state left, (states left, edges, sub-block bits)."""
+        return np.array(self.bits)
+
+    @cached_property
+    def links(self):
+        """The edges of every state left, grouped by the pair of states that they link."""
+        keys = sorted((int(target), origin, edge) for origin, targets in enumerate(self.following)
+                      for edge, target in enumerate(targets))
+        pairs = sorted({(target, origin) for target, origin, _ in keys})
+        pair_of = [pairs.index((target, origin)) for target, origin, _ in keys]
+        return Links(np.array([self.bits[origin][edge] for _, origin, edge in keys]),
+                     np.searchsorted(pair_of, np.arange(len(pairs))),
+                     np.array([origin for _, origin in pairs]),
+                     np.searchsorted([target for target, _ in pairs], np.arange(self.count)))
 
 
 @dataclass(frozen=True)
@@ -53,6 +82,21 @@ class Code:
     six: Stage           # from the disparity ahead of the character to a context
     four: Stage          # from a context to the disparity after the character
     start: np.ndarray    # stationary probability of each disparity
+
+    @cached_property
+    def words(self):
+        """Every character from each disparity as its two sub-blocks.
+
+        Returns, per disparity and byte (2, 256), the symbols of the character, the index of
+        its six-bit sub-block, its context, the index of its four-bit sub-block in that context
+        and the disparity after it.
+        """
+        low = np.tile(np.repeat(np.arange(32), 8), (2, 1))
+        high = np.tile(np.arange(8), (2, 32))
+        context = np.array([self.six.following[index][low[index]] for index in range(2)])
+        symbols = np.concatenate([np.array([self.six.bits[index][low[index]] for index in range(2)]),
+                                  np.array(self.four.bits)[context, high]], axis=2)
+        return symbols, low, context, high, np.array(self.four.following)[context, high]
 
 
 def _symbols(code):
@@ -84,8 +128,21 @@ def stages():
 
     values, vectors = np.linalg.eig(transitions.T)
     start = np.real(vectors[:, np.argmin(np.abs(values - 1))])
-    return Code(Stage(tuple(six_bits), tuple(six_next), len(contexts)), Stage(four_bits, four_next, 2),
+    code = Code(Stage(tuple(six_bits), tuple(six_next), len(contexts)), Stage(four_bits, four_next, 2),
                 start / start.sum())
+
+    # The distribution takes the moves from RD+ as the mirror image of those from RD-.
+    symbols, *_, after = code.words
+    if not _complements(symbols, after):
+        raise ValueError("the characters from RD+ are not the complements of those from RD-")
+    return code
+
+
+def _complements(symbols, after):
+    """Whether the characters from RD+ are those from RD- turned over, each leaving the
+    opposite disparity. symbols and after are Code.words' (disparities, bytes, ...)."""
+    return (sorted(map(tuple, np.column_stack([symbols[1], after[1]])))
+            == sorted(map(tuple, np.column_stack([-symbols[0], 1 - after[0]]))))
 
 
 def stream(count, seed=1):
@@ -101,47 +158,26 @@ def stream(count, seed=1):
 
 # DISTRIBUTION
 
-@lru_cache(maxsize=4)
-def _rotations(bins):
-    """exp(-i omega s) for every whole shift s of the grid, row s + bins // 2."""
-    omega = 2 * np.pi * np.fft.rfftfreq(bins)
-    shifts = np.arange(-(bins // 2), bins // 2 + 1)
-    return np.exp(-1j * np.outer(shifts, omega)), omega
+@lru_cache(maxsize=2048)
+def _tail_pulse(law, ui, first, phase):
+    """A tail law's pulse at one phase for link.TAIL_BITS slots from first.
 
-
-def _stage(state, stage, weights, spacing, table, half, mask=None):
-    """Carry the transform of each state through one sub-block.
-
-    state is (phases, states, freq) and weights (sub-block bits, phases). Each edge from the
-    state it leaves moves the distribution by its bits' sum of cursors, rounded to the grid,
-    with probability one over the edges that leave that state.
+    The far bits' pulses do not depend on the codes, so a code search reads them once per
+    phase. law is the law's items, for the cache.
     """
-    phases, _, freq = state.shape
-    result = np.zeros((phases, stage.count, freq), dtype=complex)
-    for origin in range(state.shape[1]):
-        chosen = slice(None) if mask is None else mask[origin]
-        edges = stage.bits[origin][chosen]
-        if len(edges) == 0:
-            continue
-        shifts = np.rint(edges @ weights / spacing[None, :]).astype(int) + half
-        moved = table[shifts.T]  # phases, edges, freq
-        targets = np.zeros((stage.count, len(edges)), dtype=complex)
-        targets[stage.following[origin][chosen], np.arange(len(edges))] = 1.0 / len(stage.bits[origin])
-        result += state[:, origin, None, :] * np.matmul(targets, moved)
-    return result
+    slots = first + np.arange(link.TAIL_BITS)
+    return tail.pulse(dict(law), phase - slots * ui, ui)
 
 
-def _far_weights(responses, phases, before):
-    """Cursors of the link.TAIL_BITS bits before bit n + before, on their taps' tail laws, the
-    oldest first, with the slots on whole UI."""
-    j = before - link.TAIL_BITS + np.arange(link.TAIL_BITS)
-    weights = np.zeros((link.TAIL_BITS, len(phases)))
-    for tap in link.TAPS:
-        law = responses.laws[tap]
-        if law["amplitude"] == 0:
-            continue
-        t = phases[None, :] - ((j + link.SLOT[tap]) * responses.ui)[:, None]
-        weights += responses.scale[tap] * tail.pulse(law, t, responses.ui)
+def _far_weights(responses, phase, before):
+    """Cursors of the link.TAIL_BITS bits before bit n + before at one phase, on their taps'
+    tail laws, the oldest first, with the slots on whole UI. Without a tail law there are none."""
+    laws = [tap for tap in link.TAPS if responses.laws[tap]["amplitude"] != 0]
+    weights = np.zeros(link.TAIL_BITS if laws else 0)
+    for tap in laws:
+        first = before - link.TAIL_BITS + link.SLOT[tap]
+        law = tuple(sorted(responses.laws[tap].items()))
+        weights += responses.scale[tap] * _tail_pulse(law, responses.ui, first, float(phase))
     return weights
 
 
@@ -153,40 +189,133 @@ def _tables(responses, phases, dcd_ps):
     parity (p + 1) % 2.
     """
     reach = link._reach(responses)
-    earliest = -CHARACTERS_FOLLOWED * CHARACTER_BITS
-    far = _far_weights(responses, phases, int(reach[0]))
+    left = reach < -CHARACTERS_FOLLOWED * CHARACTER_BITS
+    far = [_far_weights(responses, phase, int(reach[0])) for phase in phases]
     tables, bounds = {}, np.zeros(len(phases))
     for parity in (0, 1):
         table = link.cursors(responses, phases, parity, dcd_ps, reach)
-        left = reach < earliest
+        tables[parity] = table[~left]
 
         # By parts, the bits left out move a sample by at most half the disparity span times
-        # their cursors' total variation, taken from zero and back to zero.
-        rest = np.vstack([far, table[left]])
-        variation = np.abs(rest[0]) + np.sum(np.abs(np.diff(rest, axis=0)), axis=0) + np.abs(rest[-1])
-        bounds = np.maximum(bounds, DISPARITY_SPAN / 2 * variation)
-        tables[parity] = table[~left]
-    return reach[reach >= earliest], tables, bounds
+        # their cursors' total variation, taken from zero and back to zero. Without a table row
+        # left out, both parities have the same bound. A phase at a time keeps the temporaries
+        # of a long tail small.
+        if parity == 0 or np.any(left):
+            variation = [_variation(np.concatenate([column, table[left, index]])) for index, column in enumerate(far)]
+            bounds = np.maximum(bounds, DISPARITY_SPAN / 2 * np.array(variation))
+    return reach[~left], tables, bounds
 
 
-def _walk(code, tables, lowest, phases, position):
-    """Sub-blocks that reach a bit at the given position of its character, earliest first.
+def _variation(values):
+    """Total variation of values taken from zero and back to zero."""
+    if len(values) == 0:
+        return 0.0
+    return abs(values[0]) + np.sum(np.abs(np.diff(values))) + abs(values[-1])
 
-    Yields the sub-block's weights (bits, phases), its stage and the index of the sampled bit
-    in it, or None.
+
+def _characters(tables, lowest, phases):
+    """Cursors of the bits of every character that reaches the sampled bit at any of its ten
+    positions, earliest character first.
+
+    Returns the first character (the sampled bit's own is 0) and the cursors, (characters,
+    positions, character bits, phases), zero for a bit that does not reach the sampled one.
     """
-    cursor = tables[(position + 1) % 2]
-    highest = lowest + len(cursor) - 1
-    first = math.floor((lowest + position) / CHARACTER_BITS)
-    last = math.floor((highest + position) / CHARACTER_BITS)
-    for character in range(first, last + 1):
-        for offset, width, stage in ((0, SIX_BITS, code.six), (SIX_BITS, CHARACTER_BITS - SIX_BITS, code.four)):
-            rows = character * CHARACTER_BITS + offset + np.arange(width) - position - lowest
-            inside = (rows >= 0) & (rows < len(cursor))
-            weights = np.zeros((width, len(phases)))
-            weights[inside] = cursor[rows[inside]]
-            sampled = position - offset if character == 0 and offset <= position < offset + width else None
-            yield weights, stage, sampled
+    positions = np.arange(CHARACTER_BITS)
+    cursor = np.stack([tables[(position + 1) % 2] for position in positions])
+    count = cursor.shape[1]
+    first = math.floor(lowest / CHARACTER_BITS)
+    last = math.floor((lowest + count - 1 + CHARACTER_BITS - 1) / CHARACTER_BITS)
+    characters = np.arange(first, last + 1)
+    rows = (characters[:, None, None] * CHARACTER_BITS + np.arange(CHARACTER_BITS)[None, None, :]
+            - positions[None, :, None] - lowest)
+    inside = (rows >= 0) & (rows < count)
+    weights = np.zeros((*rows.shape, len(phases)))
+    weights[inside] = cursor[np.nonzero(inside)[1], rows[inside]]
+    return first, weights
+
+
+def _span(lowest, count, position):
+    """First and last character that reach the sampled bit at a position of its character."""
+    highest = lowest + count - 1
+    return math.floor((lowest + position) / CHARACTER_BITS), math.floor((highest + position) / CHARACTER_BITS)
+
+
+def _rows(code, lanes, bins):
+    """First bin of the histogram row that each character from RD- adds to, (bytes, lanes),
+    with a row for each disparity after it and each lane."""
+    after = code.words[4][0]
+    return (after[:, None] * lanes + np.arange(lanes)) * bins
+
+
+def _shifts(code, weights, spacing):
+    """Bins that each character from RD- moves the distribution by, (bytes, lanes).
+
+    weights holds the cursors of the character's bits (bits, lanes). Each sub-block moves it
+    by its bits' sum of cursors, rounded to the grid.
+    """
+    _, low, context, high, _ = code.words
+    six = np.rint(code.six.array[0] @ weights[:SIX_BITS] / spacing).astype(int)
+    four = np.rint(code.four.array @ weights[SIX_BITS:] / spacing).astype(int)
+    return six[low[0]] + four[context[0], high[0]]
+
+
+def _moves(shifts, bins, rows, share):
+    """Transform of the moves that one character makes from RD- to each disparity,
+    (disparity after, lanes, freq).
+
+    shifts is _shifts' and rows _rows'. share is the probability of each byte (bytes, lanes),
+    zero for one not taken.
+    """
+    lanes = shifts.shape[1]
+    counts = np.bincount((rows + shifts % bins).ravel(), share.ravel(), minlength=2 * lanes * bins)
+    return fft.rfft(counts.reshape(2, lanes, bins), axis=-1)
+
+
+def _carry(state, minus, plus_taken):
+    """state (disparities, lanes, freq) through one character, from _moves' transforms.
+
+    A character from RD+ is the complement of one from RD-, so it moves the distribution by
+    the opposite amount and leaves the opposite disparity. Its moves are those of the RD-
+    characters taken with the opposite sampled value (plus_taken), conjugated, with the
+    disparities after them swapped.
+    """
+    return state[0] * minus + state[1] * np.conj(plus_taken[::-1])
+
+
+def _transform(code, weights, first, chosen, spans, spacing, bins):
+    """Sum over the chosen positions of the sampled bit of the transforms of its distance from
+    the threshold, with a sampled 0 turned over, each a tenth.
+
+    weights holds the cursors of every character at the chosen positions (characters,
+    positions, bits, phases), the first of them character first, and spans each chosen
+    position's first and last character. A character that does not reach the sampled bit at
+    a position leaves that position's lanes as they are.
+    """
+    _, count, _, phases = weights.shape
+    positions = np.repeat(chosen, phases)
+    earliest, latest = np.repeat(np.array(spans), phases, axis=0).T
+    lanes = len(positions)
+    rows = _rows(code, lanes, bins)
+    even = np.full(rows.shape, 1 / code.words[0].shape[1])
+    spacing = np.tile(spacing, count)
+    state = code.start[:, None, None] * np.ones((1, lanes, bins // 2 + 1))
+    for character, cursors in zip(range(first, first + len(weights)), weights):
+        shifts = _shifts(code, cursors.transpose(1, 0, 2).reshape(CHARACTER_BITS, lanes), spacing)
+        reached = ((earliest <= character) & (character <= latest))[:, None]
+        if character < 0:
+            moves = _moves(shifts, bins, rows, even)
+            state = np.where(reached, _carry(state, moves, moves), state)
+        elif character == 0:
+            # the sampled bit's character splits the run by the bit's value
+            sampled = code.words[0][0][:, positions]
+            split = {value: _moves(shifts, bins, rows, np.where(sampled == value, even, 0.0)) for value in (1.0, -1.0)}
+            branches = {value: _carry(state, split[value], split[-value]) for value in (1.0, -1.0)}
+        else:
+            moves = _moves(shifts, bins, rows, even)
+            branches = {value: np.where(reached, _carry(state, moves, moves), state)
+                        for value, state in branches.items()}
+    plus, minus = (branches[value].sum(axis=0).reshape(count, phases, -1) for value in (1.0, -1.0))
+    return np.sum(plus + np.conj(minus), axis=0) / CHARACTER_BITS
 
 
 def distribution(responses, phases, dcd_ps, bins):
@@ -197,7 +326,7 @@ def distribution(responses, phases, dcd_ps, bins):
     when u < 0. The ten positions of the sampled bit in its character are equally likely.
     """
     code = stages()
-    table, omega = _rotations(bins)
+    omega = 2 * np.pi * np.fft.rfftfreq(bins)
     half = bins // 2
     phases = np.asarray(phases, dtype=float)
     reach, tables, bounds = _tables(responses, phases, dcd_ps)
@@ -210,21 +339,15 @@ def distribution(responses, phases, dcd_ps, bins):
         raise link.LinkError(f"{bins} voltage bins are too few for {characters} characters")
     spacing = (total + 1e-15) / room
 
+    # Positions of the sampled bit and phases run side by side in lanes, a few at a time.
+    first, weights = _characters(tables, int(reach[0]), phases)
+    spans = [_span(int(reach[0]), len(reach), position) for position in range(CHARACTER_BITS)]
     transform = np.zeros((len(phases), len(omega)), dtype=complex)
-    for position in range(CHARACTER_BITS):
-        start = np.repeat(code.start[None, :, None], len(phases), axis=0) * np.ones((1, 1, len(omega)))
-        branches = {None: start}
-        for weights, stage, sampled in _walk(code, tables, int(reach[0]), phases, position):
-            if sampled is None:
-                branches = {value: _stage(state, stage, weights, spacing, table, half)
-                            for value, state in branches.items()}
-            else:
-                # the sampled bit's sub-block splits the run by the bit's value
-                branches = {value: _stage(branches[None], stage, weights, spacing, table, half,
-                                          [block[:, sampled] == value for block in stage.bits])
-                            for value in (1.0, -1.0)}
-        plus, minus = (branches[value].sum(axis=1) for value in (1.0, -1.0))
-        transform += (plus + np.conj(minus)) / CHARACTER_BITS
+    for near in np.array_split(np.arange(len(phases)), -(-len(phases) // LANES)):
+        together = max(1, LANES // len(near))
+        for chosen in np.array_split(np.arange(CHARACTER_BITS), -(-CHARACTER_BITS // together)):
+            transform[near] += _transform(code, weights[:, chosen][..., near], first, chosen,
+                                          [spans[position] for position in chosen], spacing[near], bins)
 
     # The transform's rounding leaves about 1e-16 in every bin, which summed over a thousand
     # empty bins below the distribution would reach 1e-12, so the bins under the worst case
@@ -243,31 +366,35 @@ def worst(responses, phases, dcd_ps):
 
 
 def _worst(code, tables, lowest, phases):
-    result = np.full(len(phases), np.inf)
-    for position in range(CHARACTER_BITS):
-        # lowest v for a sampled 1 and highest v for a sampled 0, from either disparity
-        runs = {1.0: np.zeros((len(phases), 2)), -1.0: np.zeros((len(phases), 2))}
-        for weights, stage, sampled in _walk(code, tables, lowest, phases, position):
-            for value in runs:
-                mask = None if sampled is None else [block[:, sampled] == value for block in stage.bits]
-                runs[value] = _extreme(runs[value], stage, weights, value, mask)
-        result = np.minimum(result, np.minimum(runs[1.0].min(axis=1), -runs[-1.0].max(axis=1)))
-    return result
+    """The lowest partial sum of a sampled 1 and the highest of a sampled 0, carried through
+    every sub-block for all ten positions of the sampled bit at once.
+
+    A 0's lanes take the cursors turned over, so every lane keeps its lowest sum. A position
+    whose characters start later or end earlier sees zero cursors there, which leave its
+    lowest sums as they are.
+    """
+    values = np.repeat([1.0, -1.0], CHARACTER_BITS)
+    positions = np.tile(np.arange(CHARACTER_BITS), 2)
+    first, weights = _characters(tables, lowest, phases)
+    state = np.zeros((2, len(values), len(phases)))  # states, lanes, phases
+    for index, character in enumerate(weights):
+        for offset, stage in ((0, code.six), (SIX_BITS, code.four)):
+            links = stage.links
+            width = links.bits.shape[1]
+            lanes = values[:, None, None] * character[positions, offset:offset + width]
+            sums = links.bits @ lanes.transpose(1, 0, 2).reshape(width, -1)
+            sums = sums.reshape(len(links.bits), len(values), len(phases))  # edges, lanes, phases
+            if first + index == 0:
+                for lane in np.flatnonzero((positions >= offset) & (positions < offset + width)):
+                    sums[links.bits[:, positions[lane] - offset] != values[lane], lane] = np.inf
+            state = _lowest(state[links.left] + _lowest(sums, links.starts), links.first)
+    return state.min(axis=(0, 1))
 
 
-def _extreme(state, stage, weights, value, mask):
-    """Carry each state's lowest (value 1) or highest (value -1) partial sum through a sub-block."""
-    phases = state.shape[0]
-    pick = np.minimum if value > 0 else np.maximum
-    result = np.full((phases, stage.count), np.inf * value)
-    for origin in range(state.shape[1]):
-        chosen = np.ones(len(stage.bits[origin]), dtype=bool) if mask is None else mask[origin]
-        sums = stage.bits[origin][chosen] @ weights + state[None, :, origin]
-        targets = stage.following[origin][chosen]
-        for target in np.unique(targets):
-            extreme = sums[targets == target].min(axis=0) if value > 0 else sums[targets == target].max(axis=0)
-            result[:, target] = pick(result[:, target], extreme)
-    return result
+def _lowest(values, starts):
+    """Lowest of each group of rows, the groups starting at starts."""
+    ends = [*starts[1:], len(values)]
+    return np.stack([values[start:end].min(axis=0) for start, end in zip(starts, ends)])
 
 
 def _below(cdf, spacing, level):
@@ -410,8 +537,8 @@ def best_of(scores):
     return max(scores, key=lambda codes: rank(*scores[codes]))
 
 
-def _score(params, pre, post, dcd_ps, fine):
-    responses = link.Responses(params, pre, post)
+def _score(base, pre, post, dcd_ps, fine):
+    responses = base.at_codes(pre, post)
     if not fine:
         return search_score(responses, dcd_ps)
     result = eye(responses, dcd_ps)
@@ -425,17 +552,19 @@ def choose_codes(params, dcd_ps):
     LOCAL_REACH of the best on each axis, by the width of the worst-case 8b/10b eye and the
     level at 1e-12 at its middle. The FINALISTS best are then scored on their eyes at 1e-12.
     """
+    # Every tap carries units at codes (1, 1), so each pair's responses are scaled from these.
+    base = link.Responses(params, 1, 1)
     scores = {}
     for pre in range(0, link.PRE_MAX + 1, 3):
         for post in range(0, link.POST_MAX + 1, 4):
-            scores[(pre, post)] = _score(params, pre, post, dcd_ps, False)
+            scores[(pre, post)] = _score(base, pre, post, dcd_ps, False)
     pre_best, post_best = best_of(scores)
     for pre in range(max(pre_best - LOCAL_REACH, 0), min(pre_best + LOCAL_REACH, link.PRE_MAX) + 1):
         for post in range(max(post_best - LOCAL_REACH, 0), min(post_best + LOCAL_REACH, link.POST_MAX) + 1):
             if (pre, post) not in scores:
-                scores[(pre, post)] = _score(params, pre, post, dcd_ps, False)
+                scores[(pre, post)] = _score(base, pre, post, dcd_ps, False)
     finalists = sorted(scores, key=lambda codes: rank(*scores[codes]), reverse=True)[:FINALISTS]
-    fine = {codes: _score(params, *codes, dcd_ps, True) for codes in finalists}
+    fine = {codes: _score(base, *codes, dcd_ps, True) for codes in finalists}
     pre, post = best_of(fine)
     width, level = fine[(pre, post)]
     return Choice(pre, post, width, max(level, 0.0), {**scores, **fine})

@@ -64,7 +64,31 @@ def test_taps_ride_on_their_slots():
     assert table[2] == pytest.approx(-5 * 0.001)
 
 
-def test_post_tap_of_the_wrong_sign_lowers_the_chosen_eye():
+@pytest.mark.parametrize("pre, post", [(0, 0), (15, 44), (7, 33), (3, 0)])
+def test_responses_scaled_to_other_codes_are_those_of_the_codes(pre, post):
+    params = params_from(rectangle(), -rectangle(0.001), -rectangle(0.002))
+    params["pulse"]["tail"]["main"] = with_tail()[1]
+    scaled = link.Responses(params, 1, 1).at_codes(pre, post)
+    fresh = link.Responses(params, pre, post)
+    assert scaled.scale == fresh.scale and scaled.final == fresh.final
+    for tap in link.TAPS:
+        assert np.allclose(scaled.steps[tap], fresh.steps[tap], rtol=1e-12, atol=1e-15)
+    phases = np.array([20.0, 45.0])
+    reach = link._reach(fresh)
+    assert np.allclose(link.cursors(scaled, phases, 1, 3.0, reach), link.cursors(fresh, phases, 1, 3.0, reach),
+                       rtol=1e-12, atol=1e-15)
+
+
+def test_responses_with_a_tap_at_no_units_cannot_be_scaled():
+    with pytest.raises(link.LinkError, match="0 units"):
+        link.Responses(params_from(rectangle()), 0, 5).at_codes(2, 5)
+    with pytest.raises(link.LinkError):
+        link.Responses(params_from(rectangle()), 1, 1).at_codes(16, 5)
+
+
+def test_post_tap_of_the_wrong_sign_lowers_the_chosen_eye(monkeypatch):
+    # the pre tap has the right sign in both channels, so a few pre codes do
+    monkeypatch.setattr(link, "PRE_MAX", 3)
     main = lossy()
     tap = -lossy() / 128
     right = params_from(main, tap, tap)

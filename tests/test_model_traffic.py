@@ -94,7 +94,70 @@ def test_the_stages_hold_every_data_character_once():
         assert built == Counter(CODES[disparity])
 
 
+def test_the_characters_from_rd_plus_are_those_from_rd_minus_turned_over():
+    symbols, *_, after = traffic.stages().words
+    assert traffic._complements(symbols, after)
+    flipped = symbols.copy()
+    flipped[1, 40, 3] *= -1
+    assert not traffic._complements(flipped, after)
+    swapped = after.copy()
+    swapped[1, 40] = 1 - swapped[1, 40]
+    assert not traffic._complements(symbols, swapped)
+
+
 # WORST CASE AND DISTRIBUTION
+
+def test_the_moves_from_rd_plus_mirror_those_from_rd_minus():
+    # the moves from RD+ counted character by character against those _carry takes from RD-
+    code = traffic.stages()
+    symbols, low, context, high, after = code.words
+    weights = np.random.default_rng(3).normal(0.0, 0.01, (10, 2))
+    spacing, bins = np.array([0.001, 0.0015]), 512
+    share = np.full((256, 2), 1 / 256)
+    minus = traffic._moves(traffic._shifts(code, weights, spacing), bins, traffic._rows(code, 2, bins), share)
+    six = np.rint(code.six.array[1] @ weights[:6] / spacing).astype(int)
+    four = np.rint(code.four.array @ weights[6:] / spacing).astype(int)
+    shifts = six[low[1]] + four[context[1], high[1]]
+    counts = np.zeros((2, 2, bins))
+    for byte in range(256):
+        for lane in range(2):
+            counts[after[1, byte], lane, shifts[byte, lane] % bins] += 1 / 256
+    plus = np.fft.rfft(counts, axis=-1)
+    assert np.abs(plus).max() > 0.1
+    state = np.zeros((2, 2, bins // 2 + 1), dtype=complex)
+    state[1] = 1.0
+    assert np.allclose(traffic._carry(state, minus, minus), plus, atol=1e-12)
+
+
+def test_the_lanes_carried_at_once_do_not_change_the_distribution(monkeypatch):
+    phases = UI / 2 + np.arange(-6.0, 7.0)
+    cursors = [MAIN, 0.03, -0.012, 0.008, 0.006, 0.004, 0.003, 0.002, 0.001, 0.0005, 0.0003, 0.0002, 0.0001]
+    channel = responses(cursors)
+    monkeypatch.setattr(traffic, "LANES", 1)
+    spacing, narrow, _ = traffic.distribution(channel, phases, 0.0, 512)
+    monkeypatch.setattr(traffic, "LANES", 200)
+    wide = traffic.distribution(channel, phases, 0.0, 512)[1]
+    assert np.allclose(narrow, wide, rtol=1e-9, atol=1e-15)
+    assert narrow[:, -1] == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_lowest_of_each_group_in_both_orders(order):
+    values = np.array([[3.0, -1.0], [2.0, 5.0], [7.0, 0.5], [-4.0, 6.0], [1.0, 1.0]])
+    starts = np.array([0, 3])
+    if order < 0:
+        values = np.concatenate([values[2::-1], values[:2:-1]])
+    assert traffic._lowest(values, starts) == pytest.approx(np.array([[2.0, -1.0], [-4.0, 1.0]]))
+
+
+@pytest.mark.parametrize("values, variation", [
+    ([0.3, 0.5, 0.2, 0.2, -0.1], 0.3 + 0.2 + 0.3 + 0.0 + 0.3 + 0.1),
+    ([-0.1, 0.2, 0.2, 0.5, 0.3], 0.1 + 0.3 + 0.0 + 0.3 + 0.2 + 0.3),
+    ([], 0.0),
+])
+def test_the_variation_from_zero_and_back(values, variation):
+    assert traffic._variation(np.array(values)) == pytest.approx(variation, rel=1e-12)
+
 
 @pytest.mark.parametrize("cursors, ruled_out", [
     ([MAIN, 0.03, 0.012, 0.008, 0.006, 0.004, 0.003, 0.002, 0.001, 0.0005, 0.0003, 0.0002], True),
@@ -165,7 +228,7 @@ def test_a_tail_law_beyond_the_run_is_bounded_by_the_disparity_span():
     responses = link.Responses(params, 0, 0)
     phase = np.array([UI / 2])
     reach = link._reach(responses)
-    far = traffic._far_weights(responses, phase, int(reach[0]))[:, 0]
+    far = traffic._far_weights(responses, phase[0], int(reach[0]))
     assert np.all(np.diff(far) > 0) and far[-1] < 0.002
     bound = traffic._tables(responses, phase, 0.0)[2][0]
     assert bound == pytest.approx(traffic.DISPARITY_SPAN * far[-1], rel=1e-6)
@@ -209,8 +272,10 @@ def test_bounded_runs_choose_a_lower_post_code_than_independent_bits():
     assert choice.width_ui > traffic.WIDTH_FLOOR_UI
 
 
-def test_a_choice_at_the_top_of_the_post_range_is_flagged():
-    # a first post-cursor that only 64 post units would cancel
+def test_a_choice_at_the_top_of_the_post_range_is_flagged(monkeypatch):
+    # a first post-cursor that only 64 post units would cancel, and no pre tap, so a few pre
+    # codes do
+    monkeypatch.setattr(link, "PRE_MAX", 3)
     main = cursor_pulse([MAIN, 0.6 * MAIN], length=400.0)
     post = cursor_pulse([-0.6 * MAIN / 128], length=400.0)
     choice = traffic.choose_codes(params_from(main, post=post), 0.0)
@@ -244,8 +309,10 @@ def test_the_best_pair_in_both_orders(scores, best):
     assert traffic.best_of(dict(reversed(list(scores.items())))) == best
 
 
-def test_a_shut_eye_is_chosen_and_the_model_bench_prints_a_width_of_zero(tmp_path, capsys):
+def test_a_shut_eye_is_chosen_and_the_model_bench_prints_a_width_of_zero(tmp_path, capsys, monkeypatch):
     from bench import lane
+
+    monkeypatch.setattr(link, "PRE_MAX", 3)  # no pre tap, so a few pre codes do
 
     # three equal cursors outvote the sampled bit at every phase, and the post tap adds to them
     main = cursor_pulse([MAIN, MAIN, MAIN], length=400.0)
