@@ -154,6 +154,19 @@ def antenna_violations(report_path, log_path):
     return nets
 
 
+def run_time(path):
+    """Wall seconds of the flow and CPU seconds of its processes (user and system), from the
+    record that flow/run.sh writes with the shell's times."""
+    lines = [line.strip() for line in read_lines(path) if line.strip()]
+    wall = [line.split()[1] for line in lines if line.startswith("wall_seconds ")]
+    spent = [re.fullmatch(r"(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s", line) for line in lines]
+    spent = [match for match in spent if match]
+    if len(wall) != 1 or not wall[0].isdigit() or len(spent) != 2:
+        raise ReportError(f"{path.name} holds no wall time and two lines of times")
+    minutes, seconds = float(spent[1][1]) + float(spent[1][3]), float(spent[1][2]) + float(spent[1][4])
+    return int(wall[0]), round(60 * minutes + seconds, 1)
+
+
 def worst(slack, check):
     return min(slack[corner, check] for corner in CORNERS)
 
@@ -169,11 +182,14 @@ def figures(folder):
     if abs(final - setup) > AGREEMENT_NS:
         raise ReportError(f"the final report gives {final} ns of setup slack, the corner report {setup} ns")
     route_log = folder / "logs" / STAGE / "5_2_route.log"
+    wall, cpu = run_time(folder / "time.txt")
     values = {
         "setup_slack_ns": setup,
         "hold_slack_ns": worst(slack, "hold"),
         "route_violations": route_violations(reports / "5_route_drc.rpt", route_log),
         "antenna_violations": antenna_violations(reports / "drt_antennas.log", route_log),
+        "wall_s": wall,
+        "cpu_s": cpu,
     }
     return values, slack
 

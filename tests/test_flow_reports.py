@@ -178,6 +178,7 @@ def run_folder(folder, corner_report, finish_report="flow_finish.rpt"):
     copy("flow_route_drc.rpt", reports, "5_route_drc.rpt")
     copy("flow_antennas.rpt", reports, "drt_antennas.log")
     copy("flow_route.log", logs, "5_2_route.log")
+    copy("flow_time.txt", folder, "time.txt")
     return folder
 
 
@@ -187,6 +188,29 @@ def test_figures_of_a_run_folder(tmp_path):
     assert values["hold_slack_ns"] == pytest.approx(0.042)
     assert values["route_violations"] == 3
     assert values["antenna_violations"] == 4
+    assert values["wall_s"] == 1503
+    assert values["cpu_s"] == pytest.approx(33 * 60 + 31.292 + 33.665, abs=0.05)
+
+
+def test_cpu_adds_user_and_system_of_the_flows_processes(tmp_path):
+    path = tmp_path / "time.txt"
+    path.write_text("threads 8\nwall_seconds 675\n0m0.010s 0m0.020s\n1m2.5s 62m0.0s\n")
+    assert flow.run_time(path) == (675, pytest.approx(62.5 + 3720.0))
+
+
+@pytest.mark.parametrize("damage", [
+    ("wall_seconds 1503\n", ""),
+    ("wall_seconds 1503", "wall_seconds soon"),
+    ("33m31.292s 0m33.665s\n", ""),
+    ("33m31.292s 0m33.665s", "33m31.292s"),
+])
+def test_missing_or_garbled_time_record_fails(tmp_path, damage):
+    path = damaged(tmp_path / "time.txt", "flow_time.txt", damage)
+    with pytest.raises(flow.ReportError, match="wall time"):
+        flow.run_time(path)
+    (tmp_path / "time.txt").unlink()
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.run_time(tmp_path / "time.txt")
 
 
 def test_missing_antenna_report_fails_the_run(tmp_path):

@@ -99,9 +99,10 @@ of these bounds, and the bench fails unless there is none.
 ## Results
 
 The bench prints the worst setup and hold slack over both corners, the detailed router's
-violations and the nets that break an antenna rule after routing. It fails on a missing or
-unreadable report, on an unbounded crossing, and where the final report and the corner report
-disagree on setup slack. Its figures come from the routed layout, with OpenROAD's own extraction
+violations and the nets that break an antenna rule after routing. It also prints the flow's wall
+time and the user and system CPU of its processes (wall_s and cpu_s), which flow/run.sh records
+with the shell's `times`. It fails on a missing or unreadable report or time record, on an
+unbounded crossing, and where the final report and the corner report disagree on setup slack. Its figures come from the routed layout, with OpenROAD's own extraction
 (the platform's RCX rules, one RC set for both Liberty corners) and the derate.
 
 We ran the configuration at the landing, `bash flow/run.sh` on ef14cf9 on one core, and read its
@@ -185,6 +186,11 @@ were not rerun.
 
 Detailed routing still takes half the run. Its first pass leaves 1,148 violations and the second
 189, each pass taking about two minutes on four threads.
+
+The same flow on 34e2ca8 (`taskset -c 4-7 python3 bench/flow.py`, four threads beside other work)
+gave the same slack and took 2,045 CPU s. Pin access, which global routing and the detailed router
+each run, took 414 of them, and the router's three full passes 950. That split and two settings
+tried against it, neither kept, are in doc/notes/flow-route-cost.md.
 
 ## Timing faults found by the flow
 

@@ -22,3 +22,36 @@ Each row is the stock flow run from the floorplan on ef14cf9's synthesis with th
 The Metal2 adjustment sets the cost. Taking Metal3 from 0.5 to 0.6 changed little, and 80% utilisation left fewer violations but cost more per pass than 75%. We kept 75%, density 0.80 and 0.9 on Metal2, which leaves global routing 2,655 Metal2 resources and used 86% of them. A larger logic could overflow Metal2 there, and the global router would then stop with an error rather than pass.
 
 The full flow on these settings (53ac813) routed in 21.9 CPU minutes against 41.7, and with the antenna margin (doc/notes/flow-antenna-second-route.md) it no longer routes a second time.
+
+## Where a run's CPU goes
+
+`taskset -c 4-7 python3 bench/flow.py` on 34e2ca8 ran the flow on four threads while other work filled the machine's other cores. It gave setup 0.3854 ns and hold 0.0775 ns of worst slack, no route or antenna violation and no unbounded crossing, the figures of a1f744a in doc/flow.md. The flow took 1,503 s of wall time and 2,045 CPU s, and the step logs split the CPU as below (user and system of each OpenROAD and Yosys call).
+
+| step | CPU s | of which |
+|---|---|---|
+| synthesis | 37 | |
+| floorplan | 12 | |
+| placement | 275 | placement without the pins 46, global placement 193 |
+| clock tree | 28 | |
+| global routing | 307 | pin access 216 |
+| detailed routing | 1,313 | pin access 198, passes of 315, 330, 305 and 130 (1,148, 189, 145, 8 and then 0 violations) |
+| fill and final reports | 41 | |
+
+Pin access is run twice, once before global routing and again by the detailed router, because the repairs after global routing add buffers and diodes and move cells. Together the two take 414 CPU s, a fifth of the run. Most of each goes to the access patterns of abutting cells in a row: pin access alone on the detailed router's input database of that run (four threads) spent 72 of its 93 s of wall time on the 2,946 groups of cells. The stock scripts offer no switch to share the first with the router.
+
+The detailed router's first three passes reroute every net, so they cost the same whatever the first pass leaves, and the fourth cost 130 s for its 145 violations. Global placement is mostly its Nesterov iterations (416), not its timing-driven repairs.
+
+## Tries against the CPU
+
+Each try changed one setting of flow/config.mk or flow/fastroute.tcl on 34e2ca8 and ran `taskset -c 4-7 python3 bench/flow.py` from synthesis on, on four threads, beside other work. Neither was kept.
+
+| try | placement (CPU s) | global routing (CPU s) | global-route wire (mm) | first routing pass (CPU s) | violations after it |
+|---|---|---|---|---|---|
+| as committed | 275 | 307 | 316.1 | 315 | 1,148 |
+| placement without its timing-driven mode (GPL_TIMING_DRIVEN = 0) | 253 | 354 | 357.6 | 399 | 1,368 |
+| Metal3 adjustment 0.7 rather than 0.5 | 236 | 268 | 323.0 | 331 | 1,271 |
+
+- Without its timing-driven mode, global placement saved 15 CPU s of its own, but the placement it left took 13% more global-route wire, and the first routing pass cost 27% more with more violations. The run was stopped in the second pass.
+- Taking more of Metal3 from global routing moved horizontal wire to Metal5 (15% of it used against 7%), but the first routing pass cost 5% more, with more violations. The run finished with setup 0.4173 ns and hold 0.0714 ns, no violation, four routing passes (331, 320, 292 and 90 CPU s) and 1,933 CPU s in all, 5% under the committed configuration's 2,045.
+- That 5% is within what the machine's load makes of one step. Pin access on one and the same database took 198 CPU s inside the committed run and 209 and 239 CPU s in two runs of its own, and the pin access of either step took 199 to 212 CPU s in the tries. A setting has to gain well over 10% in one run here before it is worth a run on an idle machine.
+

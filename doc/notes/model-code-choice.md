@@ -19,3 +19,49 @@ The codes are now chosen on the 8b/10b eye at 1e-12 (model/traffic.py, see the l
 | 44 | 121.6, 0.680 | 103.3, 0.633 |
 
 The 8b/10b eye is highest near post 32, as the transistor lane's is, and the choice there is pre 5 and post 31 (147.2 mV, 0.705 UI). The model_eye_width row keeps the independent-bit eye, the conservative figure. The code scan (doc/code_scan.md) runs the lane about the chosen codes.
+
+## Cost of the choice
+
+The model's code choice (`choose_codes` in model/traffic.py) scores 96 pairs of FFE codes on the worst-case 8b/10b eye and the 1e-12 level at its middle, and then six finalists on their eyes at 1e-12. It runs in the model bench, the lane bench and the model fault at every corner, twelve times a CI, and it took 60 to 95 CPU s a corner there (doc/ci_cost.md). The choice is now about six times cheaper and gives the same codes and figures.
+
+### What was changed
+
+- Every pair's responses are scaled from one set made at codes (1, 1), where each tap carries units (`Responses.at_codes` in model/link.py). A tap's step is linear in its units, so the pulses are read, checked and summed once rather than for each of the 102 pairs.
+- `link.cursors` builds all rows of a table at once. Its tables are bit for bit those of the row loop.
+- The far tails' pulses do not depend on the codes, so each is read once a phase and kept. Their bound is taken a phase at a time, which keeps a 4,000-bit tail from making temporaries of several MB at every call.
+- The worst case carries the lowest sums of all ten positions of the sampled bit, for a 1 and (turned over) for a 0, through each sub-block together. The lowest sum over the edges joining a pair of states is taken before the state's own sum is added, which is exact because rounding is monotonic, so the worst case is bit for bit the old one.
+- The distribution takes each character whole, as a histogram of the shifts of its 256 bytes with each sub-block still rounded to the grid on its own, and transforms the histogram with one real FFT rather than summing a rotation per edge. The characters from RD+ are those from RD- turned over, each leaving the opposite disparity, so their moves are the conjugates of those from RD- with the disparities after them swapped. `stages()` checks that property of the code and fails without it. Positions of the sampled bit and phases run side by side in lanes, about ten at a time, because wider lanes made numpy map fresh pages for every step.
+
+The transform now rounds differently from the per-edge sum, by parts in 1e-16, so the 1e-12 levels and edges move in their last digits.
+
+### Same choice
+
+`python3 -m model.traffic model/params/CORNER.json --record FILE` on the committed parameters of each corner, with the DCD of the clock-path model at its balance code, before (34e2ca8) and after (13291c0). The figures are those of the model, and the model bench prints the width to four and the height to two decimals.
+
+| corner | codes before | codes after | width (UI) before, after | height (mV) before, after | flags |
+|---|---|---|---|---|---|
+| typ | 7, 33 | 7, 33 | 0.7190, 0.7190 | 137.60, 137.60 | none, none |
+| slow | 5, 31 | 5, 31 | 0.7054, 0.7054 | 147.21, 147.21 | none, none |
+| slow_cold | 6, 32 | 6, 32 | 0.7203, 0.7203 | 127.41, 127.41 | none, none |
+| fast | 3, 36 | 3, 36 | 0.7410, 0.7410 | 122.12, 122.12 | none, none |
+
+All 96 pairs scored at each corner are the same pairs. Their widths agree within 1.4e-8 UI and their levels within 0.5 uV, both in three of the finalists' eyes at slow. At the other corners the scores agree within 1e-11 UI and 1 nV.
+
+### Cost
+
+The runs above, each on one core with OMP_NUM_THREADS=1, while the other helpers' ngspice runs and a four-thread flow kept the machine at a load of 10 to 13. CPU is user plus system of the whole command, imports included. Before and after ran side by side in the same minutes, in two rounds (a third for slow_cold), and the table gives the mean of each.
+
+| corner | before (CPU s) | after (CPU s) | ratio |
+|---|---|---|---|
+| typ | 90.3, 77.9 | 12.0, 13.0 | 6.7 |
+| slow | 88.1, 91.2 | 13.4, 15.7 | 6.2 |
+| slow_cold | 73.7, 78.0, 80.6 | 16.0, 12.2 | 5.5 |
+| fast | 72.9, 75.2 | 11.9, 12.7 | 6.0 |
+
+The slow_cold run of 16.0 s waited 36 s for its core in a 52 s run, and the other after runs took 12 to 23 s of wall time, so the load moves a run's CPU by up to a fifth. Under the same load, the twelve choices of a CI cost about 2.8 CPU minutes against 16.
+
+In a profile at slow_cold the distribution takes about two thirds of the choice, most of it in a real FFT of 1,024 or 2,048 bins for each character, position and phase, and the six finalists' eyes take a third, mostly in the distribution at the 25 phases about each edge.
+
+### Tests
+
+The code-choice tests took 205 s of the two model test files (tests/test_model_traffic.py and tests/test_model_link.py, 49 tests, `python3 -m pytest -q` on one core beside the same load) on 34e2ca8. On 13291c0 and its tests the two files took 17 to 33 s in runs under the same kind of load, with thirteen more tests. The tests whose channel has no pre tap, or a pre tap of the right sign in every case, search pre codes 0 to 3 only. The test of the choice on bounded runs keeps the whole range, since its known answer includes pre 0.
