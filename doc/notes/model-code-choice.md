@@ -36,7 +36,7 @@ The transform now rounds differently from the per-edge sum, by parts in 1e-16, s
 
 ### Same choice
 
-`python3 -m model.traffic model/params/CORNER.json --record FILE` on the committed parameters of each corner, with the DCD of the clock-path model at its balance code, before (34e2ca8) and after (13291c0). The figures are those of the model, and the model bench prints the width to four and the height to two decimals.
+`python3 -m model.traffic model/params/CORNER.json --record FILE` on the committed parameters of each corner, with the DCD of the clock-path model at its balance code, before (34e2ca8) and after (36daf1b). The figures are those of the model, and the model bench prints the width to four and the height to two decimals.
 
 | corner | codes before | codes after | width (UI) before, after | height (mV) before, after | flags |
 |---|---|---|---|---|---|
@@ -64,4 +64,4 @@ In a profile at slow_cold the distribution takes about two thirds of the choice,
 
 ### Tests
 
-The code-choice tests took 205 s of the two model test files (tests/test_model_traffic.py and tests/test_model_link.py, 49 tests, `python3 -m pytest -q` on one core beside the same load) on 34e2ca8. On 13291c0 and its tests the two files took 17 to 33 s in runs under the same kind of load, with thirteen more tests. The tests whose channel has no pre tap, or a pre tap of the right sign in every case, search pre codes 0 to 3 only. The test of the choice on bounded runs keeps the whole range, since its known answer includes pre 0.
+The code-choice tests took 205 s of the two model test files (tests/test_model_traffic.py and tests/test_model_link.py, 49 tests, `python3 -m pytest -q` on one core beside the same load) on 34e2ca8. On 36daf1b the two files took 17 s in a run under the same kind of load, with thirteen more tests. The tests whose channel has no pre tap, or a pre tap of the right sign in every case, search pre codes 0 to 3 only. The test of the choice on bounded runs keeps the whole range, since its known answer includes pre 0.
