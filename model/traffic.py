@@ -300,8 +300,10 @@ def _transform(code, weights, first, chosen, spans, spacing, bins):
     spacing = np.tile(spacing, count)
     state = code.start[:, None, None] * np.ones((1, lanes, bins // 2 + 1))
     for character, cursors in zip(range(first, first + len(weights)), weights):
-        shifts = _shifts(code, cursors.transpose(1, 0, 2).reshape(CHARACTER_BITS, lanes), spacing)
         reached = ((earliest <= character) & (character <= latest))[:, None]
+        if not reached.any():
+            continue
+        shifts = _shifts(code, cursors.transpose(1, 0, 2).reshape(CHARACTER_BITS, lanes), spacing)
         if character < 0:
             moves = _moves(shifts, bins, rows, even)
             state = np.where(reached, _carry(state, moves, moves), state)
