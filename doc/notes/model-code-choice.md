@@ -22,7 +22,7 @@ The 8b/10b eye is highest near post 32, as the transistor lane's is, and the cho
 
 ## Cost of the choice
 
-The model's code choice (`choose_codes` in model/traffic.py) scores 96 pairs of FFE codes on the worst-case 8b/10b eye and the 1e-12 level at its middle, and then six finalists on their eyes at 1e-12. It runs in the model bench, the lane bench and the model fault at every corner, twelve times a CI, and it took 60 to 95 CPU s a corner there (doc/ci_cost.md). The choice is now about six times cheaper and gives the same codes and figures.
+The model's code choice (`choose_codes` in model/traffic.py) scores 96 pairs of FFE codes on the worst-case 8b/10b eye and the 1e-12 level at its middle, and then six finalists on their eyes at 1e-12. It runs in the model bench, the lane bench and the model fault at every corner, twelve times a CI, and it took 60 to 95 CPU s a corner there (doc/ci_cost.md). The choice is now 5.5 to 6.6 times cheaper on one core and gives the same codes and figures.
 
 ### What was changed
 
@@ -36,7 +36,7 @@ The transform now rounds differently from the per-edge sum, by parts in 1e-16, s
 
 ### Same choice
 
-`python3 -m model.traffic model/params/CORNER.json --record FILE` on the committed parameters of each corner, with the DCD of the clock-path model at its balance code, before (34e2ca8) and after (36daf1b). The figures are those of the model, and the model bench prints the width to four and the height to two decimals.
+`python3 -m model.traffic model/params/CORNER.json --record FILE` on the committed parameters of each corner, with the DCD of the clock-path model at its balance code, before (34e2ca8) and after (36daf1b and ba9682a, whose records are byte for byte the same). The figures are those of the model, and the model bench prints the width to four and the height to two decimals.
 
 | corner | codes before | codes after | width (UI) before, after | height (mV) before, after | flags |
 |---|---|---|---|---|---|
@@ -49,19 +49,19 @@ All 96 pairs scored at each corner are the same pairs. Their widths agree within
 
 ### Cost
 
-The runs above, each on one core with OMP_NUM_THREADS=1, while the other helpers' ngspice runs and a four-thread flow kept the machine at a load of 10 to 13. CPU is user plus system of the whole command, imports included. Before and after ran side by side in the same minutes, in two rounds (a third for slow_cold), and the table gives the mean of each.
+Each run was on one core with OMP_NUM_THREADS=1, beside the other helpers' ngspice runs, and before and after ran side by side in the same minutes. CPU is user plus system of the whole command, imports included. The last round, on ba9682a at a load of 6 to 10, gave these figures.
 
-| corner | before (CPU s) | after (CPU s) | ratio |
+| corner | before, 34e2ca8 (CPU s) | after, ba9682a (CPU s) | ratio |
 |---|---|---|---|
-| typ | 90.3, 77.9 | 12.0, 13.0 | 6.7 |
-| slow | 88.1, 91.2 | 13.4, 15.7 | 6.2 |
-| slow_cold | 73.7, 78.0, 80.6 | 16.0, 12.2 | 5.5 |
-| fast | 72.9, 75.2 | 11.9, 12.7 | 6.0 |
+| typ | 64.2 | 10.1 | 6.3 |
+| slow | 58.0 | 10.1 | 5.8 |
+| slow_cold | 61.4 | 9.3 | 6.6 |
+| fast | 61.2 | 11.0 | 5.5 |
 
-The slow_cold run of 16.0 s waited 36 s for its core in a 52 s run, and the other after runs took 12 to 23 s of wall time, so the load moves a run's CPU by up to a fifth. Under the same load, the twelve choices of a CI cost about 2.8 CPU minutes against 16.
+An earlier round at a load of 10 to 13, on 36daf1b (the same choice, without the skip of characters that reach none of a group's lanes), gave ratios of 6.5, 6.8, 4.9 and 6.3 in the same order, and 6.6 in a second slow_cold pair. Its slow_cold run of 16.0 CPU s waited 36 s for its core in a 52 s run, and under load the before runs took 72 to 91 CPU s, so the machine's load moves a run's CPU by a fifth or more. Another round of after runs alone on ba9682a took 9.6 to 11.3 CPU s. At these figures the twelve choices of a CI cost about 2 CPU minutes against about 12.
 
-In a profile at slow_cold the distribution takes about two thirds of the choice, most of it in a real FFT of 1,024 or 2,048 bins for each character, position and phase, and the six finalists' eyes take a third, mostly in the distribution at the 25 phases about each edge.
+In a profile at slow_cold on 36daf1b the distribution takes about two thirds of the choice, most of it in a real FFT of 1,024 or 2,048 bins for each character, position and phase, and the six finalists' eyes take a third, mostly in the distribution at the 25 phases about each edge.
 
 ### Tests
 
-The code-choice tests took 205 s of the two model test files (tests/test_model_traffic.py and tests/test_model_link.py, 49 tests, `python3 -m pytest -q` on one core beside the same load) on 34e2ca8. On 36daf1b the two files took 17 s in a run under the same kind of load, with thirteen more tests. The tests whose channel has no pre tap, or a pre tap of the right sign in every case, search pre codes 0 to 3 only. The test of the choice on bounded runs keeps the whole range, since its known answer includes pre 0.
+The two model test files (tests/test_model_traffic.py and tests/test_model_link.py, `python3 -m pytest -q` on one core) took 205 s for 49 tests on 34e2ca8 at a load of about 12, 190 s of it in the four tests that run the choice. On ba9682a they took 18 s for 62 tests at a load of 6. The tests whose channel has no pre tap, or a pre tap of the right sign in every case, search pre codes 0 to 3 only. The test of the choice on bounded runs keeps the whole range, since its known answer includes pre 0.
