@@ -102,8 +102,9 @@ The bench prints the worst setup and hold slack over both corners, the detailed 
 violations and the nets that break an antenna rule after routing. It also prints the flow's wall
 time and the user and system CPU of its processes (wall_s and cpu_s), which flow/run.sh records
 with the shell's `times`. It fails on a missing or unreadable report or time record, on an
-unbounded crossing, and where the final report and the corner report disagree on setup slack. Its figures come from the routed layout, with OpenROAD's own extraction
-(the platform's RCX rules, one RC set for both Liberty corners) and the derate.
+unbounded crossing, and where the final report and the corner report disagree on setup slack.
+Its figures come from the routed layout, with OpenROAD's own extraction (the platform's RCX
+rules, one RC set for both Liberty corners) and the derate.
 
 We ran the configuration at the landing, `bash flow/run.sh` on ef14cf9 on one core, and read its
 folder with the bench's own readers. The new configuration ran as `signoff sim
