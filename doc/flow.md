@@ -190,8 +190,9 @@ Detailed routing still takes half the run. Its first pass leaves 1,148 violation
 
 The same flow on 34e2ca8 (`taskset -c 4-7 python3 bench/flow.py`, four threads beside other work)
 gave the same slack and took 2,045 CPU s. Pin access, which global routing and the detailed router
-each run, took 414 of them, and the router's three full passes 950. That split and two settings
-tried against it, neither kept, are in doc/notes/flow-route-cost.md.
+each run, took 414 of them, and the router's three full passes 950. That split and four settings
+tried against it, none kept, are in doc/notes/flow-route-cost.md. Padding the cells cut the run to
+1,424 CPU s but left 45 ps of hold slack, under the 50 ps margin.
 
 ## Timing faults found by the flow
 

@@ -43,15 +43,18 @@ The detailed router's first three passes reroute every net, so they cost the sam
 
 ## Tries against the CPU
 
-Each try changed one setting of flow/config.mk or flow/fastroute.tcl on 34e2ca8 and ran `taskset -c 4-7 python3 bench/flow.py` from synthesis on, on four threads, beside other work. Neither was kept.
+Each try changed settings of flow/config.mk or flow/fastroute.tcl on 34e2ca8 and ran `taskset -c 4-7 python3 bench/flow.py` from synthesis on, on four threads, beside other work. None was kept.
 
 | try | placement (CPU s) | global routing (CPU s) | global-route wire (mm) | first routing pass (CPU s) | violations after it |
 |---|---|---|---|---|---|
 | as committed | 275 | 307 | 316.1 | 315 | 1,148 |
 | placement without its timing-driven mode (GPL_TIMING_DRIVEN = 0) | 253 | 354 | 357.6 | 399 | 1,368 |
 | Metal3 adjustment 0.7 rather than 0.5 | 236 | 268 | 323.0 | 331 | 1,271 |
+| 65% utilisation, one site of padding each side in detailed placement | 167 | 144, failed | 642.6 | | |
+| 65% utilisation, one site of padding each side in global and detailed placement | 223 | 145 | 366.5 | 347 | 1,207 |
 
 - Without its timing-driven mode, global placement saved 15 CPU s of its own, but the placement it left took 13% more global-route wire, and the first routing pass cost 27% more with more violations. The run was stopped in the second pass.
 - Taking more of Metal3 from global routing moved horizontal wire to Metal5 (15% of it used against 7%), but the first routing pass cost 5% more, with more violations. The run finished with setup 0.4173 ns and hold 0.0714 ns, no violation, four routing passes (331, 320, 292 and 90 CPU s) and 1,933 CPU s in all, 5% under the committed configuration's 2,045.
 - That 5% is within what the machine's load makes of one step. Pin access on one and the same database took 198 CPU s inside the committed run and 209 and 239 CPU s in two runs of its own, and the pin access of either step took 199 to 212 CPU s in the tries. A setting has to gain well over 10% in one run here before it is worth a run on an idle machine.
-
+- Padding in detailed placement alone moved cells by 13 um on average (272 um at most) to make room, and the placement's wire grew from 162 to 282 mm. Global routing then stopped on congestion (103 overflowed resources). Its pin access took only 36 CPU s.
+- With the padding in global placement as well, legalisation added 14% of wire and the die grew to 406 um square. Pin access took 46 and 44 CPU s in the two steps against about 200 each, and the detailed router needed 347, 253, 185 and 15 CPU s for its passes (1,207, 108, 84 and 0 violations), 886 CPU s for the step against 1,313. The whole run took 1,424 CPU s against 2,045, with no route or antenna violation and 243 mm of routed wire. Worst setup slack fell to 0.271 ns and worst hold slack to 0.0454 ns at slow, under the 50 ps that the repair aims for, so it was not kept. Padding between abutting cells is where the pin access goes, and a padded floorplan whose hold repair again leaves 50 ps is the next try.
