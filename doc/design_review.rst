@@ -278,7 +278,13 @@ built yet stays open here and in signoff/pending.
      - Wire estimates from a floorplan with resistance, a centre-fed follower pair per register,
        the load-line follower sized for its load.
      - SR-to-mux clock advance at the clock bases at every corner, skew sweep
-     - open (signoff/pending review_V3): not started
+     - done: each register has its own 2 mA clock follower pair at the centre of its 429 um row,
+       with its clock and ld lines as RC ladders of metal4 from the kit's extraction figures
+       (doc/notes/sr-floorplan.md), and the HBT divider's ld followers are npn13G2 Nx=2 at 2 mA
+       for the 103 fF and ten select bases a side (doc/notes/ld-follower.md); the SR clock lags
+       the mux latch clock by 14.8 to 23.0 ps along the rows at the four locked corners (make
+       sr-lead on 5d0e925, schematic with the mux block extracted), the lane at slow_cold by hand
+       carried 276 bits with no error (doc/notes/sr-clock-lead.md)
    * - V4
      - major
      - Found in the review of the landed design. The skew sweep moved the SR clock 15 ps either
