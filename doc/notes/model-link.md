@@ -34,7 +34,7 @@ The lane carries 8b/10b, whose runs are at most 5 bits long and whose running su
 
 Bits beyond the 24 characters followed and the 4,000 bits that reach the sample through the tail laws alone are not in the distribution. By parts, their sum is at most 3 times the total variation of their cursors (half the disparity span, with the cursors taken from zero and back to zero), and the eye is lowered by that bound. With the present pulses no character lies beyond the 24, and the far tails' bound is under 1 mV.
 
-The choice is the pair of codes with the highest 8b/10b eye at 1e-12 among those at least 0.45 UI wide (the far-end width row). When none reaches 0.45 UI the widest is taken, and when none opens, the one nearest to opening. The search scores a grid of every third pre and fourth post code, then every code within two of the best on each axis, by the width of the worst-case 8b/10b eye (no jitter, every sequence) and the 1e-12 height at its middle. The six best are then scored on their eyes at 1e-12, with each edge found within 8 ps of the worst-case eye's edge. The search takes 60 to 95 s of Python a corner.
+The choice is the pair of codes with the highest 8b/10b eye at 1e-12 among those at least 0.45 UI wide (the far-end width row). When none reaches 0.45 UI the widest is taken, and when none opens, the one nearest to opening. The search scores a grid of every third pre and fourth post code, then every code within two of the best on each axis, by the width of the worst-case 8b/10b eye (no jitter, every sequence) and the 1e-12 height at its middle. The six best are then scored on their eyes at 1e-12, with each edge found within 8 ps of the worst-case eye's edge. The search took 60 to 95 s of Python a corner on 34e2ca8 and 9 to 11 CPU s after it was vectorised with the same choice (see the note on the model code choice).
 
 The choice is printed by the model bench and kept in code_choice.json in its run folder, with every pair scored. It is flagged when a code lies at either end of its range (pre 0 or 15, post 0 or 44), when no pair reaches 0.45 UI and when no pair opens the eye, and the model bench prints model_code_flags, the number of flags. The training trace (`make training-trace`) shows the codes and any flag. A choice that leaves the eye shut goes through the bring-up like any other, so the model bench prints an eye width of 0 for the model_eye_width row.
 
