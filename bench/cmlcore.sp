@@ -1,14 +1,18 @@
 * CASEL CML core bench
 .option warn=1
+* The operating point of the folded cells fails with Sparse 1.3 at typ. KLU finds it and takes
+* half the time of a run.
+.option klu
 
 * TIMING
+* The SR clock comes from its own copy of the clock path, whose source runs sr_skew after the mux
+* path's source. ld comes from a bench source that moves with the SR path. load_delay puts its
+* rise 106 ps ahead of the load edge at the registers and its fall 19 ps after, as in the lane
+* at typ.
 .param period=125p
-.param sr_start={1000p + sr_skew}
-* The mux clock source leads by 20 ps plus the local clock buffer, so the mux latch clock
-* leads the SR clock by 20 ps at typ. The sweep moves sr_skew only.
-.param mux_lead=25p
-.param mux_start={1000p - mux_lead}
-.param load_delay=25p
+.param clock_edge=940p
+.param sr_edge={clock_edge + sr_skew}
+.param load_delay=75p
 
 * SUPPLIES AND BIAS
 vvcc vcc 0 {vcc}
@@ -16,31 +20,64 @@ vvdd vdd 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
-* CLOCK AND LOAD SOURCES
-* Each source swings at C level through 50 ohm into a follower copy, which gives the E level
-* of the clock tree and divider outputs at every corner.
-vsrckp srcksp 0 pulse({vcc - 0.3} {vcc} {sr_start - 7.5p} 15p 15p {period/2 - 15p} {period})
-vsrckn srcksn 0 pulse({vcc} {vcc - 0.3} {sr_start - 7.5p} 15p 15p {period/2 - 15p} {period})
-rsrckp srcksp srckbp 50
-xfollowsrckp vcc srckbp srckp 0 npn13G2 Nx=2
-xdropsrckp srckp srckkp 0 rppd w=4u l=3u
-xsinksrckp srckkp vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-rsrckn srcksn srckbn 50
-xfollowsrckn vcc srckbn srckn 0 npn13G2 Nx=2
-xdropsrckn srckn srckkn 0 rppd w=4u l=3u
-xsinksrckn srckkn vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-vmuxckp muxcksp 0 pulse({vcc - 0.3} {vcc} {mux_start - 7.5p} 15p 15p {period/2 - 15p} {period})
-vmuxckn muxcksn 0 pulse({vcc} {vcc - 0.3} {mux_start - 7.5p} 15p 15p {period/2 - 15p} {period})
-rmuxckp muxcksp muxckbp 50
-xfollowmuxckp vcc muxckbp muxckp 0 npn13G2 Nx=2
-xdropmuxckp muxckp muxckkp 0 rppd w=4u l=3u
-xsinkmuxckp muxckkp vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-rmuxckn muxcksn muxckbn 50
-xfollowmuxckn vcc muxckbn muxckn 0 npn13G2 Nx=2
-xdropmuxckn muxckn muxckkn 0 rppd w=4u l=3u
-xsinkmuxckn muxckkn vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-vldp ldsp 0 pulse({vcc - 0.3} {vcc} {sr_start + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
-vldn ldsn 0 pulse({vcc} {vcc - 0.3} {sr_start + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
+* CLOCK PATHS
+* Each copy is the lane's clock input, DCC skew buffer and clock tree, driven at 8 GHz with
+* +-0.3 V each side and 25 ps edges through 50 ohm. The DAC sits at code 128, where it is
+* balanced.
+.subckt clock_path sourcep sourcen muxp muxn srp srn divp divn vbn vcc vdd vss
+rckp sourcep ckinp 50
+rckn sourcen ckinn 50
+cpadp ckinp vss 100f   $ pad and ESD
+cpadn ckinn vss 100f   $ pad and ESD
+xckin ckinp ckinn cka_p cka_n vbn vcc vss clock_input
+xdcc cka_p cka_n ckb_p ckb_n vss vss vss vss vss vss vss vdd vbn vcc vdd vss dcc_buffer
+xtree ckb_p ckb_n muxp muxn srp srn divp divn vbn vcc vss clock_tree
+cw_cka_p cka_p vss 10f   $ wire estimate
+cw_cka_n cka_n vss 10f   $ wire estimate
+cw_ckb_p ckb_p vss 10f   $ wire estimate
+cw_ckb_n ckb_n vss 10f   $ wire estimate
+cw_muxp muxp vss 15f   $ wire estimate
+cw_muxn muxn vss 15f   $ wire estimate
+cw_srp srp vss 40f   $ wire estimate
+cw_srn srn vss 40f   $ wire estimate
+cw_divp divp vss 15f   $ wire estimate
+cw_divn divn vss 15f   $ wire estimate
+.ends clock_path
+
+* Two clock pairs of the HBT divider and reset flops, lumped as in the clock-path bench.
+.subckt lowerpair inp inn vbn vcc vss width=24u
+xinp cp inp tail vss npn13G2 Nx=2
+xinn cn inn tail vss npn13G2 Nx=2
+xcasp op vcc cp vss npn13G2 Nx=2
+xcasn on vcc cn vss npn13G2 Nx=2
+rloadp vcc op 167
+rloadn vcc on 167
+xtail tail vbn vss vss sg13_lv_nmos w={2*width} l=0.5u ng=8
+.ends lowerpair
+
+vckcm ckcm 0 {0.9*vcc}
+vmuxsourcep muxsourcep ckcm pulse(-0.3 0.3 {clock_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
+vmuxsourcen muxsourcen ckcm pulse(0.3 -0.3 {clock_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
+xmuxpath muxsourcep muxsourcen muxckp muxckn idlesrp idlesrn idledivp idledivn vbn vcc vdd 0 clock_path
+vsrsourcep srsourcep ckcm pulse(-0.3 0.3 {sr_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
+vsrsourcen srsourcen ckcm pulse(0.3 -0.3 {sr_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
+xsrpath srsourcep srsourcen idlemuxp idlemuxn srckp srckn ckdivp ckdivn vbn vcc vdd 0 clock_path
+
+* DIVIDER AND RESET CLOCK INPUTS
+* The SR path's divider branch hangs on the SR branch's last stage, so it carries its load. The
+* mux path's idle outputs carry their wire alone.
+xdiv0 ckdivp ckdivn vbn vcc 0 lowerpair
+xdiv1 ckdivp ckdivn vbn vcc 0 lowerpair
+xdiv2 ckdivp ckdivn vbn vcc 0 lowerpair
+xdiv3 ckdivp ckdivn vbn vcc 0 lowerpair
+xdiv4 ckdivp ckdivn vbn vcc 0 lowerpair
+xdiv5 ckdivp ckdivn vbn vcc 0 lowerpair
+
+* LOAD SOURCE
+* The source swings at C level through 50 ohm into a follower copy, which gives the E level of
+* the divider's output.
+vldp ldsp 0 pulse({vcc - 0.3} {vcc} {sr_edge + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
+vldn ldsn 0 pulse({vcc} {vcc - 0.3} {sr_edge + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
 rldp ldsp ldbp 50
 xfollowldp vcc ldbp ldp 0 npn13G2 Nx=2
 xdropldp ldp ldkp 0 rppd w=4u l=3u
@@ -165,37 +202,23 @@ xposttail poste vbn 0 0 sg13_lv_nmos w=160u l=0.5u ng=16
 cpostp postp 0 10f   $ wire estimate
 cpostn postn 0 10f   $ wire estimate
 
-* CHECK
-* Slot n of main must carry bit n, pre bit n + 1 and post bit n - 1. The samples sit mid-UI
-* on the fixed mux clock, from slot 1 after the first load edge.
-.csparam sample_first=1590p
+* WAVEFORMS
+* bench/skew_sweep.py reads the taps, both clocks at their clock pairs' bases and ld at the
+* registers, and checks slot n of main against bit n, pre against bit n + 1 and post against
+* bit n - 1.
 .control
+save v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn) v(tapp) v(tapn) v(srckp) v(srckn) v(ldp) v(ldn)
 tran 0.5p 8n 0 2p
-linearize v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn)
+set wr_singlescale
+set wr_vecnames
 let main = v(mainp) - v(mainn)
 let pre = v(prep) - v(pren)
 let post = v(postp) - v(postn)
-compose bits values 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0
-let first = sample_first
-let wrong_main = 0
-let wrong_pre = 0
-let wrong_post = 0
-let smallest = 1
-let n = 1
-while n le 100
-  let index = floor((first + n*62.5e-12)/0.5e-12 + 0.5)
-  let vmain = main[index]
-  let vpre = pre[index]
-  let vpost = post[index]
-  let wrong_main = wrong_main + ((vmain gt 0) ne bits[n])
-  let wrong_pre = wrong_pre + ((vpre gt 0) ne bits[n+1])
-  let wrong_post = wrong_post + ((vpost gt 0) ne bits[n-1])
-  let smallest = smallest - (smallest - abs(vmain))*(abs(vmain) lt smallest)
-  let smallest = smallest - (smallest - abs(vpre))*(abs(vpre) lt smallest)
-  let smallest = smallest - (smallest - abs(vpost))*(abs(vpost) lt smallest)
-  let n = n + 1
-end
-echo compared_ui 100
-print wrong_main wrong_pre wrong_post smallest
+let muxclock = v(tapp) - v(tapn)
+let sreven = v(srckp) - v(srckn)
+let srodd = v(srckp) - v(srckn)
+let load = v(ldp) - v(ldn)
+wrdata cmlcore.txt main pre post muxclock sreven srodd load
+rusage all
 .endc
 .end
