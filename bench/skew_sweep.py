@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -196,6 +197,21 @@ def write_cells(folder):
     folded_cells(folder / "cells.spice", folder / "cells_folded.spice")
 
 
+def simulate(folder):
+    """ngspice -b on deck.sp in folder, with its log in deck.log. Returns the log and the CPU time of
+    that ngspice process alone, which the children's total cannot give while two run at once.
+    It fails unless ngspice exits cleanly and writes the waveforms afresh."""
+    (folder / WAVEFORMS).unlink(missing_ok=True)
+    with open(folder / "deck.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / "deck.log").read_text()
+    if process.returncode != 0 or not (folder / WAVEFORMS).exists():
+        raise SystemExit(f"ngspice failed in {folder} (exit {process.returncode}); see deck.log")
+    return text, usage.ru_utime + usage.ru_stime
+
+
 def run(folder, corner, shift_ps, netlists):
     """One ngspice run of the bench at one corner and shift, or its earlier result when it was made
     from the same netlists. A run that cannot be measured stops the sweep."""
@@ -208,7 +224,7 @@ def run(folder, corner, shift_ps, netlists):
     prepare_run.prepare(folder, corner)
     write_cells(folder)
     (folder / "deck.sp").write_text(deck_text(shift_ps))
-    log, cpu = prepare_run.run_ngspice(folder, "deck.sp", [WAVEFORMS], "deck.log")
+    log, cpu = simulate(folder)
     try:
         columns = read_wrdata(folder / WAVEFORMS, COLUMNS, merge_repeated_times=True)
         figures = measure(columns, shift_ps * 1e-12)
@@ -364,6 +380,18 @@ def netlist_text(netlists):
     return ", ".join(f"{path} {name}" for path, name in netlists.items())
 
 
+def netlist_groups(by_corner):
+    """The netlists once for all corners when they agree, else corner by corner."""
+    texts = {corner: netlist_text(netlists) for corner, netlists in by_corner.items()}
+    if len(set(texts.values())) == 1:
+        return next(iter(texts.values()))
+    return "; ".join(f"{corner}: {text}" for corner, text in texts.items())
+
+
+def spread(values):
+    return f"{min(values):.0f}", f"{max(values):.0f}"
+
+
 def commits(runs):
     return ", ".join(sorted({result["commit"] for result in runs}))
 
@@ -419,9 +447,17 @@ def table(corners, build):
             f"| {corner} | {centre_run['advance_ps']:.1f} | {edge_text(edges[-1])} | {edge_text(edges[+1])} | "
             f"{below:.1f} | {above:.1f} | {'yes' if middle else 'no'} | {len(runs)} | "
             f"{sum(result['cpu_s'] for result in runs):.0f} |")
-    lines.append("")
-    lines.append("Netlists of the sweep, as git blob names: "
-                 + "; ".join(f"{corner}: {netlist_text(summaries[corner][1])}" for corner in corners) + ".")
+    centre_runs = [next(result for result in sweeps[corner][0] if result["shift_ps"] == 0) for corner in corners]
+    lines += [
+        "",
+        "At the centre runs ld rose {} to {} ps ahead of the load edge at the registers and fell {} to {} ps "
+        "after it, and the mux clock stayed high for {} to {} ps of its {:g} ps period.".format(
+            *spread([result["load_before_ps"] for result in centre_runs]),
+            *spread([result["load_after_ps"] for result in centre_runs]),
+            *spread([result["mux_clock_high_ps"] for result in centre_runs]), PERIOD * 1e12),
+        "",
+        "Netlists of the sweep, as git blob names: " + netlist_groups({corner: summaries[corner][1] for corner in corners}) + ".",
+    ]
 
     centres = {corner: read_centre(build, corner) for corner in corners}
     moved = {corner: result for corner, result in centres.items()
@@ -449,15 +485,14 @@ def table(corners, build):
                 f"{below:.1f} | {above:.1f} | {'yes' if middle else 'no'} | {result['cpu_s']:.0f} |")
         lines.append("")
         lines.append("Netlists of the centre runs: "
-                     + "; ".join(f"{corner}: {netlist_text(result['netlists'])}" for corner, result in moved.items())
-                     + ".")
+                     + netlist_groups({corner: result["netlists"] for corner, result in moved.items()}) + ".")
 
     lines += [
         "",
         "## Runs",
         "",
-        "In the order they finished. The advance is measured in each run, and the smallest sample is "
-        "the least of the three taps.",
+        "Each corner's runs in the order they finished. The advance is measured in each run, and the "
+        "smallest sample is the least of the three taps.",
         "",
         "| corner | SR shift (ps) | advance (ps) | main wrong | pre wrong | post wrong | "
         "smallest sample (mV differential) | SOA warnings | CPU s | result |",

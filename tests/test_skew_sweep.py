@@ -166,7 +166,7 @@ def result(shift=0, passed=True, advance=None, taps=None, corner="typ"):
                     for tap in ("main", "pre", "post")}
     return {"corner": corner, "shift_ps": shift, "advance_ps": 20.0 + shift if advance is None else advance,
             "taps": taps, "soa_warnings": 0, "cpu_s": 100.0, "pass": passed, "netlists": {"a": "1"},
-            "commit": "abc1234"}
+            "commit": "abc1234", "load_before_ps": 106.0, "load_after_ps": 19.0, "mux_clock_high_ps": 61.5}
 
 
 def test_window_takes_the_last_passing_run_on_each_side_in_any_order():
@@ -203,8 +203,40 @@ def test_table_reads_sweeps_and_fails_on_a_missing_one(tmp_path):
     (tmp_path / "typ" / "sweep.json").write_text(json.dumps({"corner": "typ", "netlists": {"a": "1"}, "runs": runs}))
     text = skew_sweep.table(["typ"], tmp_path)
     assert "| typ | 20.0 | 0.0 (fails at -20.0) | 40.0 (fails at 60.0) | 20.0 | 20.0 | yes | 5 | 500 |" in text
+    assert "ld rose 106 to 106 ps ahead" in text
+    assert "Netlists of the sweep, as git blob names: a 1." in text
     with pytest.raises(SystemExit):
         skew_sweep.table(["typ", "slow"], tmp_path)
     (tmp_path / "typ" / "sweep.json").write_text("{garbled")
     with pytest.raises(SystemExit):
         skew_sweep.table(["typ"], tmp_path)
+
+
+def test_table_sets_a_trimmed_centre_against_the_sweeps_window(tmp_path):
+    runs = [result(0), result(20), result(-20), result(40, False), result(-40, False)]
+    (tmp_path / "typ" / "centre").mkdir(parents=True)
+    (tmp_path / "typ" / "sweep.json").write_text(json.dumps({"corner": "typ", "netlists": {"a": "1"}, "runs": runs}))
+    trimmed = result(0, advance=32.0)
+    trimmed["netlists"] = {"a": "2"}
+    (tmp_path / "typ" / "centre" / "result.json").write_text(json.dumps(trimmed))
+    text = skew_sweep.table(["typ"], tmp_path)
+    assert "| typ | 32.0 | 0, 0, 0 | 150 | 32.0 | 8.0 | no | 100 |" in text
+    trimmed["netlists"] = {"a": "1"}
+    (tmp_path / "typ" / "centre" / "result.json").write_text(json.dumps(trimmed))
+    assert "Centre after the trim" not in skew_sweep.table(["typ"], tmp_path)
+
+
+def test_failed_simulation_stops(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text("broken\n")
+    (tmp_path / skew_sweep.WAVEFORMS).write_text("stale\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin") + ":" + __import__("os").environ["PATH"])
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: no deck'\nexit 1\n")
+    fake.chmod(0o755)
+    with pytest.raises(SystemExit):
+        skew_sweep.simulate(tmp_path)
+    assert not (tmp_path / skew_sweep.WAVEFORMS).exists()
+    fake.write_text("#!/bin/sh\necho quiet\nexit 0\n")
+    with pytest.raises(SystemExit):
+        skew_sweep.simulate(tmp_path)
