@@ -34,6 +34,7 @@ FIRST_SLOT = 1652.5e-12  # nominal sample of slot 1, moved onto each tap's own e
 COARSE = 20   # ps between the coarse shifts
 FINEST = 5    # ps between the last passing and first failing shift
 REACH = 60    # ps; the coarse pass stops here on either side
+FLOOR_MV = 50  # smallest sample of a passing run, a sixth of a tap's 300 mV swing
 
 
 # MEASUREMENT
@@ -163,7 +164,8 @@ def advance_ps(figures):
 
 
 def passes(result):
-    return all(tap["wrong"] == 0 for tap in result["taps"].values())
+    """No wrong bit and no sample within FLOOR_MV of zero on any tap."""
+    return all(tap["wrong"] == 0 and tap["smallest_mv"] >= FLOOR_MV for tap in result["taps"].values())
 
 
 # RUNS
@@ -243,22 +245,35 @@ def run(folder, corner, shift_ps, netlists):
 
 # SEARCH
 
-def next_shift(side, passing, failing):
+def next_shift(side, passing, failing, step=COARSE, probe=None):
     """The next shift on one side (+1 delays the SR clock, -1 advances it), or None when the edge is
-    bracketed to FINEST or the coarse pass has reached REACH without failing."""
+    bracketed to FINEST or the coarse pass has reached REACH without failing. A probe, when given,
+    is where the coarse pass starts."""
     if failing is None:
-        shift = passing + side * COARSE
+        if probe is not None and passing * side < probe * side:
+            return probe
+        shift = passing + side * step
         return shift if abs(shift) <= REACH else None
     if abs(failing - passing) <= FINEST:
         return None
     return (passing + failing) / 2
 
 
-def search(corners, build, jobs):
+def probes(guide, corner, centre_advance):
+    """The shifts at which an earlier sweep's last passing runs would now lie, to FINEST."""
+    runs, _ = read_sweep(guide, corner)
+    edges = window(runs)
+    return {side: FINEST * round((edges[side][0] - centre_advance) / FINEST) for side in (-1, +1)}
+
+
+def search(corners, build, jobs, guide=None):
     """Both edges at each corner: the centre first, then each side's coarse pass and halving. The
-    runs of every corner and side share jobs ngspice processes."""
+    runs of every corner and side share jobs ngspice processes. With a guide (an earlier sweep's
+    build folder) the coarse pass starts where that sweep's edges would now lie and moves 2 FINEST
+    at a time."""
     netlists = versions()
-    state = {corner: {"runs": [], +1: [0, None], -1: [0, None]} for corner in corners}
+    step = 2 * FINEST if guide else COARSE
+    state = {corner: {"runs": [], "probes": {}, +1: [0, None], -1: [0, None]} for corner in corners}
     pending = {}
 
     def folder(corner, shift):
@@ -268,6 +283,12 @@ def search(corners, build, jobs):
         def submit(corner, side, shift):
             future = pool.submit(run, folder(corner, shift), corner, shift, netlists)
             pending[future] = (corner, side, shift)
+
+        def advance_side(corner, side):
+            record = state[corner]
+            following = next_shift(side, *record[side], step=step, probe=record["probes"].get(side))
+            if following is not None:
+                submit(corner, side, following)
 
         for corner in corners:
             submit(corner, 0, 0)
@@ -280,20 +301,21 @@ def search(corners, build, jobs):
                 record["runs"].append(result)
                 print(run_row(result), flush=True)
                 if side == 0:
-                    if not result["pass"]:
+                    if not passes(result):
                         continue
+                    if guide:
+                        record["probes"] = probes(guide, corner, result["advance_ps"])
                     for each in (+1, -1):
-                        submit(corner, each, next_shift(each, 0, None))
+                        advance_side(corner, each)
                     continue
-                if result["pass"]:
-                    record[side][0] = shift
-                else:
-                    record[side][1] = shift
-                following = next_shift(side, *record[side])
-                if following is not None:
-                    submit(corner, side, following)
+                record[side][0 if passes(result) else 1] = shift
+                advance_side(corner, side)
     for corner in corners:
-        summary = {"corner": corner, "netlists": netlists, "runs": state[corner]["runs"]}
+        summary = {"corner": corner, "netlists": netlists, "runs": state[corner]["runs"], "step_ps": step}
+        if guide:
+            guide_runs, _ = read_sweep(guide, corner)
+            summary["guide"] = {"commits": commits(guide_runs),
+                                "probes": {str(side): shift for side, shift in state[corner]["probes"].items()}}
         (Path(build) / corner / "sweep.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
@@ -313,7 +335,7 @@ def run_row(result):
     return (f"| {result['corner']} | {result['shift_ps']:g} | {result['advance_ps']:.1f} | "
             f"{taps['main']['wrong']} | {taps['pre']['wrong']} | {taps['post']['wrong']} | "
             f"{min(tap['smallest_mv'] for tap in taps.values()):.0f} | {result['soa_warnings']} | "
-            f"{result['cpu_s']:.0f} | {'pass' if result['pass'] else 'fail'} |")
+            f"{result['cpu_s']:.0f} | {'pass' if passes(result) else 'fail'} |")
 
 
 def window(runs):
@@ -323,7 +345,7 @@ def window(runs):
     centre_runs = [result for result in by_shift if result["shift_ps"] == 0]
     if len(centre_runs) != 1:
         raise SystemExit(f"the sweep holds {len(centre_runs)} centre runs")
-    if not centre_runs[0]["pass"]:
+    if not passes(centre_runs[0]):
         raise SystemExit(f"{centre_runs[0]['corner']}: the centre run fails")
     edges = {}
     for side in (-1, +1):
@@ -331,9 +353,9 @@ def window(runs):
         for result in by_shift[::side]:
             if result["shift_ps"] * side <= 0:
                 continue
-            if result["pass"] and failing is None:
+            if passes(result) and failing is None:
                 passing = result
-            elif not result["pass"] and (failing is None or result["shift_ps"] * side < failing["shift_ps"] * side):
+            elif not passes(result) and (failing is None or result["shift_ps"] * side < failing["shift_ps"] * side):
                 failing = result
         if failing is not None and failing["shift_ps"] * side < passing["shift_ps"] * side:
             raise SystemExit(f"{passing['corner']}: a run fails inside a passing one")
@@ -348,7 +370,8 @@ def placement(edges, value):
     return value - low, high - value, low + width / 3 <= value <= high - width / 3
 
 
-def read_sweep(build, corner):
+def read_sweep(build, corner, whole=False):
+    """The runs and netlists of one corner's sweep, or its whole record."""
     path = Path(build) / corner / "sweep.json"
     try:
         sweep = json.loads(path.read_text())
@@ -356,7 +379,7 @@ def read_sweep(build, corner):
         netlists = sweep["netlists"]
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"{path}: {error}")
-    return runs, netlists
+    return sweep if whole else (runs, netlists)
 
 
 def read_centre(build, corner):
@@ -420,9 +443,10 @@ def table(corners, build):
         "its crossings).",
         "",
         f"Each corner runs the centre first. The coarse pass then moves {COARSE} ps at a time on "
-        f"each side up to {REACH} ps until a run has a wrong bit, and each later run halves the "
+        f"each side up to {REACH} ps until a run fails, and each later run halves the "
         "interval between the largest passing shift and the smallest failing one until it is "
-        f"{FINEST} ps. The window runs from the advance of the last passing run on the low side to "
+        f"{FINEST} ps. A run fails with a wrong bit or a sample within {FLOOR_MV} mV of zero on any tap, "
+        "a sixth of a tap's 300 mV swing. The window runs from the advance of the last passing run on the low side to "
         "that of the last passing run on the high side. The margins are counted from the centre "
         "run to those passing runs, so each edge lies less than 5 ps beyond its margin.",
         "",
@@ -448,6 +472,16 @@ def table(corners, build):
             f"{below:.1f} | {above:.1f} | {'yes' if middle else 'no'} | {len(runs)} | "
             f"{sum(result['cpu_s'] for result in runs):.0f} |")
     centre_runs = [next(result for result in sweeps[corner][0] if result["shift_ps"] == 0) for corner in corners]
+    guided = {corner: read_sweep(build, corner, whole=True).get("guide") for corner in corners}
+    guided = {corner: guide for corner, guide in guided.items() if guide}
+    if guided:
+        lines += ["", "At {} the coarse pass did not start from the centre. It began on each side at the shift "
+                  "where the last passing run of an earlier sweep ({}) would now lie, {}, and moved {} ps at a "
+                  "time from there.".format(
+                      ", ".join(guided), "; ".join(sorted({guide["commits"] for guide in guided.values()})),
+                      "; ".join(f"{corner} {guide['probes']['-1']:g} and {guide['probes']['1']:g} ps"
+                                for corner, guide in guided.items()),
+                      2 * FINEST)]
     lines += [
         "",
         "At the centre runs ld rose {} to {} ps ahead of the load edge at the registers and fell {} to {} ps "
@@ -509,12 +543,13 @@ def main():
     parser.add_argument("--corners", nargs="+", default=LOCKED)
     parser.add_argument("--build", default=str(BUILD))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--guide", help="an earlier sweep's build folder, for search")
     parser.add_argument("--shift", type=float, default=0.0, help="ps, for run")
     parser.add_argument("--folder", help="run folder, for run")
     parser.add_argument("--output", default=str(ROOT / "doc" / "skew_sweep.md"))
     args = parser.parse_args()
     if args.action == "search":
-        search(args.corners, args.build, args.jobs)
+        search(args.corners, args.build, args.jobs, args.guide)
     elif args.action == "centre":
         centre(args.corners, args.build, args.jobs)
     elif args.action == "run":

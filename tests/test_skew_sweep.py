@@ -240,3 +240,29 @@ def test_failed_simulation_stops(tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\necho quiet\nexit 0\n")
     with pytest.raises(SystemExit):
         skew_sweep.simulate(tmp_path)
+
+
+def test_guided_coarse_pass_starts_at_the_probe():
+    assert skew_sweep.next_shift(+1, 0, None, step=10, probe=25) == 25
+    assert skew_sweep.next_shift(+1, 25, None, step=10, probe=25) == 35
+    assert skew_sweep.next_shift(-1, 0, None, step=10, probe=-30) == -30
+    assert skew_sweep.next_shift(-1, 0, -30, step=10, probe=-30) == -15
+    assert skew_sweep.next_shift(-1, -25, -30, step=10, probe=-30) is None
+
+
+def test_probes_follow_the_earlier_window(tmp_path):
+    runs = [result(0), result(20), result(-20), result(40, False), result(-40, False), result(30, False),
+            result(-30), result(-35, False)]
+    (tmp_path / "typ").mkdir()
+    (tmp_path / "typ" / "sweep.json").write_text(json.dumps({"corner": "typ", "netlists": {"a": "1"}, "runs": runs}))
+    # earlier edges at advances -10 (low, passing) and 40 (high); the centre now sits at 26
+    assert skew_sweep.probes(tmp_path, "typ", 26.0) == {-1: -35, +1: 15}
+
+
+def test_a_sample_near_zero_fails_without_a_wrong_bit():
+    for weak in ("main", "post"):
+        taps = {tap: {"wrong": 0, "smallest_mv": 150.0, "sample_offset_ps": 0.0} for tap in ("main", "pre", "post")}
+        taps[weak]["smallest_mv"] = 7.0
+        assert not skew_sweep.passes(result(taps=taps))
+        taps[weak]["smallest_mv"] = 60.0
+        assert skew_sweep.passes(result(taps=taps))
