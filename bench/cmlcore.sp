@@ -38,8 +38,6 @@ cw_ckb_p ckb_p vss 10f   $ wire estimate
 cw_ckb_n ckb_n vss 10f   $ wire estimate
 cw_muxp muxp vss 15f   $ wire estimate
 cw_muxn muxn vss 15f   $ wire estimate
-cw_srp srp vss 40f   $ wire estimate
-cw_srn srn vss 40f   $ wire estimate
 cw_divp divp vss 15f   $ wire estimate
 cw_divn divn vss 15f   $ wire estimate
 .ends clock_path
@@ -62,6 +60,20 @@ xmuxpath muxsourcep muxsourcen muxckp muxckn idlesrp idlesrn idledivp idledivn v
 vsrsourcep srsourcep ckcm pulse(-0.3 0.3 {sr_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
 vsrsourcen srsourcen ckcm pulse(0.3 -0.3 {sr_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
 xsrpath srsourcep srsourcen idlemuxp idlemuxn srckp srckn ckdivp ckdivn vbn vcc vdd 0 clock_path
+
+* SR CLOCK FEEDS
+* The SR branch ends at its third stage's collectors. Each register's feed is 40 um of metal4 to
+* the followers at the centre of its row, as in the lane.
+rsrckep srckp srckep 11.7
+rsrcken srckn srcken 11.7
+rsrckop srckp srckop 11.7
+rsrckon srckn srckon 11.7
+csrckp srckp 0 5.4f
+csrckn srckn 0 5.4f
+csrckep srckep 0 2.7f
+csrcken srcken 0 2.7f
+csrckop srckop 0 2.7f
+csrckon srckon 0 2.7f
 
 * DIVIDER AND RESET CLOCK INPUTS
 * The SR path's divider branch hangs on the SR branch's last stage, so it carries its load. The
@@ -86,6 +98,16 @@ rldn ldsn ldbn 50
 xfollowldn vcc ldbn ldn 0 npn13G2 Nx=2
 xdropldn ldn ldkn 0 rppd w=4u l=3u
 xsinkldn ldkn vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
+rldep ldp ldep 11.7   $ feed to the even register, 40 um of metal4
+rlden ldn lden 11.7
+rldop ldp ldop 11.7   $ feed to the odd register
+rldon ldn ldon 11.7
+cldp ldp 0 5.4f
+cldn ldn 0 5.4f
+cldep ldep 0 2.7f
+clden lden 0 2.7f
+cldop ldop 0 2.7f
+cldon ldon 0 2.7f
 
 * STREAMS
 * Stream m carries bit m + 10j of the PRBS7 pattern in word j, held 312.5 ps either side of
@@ -164,8 +186,8 @@ cs9p s9p 0 10f   $ wire estimate
 cs9n s9n 0 10f   $ wire estimate
 
 * SHIFT REGISTERS
-xeven s0p s0n s2p s2n s4p s4n s6p s6n s8p s8n ldp ldn srckp srckn e0p e0n enp enn vbn vcc 0 cml_sr5
-xodd s1p s1n s3p s3n s5p s5n s7p s7n s9p s9n ldp ldn srckp srckn o0p o0n onp onn vbn vcc 0 cml_sr5
+xeven s0p s0n s2p s2n s4p s4n s6p s6n s8p s8n ldep lden srckep srcken e0p e0n enp enn vbn vcc 0 cml_sr5
+xodd s1p s1n s3p s3n s5p s5n s7p s7n s9p s9n ldop ldon srckop srckon o0p o0n onp onn vbn vcc 0 cml_sr5
 ce0p e0p 0 10f   $ wire estimate
 ce0n e0n 0 10f   $ wire estimate
 co0p o0p 0 10f   $ wire estimate
@@ -203,11 +225,12 @@ cpostp postp 0 10f   $ wire estimate
 cpostn postn 0 10f   $ wire estimate
 
 * WAVEFORMS
-* bench/skew_sweep.py reads the taps, both clocks at their clock pairs' bases and ld at the
-* registers, and checks slot n of main against bit n, pre against bit n + 1 and post against
-* bit n - 1.
+* bench/skew_sweep.py reads the taps, the mux block's local clock, the SR clock at flop 4 of
+* each register and ld at the even register's feed. It checks slot n of main against bit n, pre
+* against bit n + 1 and post against bit n - 1.
 .control
-save v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn) v(tapp) v(tapn) v(srckp) v(srckn) v(ldp) v(ldn)
+save v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn) v(tapp) v(tapn)
+save v(xeven.clk4p) v(xeven.clk4n) v(xodd.clk4p) v(xodd.clk4n) v(ldep) v(lden)
 tran 0.5p 8n 0 2p
 set wr_singlescale
 set wr_vecnames
@@ -215,9 +238,9 @@ let main = v(mainp) - v(mainn)
 let pre = v(prep) - v(pren)
 let post = v(postp) - v(postn)
 let muxclock = v(tapp) - v(tapn)
-let sreven = v(srckp) - v(srckn)
-let srodd = v(srckp) - v(srckn)
-let load = v(ldp) - v(ldn)
+let sreven = v(xeven.clk4p) - v(xeven.clk4n)
+let srodd = v(xodd.clk4p) - v(xodd.clk4n)
+let load = v(ldep) - v(lden)
 wrdata cmlcore.txt main pre post muxclock sreven srodd load
 rusage all
 .endc
