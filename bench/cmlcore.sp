@@ -1,7 +1,5 @@
 * CASEL CML core bench
 .option warn=1
-* The operating point of the folded cells fails with Sparse 1.3 at typ. KLU finds it and takes
-* half the time of a run.
 .option klu
 
 * TIMING
@@ -9,14 +7,19 @@
 * path's source. ld comes from a bench source that moves with the SR path. load_delay puts its
 * rise 106 ps ahead of the load edge at the registers and its fall 19 ps after, as in the lane
 * at typ.
+* No operating point of this deck converges with the registers' own clock followers (Sparse
+* 1.3 or KLU, gmin and source stepping), so the run starts from zero and ramps both supplies.
+* The bias starts by itself within 2 ns, and every source waits for settle.
+.param settle=2n
+.param ramp=100p
 .param period=125p
-.param clock_edge=940p
+.param clock_edge={settle + 940p}
 .param sr_edge={clock_edge + sr_skew}
 .param load_delay=75p
 
 * SUPPLIES AND BIAS
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
+vvcc vcc 0 pwl(0 0 {ramp} {vcc})
+vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
@@ -53,7 +56,7 @@ rloadn vcc on 167
 xtail tail vbn vss vss sg13_lv_nmos w={2*width} l=0.5u ng=8
 .ends lowerpair
 
-vckcm ckcm 0 {0.9*vcc}
+vckcm ckcm 0 pwl(0 0 {ramp} {0.9*vcc})
 vmuxsourcep muxsourcep ckcm pulse(-0.3 0.3 {clock_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
 vmuxsourcen muxsourcen ckcm pulse(0.3 -0.3 {clock_edge - 12.5p} 25p 25p {period/2 - 25p} {period})
 xmuxpath muxsourcep muxsourcen muxckp muxckn idlesrp idlesrn idledivp idledivn vbn vcc vdd 0 clock_path
@@ -87,9 +90,9 @@ xdiv5 ckdivp ckdivn vbn vcc 0 lowerpair
 
 * LOAD SOURCE
 * The source swings at C level through 50 ohm into a follower copy, which gives the E level of
-* the divider's output.
-vldp ldsp 0 pulse({vcc - 0.3} {vcc} {sr_edge + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
-vldn ldsn 0 pulse({vcc} {vcc - 0.3} {sr_edge + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
+* the divider's output. It hangs from vcc so that no base rises above a collector in the ramp.
+vldp ldsp vcc pulse(-0.3 0 {sr_edge + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
+vldn ldsn vcc pulse(0 -0.3 {sr_edge + 3*period + load_delay - 7.5p} 15p 15p {period - 15p} {5*period})
 rldp ldsp ldbp 50
 xfollowldp vcc ldbp ldp 0 npn13G2 Nx=2
 xdropldp ldp ldkp 0 rppd w=4u l=3u
@@ -111,45 +114,45 @@ cldon ldon 0 2.7f
 
 * STREAMS
 * Stream m carries bit m + 10j of the PRBS7 pattern in word j, held 312.5 ps either side of
-* the load edge that takes it.
-vstream0 streamsa0 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0 5547.5p 0 5577.5p {vdd} 6172.5p {vdd} 6202.5p 0 6797.5p 0 6827.5p {vdd})
-vstreamb0 streamsb0 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd} 5547.5p {vdd} 5577.5p 0 6172.5p 0 6202.5p {vdd} 6797.5p {vdd} 6827.5p 0)
+* the load edge that takes it. The times are counted from settle.
+vstream0 streamsa0 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0 5547.5p 0 5577.5p {vdd} 6172.5p {vdd} 6202.5p 0 6797.5p 0 6827.5p {vdd}) td={settle}
+vstreamb0 streamsb0 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd} 5547.5p {vdd} 5577.5p 0 6172.5p 0 6202.5p {vdd} 6797.5p {vdd} 6827.5p 0) td={settle}
 rstream0 streamsa0 a0 200
 rstreamb0 streamsb0 ab0 200
-vstream1 streamsa1 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 5547.5p {vdd} 5577.5p 0 6172.5p 0 6202.5p {vdd} 6797.5p {vdd} 6827.5p 0)
-vstreamb1 streamsb1 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 5547.5p 0 5577.5p {vdd} 6172.5p {vdd} 6202.5p 0 6797.5p 0 6827.5p {vdd})
+vstream1 streamsa1 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 5547.5p {vdd} 5577.5p 0 6172.5p 0 6202.5p {vdd} 6797.5p {vdd} 6827.5p 0) td={settle}
+vstreamb1 streamsb1 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 5547.5p 0 5577.5p {vdd} 6172.5p {vdd} 6202.5p 0 6797.5p 0 6827.5p {vdd}) td={settle}
 rstream1 streamsa1 a1 200
 rstreamb1 streamsb1 ab1 200
-vstream2 streamsa2 0 pwl(0 0 3672.5p 0 3702.5p {vdd} 5547.5p {vdd} 5577.5p 0 6172.5p 0 6202.5p {vdd} 6797.5p {vdd} 6827.5p 0 7422.5p 0 7452.5p {vdd})
-vstreamb2 streamsb2 0 pwl(0 {vdd} 3672.5p {vdd} 3702.5p 0 5547.5p 0 5577.5p {vdd} 6172.5p {vdd} 6202.5p 0 6797.5p 0 6827.5p {vdd} 7422.5p {vdd} 7452.5p 0)
+vstream2 streamsa2 0 pwl(0 0 3672.5p 0 3702.5p {vdd} 5547.5p {vdd} 5577.5p 0 6172.5p 0 6202.5p {vdd} 6797.5p {vdd} 6827.5p 0 7422.5p 0 7452.5p {vdd}) td={settle}
+vstreamb2 streamsb2 0 pwl(0 {vdd} 3672.5p {vdd} 3702.5p 0 5547.5p 0 5577.5p {vdd} 6172.5p {vdd} 6202.5p 0 6797.5p 0 6827.5p {vdd} 7422.5p {vdd} 7452.5p 0) td={settle}
 rstream2 streamsa2 a2 200
 rstreamb2 streamsb2 ab2 200
-vstream3 streamsa3 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 3672.5p 0 3702.5p {vdd} 6172.5p {vdd} 6202.5p 0 7422.5p 0 7452.5p {vdd})
-vstreamb3 streamsb3 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 3672.5p {vdd} 3702.5p 0 6172.5p 0 6202.5p {vdd} 7422.5p {vdd} 7452.5p 0)
+vstream3 streamsa3 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 3672.5p 0 3702.5p {vdd} 6172.5p {vdd} 6202.5p 0 7422.5p 0 7452.5p {vdd}) td={settle}
+vstreamb3 streamsb3 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 3672.5p {vdd} 3702.5p 0 6172.5p 0 6202.5p {vdd} 7422.5p {vdd} 7452.5p 0) td={settle}
 rstream3 streamsa3 a3 200
 rstreamb3 streamsb3 ab3 200
-vstream4 streamsa4 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0 5547.5p 0 5577.5p {vdd})
-vstreamb4 streamsb4 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd} 5547.5p {vdd} 5577.5p 0)
+vstream4 streamsa4 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0 5547.5p 0 5577.5p {vdd}) td={settle}
+vstreamb4 streamsb4 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd} 5547.5p {vdd} 5577.5p 0) td={settle}
 rstream4 streamsa4 a4 200
 rstreamb4 streamsb4 ab4 200
-vstream5 streamsa5 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 4297.5p {vdd} 4327.5p 0 6172.5p 0 6202.5p {vdd} 7422.5p {vdd} 7452.5p 0)
-vstreamb5 streamsb5 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 4297.5p 0 4327.5p {vdd} 6172.5p {vdd} 6202.5p 0 7422.5p 0 7452.5p {vdd})
+vstream5 streamsa5 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 4297.5p {vdd} 4327.5p 0 6172.5p 0 6202.5p {vdd} 7422.5p {vdd} 7452.5p 0) td={settle}
+vstreamb5 streamsb5 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 4297.5p 0 4327.5p {vdd} 6172.5p {vdd} 6202.5p 0 7422.5p 0 7452.5p {vdd}) td={settle}
 rstream5 streamsa5 a5 200
 rstreamb5 streamsb5 ab5 200
-vstream6 streamsa6 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 3047.5p {vdd} 3077.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0 5547.5p 0 5577.5p {vdd} 6797.5p {vdd} 6827.5p 0 7422.5p 0 7452.5p {vdd})
-vstreamb6 streamsb6 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 3047.5p 0 3077.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd} 5547.5p {vdd} 5577.5p 0 6797.5p 0 6827.5p {vdd} 7422.5p {vdd} 7452.5p 0)
+vstream6 streamsa6 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 3047.5p {vdd} 3077.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0 5547.5p 0 5577.5p {vdd} 6797.5p {vdd} 6827.5p 0 7422.5p 0 7452.5p {vdd}) td={settle}
+vstreamb6 streamsb6 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 3047.5p 0 3077.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd} 5547.5p {vdd} 5577.5p 0 6797.5p 0 6827.5p {vdd} 7422.5p {vdd} 7452.5p 0) td={settle}
 rstream6 streamsa6 a6 200
 rstreamb6 streamsb6 ab6 200
-vstream7 streamsa7 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd})
-vstreamb7 streamsb7 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0)
+vstream7 streamsa7 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 4297.5p {vdd} 4327.5p 0 4922.5p 0 4952.5p {vdd}) td={settle}
+vstreamb7 streamsb7 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 4297.5p 0 4327.5p {vdd} 4922.5p {vdd} 4952.5p 0) td={settle}
 rstream7 streamsa7 a7 200
 rstreamb7 streamsb7 ab7 200
-vstream8 streamsa8 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 3672.5p {vdd} 3702.5p 0 7422.5p 0 7452.5p {vdd})
-vstreamb8 streamsb8 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 3672.5p 0 3702.5p {vdd} 7422.5p {vdd} 7452.5p 0)
+vstream8 streamsa8 0 pwl(0 0 2422.5p 0 2452.5p {vdd} 3672.5p {vdd} 3702.5p 0 7422.5p 0 7452.5p {vdd}) td={settle}
+vstreamb8 streamsb8 0 pwl(0 {vdd} 2422.5p {vdd} 2452.5p 0 3672.5p 0 3702.5p {vdd} 7422.5p {vdd} 7452.5p 0) td={settle}
 rstream8 streamsa8 a8 200
 rstreamb8 streamsb8 ab8 200
-vstream9 streamsa9 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 5547.5p 0 5577.5p {vdd} 6797.5p {vdd} 6827.5p 0)
-vstreamb9 streamsb9 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 5547.5p {vdd} 5577.5p 0 6797.5p 0 6827.5p {vdd})
+vstream9 streamsa9 0 pwl(0 0 1797.5p 0 1827.5p {vdd} 2422.5p {vdd} 2452.5p 0 5547.5p 0 5577.5p {vdd} 6797.5p {vdd} 6827.5p 0) td={settle}
+vstreamb9 streamsb9 0 pwl(0 {vdd} 1797.5p {vdd} 1827.5p 0 2422.5p 0 2452.5p {vdd} 5547.5p {vdd} 5577.5p 0 6797.5p 0 6827.5p {vdd}) td={settle}
 rstream9 streamsa9 a9 200
 rstreamb9 streamsb9 ab9 200
 
@@ -231,7 +234,7 @@ cpostn postn 0 10f   $ wire estimate
 .control
 save v(mainp) v(mainn) v(prep) v(pren) v(postp) v(postn) v(tapp) v(tapn)
 save v(xeven.clk4p) v(xeven.clk4n) v(xodd.clk4p) v(xodd.clk4n) v(ldep) v(lden)
-tran 0.5p 8n 0 2p
+tran 0.5p 10n 0 2p uic
 set wr_singlescale
 set wr_vecnames
 let main = v(mainp) - v(mainn)

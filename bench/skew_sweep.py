@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench.measure import soa  # noqa: E402
-from bench.measure.netlist import folded_cells  # noqa: E402
+from bench.measure.netlist import deck_parameter, folded_cells, spice_number  # noqa: E402
 from bench.measure.waveform import WaveformError, crossings, read_wrdata, rising_crossings  # noqa: E402
 from tools import prepare_run  # noqa: E402
 
@@ -30,7 +30,8 @@ WAVEFORMS = "cmlcore.txt"
 UI = 62.5e-12
 PERIOD = 2 * UI
 SLOTS = 100
-FIRST_SLOT = 1652.5e-12  # nominal sample of slot 1, moved onto each tap's own eye centre
+SETTLE = spice_number(deck_parameter(DECK, "settle"))
+FIRST_SLOT = SETTLE + 1652.5e-12  # nominal sample of slot 1, moved onto each tap's own eye centre
 COARSE = 20   # ps between the coarse shifts
 FINEST = 5    # ps between the last passing and first failing shift
 REACH = 60    # ps; the coarse pass stops here on either side
@@ -153,7 +154,7 @@ def measure(columns, shift):
     if not highs:
         raise WaveformError("the mux clock never falls after it rises")
     figures["mux_clock_high_ps"] = float(np.mean(highs) * 1e12)
-    before, after = load_window(columns, clock_edges(columns, "sreven", 0.0, stop))
+    before, after = load_window(columns, clock_edges(columns, "sreven", 0.0, columns["time"][-1]))
     figures["load_before_ps"] = before * 1e12
     figures["load_after_ps"] = after * 1e12
     return figures
@@ -429,15 +430,17 @@ def table(corners, build):
         "The shift registers launch E0 and O0 on the rising SR clock, and the mux block's latches "
         "take them on its local clock. The advance is the time by which the mux block's latch "
         "clock rises ahead of the SR clock, both read as zero crossings of the differential "
-        "clock at the clock pairs' bases (the slave latch of the last flop in each register, and "
-        "the block's local clock lckp/lckn). It is given as the mean of the two registers over "
-        "the compared slots.",
+        "clock at the clock pairs' bases. For the SR clock that is the clock line at flop 4 of each "
+        "register, whose latches launch E0 and O0. For the mux clock it is the block's local clock "
+        "lckp/lckn, which the capacitance-only extraction makes one node with its latches' clock "
+        "bases. The advance is given as the mean of the two registers over the compared slots.",
         "",
         "The runs come from bench/cmlcore.sp, in which the converters, both shift registers and "
         "the mux block run as transistors (the mux block as extracted from its layout, the rest "
         "schematic) and carry PRBS7. The mux block's clock and the SR clock come from two copies "
         "of the lane's clock path (clock input, DCC buffer at code 128, clock tree), each driven "
-        "from its own bench source, and the shift moves the SR path's source only. A positive "
+        "from its own bench source, and the shift moves the SR path's source only. The SR branch's "
+        "output reaches each register's own clock followers through the lane's 40 um feeds. A positive "
         "shift delays the SR clock and raises the advance. Each run compares 100 UI on each of "
         "main, pre and post, sampled at each tap's own eye centre (half a UI from the mean of "
         "its crossings).",

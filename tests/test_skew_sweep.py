@@ -25,7 +25,7 @@ def nrz(time, bits, first_slot_start, amplitude=0.2):
 
 
 def columns(advance=20 * PS, shift=0.0, main_bits=None, pre_amplitude=0.2, tap_delay=TAP_DELAY):
-    time = np.arange(0, 8e-9, STEP)
+    time = np.arange(0, skew_sweep.FIRST_SLOT + 120 * skew_sweep.UI, STEP)
     bits = skew_sweep.prbs7(127)
     slot_start = MUX_RISE + tap_delay + skew_sweep.UI * np.ceil((skew_sweep.FIRST_SLOT - skew_sweep.UI / 2
                                                                   - MUX_RISE - tap_delay) / skew_sweep.UI)
@@ -116,7 +116,7 @@ def test_load_window_before_and_after_the_load_edge():
 def test_load_high_over_two_clock_rises_fails():
     data = columns()
     time = data["time"]
-    data["load"] = np.where((time > 3e-9) & (time < 3.2e-9), 0.3, -0.3)
+    data["load"] = np.where((time > 5e-9) & (time < 5.2e-9), 0.3, -0.3)
     with pytest.raises(WaveformError):
         skew_sweep.measure(data, 0.0)
 
@@ -134,7 +134,7 @@ def test_stuck_tap_or_missing_clock_fails():
 
 def test_short_run_fails():
     data = columns()
-    keep = data["time"] < 5e-9
+    keep = data["time"] < skew_sweep.FIRST_SLOT + 50 * skew_sweep.UI
     with pytest.raises(WaveformError):
         skew_sweep.measure({name: values[keep] for name, values in data.items()}, 0.0)
 
