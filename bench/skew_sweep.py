@@ -35,6 +35,7 @@ FIRST_SLOT = SETTLE + 1652.5e-12  # nominal sample of slot 1, moved onto each ta
 COARSE = 20   # ps between the coarse shifts
 FINEST = 5    # ps between the last passing and first failing shift
 REACH = 60    # ps; the coarse pass stops here on either side
+CLUSTER = 5e-12  # s either side of the crossings' phase
 FLOOR_MV = 50  # smallest sample of a passing run, a sixth of a tap's 300 mV swing
 
 
@@ -57,16 +58,21 @@ def wrap(value, span):
 
 
 def eye_phase(edges, reference):
-    """Circular mean of the crossings' phase within the UI, counted from reference."""
+    """Phase within the UI, counted from reference, of the densest cluster of crossings. Glitches
+    of a failing run cross at other phases, so the phase with most crossings within CLUSTER of it
+    is taken, and the mean of those crossings refines it."""
     if len(edges) < 4:
         raise WaveformError(f"only {len(edges)} crossings to place the eye on")
-    angle = 2 * math.pi * ((edges - reference) % UI) / UI
-    mean = math.atan2(np.sum(np.sin(angle)), np.sum(np.cos(angle)))
-    return (mean / (2 * math.pi) * UI) % UI
+    phase = (edges - reference) % UI
+    grid = np.arange(0, UI, 0.25e-12)
+    counts = np.sum(np.abs(wrap(phase[None, :] - grid[:, None], UI)) < CLUSTER, axis=1)
+    best = grid[np.argmax(counts)]
+    near = wrap(phase - best, UI)
+    return (best + np.mean(near[np.abs(near) < CLUSTER])) % UI
 
 
 def sample_times(edges, reference):
-    """Slot 1 to SLOTS on the tap's eye centre, half a UI from the mean crossing and nearest to
+    """Slot 1 to SLOTS on the tap's eye centre, half a UI from the crossings and nearest to
     the nominal slot. The nominal slot must lie within a quarter UI of that centre, so that no
     slot is taken for its neighbour."""
     centre = (eye_phase(edges, reference) + UI / 2) % UI
@@ -320,6 +326,23 @@ def search(corners, build, jobs, guide=None):
         (Path(build) / corner / "sweep.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
+def remeasure(build):
+    """Every kept result measured again from its saved waveforms, with its CPU time and commit."""
+    for path in sorted(Path(build).glob("*/*/result.json")):
+        result = json.loads(path.read_text())
+        try:
+            columns = read_wrdata(path.parent / WAVEFORMS, COLUMNS, merge_repeated_times=True)
+            figures = measure(columns, result["shift_ps"] * 1e-12)
+        except (WaveformError, ValueError) as error:
+            raise SystemExit(f"{path.parent}: {error}")
+        result.update(figures)
+        result["advance_ps"] = advance_ps(result)
+        result["pass"] = passes(result)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+        (path.parent / "result.txt").write_text(run_row(result) + "\n")
+        print(run_row(result))
+
+
 def centre(corners, build, jobs):
     """The centre run alone at each corner, in CORNER/centre."""
     netlists = versions()
@@ -542,7 +565,7 @@ def table(corners, build):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["search", "centre", "table", "run"])
+    parser.add_argument("action", choices=["search", "centre", "table", "run", "remeasure"])
     parser.add_argument("--corners", nargs="+", default=LOCKED)
     parser.add_argument("--build", default=str(BUILD))
     parser.add_argument("--jobs", type=int, default=2)
@@ -553,6 +576,8 @@ def main():
     args = parser.parse_args()
     if args.action == "search":
         search(args.corners, args.build, args.jobs, args.guide)
+    elif args.action == "remeasure":
+        remeasure(args.build)
     elif args.action == "centre":
         centre(args.corners, args.build, args.jobs)
     elif args.action == "run":

@@ -266,3 +266,17 @@ def test_a_sample_near_zero_fails_without_a_wrong_bit():
         assert not skew_sweep.passes(result(taps=taps))
         taps[weak]["smallest_mv"] = 60.0
         assert skew_sweep.passes(result(taps=taps))
+
+
+def test_glitches_do_not_move_the_eye_centre():
+    clean = skew_sweep.measure(columns(), 0.0)["taps"]["pre"]["sample_offset_ps"]
+    data = columns()
+    time = data["time"]
+    # a short dip to the other side a quarter UI into every sixth slot
+    phase = (time - MUX_RISE - TAP_DELAY) % skew_sweep.UI
+    slot = np.floor((time - MUX_RISE - TAP_DELAY) / skew_sweep.UI).astype(int)
+    dip = (slot % 6 == 0) & (phase > 14 * PS) & (phase < 17 * PS)
+    data["pre"] = np.where(dip, -data["pre"], data["pre"])
+    glitched = skew_sweep.measure(data, 0.0)["taps"]["pre"]
+    assert glitched["sample_offset_ps"] == pytest.approx(clean, abs=0.5)
+    assert glitched["wrong"] == 0
