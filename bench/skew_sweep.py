@@ -435,8 +435,8 @@ def netlist_groups(by_corner):
     return "; ".join(f"{corner}: {text}" for corner, text in texts.items())
 
 
-def spread(values):
-    return f"{min(values):.0f}", f"{max(values):.0f}"
+def spread(values, digits=0):
+    return f"{min(values):.{digits}f}", f"{max(values):.{digits}f}"
 
 
 def commits(runs):
@@ -465,8 +465,8 @@ def table(corners, build):
         "from its own bench source, and the shift moves the SR path's source only. The SR branch's "
         "output reaches each register's own clock followers through the lane's 40 um feeds. A positive "
         "shift delays the SR clock and raises the advance. Each run compares 100 UI on each of "
-        "main, pre and post, sampled at each tap's own eye centre (half a UI from the mean of "
-        "its crossings).",
+        "main, pre and post, sampled at each tap's own eye centre (half a UI from the phase at "
+        "which most of its crossings lie).",
         "",
         f"Each corner runs the centre first. The coarse pass then moves {COARSE} ps at a time on "
         f"each side up to {REACH} ps until a run fails, and each later run halves the "
@@ -501,20 +501,20 @@ def table(corners, build):
     guided = {corner: read_sweep(build, corner, whole=True).get("guide") for corner in corners}
     guided = {corner: guide for corner, guide in guided.items() if guide}
     if guided:
+        where = "every corner" if len(guided) == len(corners) else ", ".join(guided)
+        firsts = [f"{guide['probes']['-1']:g} and {guide['probes']['1']:g} ps at {corner}" for corner, guide in guided.items()]
         lines += ["", "At {} the coarse pass did not start from the centre. It began on each side at the shift "
-                  "where the last passing run of an earlier sweep ({}) would now lie, {}, and moved {} ps at a "
-                  "time from there.".format(
-                      ", ".join(guided), "; ".join(sorted({guide["commits"] for guide in guided.values()})),
-                      "; ".join(f"{corner} {guide['probes']['-1']:g} and {guide['probes']['1']:g} ps"
-                                for corner, guide in guided.items()),
-                      2 * FINEST)]
+                  "where the last passing run of an earlier sweep ({}) would now lie, and moved {} ps at a time "
+                  "from there. Those first shifts were {}.".format(
+                      where, ", ".join(sorted({guide["commits"] for guide in guided.values()})), 2 * FINEST,
+                      ", ".join(firsts[:-1]) + (" and " if len(firsts) > 1 else "") + firsts[-1])]
     lines += [
         "",
         "At the centre runs ld rose {} to {} ps ahead of the load edge at the registers and fell {} to {} ps "
         "after it, and the mux clock stayed high for {} to {} ps of its {:g} ps period.".format(
             *spread([result["load_before_ps"] for result in centre_runs]),
             *spread([result["load_after_ps"] for result in centre_runs]),
-            *spread([result["mux_clock_high_ps"] for result in centre_runs]), PERIOD * 1e12),
+            *spread([result["mux_clock_high_ps"] for result in centre_runs], 1), PERIOD * 1e12),
         "",
         "Netlists of the sweep, as git blob names: " + netlist_groups({corner: summaries[corner][1] for corner in corners}) + ".",
     ]
