@@ -221,12 +221,12 @@ def simulate(folder):
     return text, usage.ru_utime + usage.ru_stime
 
 
-def run(folder, corner, shift_ps, netlists):
+def run(folder, corner, shift_ps, netlists, reuse=True):
     """One ngspice run of the bench at one corner and shift, or its earlier result when it was made
-    from the same netlists. A run that cannot be measured stops the sweep."""
+    from the same netlists and reuse is allowed. A run that cannot be measured stops the sweep."""
     folder = Path(folder)
     saved = folder / "result.json"
-    if saved.exists():
+    if reuse and saved.exists():
         result = json.loads(saved.read_text())
         if result.get("netlists") == netlists and result.get("corner") == corner and result.get("shift_ps") == shift_ps:
             return result
@@ -583,7 +583,7 @@ def main():
     elif args.action == "run":
         if len(args.corners) != 1 or not args.folder:
             raise SystemExit("run takes one corner and --folder")
-        print(run_row(run(args.folder, args.corners[0], args.shift, versions())))
+        print(run_row(run(args.folder, args.corners[0], args.shift, versions(), reuse=False)))
     else:
         Path(args.output).write_text(table(args.corners, args.build))
 

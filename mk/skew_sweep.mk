@@ -22,6 +22,6 @@ skew-centre: $(SKEW_INPUTS)
 	python3 bench/skew_sweep.py centre --build $(SKEW_BUILD)
 	python3 bench/skew_sweep.py table --build $(SKEW_BUILD)
 
-# One shift at one corner, locked or crossed, as CORNER/skewSTEP/result.txt.
+# One shift at one corner, locked or crossed, as CORNER/skewSTEP/result.txt, always run afresh.
 $(SKEW_BUILD)/%/result.txt: $(SKEW_INPUTS)
 	python3 bench/skew_sweep.py run --corners $(skew_corner) --shift $(skew_step) --folder $(@D)
