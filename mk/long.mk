@@ -45,8 +45,9 @@ eye-slow-long: build/long/lane_slow/result.json
 
 CROSSED_CORNERS := slow_cold_high fast_hot_low fastmos_slowpass_cold fastmos_slowpass_hot \
   slowmos_fastpass_hot slowmos_fastpass_cold
-CROSSED_CMLCORE_INPUTS := spice/bias.sp spice/cmos_to_cml.sp spice/cml_sr5.sp build/extracted/mux_block.spice \
-  bench/cmlcore.sp tools/prepare_run.py mk/skew_sweep.mk
+CROSSED_CMLCORE_INPUTS := spice/bias.sp spice/clock_input.sp spice/dcc_buffer.sp spice/clock_tree.sp \
+  spice/cmos_to_cml.sp spice/cml_sr5.sp build/extracted/mux_block.spice \
+  bench/cmlcore.sp bench/skew_sweep.py tools/prepare_run.py mk/skew_sweep.mk
 
 .PHONY: crossed-cmlcore crossed-corners
 
