@@ -293,7 +293,12 @@ built yet stays open here and in signoff/pending.
      - A sweep to both failing edges at all four corners with data, and the advance set in the
        middle third of the window.
      - ``make skew-sweep``, doc/skew_sweep.md
-     - open (signoff/pending review_V4): not started
+     - done: ``make skew-sweep`` (28 runs on 57daba0 and 22de26a, mux block extracted, the rest
+       schematic, clocks from two copies of the lane's clock path) found both failing edges at
+       typ, slow, slow_cold and fast, windows 54.9 to 55.1 ps wide; the trim of the SR branch
+       went from 55 to 14 fF, which puts the advance (11.4 to 15.9 ps) in the middle third at
+       every corner with 22.6 ps or more to each edge (``make skew-centre`` on 224c48e, no wrong
+       bit), doc/skew_sweep.md
    * - V5
      - major
      - The loop summed its two searches in 9 bits, so when both ended at 255 (a bench duty beyond
