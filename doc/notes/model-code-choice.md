@@ -49,7 +49,7 @@ All 96 pairs scored at each corner are the same pairs. Their widths agree within
 
 ### Cost
 
-Each run was on one core with OMP_NUM_THREADS=1, beside the other helpers' ngspice runs, and before and after ran side by side in the same minutes. CPU is user plus system of the whole command, imports included. The last round, on ba9682a at a load of 6 to 10, gave these figures.
+Each run was on one core with OMP_NUM_THREADS=1, beside other ngspice runs on the machine, and before and after ran side by side in the same minutes. CPU is user plus system of the whole command, imports included. The last round, on ba9682a at a load of 6 to 10, gave these figures.
 
 | corner | before, 34e2ca8 (CPU s) | after, ba9682a (CPU s) | ratio |
 |---|---|---|---|
