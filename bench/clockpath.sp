@@ -159,32 +159,55 @@ xldload9 ldp ldn vbn vcc 0 lowerpairs
 cwldp ldp 0 20f                        $ wire estimate, two load lines
 cwldn ldn 0 20f
 
-* MUX BLOCK CLOCK BUFFER
-* Copy of the mux block's local buffer and followers, with its seven latch and select pairs.
-xmbcp bufn vcc mip 0 npn13G2 Nx=2
-xmbcn bufp vcc min 0 npn13G2 Nx=2
-xmbip mip ckmuxp mbt 0 npn13G2 Nx=2
-xmbin min ckmuxn mbt 0 npn13G2 Nx=2
-xmbrp vcc bufp 0 rppd w=4u l=1.28u
-xmbrn vcc bufn 0 rppd w=4u l=1.28u
-xmbt mbt vbn 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
-xmbfp vcc bufp lckp 0 npn13G2 Nx=2
-xmbfn vcc bufn lckn 0 npn13G2 Nx=2
-xmbdp lckp mbsp 0 rppd w=4u l=4.4u
-xmbdn lckn mbsn 0 rppd w=4u l=4.4u
-xmbsp mbsp vbn 0 0 sg13_lv_nmos w=80u l=0.5u ng=8
-xmbsn mbsn vbn 0 0 sg13_lv_nmos w=80u l=0.5u ng=8
-xmuxload0 lckp lckn vbn vcc 0 lowerpairs
-xmuxload1 lckp lckn vbn vcc 0 lowerpairs
-xmuxload2 lckp lckn vbn vcc 0 lowerpairs
-xmuxload3 lckp lckn vbn vcc 0 lowerpairs
-xmuxload4 lckp lckn vbn vcc 0 lowerpairs
-xmuxload5 lckp lckn vbn vcc 0 lowerpairs
-xmuxload6 lckp lckn vbn vcc 0 lowerpairs
-cwlckp lckp 0 20f                      $ wire estimate
-cwlckn lckn 0 20f
-cwmuxp ckmuxp 0 10f                    $ wire estimate
-cwmuxn ckmuxn 0 10f
+* MUX BLOCK
+* The mux branch drives the mux block itself, with the lane's wire on each branch. e0 is held
+* high and o0 low from a shift register's 300 ohm collector load, as in the loop bench, so the
+* block draws its running current and main toggles with the local clock. En is held high.
+cwckap ckap 0 10f                      $ wire estimates, as in the lane
+cwckan ckan 0 10f
+cwckbp ckbp 0 10f
+cwckbn ckbn 0 10f
+cwmuxp ckmuxp 0 15f
+cwmuxn ckmuxn 0 15f
+cwdivp ckdivp 0 15f
+cwdivn ckdivn 0 15f
+vdhigh dhigh vcc 0
+vdlow dlow vcc -0.3
+re0p dhigh e0p 300
+re0n dlow e0n 300
+ro0p dlow o0p 300
+ro0n dhigh o0n 300
+renp dhigh enp 300
+renn dlow enn 300
+cwe0p e0p 0 15f
+cwe0n e0n 0 15f
+cwo0p o0p 0 15f
+cwo0n o0n 0 15f
+cwenp enp 0 15f
+cwenn enn 0 15f
+xmux e0p e0n o0p o0n enp enn ckmuxp ckmuxn mainp mainn prep pren postp postn lckp lckn vbn vcc 0 mux_block
+
+* MUX BLOCK LOADS
+* The predrivers carry the driver's tap bases as wire only. The detector's strobe and swap are
+* held low, so it tracks the tap without deciding.
+xpdmain mainp mainn dmainp dmainn vbn vcc 0 predriver
+xpdpre prep pren dprep dpren vbn vcc 0 predriver
+xpdpost postp postn dpostp dpostn vbn vcc 0 predriver
+cwmainp mainp 0 15f
+cwmainn mainn 0 15f
+cwprep prep 0 15f
+cwpren pren 0 15f
+cwpostp postp 0 15f
+cwpostn postn 0 15f
+cwdmainp dmainp 0 20f
+cwdmainn dmainn 0 20f
+cwdprep dprep 0 20f
+cwdpren dpren 0 20f
+cwdpostp dpostp 0 20f
+cwdpostn dpostn 0 20f
+rstrobe 0 strobe 1k
+rswap 0 swap 1k
+xdetector lckp lckn strobe swap decision vbn vcc vdd 0 detector
 
 * TSPC CLOCK LOAD
 * Ten copies of the TSPC register's clock input inverter and the line to them.
@@ -299,7 +322,7 @@ meas tran tm when dm=0 rise=1 td=$&reset_start
 let skew_latch = (ts-tl)*1e12
 let skew_tree = (ts-tm)*1e12
 let mux_buffer = (tl-tm)*1e12
-echo "sr_lag_after_mux_latch_clock_ps $&skew_latch sr_lag_after_mux_branch_ps $&skew_tree mux_buffer_copy_ps $&mux_buffer"
+echo "sr_lag_after_mux_latch_clock_ps $&skew_latch sr_lag_after_mux_branch_ps $&skew_tree mux_buffer_ps $&mux_buffer"
 
 * RESET RELEASE
 let dr = v(rstp)-v(rstn)

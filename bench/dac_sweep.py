@@ -14,7 +14,7 @@ from tools import prepare_run  # noqa: E402
 
 DECK = ROOT / "bench" / "clockpath.sp"
 CELLS = ["bias", "clock_input", "dcc_buffer", "clock_tree", "reset_sync", "div5_hbt",
-         "cml_to_cmos", "div5_cmos", "div2_cmos"]
+         "cml_to_cmos", "div5_cmos", "div2_cmos", "mux_block", "predriver", "detector"]
 RAMP = 100e-12
 
 # RUNS
@@ -31,7 +31,7 @@ ENDS_RUN = {"ends": "sweep_codes=0 code_a=0 code_b=128 code_c=255"}
 def write_run(folder, corner, parameters):
     prepare_run.prepare(folder, corner)
     lines = ["CASEL clock path, DAC run", ".include header.spice"]
-    lines += [f".include {ROOT / 'spice' / cell}.sp" for cell in CELLS]
+    lines += [f".include {path}" for path in prepare_run.cell_netlists(CELLS)]
     lines += [f".include {DECK}", f".param reset_sequence=0 {parameters}", ".end"]
     (folder / "clockpath_run.sp").write_text("\n".join(lines) + "\n")
 
@@ -89,7 +89,7 @@ def main():
             values = figures(arguments.mode, texts)
         except ValueError as error:
             raise SystemExit(f"DAC figures not measured: {error}")
-        print(f"corner {corner}, schematic, run folder {folder}")
+        print(f"corner {corner}, schematic with the mux block extracted, run folder {folder}")
 
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
