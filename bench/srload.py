@@ -27,9 +27,13 @@ TARGET_PS = 100
 DECK = ROOT / "bench" / "srload.sp"
 SETTLE = netlist.spice_number(netlist.deck_parameter(DECK, "settle"))  # warnings before it belong to the start
 LARGEST_STEP = netlist.deck_parameter(DECK, "tmax")
-STEPS = {"locked": 2, "crossed": 0}  # search runs on each side; crossed corners run once
+STEPS = {"locked": 2, "crossed": 0}  # search runs on each side; a crossed side is swept only when close
 PAST_CROSSING = 30  # ps; a load this far past the last stream crossing cannot take the right bit
 FIRST_PROBE = 30    # ps inside the raw distance, and never under the target
+# A crossed corner sweeps a side whose raw distance is under this. The setup margin has come out
+# up to 30 ps under its raw distance and the hold margin at fast 28 ps under it, so a side left
+# unswept must clear the target by that much.
+SWEEP_BELOW_PS = TARGET_PS + FIRST_PROBE
 
 
 def cell_path(cell):
@@ -191,11 +195,23 @@ def logged_value(log, name):
     raise WaveformError(f"the log holds no {name}")
 
 
-def steps(corner):
-    """Search runs on each side; SRLOAD_STEPS overrides the count for a shorter search."""
+def steps(corner, raw_ps):
+    """Search runs on one side, whose raw distance at the centre is raw_ps. A crossed corner
+    sweeps a side as a locked one does when that distance is under SWEEP_BELOW_PS. SRLOAD_STEPS
+    overrides the count of a swept side for a shorter search."""
+    if corner not in LOCKED and raw_ps >= SWEEP_BELOW_PS:
+        return STEPS["crossed"]
     if os.environ.get("SRLOAD_STEPS"):
         return int(os.environ["SRLOAD_STEPS"])
-    return STEPS["locked" if corner in LOCKED else "crossed"]
+    return STEPS["locked"]
+
+
+def side_passes(side, raw_ps):
+    """A swept side passes with its margin at the target, a side left unswept with its raw
+    distance clear of the target by the margin that a sweep has been seen to lose."""
+    if side["bound"] == "not swept":
+        return raw_ps >= SWEEP_BELOW_PS
+    return side["margin_ps"] is not None and side["margin_ps"] >= TARGET_PS
 
 
 def passes(figures):
@@ -237,11 +253,11 @@ def search(corner):
         if not centre_passes:
             sides[side] = {"margin_ps": None, "failing_ps": 0, "bound": "centre fails"}
             continue
-        if steps(corner) == 0:
+        if steps(corner, raw) == 0:
             sides[side] = {"margin_ps": None, "failing_ps": None, "bound": "not swept"}
             continue
         low, high, tested_high, stopped = 0, int(round(raw)) + PAST_CROSSING, False, None
-        for step in range(steps(corner)):
+        for step in range(steps(corner, raw)):
             first = max(int(round(raw)) - FIRST_PROBE, TARGET_PS)
             shift = first if step == 0 and first < high else (low + high) // 2
             if shift <= low or shift >= high:
@@ -302,10 +318,17 @@ def unfinished_text(entry):
     return "; ".join(f"attempt {number}, {attempt_text(attempt)}" for number, attempt in enumerate(attempts, 1))
 
 
-def table(corners):
-    """doc/srload_window.md from the searches of every corner; a miss is written down and counted."""
-    results = []
+def table(corners, run_corners=None):
+    """doc/srload_window.md from the searches of run_corners (every corner unless named); a corner
+    left out is a row that was not run, and a miss like any other."""
+    run_corners = corners if run_corners is None else run_corners
+    unknown = [corner for corner in run_corners if corner not in corners]
+    if unknown:
+        raise SystemExit(f"no such corner: {', '.join(unknown)}")
+    results, left_out = [], [corner for corner in corners if corner not in run_corners]
     for corner in corners:
+        if corner in left_out:
+            continue
         path = BUILD / corner / "search.json"
         if not path.exists():
             raise SystemExit(f"no search for {corner}: run make srload")
@@ -345,15 +368,16 @@ def table(corners):
         "",
         f"Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/CORNER/shiftN, N the "
         f"load shift in ps, listed in the shifts column in the order they ran). At a locked corner a centre run "
-        f"is followed by up to {STEPS['locked']} runs on each side. "
+        f"is followed by up to {STEPS['locked']} runs on each side, and so is a side of a crossed corner whose raw distance "
+        f"at the centre is under {SWEEP_BELOW_PS} ps. "
         f"The first probe sits {FIRST_PROBE} ps inside the raw distance from the load edge to the nearest stream "
         f"crossing, or at the {TARGET_PS} ps target if that is further out, and the next halves the interval "
         f"between the largest passing shift and the smallest failing one (or {PAST_CROSSING} ps past the crossing). "
-        "The margin is the largest shift with no wrong bit, with the failing shift next to it. A crossed corner "
-        "runs once at the centre, so only its raw distances are given. The setup margin is always smaller than "
-        "the raw distance before the load edge, while the hold margin can exceed the raw distance after it"
-        + example + ". The target is "
-        f"{TARGET_PS} ps each way at every corner.",
+        "The margin is the largest shift with no wrong bit, with the failing shift next to it. The setup margin "
+        "is always smaller than the raw distance before the load edge, while the hold margin can exceed the raw "
+        "distance after it" + example + ". The target is "
+        f"{TARGET_PS} ps each way at every corner, and a side left unswept passes only with {SWEEP_BELOW_PS} ps of "
+        "raw distance, because a swept side has come out up to 30 ps under its raw distance.",
         "",
         f"Every run starts from zero with trapezoidal integration, a {spaced(LARGEST_STEP)} largest "
         "step and a 100 ps supply ramp. A run that stops with \"timestep too small\" is repeated with gear, then "
@@ -398,39 +422,36 @@ def table(corners):
             columns["time"][settled], columns["c16a"][settled], columns["ck16_level"][settled],
             corner_supply(result["corner"]))
         warnings = max(run["soa_warnings"] for run in result["runs"])
-        swept = all(side["bound"] != "not swept" for side in sides.values())
-        if swept:
-            ok = all(side["margin_ps"] is not None and side["margin_ps"] >= TARGET_PS for side in sides.values())
-        else:
-            # The setup margin is smaller than the raw distance before the load edge, because the
-            # stream must also cross the load select before the latch closes. The hold margin can
-            # be larger than its raw distance for the same reason, so it proves nothing alone.
-            ok = centre["raw_setup_ps"] >= TARGET_PS and centre["wrong_bits"] == 0
+        raws = {"setup": centre["raw_setup_ps"], "hold": centre["raw_hold_ps"]}
         unfinished = result.get("unfinished", [])
-        ok = ok and warnings == 0 and not unfinished
+        ok = (all(side_passes(side, raws[name]) for name, side in sides.items())
+              and centre["wrong_bits"] == 0 and warnings == 0 and not unfinished)
         short = [name for name, side in sides.items()
                  if side["bound"] == "lower bound" and side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS]
+        unswept = [f"{name} not swept, raw distance {SWEEP_BELOW_PS} ps or more" for name, side in sides.items()
+                   if side["bound"] == "not swept" and side_passes(side, raws[name])]
         if unfinished:
             verdict = "miss, " + ", ".join(
                 f"the run at shift {entry['shift_ps']:+d} ps "
                 + ("did not finish" if entry.get("attempts") else "gave no figures") + f" ({unfinished_text(entry)})"
                 for entry in unfinished)
-        elif swept and not ok and short and all(
-                side["margin_ps"] >= TARGET_PS for name, side in sides.items() if name not in short):
+        elif not ok and short and centre["wrong_bits"] == 0 and warnings == 0 and all(
+                side_passes(side, raws[name]) for name, side in sides.items() if name not in short):
             verdict = f"{' and '.join(short)} shown only to {', '.join(str(sides[name]['margin_ps']) for name in short)} ps"
-        elif swept or not ok:
-            verdict = "pass" if ok else "miss"
         else:
-            verdict = "setup not swept, raw distance over the target; hold not swept" + (
-                ", raw distance under the target" if centre["raw_hold_ps"] < TARGET_PS else "")
+            verdict = "pass" if ok else "miss"
+        if unswept:
+            verdict += "; " + ", ".join(unswept)
         if not ok:
             reasons = [f"{name} margin {side['margin_ps']} ps, failing at {side['failing_ps']} ps"
                        for name, side in sides.items()
-                       if swept and side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS
+                       if side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS
                        and side["failing_ps"] is not None]
+            reasons += [f"{name} not swept with {raws[name]:.0f} ps of raw distance" for name, side in sides.items()
+                        if side["bound"] == "not swept" and not side_passes(side, raws[name])]
             reasons += [f"{centre['wrong_bits']} wrong bits at the centre"] if centre["wrong_bits"] else []
             reasons += [f"{warnings} SOA warnings"] if warnings else []
-            missed.append(f"{result['corner']} ({', '.join(reasons) if reasons and verdict == 'miss' else verdict})")
+            missed.append(f"{result['corner']} ({', '.join(reasons) if reasons and verdict.startswith('miss') else verdict})")
         notes = settings_note(result)
         if notes:
             verdict += "; " + ", ".join(notes)
@@ -444,6 +465,9 @@ def table(corners):
             f"| {centre['bits_compared']} ({centre['wrong_bits']} wrong) | {warnings} | {shifts} "
             f"| {verdict} |"
         )
+    for corner in left_out:
+        missed.append(f"{corner} (not run on these schematics)")
+        lines.append(f"| {corner} | | | | | | | | | | not run on these schematics |")
     by_corner = {result["corner"]: result["centre"] for result in results if "centre" in result}
     if by_corner:
         earliest = min(by_corner, key=lambda corner: by_corner[corner]["stream_delay_min_ps"])
@@ -471,8 +495,8 @@ def table(corners):
 
 
 def main():
-    if len(sys.argv) == 3 and sys.argv[1] == "table":
-        text, misses = table(LOCKED + CROSSED)
+    if len(sys.argv) >= 3 and sys.argv[1] == "table":
+        text, misses = table(LOCKED + CROSSED, sys.argv[3:] or None)
         Path(sys.argv[2]).write_text(text)
         if misses:
             raise SystemExit(f"{misses} rows miss their target; see {sys.argv[2]}")
@@ -484,7 +508,7 @@ def main():
     elif len(sys.argv) == 3 and sys.argv[1] == "search":
         search(sys.argv[2])
     else:
-        raise SystemExit("usage: srload.py run FOLDER CORNER SHIFT_PS | search CORNER | table DOC")
+        raise SystemExit("usage: srload.py run FOLDER CORNER SHIFT_PS | search CORNER | table DOC [CORNER ...]")
 
 
 if __name__ == "__main__":

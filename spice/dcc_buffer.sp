@@ -45,6 +45,14 @@ xmi6p c6b c6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u   $ twice the nmos
 xmi7n c7b c7 vss vss sg13_lv_nmos w=2.4u l=0.13u   $ drives 128 switch gates
 xmi7p c7b c7 vdd vdd sg13_lv_pmos w=4.8u l=0.13u   $ twice the nmos
 
+* DAC REFERENCE
+* The DAC moves the crossings by its current times the tap resistance and the load capacitance
+* over the tail current, so with the elements on vbn its reach followed rppd and cap_cmim and
+* spread by 1.46 between slow and slowmos_fastpass_hot. A bias block of its own, fed from vcc
+* through rppd, gives the elements a current that falls as rppd rises and takes out that part.
+xrref vcc irefd vss rppd w=1u l=44u   $ 11.4 kohm, about 95 uA at typ
+xdacbias irefd vdac vcc vss bias
+
 * CURRENT DAC
 * A set bit sends its current into outn, so a higher code lengthens the high time of
 * outp - outn. Every bit is built from one element and one switch, 2^k of each for bit k, so
@@ -54,29 +62,29 @@ xmi7p c7b c7 vdd vdd sg13_lv_pmos w=4.8u l=0.13u   $ twice the nmos
 * to 30% against it over the corners, this one by under 10%.
 xsw0p dacp c0b s0 vss sg13_lv_nmos w=0.15u l=0.13u m=1   $ one unit switch, 18 uA/um
 xsw0n dacn c0 s0 vss sg13_lv_nmos w=0.15u l=0.13u m=1   $ one unit switch, 18 uA/um
-xmu0 s0 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=1   $ 2.75 uA element at typ
+xmu0 s0 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=1   $ 2.75 uA element at typ
 xsw1p dacp c1b s1 vss sg13_lv_nmos w=0.15u l=0.13u m=2   $ 2 unit switches
 xsw1n dacn c1 s1 vss sg13_lv_nmos w=0.15u l=0.13u m=2   $ 2 unit switches
-xmu1 s1 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=2   $ 2 elements
+xmu1 s1 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=2   $ 2 elements
 xsw2p dacp c2b s2 vss sg13_lv_nmos w=0.15u l=0.13u m=4   $ 4 unit switches
 xsw2n dacn c2 s2 vss sg13_lv_nmos w=0.15u l=0.13u m=4   $ 4 unit switches
-xmu2 s2 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=4   $ 4 elements, 11 uA
+xmu2 s2 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=4   $ 4 elements, 11 uA
 xsw3p dacp c3b s3 vss sg13_lv_nmos w=0.15u l=0.13u m=8   $ 8 unit switches
 xsw3n dacn c3 s3 vss sg13_lv_nmos w=0.15u l=0.13u m=8   $ 8 unit switches
-xmu3 s3 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=8   $ 8 elements, 22 uA
+xmu3 s3 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=8   $ 8 elements, 22 uA
 xsw4p dacp c4b s4 vss sg13_lv_nmos w=0.15u l=0.13u m=16   $ 16 unit switches
 xsw4n dacn c4 s4 vss sg13_lv_nmos w=0.15u l=0.13u m=16   $ 16 unit switches
-xmu4 s4 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=16   $ 16 elements, 44 uA
+xmu4 s4 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=16   $ 16 elements, 44 uA
 xsw5p dacp c5b s5 vss sg13_lv_nmos w=0.15u l=0.13u m=32   $ 32 unit switches
 xsw5n dacn c5 s5 vss sg13_lv_nmos w=0.15u l=0.13u m=32   $ 32 unit switches
-xmu5 s5 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=32   $ 32 elements, 88 uA
+xmu5 s5 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=32   $ 32 elements, 88 uA
 xsw6p dacp c6b s6 vss sg13_lv_nmos w=0.15u l=0.13u m=64   $ 64 unit switches
 xsw6n dacn c6 s6 vss sg13_lv_nmos w=0.15u l=0.13u m=64   $ 64 unit switches
-xmu6 s6 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=64   $ 64 elements, 176 uA
+xmu6 s6 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=64   $ 64 elements, 176 uA
 xsw7p dacp c7b s7 vss sg13_lv_nmos w=0.15u l=0.13u m=128   $ 128 unit switches
 xsw7n dacn c7 s7 vss sg13_lv_nmos w=0.15u l=0.13u m=128   $ 128 unit switches
-xmu7 s7 vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=128   $ 128 elements, 352 uA
+xmu7 s7 vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=128   $ 128 elements, 352 uA
 xswfix dacp vdd sfix vss sg13_lv_nmos w=0.15u l=0.13u m=1   $ always on
-xmfix sfix vbn vss vss sg13_lv_nmos w=0.4u l=2.5u m=1   $ fixed element
+xmfix sfix vdac vss vss sg13_lv_nmos w=0.4u l=2.5u m=1   $ fixed element
 
 .ends dcc_buffer

@@ -239,3 +239,41 @@ def test_garbled_run_file_fails(tmp_path):
         srload.read_run(path, ["cksr", "e0"])
     with pytest.raises(WaveformError):
         srload.read_run(tmp_path / "absent.txt", ["cksr"])
+
+
+# SEARCH EXTENT
+def test_crossed_side_is_swept_only_when_close(monkeypatch):
+    monkeypatch.delenv("SRLOAD_STEPS", raising=False)
+    assert window_bench.steps("fastmos_slowpass_cold", 73.0) == window_bench.STEPS["locked"]
+    assert window_bench.steps("fastmos_slowpass_cold", 129.0) == window_bench.STEPS["locked"]
+    assert window_bench.steps("fastmos_slowpass_cold", 130.0) == 0
+    assert window_bench.steps("fast", 500.0) == window_bench.STEPS["locked"]
+    monkeypatch.setenv("SRLOAD_STEPS", "1")
+    assert window_bench.steps("slowmos_fastpass_hot", 120.0) == 1
+    assert window_bench.steps("slowmos_fastpass_hot", 174.0) == 0
+
+
+def test_unswept_side_needs_the_target_and_the_sweep_loss():
+    unswept = {"margin_ps": None, "failing_ps": None, "bound": "not swept"}
+    assert window_bench.side_passes(unswept, 130.0)
+    assert not window_bench.side_passes(unswept, 120.0)
+
+
+def test_swept_side_passes_on_its_margin_alone():
+    found = {"margin_ps": 100, "failing_ps": 130, "bound": "found"}
+    short = {"margin_ps": 99, "failing_ps": 129, "bound": "found"}
+    failed_centre = {"margin_ps": None, "failing_ps": 0, "bound": "centre fails"}
+    assert window_bench.side_passes(found, 60.0)
+    assert not window_bench.side_passes(short, 400.0)
+    assert not window_bench.side_passes(failed_centre, 400.0)
+
+
+def test_corner_left_out_of_the_table_is_a_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(window_bench, "BUILD", tmp_path)
+    text, misses = window_bench.table(["fast"], [])
+    assert misses == 1
+    assert "| fast | | | | | | | | | | not run on these schematics |" in text
+    with pytest.raises(SystemExit):
+        window_bench.table(["fast"], ["fastest"])
+    with pytest.raises(SystemExit):
+        window_bench.table(["fast"], ["fast"])
