@@ -318,6 +318,27 @@ def unfinished_text(entry):
     return "; ".join(f"attempt {number}, {attempt_text(attempt)}" for number, attempt in enumerate(attempts, 1))
 
 
+def committed_blob(path, commit="HEAD"):
+    """Git blob name of a file as commit holds it, or None."""
+    result = subprocess.run(["git", "rev-parse", f"{commit}:{path}"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip()[:10] if result.returncode == 0 else None
+
+
+def commit_text(schematics, benches):
+    """Which commit holds the files the runs used, as a sentence for the table's preamble."""
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or not schematics:
+        return ""
+    paths = {f"spice/{cell}.sp": name for cell, name in schematics.items() if cell != "mux_block"}
+    if len(benches) == 1:
+        paths["bench/srload.sp"] = next(iter(benches))
+    differing = [path for path, name in paths.items() if committed_blob(path) != name]
+    if differing:
+        return f" Of these, {', '.join(differing)} differ from commit {head.stdout.strip()}."
+    return (f" These are the files of commit {head.stdout.strip()}, and the mux block is its layout's extraction "
+            "(build/extracted/mux_block.spice).")
+
+
 def table(corners, run_corners=None):
     """doc/srload_window.md from the searches of run_corners (every corner unless named); a corner
     left out is a row that was not run, and a miss like any other."""
@@ -389,7 +410,8 @@ def table(corners, run_corners=None):
          if os.environ.get("SRLOAD_CELLS") else "")
         + "Schematics (git blob names at the time of the runs): "
         + ", ".join(f"spice/{cell}.sp {name}" for cell, name in schematics.items())
-        + (f", bench/srload.sp {benches.pop()}." if benches else "."),
+        + (f", bench/srload.sp {next(iter(benches))}." if benches else ".")
+        + commit_text(schematics, benches),
         "",
     ]
     if first:

@@ -277,3 +277,11 @@ def test_corner_left_out_of_the_table_is_a_miss(tmp_path, monkeypatch):
         window_bench.table(["fast"], ["fastest"])
     with pytest.raises(SystemExit):
         window_bench.table(["fast"], ["fast"])
+
+
+def test_commit_named_only_when_every_file_matches():
+    head_blob = window_bench.committed_blob("spice/bias.sp")
+    assert head_blob is not None
+    assert "These are the files of commit" in window_bench.commit_text({"bias": head_blob}, set())
+    assert "spice/bias.sp differ" in window_bench.commit_text({"bias": "0000000000"}, set())
+    assert "bench/srload.sp differ" in window_bench.commit_text({"bias": head_blob}, {"0000000000"})

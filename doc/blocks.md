@@ -23,6 +23,10 @@ tail is within 2% of its final current 0.62 to 1.80 ns after a 100 ps supply ram
 and crossed corner, the latest at slow (`make startup-corners`, bench/startup.py with rst_n held,
 schematic, run folders build/startup/held_CORNER).
 
+A second bias block inside the DCC buffer drives only the DAC's elements. Its reference current
+comes from vcc through rppd, so it falls as rppd rises, which keeps the DAC's reach from following
+the resistor corner.
+
 ## Signal levels
 
 | name | high | low | where |
@@ -45,7 +49,7 @@ pairs they drive the Vce they need at slow. The block's inputs and outputs keep 
 |---|---|---|
 | bias.sp | iref vbn vcc vss | 100 uA reference to vbn |
 | clock_input.sp | inp inn outp outn vbn vcc vss | 100 ohm differential termination of ckin and the first CML buffer |
-| dcc_buffer.sp | inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd vss | skew buffer with the 8-bit current DAC of 255 equal elements (c7 the MSB, CMOS levels, code 128 balanced) |
+| dcc_buffer.sp | inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 vbn vcc vdd vss | skew buffer with the 8-bit current DAC of 255 equal elements (c7 the MSB, CMOS levels, code 128 balanced); the elements sit on a bias block of their own, fed from vcc through rppd, so the reach does not follow rppd |
 | clock_tree.sp | inp inn muxp muxn srp srn divp divn vbn vcc vss | branches to the mux block, both shift registers and the HBT divider |
 | div5_hbt.sp | ckp ckn rstp rstn ldp ldn c16p c16n vbn vcc vss | 8 GHz to 1.6 GHz, SR load enable (one 8 GHz cycle in five) |
 | reset_sync.sp | rst_n ckp ckn rstp rstn ck16 rst16_n ck320 rst320_n vbn vcc vdd vss | reset released on 8 GHz, then on 1.6 GHz, then on 320 MHz |

@@ -1,0 +1,18 @@
+# DCC DAC reach over the corners
+
+bench/clockpath.sp loaded the mux branch with a copy of the mux block's clock buffer as it stood before the block was mended, with seven lower pairs as its latches. Its end points put the DAC's reach at 23.57 ps at slowmos_fastpass_hot, under the 25 ps that the loop's range allows for. The bench now drives the extracted mux block itself, with the predrivers and the detector after it and the lane's wire on every branch, as bench/clockpath_loop.sp does.
+
+With that load the committed DAC reaches further, but its reach still follows rppd and cap_cmim. The crossings move by the DAC current times the 150 ohm tap times the load capacitance over the tail current, and every one of those currents was a copy of vbn. The end points (`python3 bench/dac_sweep.py ends FOLDER CORNER`, schematic with the mux block extracted, bench of commit 762ccd1, DAC of 34e2ca8):
+
+| corner | code 0 (ps) | code 128 (ps) | code 255 (ps) | CPU (s) |
+|---|---|---|---|---|
+| typ | -36.71 | -0.09 | +36.37 | 387 |
+| slow | -40.42 | -0.09 | +39.99 | 366 |
+| slowmos_fastpass_hot | -27.68 | -0.05 | +27.44 | 381 |
+| slowmos_fastpass_cold | -28.92 | -0.01 | +28.68 | 495 |
+
+The reach at slow is 1.46 times that at slowmos_fastpass_hot. The largest step at slow was 0.367 ps over a range of 71.6 ps before, so the range of 80.4 ps would put it near 0.41 ps, over the 0.375 ps of one code. Scaling the full scale alone cannot meet both ends, because 25 ps at slowmos_fastpass_hot and 0.375 ps a step at slow leave a ratio of 1.46 at most.
+
+We first fed the 255 elements from a diode of 64 elements through an rppd resistor from vcc. That node carries about 2 pF of element gates and charges through the resistor alone until the diode turns on, so at slow code 0 read -15.08 ps and code 255 +24.83 ps, with codes still moving by 0.53 ps across a dwell (folder build/dac/mend1_slow).
+
+The elements now take their gate from a bias block of their own inside the DCC buffer, whose reference current comes from vcc through 11.4 kohm of rppd instead of the chip's reference. That current falls as rppd rises, which takes the resistor's part out of the reach's spread, and the bias block's followers drive the gate line and start it. The tail and the rest of the buffer stay on vbn. At typ the reach is within 1% of what the vbn copies gave (36.70 against 36.37 ps), at slow it falls to 34.29 ps and at slowmos_fastpass_hot it stays at 27.41 ps, so the spread between those two is now 1.25. The end points of every corner on commit f9b1e68 are in doc/crossed_corners.md.
