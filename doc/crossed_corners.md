@@ -20,7 +20,7 @@ The runs and what they take:
 - CML core: `make -j2 crossed-cmlcore`, which runs the skew sweep's own rule at sr_skew=0p (corner header, spice/bias.sp, spice/cmos_to_cml.sp, spice/cml_sr5.sp, build/extracted/mux_block.spice, bench/cmlcore.sp) in build/crossed/cmlcore/CROSSING/skew0. The CPU figure is the user time of that run.
 - DCC DAC end points: `python3 bench/dac_sweep.py ends build/dac/final_CORNER CORNER`, which runs bench/clockpath.sp with reset_sequence=0 and codes 0, 128 and 255 at 1.5 ns each from 4 ns. The mux branch drives the extracted mux block, with the predrivers and the detector after it, as in the lane. The target is the loop's 25 ps either way. The CPU figure is the user time of the whole command.
 
-| bench | crossing | cells | figures | result | run |
+| bench | corner | cells | figures | result | run |
 |---|---|---|---|---|---|
 | SR load, bench/srload.sp | slow_cold_high | 691c62a, mux block extracted | 0 wrong in 70 bits; stream crossing 345 ps before and 219 ps after the load edge; c16 to ck16 257 ps; ck16 to stream 315 to 376 ps; 0 SOA warnings; 497 CPU s | not swept, raw distances over 130 ps | `make -j2 srload` (`python3 bench/srload.py search slow_cold_high`), build/srload/slow_cold_high/shift+0 |
 | SR load, bench/srload.sp | fast_hot_low | 691c62a, mux block extracted | 0 wrong in 70 bits; stream crossing 416 ps before and 162 ps after the load edge; c16 to ck16 252 ps; ck16 to stream 269 to 315 ps; 0 SOA warnings; 508 CPU s | not swept, raw distances over 130 ps | `make -j2 srload` (`python3 bench/srload.py search fast_hot_low`), build/srload/fast_hot_low/shift+0 |
@@ -40,18 +40,22 @@ The runs and what they take:
 | CML core, bench/cmlcore.sp, centre skew | fastmos_slowpass_hot | 691c62a, mux block extracted | wrong main, pre, post 0, 0, 0 in 100 UI each; smallest sample 117 mV; 0 SOA warnings; 157 CPU s | pass | `make -j2 crossed-cmlcore` (the skew sweep's rule, sr_skew=0p), build/crossed/cmlcore/fastmos_slowpass_hot/skew0 |
 | CML core, bench/cmlcore.sp, centre skew | slowmos_fastpass_hot | 691c62a, mux block extracted | wrong main, pre, post 0, 0, 0 in 100 UI each; smallest sample 150 mV; 0 SOA warnings; 145 CPU s | pass | `make -j2 crossed-cmlcore` (the skew sweep's rule, sr_skew=0p), build/crossed/cmlcore/slowmos_fastpass_hot/skew0 |
 | CML core, bench/cmlcore.sp, centre skew | slowmos_fastpass_cold | 691c62a, mux block extracted | wrong main, pre, post 0, 0, 0 in 100 UI each; smallest sample 176 mV; 0 SOA warnings; 288 CPU s | pass | `make -j2 crossed-cmlcore` (the skew sweep's rule, sr_skew=0p), build/crossed/cmlcore/slowmos_fastpass_cold/skew0 |
-| DCC DAC end points, bench/clockpath.sp | slow_cold_high | b2a2c41, schematic | code 0 -37.71 ps, code 128 -0.12 ps, code 255 +37.31 ps; reach 37.31 ps; 0 SOA warnings | pass | `python3 bench/dac_sweep.py ends build/crossed/dac_slow_cold_high slow_cold_high`, build/crossed/dac_slow_cold_high/ends |
-| DCC DAC end points, bench/clockpath.sp | fast_hot_low | b2a2c41, schematic | code 0 -26.47 ps, code 128 -0.02 ps, code 255 +26.25 ps; reach 26.25 ps; 0 SOA warnings | pass | `python3 bench/dac_sweep.py ends build/crossed/dac_fast_hot_low fast_hot_low`, build/crossed/dac_fast_hot_low/ends |
-| DCC DAC end points, bench/clockpath.sp | fastmos_slowpass_cold | b2a2c41, schematic | code 0 -43.32 ps, code 128 -0.12 ps, code 255 +42.85 ps; reach 42.85 ps; 0 SOA warnings | pass | `python3 bench/dac_sweep.py ends build/crossed/dac_fastmos_slowpass_cold fastmos_slowpass_cold`, build/crossed/dac_fastmos_slowpass_cold/ends |
-| DCC DAC end points, bench/clockpath.sp | fastmos_slowpass_hot | b2a2c41, schematic | code 0 -39.57 ps, code 128 -0.14 ps, code 255 +39.13 ps; reach 39.13 ps; 0 SOA warnings | pass | `python3 bench/dac_sweep.py ends build/crossed/dac_fastmos_slowpass_hot fastmos_slowpass_hot`, build/crossed/dac_fastmos_slowpass_hot/ends |
-| DCC DAC end points, bench/clockpath.sp | slowmos_fastpass_hot | b2a2c41, schematic | code 0 -23.79 ps, code 128 -0.05 ps, code 255 +23.57 ps; reach 23.57 ps; 0 SOA warnings | miss, reach under 25 ps | `python3 bench/dac_sweep.py ends build/crossed/dac_slowmos_fastpass_hot slowmos_fastpass_hot`, build/crossed/dac_slowmos_fastpass_hot/ends |
-| DCC DAC end points, bench/clockpath.sp | slowmos_fastpass_cold | b2a2c41, schematic | code 0 -25.25 ps, code 128 +0.01 ps, code 255 +25.05 ps; reach 25.05 ps; 0 SOA warnings | pass | `python3 bench/dac_sweep.py ends build/crossed/dac_slowmos_fastpass_cold slowmos_fastpass_cold`, build/crossed/dac_slowmos_fastpass_cold/ends |
+| DCC DAC end points, bench/clockpath.sp | typ | f9b1e68, mux block extracted | code 0 -37.08 ps, code 128 -0.05 ps, code 255 +36.70 ps; reach 36.70 ps; 0 SOA warnings; 413 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_typ typ`, build/dac/final_typ/ends |
+| DCC DAC end points, bench/clockpath.sp | slow | f9b1e68, mux block extracted | code 0 -34.65 ps, code 128 -0.04 ps, code 255 +34.29 ps; reach 34.29 ps; 0 SOA warnings; 375 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_slow slow`, build/dac/final_slow/ends |
+| DCC DAC end points, bench/clockpath.sp | slow_cold | f9b1e68, mux block extracted | code 0 -34.48 ps, code 128 -0.05 ps, code 255 +34.13 ps; reach 34.13 ps; 0 SOA warnings; 451 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_slow_cold slow_cold`, build/dac/final_slow_cold/ends |
+| DCC DAC end points, bench/clockpath.sp | fast | f9b1e68, mux block extracted | code 0 -41.66 ps, code 128 -0.05 ps, code 255 +41.22 ps; reach 41.22 ps; 0 SOA warnings; 504 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_fast fast`, build/dac/final_fast/ends |
+| DCC DAC end points, bench/clockpath.sp | slow_cold_high | f9b1e68, mux block extracted | code 0 -40.69 ps, code 128 -0.05 ps, code 255 +40.25 ps; reach 40.25 ps; 0 SOA warnings; 466 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_slow_cold_high slow_cold_high`, build/dac/final_slow_cold_high/ends |
+| DCC DAC end points, bench/clockpath.sp | fast_hot_low | f9b1e68, mux block extracted | code 0 -33.20 ps, code 128 -0.05 ps, code 255 +32.87 ps; reach 32.87 ps; 0 SOA warnings; 379 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_fast_hot_low fast_hot_low`, build/dac/final_fast_hot_low/ends |
+| DCC DAC end points, bench/clockpath.sp | fastmos_slowpass_cold | f9b1e68, mux block extracted | code 0 -50.57 ps, code 128 -0.06 ps, code 255 +50.00 ps; reach 50.00 ps; 0 SOA warnings; 393 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_fastmos_slowpass_cold fastmos_slowpass_cold`, build/dac/final_fastmos_slowpass_cold/ends |
+| DCC DAC end points, bench/clockpath.sp | fastmos_slowpass_hot | f9b1e68, mux block extracted | code 0 -41.50 ps, code 128 -0.05 ps, code 255 +41.06 ps; reach 41.06 ps; 0 SOA warnings; 336 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_fastmos_slowpass_hot fastmos_slowpass_hot`, build/dac/final_fastmos_slowpass_hot/ends |
+| DCC DAC end points, bench/clockpath.sp | slowmos_fastpass_hot | f9b1e68, mux block extracted | code 0 -27.68 ps, code 128 -0.04 ps, code 255 +27.41 ps; reach 27.41 ps; 0 SOA warnings; 358 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/mend3_slowmos_fastpass_hot slowmos_fastpass_hot`, build/dac/mend3_slowmos_fastpass_hot/ends |
+| DCC DAC end points, bench/clockpath.sp | slowmos_fastpass_cold | f9b1e68, mux block extracted | code 0 -33.48 ps, code 128 -0.04 ps, code 255 +33.15 ps; reach 33.15 ps; 0 SOA warnings; 391 CPU s | pass | `python3 bench/dac_sweep.py ends build/dac/final_slowmos_fastpass_cold slowmos_fastpass_cold`, build/dac/final_slowmos_fastpass_cold/ends |
 
 Every CMOS side and CML core run passes. The SR load's centre figures at the crossings agree within 1 ps with the runs on the schematic mux block of b2a2c41, because the mux block is only the shift registers' load in that bench. At every crossing the centre run loads every bit right with more than 100 ps between the last stream crossing and the load edge. At fastmos_slowpass_cold the next stream crossing comes only 73 ps after the load edge, and the hold sweep there gives 50 ps, with 30 wrong bits in 70 at 100 ps, as at fast. That crossing misses its hold side.
 
 The CML core's smallest sample fell from 263 to 302 mV on the schematic mux block of b2a2c41 to 117 to 176 mV on the extracted block, with no wrong bit. The skew sweep on the extracted block shows the same fall at fast and slow_cold (doc/skew_sweep.md). The bench samples the mux outputs at a fixed phase of the mux clock (1,590 ps plus whole UI), which was set on the first mux block. We have not checked where that phase falls in the mended block's eye, so the smallest sample says little about the eye's opening.
 
-The DAC reaches 25 ps either way at every crossing except slowmos_fastpass_hot (23.57 ps). Its reach is smallest at the three crossings with bcs HBTs and resistors (23.6 to 26.3 ps, against 37.3 to 42.9 ps at wcs) and lowest with ss MOS at 85 C. The copy of the mux block's clock buffer that loads the tree in bench/clockpath.sp still has the sizes from before the mux block was mended, so these rows hold for the older clock load.
+With the lane's clock load and its elements on a bias of their own (f9b1e68), the DAC reaches 25 ps either way at every locked corner and crossing, from 27.41 ps at slowmos_fastpass_hot to 50.00 ps at fastmos_slowpass_cold. The old rows, with the copy of the mux block's clock buffer from before its mend, gave 23.57 ps at slowmos_fastpass_hot. The reach is still smallest with bcs resistors and capacitors and ss MOS at 85 C, but slow now reaches 1.25 times as far as slowmos_fastpass_hot, against 1.46 with the elements on vbn (doc/notes/clock-dac-reach-spread.md). The reach now grows with vcc and with cap_cmim, and fastmos_slowpass_cold, which has both high, reaches furthest. The range at slow is 68.94 ps, against 71.56 ps in the last sweep of every code at slow, whose largest step was 0.367 ps. No sweep has run on these cells, so the step at slow is not shown.
 
 ## Bias and start-up
 

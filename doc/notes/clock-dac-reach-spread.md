@@ -16,3 +16,12 @@ The reach at slow is 1.46 times that at slowmos_fastpass_hot. The largest step a
 We first fed the 255 elements from a diode of 64 elements through an rppd resistor from vcc. That node carries about 2 pF of element gates and charges through the resistor alone until the diode turns on, so at slow code 0 read -15.08 ps and code 255 +24.83 ps, with codes still moving by 0.53 ps across a dwell (folder build/dac/mend1_slow).
 
 The elements now take their gate from a bias block of their own inside the DCC buffer, whose reference current comes from vcc through 11.4 kohm of rppd instead of the chip's reference. That current falls as rppd rises, which takes the resistor's part out of the reach's spread, and the bias block's followers drive the gate line and start it. The tail and the rest of the buffer stay on vbn. At typ the reach is within 1% of what the vbn copies gave (36.70 against 36.37 ps), at slow it falls to 34.29 ps and at slowmos_fastpass_hot it stays at 27.41 ps, so the spread between those two is now 1.25. The end points of every corner on commit f9b1e68 are in doc/crossed_corners.md.
+
+The loop's codes move with the DAC, so we ran the clock-path bench once at typ with the 45% bench clock on f9b1e68 (`make clockpath-hand CORNER=typ DUTY=0.45`, bench/clockpath_loop.sp with the mux block extracted, folder build/clockpath/hand/typ_0.45, 130.5 ns simulated, 618 CPU s for the whole target). Make was told to take the layout and its extraction as they were (`-o build/layout/mux_block.gds -o build/extracted/mux_block.spice`), because the checkout had made their sources look newer.
+
+| DAC | straight code | swapped code | final code | ui_mismatch_ps | unsteady decisions |
+|---|---|---|---|---|---|
+| elements on vbn (doc/clockpath.md, `signoff sim signoff/casel.toml clockpath --corner typ --samples 4 --at duty=0.45` on 64631cc, nominal run) | 181 | 181 | 182 | 0.20 | 1 |
+| elements on their own bias, f9b1e68 | 180 | 180 | 181 | 0.29 | 3 |
+
+The loop settles one code lower and stays well inside the 3 ps of dcc_ui_mismatch. The other corners and the 55% clock were not run.
