@@ -46,11 +46,10 @@ xmi7n c7b c7 vss vss sg13_lv_nmos w=2.4u l=0.13u   $ drives 128 switch gates
 xmi7p c7b c7 vdd vdd sg13_lv_pmos w=4.8u l=0.13u   $ twice the nmos
 
 * DAC REFERENCE
-* The DAC moves the crossings by its current times the tap resistance and the load capacitance
-* over the tail current, so with the elements on vbn its reach followed rppd and cap_cmim and
-* spread by 1.46 between slow and slowmos_fastpass_hot. A bias block of its own, fed from vcc
-* through rppd, gives the elements a current that falls as rppd rises and takes out that part.
-xrref vcc irefd vss rppd w=1u l=44u   $ 11.4 kohm, about 95 uA at typ
+* The elements take a bias block of their own, fed from vcc through rppd, so that their current
+* falls as rppd rises. The DAC shifts the crossings by its current times the tap resistance, so
+* on vbn its reach followed rppd and spread by 1.46 from slowmos_fastpass_hot to slow.
+xrref vcc irefd vss rppd w=1u l=44u   $ 11.4 kohm, about as much as the chip's reference at typ
 xdacbias irefd vdac vcc vss bias
 
 * CURRENT DAC

@@ -11,7 +11,7 @@ The six crossings in tests/cases/crossed_corners.toml put the MOS process, the t
 | slowmos_fastpass_hot | ss | 1.14 | 2.375 | 85 | bcs, bcs, bcs |
 | slowmos_fastpass_cold | ss | 1.26 | 2.625 | -20 | bcs, bcs, bcs |
 
-The SR load and CML core rows ran on the cells of commit 691c62a, with the mux block as extracted from its layout (build/extracted/mux_block.spice, `make extracted`) and every other block from its schematic. The cells of those two benches have not changed since. The SR load row of fastmos_slowpass_cold ran again on commit f9b1e68, with the same cells, to sweep its hold side. The CMOS side rows ran on the cells of commit b2a2c41, and their cells have not changed since. The DCC DAC end point rows ran on commit f9b1e68, with the mux block extracted, and cover the locked corners as well.
+The SR load and CML core rows ran on the cells of commit 691c62a, with the mux block as extracted from its layout (build/extracted/mux_block.spice, `make extracted`) and every other block from its schematic. The cells of those two benches have not changed since. The SR load row of fastmos_slowpass_cold ran again on commit f9b1e68, with the same cells, to sweep its hold side. The CMOS side rows ran on the cells of commit b2a2c41, and their cells have not changed since. The DCC DAC end point rows ran on commit f9b1e68, with the mux block extracted, and cover the locked corners as well. spice/dcc_buffer.sp has changed since in its comments only.
 
 The runs and what they take:
 
