@@ -465,7 +465,8 @@ def table(corners, run_corners=None):
         if unswept:
             verdict += "; " + ", ".join(unswept)
         if not ok:
-            reasons = [f"{name} margin {side['margin_ps']} ps, failing at {side['failing_ps']} ps"
+            reasons = [(f"{name} under {side['failing_ps']} ps" if side["margin_ps"] == 0 else
+                        f"{name} margin {side['margin_ps']} ps, failing at {side['failing_ps']} ps")
                        for name, side in sides.items()
                        if side["margin_ps"] is not None and side["margin_ps"] < TARGET_PS
                        and side["failing_ps"] is not None]

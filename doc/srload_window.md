@@ -6,25 +6,25 @@ The CML shift registers load on the SR clock's rising edge while ld is high. ld 
 
 The figures come from bench/srload.sp (schematic, transistors): the ten TSPC registers on ck16 and ld320, div5_cmos and div2_cmos, cml_to_cmos from divider A's c16, the ten CMOS-to-CML converters, both CML shift registers with ld from divider B, and the mux block as their load. The SR clock, mux clock and divider B run load_shift later than divider A, so ld and the load edge move together against the streams. Each run compares ten bits in every load that carries the word (at least five loads, fifty bits) with the stream bit that the load phase intends.
 
-Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/CORNER/shiftN, N the load shift in ps, listed in the shifts column in the order they ran). At a locked corner a centre run is followed by up to 2 runs on each side. The first probe sits 30 ps inside the raw distance from the load edge to the nearest stream crossing, or at the 100 ps target if that is further out, and the next halves the interval between the largest passing shift and the smallest failing one (or 30 ps past the crossing). The margin is the largest shift with no wrong bit, with the failing shift next to it. A crossed corner runs once at the centre, so only its raw distances are given. The setup margin is always smaller than the raw distance before the load edge, while the hold margin can exceed the raw distance after it. The target is 100 ps each way at every corner.
+Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/CORNER/shiftN, N the load shift in ps, listed in the shifts column in the order they ran). At a locked corner a centre run is followed by up to 2 runs on each side, and so is a side of a crossed corner whose raw distance at the centre is under 130 ps. The first probe sits 30 ps inside the raw distance from the load edge to the nearest stream crossing, or at the 100 ps target if that is further out, and the next halves the interval between the largest passing shift and the smallest failing one (or 30 ps past the crossing). The margin is the largest shift with no wrong bit, with the failing shift next to it. The setup margin is always smaller than the raw distance before the load edge, while the hold margin can exceed the raw distance after it. The target is 100 ps each way at every corner, and a side left unswept passes only with 130 ps of raw distance, because a swept side has come out up to 30 ps under its raw distance.
 
 Every run starts from zero with trapezoidal integration, a 2 ps largest step and a 100 ps supply ramp. A run that stops with "timestep too small" is repeated with gear, then with gear and a 1 ns ramp, and the result column names any run that needed a retry. A run that does not finish after all three is a miss, and its row gives each attempt.
 
-Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, spice/div5_hbt.sp bfb7d84e5a, spice/cml_to_cmos.sp 3bf287a9f6, spice/div5_cmos.sp f7852aa774, spice/div2_cmos.sp a4359fed4f, spice/tspc_sr5.sp 939bac71d4, spice/cmos_to_cml.sp a8ccc28d11, spice/cml_sr5.sp 9f072555f7, spice/mux_block.sp 5ac9b27b2c, bench/srload.sp 723d750a01.
+Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, spice/div5_hbt.sp bfb7d84e5a, spice/cml_to_cmos.sp 3bf287a9f6, spice/div5_cmos.sp f7852aa774, spice/div2_cmos.sp a4359fed4f, spice/tspc_sr5.sp 939bac71d4, spice/cmos_to_cml.sp a8ccc28d11, spice/cml_sr5.sp 9f072555f7, spice/mux_block.sp 5ac9b27b2c, bench/srload.sp 723d750a01. These are the files of commit 9c25042, and the mux block is its layout's extraction (build/extracted/mux_block.spice).
 
 | corner | setup margin (ps) | hold margin (ps) | c16 to ck16 (ps) | ck16 to stream at the SR, earliest and latest (ps) | raw distance before and after the load edge (ps) | ld before and after the load edge (ps) | bits compared at the centre | SOA warnings | shifts run (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 347 (fails at 377) | at least 193 | 255 | 295 to 350 | 377 and 193 | 106 and 19 | 70 (0 wrong) | 0 | 0, -347, -377, +163, +193 | pass |
-| slow | 151 (fails at 181) | at least 363 | 315 | 398 to 479 | 181 and 363 | 101 and 23 | 70 (0 wrong) | 0 | 0, -151, -181, +333, +363 | pass; shifts -151, -181, +333, +363 ps finished with gear and a 100 ps ramp at attempt 2 |
-| slow_cold | 162 (fails at 192) | at least 349 | 303 | 399 to 482 | 192 and 349 | 104 and 21 | 70 (0 wrong) | 0 | 0, -162, -192, +319, +349 | pass |
-| fast | at least 507 | 50 (fails at 100) | 221 | 219 to 259 | 507 and 78 | 110 and 15 | 70 (0 wrong) | 0 | 0, -477, -507, +100, +50 | miss |
-| slow_cold_high | not swept | not swept | 257 | 315 to 376 | 345 and 219 | 104 and 21 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
-| fast_hot_low | not swept | not swept | 252 | 269 to 315 | 416 and 162 | 108 and 17 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
-| fastmos_slowpass_cold | not swept | not swept | 204 | 221 to 261 | 513 and 73 | 104 and 21 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept, raw distance under the target |
-| fastmos_slowpass_hot | not swept | not swept | 237 | 271 to 318 | 419 and 159 | 101 and 23 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
-| slowmos_fastpass_hot | not swept | not swept | 334 | 397 to 476 | 174 and 371 | 106 and 17 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
-| slowmos_fastpass_cold | not swept | not swept | 284 | 312 to 372 | 331 and 235 | 110 and 15 | 70 (0 wrong) | 0 | 0 | setup not swept, raw distance over the target; hold not swept |
+| slow | not swept | not swept | 315 | 398 to 479 | 181 and 363 | 101 and 23 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
+| fast | at least 477 | under 100 | 221 | 219 to 259 | 507 and 78 | 110 and 15 | 70 (0 wrong) | 0 | 0, -477, +100 | miss |
+| fastmos_slowpass_cold | not swept | 50 (fails at 100) | 204 | 221 to 261 | 513 and 73 | 104 and 21 | 70 (0 wrong) | 0 | 0, +100, +50 | miss; setup not swept, raw distance 130 ps or more |
+| slowmos_fastpass_hot | not swept | not swept | 334 | 397 to 476 | 174 and 371 | 106 and 17 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
+| typ | | | | | | | | | | not run on these schematics |
+| slow_cold | | | | | | | | | | not run on these schematics |
+| slow_cold_high | | | | | | | | | | not run on these schematics |
+| fast_hot_low | | | | | | | | | | not run on these schematics |
+| fastmos_slowpass_hot | | | | | | | | | | not run on these schematics |
+| slowmos_fastpass_cold | | | | | | | | | | not run on these schematics |
 
-The converter plus TSPC delay (ck16 at half supply to the converted stream's crossing at the SR input) spreads by 263 ps from the earliest edge at fast to the latest at slow_cold, against 300 ps. With cml_to_cmos (c16 to ck16) the path from c16 to the stream spreads by 385 ps of the 625 ps stream bit, from fastmos_slowpass_cold to slowmos_fastpass_hot.
+The converter plus TSPC delay (ck16 at half supply to the converted stream's crossing at the SR input) spreads by 260 ps from the earliest edge at fast to the latest at slow, against 300 ps. With cml_to_cmos (c16 to ck16) the path from c16 to the stream spreads by 385 ps of the 625 ps stream bit, from fastmos_slowpass_cold to slowmos_fastpass_hot.
 
-Misses: fast (hold margin 50 ps, failing at 100 ps).
+Misses: fast (hold under 100 ps), fastmos_slowpass_cold (hold margin 50 ps, failing at 100 ps), typ (not run on these schematics), slow_cold (not run on these schematics), slow_cold_high (not run on these schematics), fast_hot_low (not run on these schematics), fastmos_slowpass_hot (not run on these schematics), slowmos_fastpass_cold (not run on these schematics).

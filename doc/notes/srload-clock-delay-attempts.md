@@ -19,3 +19,16 @@ Both were run in a reduced copy of bench/srload.sp (divider A's side only: div5_
 The starved inverter added 83 ps at fastmos_slowpass_cold and 113 ps at slowmos_fastpass_hot (against 334 ps from c16 to ck16 there in doc/srload_window.md). Its slow ramp also slows the next inverter, whose delay follows the MOS corner, and at 1.14 V the pmos mirror has little headroom. The rppd section added 60 ps to c16 to ck16 at slowmos_fastpass_hot, although the section itself is shortest there, because the output driver now sees a slow edge and ck16 reaches the registers' clock buffer later and slower (ck16 to their local clock 148 ps). Either change would leave under 115 ps before the load edge at slowmos_fastpass_hot, so neither was kept, and the rppd section was not run at fastmos_slowpass_cold.
 
 The remaining ways are those of the SR load phase note: fewer CMOS stages between c16 and the streams (the registers' local two-inverter clock buffer alone takes 73 ps at fastmos_slowpass_cold, and 139 ps at slowmos_fastpass_hot in the starved-inverter run, whose output drivers are unchanged), or a delay taken from the 8 GHz clock, which needs a port that the CMOS path's blocks do not have.
+
+## Runs on the kept cells
+
+With neither delay kept, the SR load table was remade from runs on the committed CMOS cells, on f9b1e68 (the same files as the earlier table), while the DAC runs took the other core. Each run is one ngspice thread.
+
+| corner | command | shifts (ps) and CPU (s) | figures |
+|---|---|---|---|
+| fastmos_slowpass_cold | `python3 bench/srload.py search fastmos_slowpass_cold` | 0 (741), +100 (828), +50 (706) | hold 50 ps, 30 wrong bits in 70 at +100 ps |
+| slowmos_fastpass_hot | `python3 bench/srload.py search slowmos_fastpass_hot` | 0 (613) | 174 and 371 ps of raw distance, neither side swept |
+| fast | `SRLOAD_STEPS=1 python3 bench/srload.py search fast` | 0 (653), -477 (762), +100 (803) | 30 wrong bits in 70 at +100 ps, setup at least 477 ps |
+| slow | `SRLOAD_STEPS=0 python3 bench/srload.py search slow` | 0 (605) | 181 and 363 ps of raw distance, neither side swept |
+
+fast and slow ran shortened searches to fit the time left. The other six corners were not run on these files. `make srload SRLOAD_RUN="slow fast fastmos_slowpass_cold slowmos_fastpass_hot"` wrote doc/srload_window.md from these runs.
