@@ -37,10 +37,10 @@ xoffswapped gateswapped swapb vss vss sg13_lv_nmos w=0.5u l=0.13u   $ same as th
 * pair within 0.59 to 1.5 V of Vce. The emitter node's own capacitance still reads a level
 * offset as about a third more duty than it moves the crossings. Twice the tail current cut
 * that only to a quarter, for 100 uA the budget does not have.
-* The feed's capacitance is split between vcc and vss in about the ratio top settles at, so top
-* follows the supply ramp instead of lagging it by 1.3 V.
+* The feed's capacitance is split between vcc and vss as top's settled drops are, so top
+* follows the supply ramp at 0.8 of vcc, where it settles.
 xfeed vcc top vss rppd w=1u l=19.2u   $ 5 kohm, 0.5 V at the limiter's 100 uA
-xfeedcapup top vcc cap_cmim w=4u l=4u   $ 24 fF, 30 fF with the lower one, 0.15 ns with the feed
+xfeedcapup top vcc cap_cmim w=4u l=4u   $ 25 fF, 31 fF with the lower one, 0.15 ns with the feed
 xfeedcapdown top vss cap_cmim w=2u l=2u   $ 6 fF
 xstraighta limitn tapp straight vss npn13G2 Nx=1   $ smallest emitter, least charge on the emitter node
 xstraightb limitp tapn straight vss npn13G2 Nx=1   $ same as the other side
@@ -52,44 +52,43 @@ xloadp top limitp vss rppd w=1u l=11.54u   $ 3 kohm, 300 mV at 100 uA, 2.4 mV of
 xloadn top limitn vss rppd w=1u l=11.54u   $ same as the other side
 
 * RC AVERAGE
-* The load with the collector capacitors and three RC sections. Nothing but capacitors reaches
-* ground, so no resistor ratio turns into an offset. Sized for 0.15 mV of ripple at fast and to
-* settle to 1/320 of a step in 6.6 ns at slow_cold, with the preamplifier's neutralised input on
-* the last node.
-* Each capacitor goes from its node to the supplies, twice the value that a capacitor across the
-* pair would have, so the average holds back the difference as before. Across the pair they
-* left the common mode on the rppd's substrate capacitance behind 30 kohm, and the limiter's
-* collectors and the preamplifier's bases came up 1 to 1.5 ns after the supply ramp. The split
-* between vcc and vss puts each node near its settled share of vcc at the end of the ramp. The
-* last two sections go to vcc alone against the resistors' and the preamplifier's capacitance to
-* the substrate.
-xc0upa limitp vcc cap_cmim w=6.7u l=6.7u   $ 68 fF, 90 fF a side with the lower one, first pole with the loads
-xc0downa limitp vss cap_cmim w=3.8u l=3.8u   $ 22 fF
-xc0upb limitn vcc cap_cmim w=6.7u l=6.7u   $ same as the other side
-xc0downb limitn vss cap_cmim w=3.8u l=3.8u   $ same as the other side
+* The load with the collector capacitors and three RC sections. No resistor reaches ground, so
+* no resistor ratio turns into an offset. Sized for 0.15 mV of ripple at fast and to settle to
+* 1/320 of a step in 6.6 ns at slow_cold, with the preamplifier's neutralised input on the last
+* node.
+* Each node has its capacitance to vcc and vss, twice what a capacitor across the pair would
+* be, so the average holds back the difference as before and also carries the common mode up
+* with the supply ramp. Across the pair the capacitors left the common mode lagging the ramp, and
+* the limiter's pairs came out of it at 0 V of Vce or below. The split puts each node near its
+* settled three quarters of vcc. The last two sections go to vcc alone, against the resistors'
+* capacitance to the substrate and the preamplifier's input.
+xc0upa limitp vcc cap_cmim w=6.72u l=6.72u   $ 69 fF, 92 fF a side with the lower one, first pole with the loads
+xc0downa limitp vss cap_cmim w=3.86u l=3.86u   $ 23 fF
+xc0upb limitn vcc cap_cmim w=6.72u l=6.72u   $ same as the other side
+xc0downb limitn vss cap_cmim w=3.86u l=3.86u   $ same as the other side
 xra1 limitp averagea1 vss rppd w=1u l=10.77u   $ 2.8 kohm
 xrb1 limitn averageb1 vss rppd w=1u l=10.77u   $ same as the other side
-xc1upa averagea1 vcc cap_cmim w=4.65u l=4.65u   $ 33 fF, 44 fF a side with the lower one
-xc1downa averagea1 vss cap_cmim w=2.65u l=2.65u   $ 11 fF
-xc1upb averageb1 vcc cap_cmim w=4.65u l=4.65u   $ same as the other side
-xc1downb averageb1 vss cap_cmim w=2.65u l=2.65u   $ same as the other side
+xc1upa averagea1 vcc cap_cmim w=4.7u l=4.7u   $ 34 fF, 45 fF a side with the lower one
+xc1downa averagea1 vss cap_cmim w=2.69u l=2.69u   $ 11 fF
+xc1upb averageb1 vcc cap_cmim w=4.7u l=4.7u   $ same as the other side
+xc1downb averageb1 vss cap_cmim w=2.69u l=2.69u   $ same as the other side
 xra2 averagea1 averagea2 vss rppd w=1u l=17.31u   $ 4.5 kohm
 xrb2 averageb1 averageb2 vss rppd w=1u l=17.31u   $ same as the other side
-xc2a averagea2 vcc cap_cmim w=3.6u l=3.6u   $ 20 fF
-xc2b averageb2 vcc cap_cmim w=3.6u l=3.6u   $ same as the other side
+xc2a averagea2 vcc cap_cmim w=3.67u l=3.67u   $ 21 fF
+xc2b averageb2 vcc cap_cmim w=3.67u l=3.67u   $ same as the other side
 xra3 averagea2 averagea vss rppd w=1u l=76.9u   $ 20 kohm, isolates the last node
 xrb3 averageb2 averageb vss rppd w=1u l=76.9u   $ same as the other side
-xc3a averagea vcc cap_cmim w=1.58u l=1.58u   $ 4 fF, smallest capacitor, the input does the rest
-xc3b averageb vcc cap_cmim w=1.58u l=1.58u   $ same as the other side
+xc3a averagea vcc cap_cmim w=1.63u l=1.63u   $ 4 fF, smallest capacitor, the input does the rest
+xc3b averageb vcc cap_cmim w=1.63u l=1.63u   $ same as the other side
 
 * PREAMPLIFIER
 * Gain about 10 ahead of the StrongARM, so one DAC step (0.3 ps, 0.7 mV) reaches it as 7 mV.
 * The neutralising capacitors cancel most of the Miller capacitance, which otherwise slowed the
-* average by a quarter. The collectors come up with the supply ramp as the average now does.
-* Both must, since collectors that led the bases saw up to 2 V of Vce, and collectors that
-* lagged them saw none.
+* average by a quarter. The feed's capacitance goes mostly to vcc, and each collector has 8 fF
+* to vcc, so the collectors follow the supply ramp together with the average. Collectors that led
+* the average saw up to 2 V of Vce, and collectors held back by the feed saw none.
 xprefeed vcc pretop vss rppd w=1u l=7.7u   $ 2 kohm, 0.1 V at 50 uA
-xprefeedcapup pretop vcc cap_cmim w=10.7u l=10.7u   $ 173 fF, 180 fF with the lower one
+xprefeedcapup pretop vcc cap_cmim w=10.8u l=10.8u   $ 176 fF, 183 fF with the lower one
 xprefeedcapdown pretop vss cap_cmim w=2.1u l=2.1u   $ 7 fF
 xpreloadp pretop amplifiedp vss rppd w=1u l=40u   $ 10.4 kohm, 0.26 V at 25 uA, gain 10 at 25 C
 xpreloadn pretop amplifiedn vss rppd w=1u l=40u   $ same as the other side
@@ -99,7 +98,7 @@ xneutrala averagea amplifiedp cap_cmim w=1.14u l=1.14u   $ 2 fF against the devi
 xneutralb averageb amplifiedn cap_cmim w=1.14u l=1.14u   $ same as the other side
 xpredrop preemitter presink vss rppd w=1u l=34.6u   $ 9 kohm, keeps the lv tail's drain below 1.1 V at fast
 xpretail presink vbn vss vss sg13_lv_nmos w=2u l=0.5u   $ half a bias finger, 50 uA
-xpreupp amplifiedp vcc cap_cmim w=2.25u l=2.25u   $ 8 fF, brings the collector up with pretop, a 0.6 GHz pole with the load
+xpreupp amplifiedp vcc cap_cmim w=2.25u l=2.25u   $ 8 fF, brings the collector up with pretop
 xpreupn amplifiedn vcc cap_cmim w=2.25u l=2.25u   $ same as the other side
 
 * STRONGARM
