@@ -37,8 +37,8 @@ xoffswapped gateswapped swapb vss vss sg13_lv_nmos w=0.5u l=0.13u   $ same as th
 * pair within 0.59 to 1.5 V of Vce. The emitter node's own capacitance still reads a level
 * offset as about a third more duty than it moves the crossings. Twice the tail current cut
 * that only to a quarter, for 100 uA the budget does not have.
-* The feed's capacitance is split between vcc and vss as top's settled drops are, so top
-* follows the supply ramp at 0.8 of vcc, where it settles.
+* The feed's capacitance goes four parts to vcc and one to vss, so top follows the supply ramp
+* at 0.8 of vcc, where it settles.
 xfeed vcc top vss rppd w=1u l=19.2u   $ 5 kohm, 0.5 V at the limiter's 100 uA
 xfeedcapup top vcc cap_cmim w=4u l=4u   $ 25 fF, 31 fF with the lower one, 0.15 ns with the feed
 xfeedcapdown top vss cap_cmim w=2u l=2u   $ 6 fF

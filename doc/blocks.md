@@ -66,7 +66,7 @@ synchroniser's rst output to the divider swings 225 mV as well.
 | cmos_to_cml.sp | a ab outp outn vbn vcc vdd vss | 1.6 Gb/s stream to C level |
 | cml_sr5.sp | d0p d0n ... d4p d4n ldp ldn ckp ckn qp qn nxp nxn vbn vcc vss | 5-bit CML shift register with its clock follower pair (2 mA a side) and the RC lines of its clock and ld along the row. ck takes C level and ld E level. q is the last flop, nx its D input |
 | mux_block.sp | e0p e0n o0p o0n enp enn ckp ckn mainp mainn prep pren postp postn lckp lckn vbn vcc vss | five latches, three 2:1 muxes, local 8 GHz clock buffer; lckp/lckn is the local clock at the muxes' clock pairs, the detector's tap; drawn in Magic (layout/mux_block.tcl) |
-| detector.sp | tapp tapn strobe swap decision vbn vcc vdd vss | duty-cycle detector: two npn input pairs on the tap, the second crossed, of which swap turns one on; an npn limiter whose levels a tail sets; three-pole rppd and cap_cmim average; npn preamplifier; StrongARM and a decision latch that strobe low precharges |
+| detector.sp | tapp tapn strobe swap decision vbn vcc vdd vss | duty-cycle detector: two npn input pairs on the tap, the second crossed, of which swap turns one on; an npn limiter whose levels a tail sets; three-pole rppd and cap_cmim average, its capacitors to vcc and vss so that it follows the supply ramp; npn preamplifier; StrongARM and a decision latch that strobe low precharges |
 | predriver.sp | inp inn outp outn vbn vcc vss | CML stage with followers, one per tap |
 | driver.sp | mainp mainn prep pren postp postn pre0..pre3 post0..post5 tx_en padp padn vbn vcc vdd vss | three npn13G2 taps summed into rsil loads drawn as 55 ohm; tx_en low opens every steering switch |
 | pad.sp | pad vcc vss | kit ESD diode pair and pad capacitance, 200 fF in all |
