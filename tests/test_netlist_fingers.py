@@ -119,3 +119,11 @@ def test_folded_cells_are_written_beside_and_the_source_kept(tmp_path):
     assert folded.splitlines() == netlist.merged_fingers(FINGERS.splitlines())[0]
     with pytest.raises(SystemExit, match="missing"):
         netlist.folded_cells(tmp_path / "none.spice", tmp_path / "out.spice")
+
+
+def test_two_copies_of_a_cell_fold_each_on_its_own():
+    copy = ".subckt shared a g vss\nxm1 a g vss vss sg13_lv_nmos w=4u l=0.5u\nxm2 a g vss vss sg13_lv_nmos w=4u l=0.5u\n.ends shared\n"
+    lines, folded = netlist.merged_fingers((copy + copy).splitlines())
+    assert folded == 2
+    assert [line for line in lines if line.startswith("xm1")] == ["xm1 a g vss vss sg13_lv_nmos w=4u l=0.5u m=2"] * 2
+    assert not any(line.startswith("xm2") for line in lines)

@@ -172,6 +172,10 @@ def test_npn_terminals_follow_the_hierarchy():
     ]
 
 
+def test_verbatim_repeat_is_one_definition():
+    assert netlist.subcircuits([CELLS + CELLS]) == netlist.subcircuits([CELLS])
+
+
 def test_nested_subcircuits_stay_local():
     cells = netlist.subcircuits([CELLS, OTHER])
     found = netlist.npn_terminals(cells, "top", "xtop", {"in1": "a", "in2": "b", "vcc": "vcc", "vss": "0"})
@@ -180,7 +184,7 @@ def test_nested_subcircuits_stay_local():
 
 def test_netlist_fails_on_bad_input():
     with pytest.raises(WaveformError):
-        netlist.subcircuits([CELLS + CELLS])
+        netlist.subcircuits([CELLS + CELLS.replace("xp1 in1 in2 o1 vcc vss pair", "xp1 in2 in1 o1 vcc vss pair")])
     with pytest.raises(WaveformError):
         netlist.subcircuits([".subckt open a\nxq a a a a npn13G2\n"])
     cells = netlist.subcircuits([CELLS])

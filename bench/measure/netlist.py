@@ -62,9 +62,11 @@ def subcircuits(texts):
                     raise WaveformError(f"an .ends has no .subckt: {line}")
                 name, ports, body, inner = stack.pop()
                 scope = stack[-1][3] if stack else found
-                if name in scope:
-                    raise WaveformError(f"subcircuit {name} is defined twice")
-                scope[name] = (ports, body, inner)
+                # A verbatim repeat is kept once, as ngspice ignores a redefinition; sign-off's
+                # cell lists repeat a shared block inside each cell that instantiates it.
+                if name in scope and scope[name] != (ports, body, inner):
+                    raise WaveformError(f"subcircuit {name} is defined twice, differently")
+                scope.setdefault(name, (ports, body, inner))
             elif stack and keyword.startswith("x"):
                 stack[-1][2].append([t.lower() for t in tokens])
         if stack:
@@ -224,12 +226,13 @@ def merged_fingers(lines):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise SystemExit(f"a .subckt has no name: {physical[0]}")
-            scope.append(words[1].lower())
+            # Each definition is its own scope, so fingers of two copies of a cell never merge.
+            scope.append((words[1].lower(), index))
         elif keyword == ".ends":
             if not scope:
                 raise SystemExit(f"an .ends has no .subckt: {physical[0]}")
-            if len(words) > 1 and words[1].lower() != scope[-1]:
-                raise SystemExit(f"an .ends of {words[1]} closes subcircuit {scope[-1]}")
+            if len(words) > 1 and words[1].lower() != scope[-1][0]:
+                raise SystemExit(f"an .ends of {words[1]} closes subcircuit {scope[-1][0]}")
             scope.pop()
         else:
             found = mos_instance(words)
@@ -244,7 +247,7 @@ def merged_fingers(lines):
             groups.setdefault(key, []).append(index)
             instances[index] = (words[0], nets, model, parameters)
     if scope:
-        raise SystemExit(f"subcircuit {scope[-1]} has no .ends")
+        raise SystemExit(f"subcircuit {scope[-1][0]} has no .ends")
 
     replaced, dropped = {}, set()
     for members in groups.values():
