@@ -103,16 +103,18 @@ def run_ngspice(folder, deck, outputs, log_name):
     folder = Path(folder)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / log_name).write_text(log)
+    # The CPU comes from this process alone (wait4), because runs in other threads end meanwhile.
+    with open(folder / log_name, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / log_name).read_text()
     missing = [name for name in outputs if not (folder / name).exists()]
-    if result.returncode != 0 or missing:
-        raise SystemExit(f"ngspice failed (exit {result.returncode}, missing {', '.join(missing) or 'nothing'}); "
+    if process.returncode != 0 or missing:
+        raise SystemExit(f"ngspice failed (exit {process.returncode}, missing {', '.join(missing) or 'nothing'}); "
                          f"see {folder / log_name}")
-    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def run_statistics(log, labels):
