@@ -5,10 +5,10 @@ CASEL model clock path, DCC skew against code and bench duty
 .param vcm={0.9*vcc}                   $ same as the on-chip divider, so no dc flows in the 50 ohm
 
 * OPERATING POINT
-* A guess for the bias line and KLU let the operating point converge at every corner. With
-* Sparse 1.3, gmin and source stepping fail at slow on the clock input pair and the bias.
+* A guess for the bias line lets the operating point converge at every corner with Sparse 1.3.
+* KLU fails at fast (NaN in npn13G2's self-heating) since each lumped flop clock pair hangs from
+* an npn instead of a resistor.
 .nodeset v(vbn)=0.6
-.option klu
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}

@@ -58,8 +58,9 @@ async def bring_up_to_ready(bench, corner="typ", duty=0.5, pre=PRE, post=POST):
 
 async def check_frozen_code(bench, path, result, allowance=0.0):
     """The searches end on the last code below each trip, the pin and DCC_CODE both hold their
-    rounded mean, and that code is the first at or above the balance point, less the allowance.
-    An allowance of None leaves the balance point out, for a detector that has none."""
+    rounded mean, and that code is the first at or above the balance point, less the allowance,
+    which is at least half a code when the searches end on different codes. An allowance of
+    None leaves the balance point out, for a detector that has none."""
     searches = await bench.read(DCC_SEARCHES)
     straight, swapped = searches & 0xFF, searches >> 8
     expected = (search_end(path, 0), search_end(path, 1))
@@ -70,6 +71,9 @@ async def check_frozen_code(bench, path, result, allowance=0.0):
     assert result["dcc_code"] == code and register == code, \
         f"dcc_code pin {result['dcc_code']} and DCC_CODE {register}, expected {code} from searches {straight} and {swapped}"
     balance = None if allowance is None else balance_point(path)
+    if allowance is not None and straight != swapped:
+        # the transistor detector's two trips differ, which is an offset of its own
+        allowance = max(allowance, OFFSET_ALLOWANCE_CODES)
     if allowance is not None:
         assert balance is not None, "the model has no balance point inside the DAC range"
         assert balance - allowance <= code < balance + 1, \
