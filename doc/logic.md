@@ -175,23 +175,24 @@ Every DCC case reads DCC_SEARCHES and DCC_CODE over the bus. Each search must en
 code below its trip, which the bench finds from the model's decisions code by code, and the pin
 and DCC_CODE must both hold (a + b + 1)/2 rounded half up, held at 255. With the model's clock
 path the frozen code must also lie at or above the balance point and less than one code above
-it, less half a code where the case adds a detector offset. The reset case drives X on the data
+it, less half a code where the case adds a detector offset or the model's own two trips end the
+searches on different codes. The reset case drives X on the data
 inputs (tx_data, tx_k, rx_data, reg_addr, reg_wdata) while the bus controls stay idle and the
 decision follows the typ model, because Icarus takes an unknown condition as false, so unknown
 controls would leave everything at its reset value. It samples the outputs and 29 control state
 registers (sequencer, loop, result registers, watchdog, handshakes, checker and word path).
 
-The last run was `signoff sim signoff/casel.toml logic` on 764cdab (44 runs of 21 cases, 31 CPU
-seconds), with the model parameters of all four corners as they stood in the tree:
+The last run was `signoff sim signoff/casel.toml logic` on cb8d8f4 (44 runs of 21 cases), with
+the model parameters of all four corners as they stood in the tree (31 CPU seconds on 764cdab):
 
 | case | runs | result |
 |---|---|---|
-| bring-up at 45, 50 and 55% duty on each corner's model | 12 | ready, both searches on the model's trips, dcc_code 0.03 to 0.95 code above the balance point |
+| bring-up at 45, 50 and 55% duty on each corner's model | 12 | ready, both searches on the model's trips, dcc_code 0.07 to 0.92 code above the balance point, except fast at 50%, where the model's trips end the searches on 125 and 126 and dcc_code 126 lies 0.10 code below 126.10 |
 | duty of 30% and 70% at fast, beyond the DAC's range | 2 | error, dac_saturated, cause 4 read over the bus, searches 255 and 255 with dcc_code 255, and 0 and 0 with dcc_code 1 |
 | decision stuck low and high | 2 | error, cause 3, searches 255 and 0 or 0 and 255, dcc_code 128 |
 | directed detector tripping at code 0, 1, 2, 255 and beyond 255 | 5 | as in the rail table above |
-| detector offset of -12, -6, +6 and +12 mV at slow, 45% | 4 | searches up to 29 codes apart, dcc_code 176 against a balance of 175.90 |
-| balance point at 0.25, 0.5 and 0.75 of a code (typ, 3 mV offset) | 3 | searches 123 and 131 or 132, dcc_code 128 against 127.25 to 127.75 |
+| detector offset of -12, -6, +6 and +12 mV at slow, 45% | 4 | searches up to 34 codes apart, dcc_code 183 or 184 against a balance of 183.42 |
+| balance point at 0.25, 0.5 and 0.75 of a code (typ, 3 mV offset) | 3 | searches 125 and 133 or 134, dcc_code 130 against 129.25 to 129.75 |
 | ckin absent | 1 | error with cause 1 at 25.7 us |
 | clk160 stopped after ready | 1 | error with cause 1 after 0.93 us |
 | start bit written late, codes written after ready | 1 | codes zero until start, new codes at the outputs by the end of each write |
@@ -205,9 +206,10 @@ seconds), with the model parameters of all four corners as they stood in the tre
 | reset in the middle of a search | 1 | code 128 in reset, ready after the next release |
 | reset with unknown data inputs | 1 | none of 11 outputs and 29 state registers unknown over 1201 clock edges, 16 decisions taken |
 
-The frozen codes of every in-range case (the 12 bring-ups, the 4 offsets, the 3 balance points
-and the reset in the middle of a search) are the same as with the 9-bit sum and the masked codes
-of d637bda (`python3 bench/logic.py` on a copy of d637bda, 39 cases, all passing).
+With the parameters of 764cdab, the frozen codes of every in-range case (the 12 bring-ups, the 4
+offsets, the 3 balance points and the reset in the middle of a search) were the same as with the
+9-bit sum and the masked codes of d637bda (`python3 bench/logic.py` on a copy of d637bda, 39
+cases, all passing).
 
 Four deliberate bugs (tests/cases/logic_*.patch) are each applied with `patch -p1` to a copy of
 the project by tests/test_logic_faults.py, which runs the cases that the bug should break on the

@@ -221,6 +221,19 @@ The previous parameters are the committed files of d637bda (ideal sources, runs 
 
 The real stage lowers the main peak by 3.4 to 5.1% and the taps' peaks by 4.5 to 6.4%. The mux-to-pad delay is now read from the mux output rather than from the ideal source's ramp, which takes 0.7 to 1.7 ps off it.
 
+The parameter files were remade on cb8d8f4 (`python3 model/blocks.py CORNER --jobs 2` at typ and
+fast, `--jobs 1` at slow and slow_cold, beside other runs), after the DCC DAC's elements got a
+bias of their own (f9b1e68) and the clock tree's SR trim went to 14 fF (224c48e). The pulses,
+the detector's gain and trips and the tail laws are unchanged. The DAC's code 0 and code 255 now
+give -39.70 and +39.08 ps at typ, -37.13 and +36.94 at slow, -36.94 and +36.25 at slow_cold and
+-44.58 and +44.24 at fast (schematic, mux block extracted), against -35.04 to -45.23 and +34.67
+to +45.05 ps before, so the range no longer follows the rppd corner. The model clock deck runs
+on Sparse since that commit. KLU found no operating point at fast once each lumped flop clock
+pair hung from an npn, and at typ the two solvers give the same parameters to every printed
+digit (block runs of `signoff sim signoff/casel.toml lane --corner typ` on 747a4af, KLU,
+against the remade file). block_cpu_s was 181.6 s at typ, 168.5 at slow, 159.4 at slow_cold
+and 190.6 at fast.
+
 ## CPU of the driver runs
 
 `make model-params` on b4c7ca3, two ngspice runs at a time, at a load of 4.4 to 6 on 8 cores, 9 minutes of wall time for the four corners:
