@@ -268,8 +268,12 @@ built yet stays open here and in signoff/pending.
        the 0.4 V floor that no row held.
      - Levels mended per block, not bias; the locked row npn_vce_floor.
      - lane.npn_vce_min_v at every corner
-     - open (signoff/pending casel:spec:npn_vce_floor and finding_vce_floor): the lane bench does
-       not print the figure yet
+     - done: the shift registers, HBT divider, reset synchroniser and detector limiter were
+       mended by level, with a common drop and keep resistors (doc/notes/sr-vce-floor.md,
+       divider-reset-vce.md, detector-ramp-end-vce.md). lane.npn_vce_min_v is 0.471 V at typ,
+       0.416 at slow, 0.513 at slow_cold and 0.500 at fast, set by the mux block at three corners
+       (``make lane CORNER=...`` in clean clones of 747a4af, and of cb8d8f4 at fast, mux block
+       extracted, the rest schematic, doc/notes/lane-vce-floor.md)
    * - V3
      - major
      - Found in the review of the landed design. The SR clock is estimated at 40 fF a side with

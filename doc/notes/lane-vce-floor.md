@@ -59,3 +59,16 @@ To see what is left once the registers are mended, we merged srclock (commit 5d0
 | clock tree | 0.490 V | xqc2 |
 
 The model bench of the first hand run on this branch took 198.1 CPU s of block runs and 12.9 CPU s for the residual DCD, and the logic's bring-up was not timed.
+
+## Every corner on the merged blocks
+
+With the shift registers, divider, reset synchroniser and detector all mended, the lane bench ran at each locked corner in a clean clone (`make lane CORNER=...`, the mux block extracted and every other block schematic). typ, slow and slow_cold ran on 747a4af. At fast that commit stopped in the model's clock block run, whose operating point KLU no longer found (see the note on the model block runs), so fast ran on cb8d8f4, which moved that deck to Sparse and changed nothing in the lane's cells.
+
+| corner | lane.npn_vce_min_v | device that sets it | lowest in the shift registers, divider, reset synchroniser, detector | bits, errors | eye | energy | CPU of the command |
+|---|---|---|---|---|---|---|---|
+| typ | 0.471 V | xmux.xmain_xbp at 23.264 ns | 0.515, 0.490, 0.499, 0.771 V | 274, 0 | 138.7 mVppd, 0.776 UI | 19.27 pJ/bit | 843 s |
+| slow | 0.416 V | xmux.xmain_xbp at 23.406 ns | 0.464, 0.435, 0.451, 0.620 V | 276, 0 | 144.1 mVppd, 0.752 UI | 17.24 pJ/bit | 824 s |
+| slow_cold | 0.513 V | xsrodd.xslave4.xdatan at 0.100 ns | 0.513, 0.527, 0.540, 0.726 V | 274, 0 | 124.7 mVppd, 0.768 UI | 16.74 pJ/bit | 969 s |
+| fast | 0.500 V | xmux.xcascp at 0.920 ns | 0.552, 0.526, 0.535, 0.846 V | 274, 0 | 124.0 mVppd, 0.800 UI | 21.28 pJ/bit | 962 s |
+
+Every corner keeps 0.4 V, so npn_vce_floor is met on these netlists. The lowest figure is the main mux's data pair at slow, 16 mV above the floor, in the mux block as it is drawn today. The redraw of the block must keep it.

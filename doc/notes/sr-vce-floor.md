@@ -31,3 +31,7 @@ The CML core bench with the lowest Vce of every npn of both registers over the w
 The highest Vce is now the clock followers' (collector at vcc). No run printed an operating-area warning. The CPU times were taken with the machine shared by other runs, so they run high. The SR clock lag is that of flop 4 after the mux block's latch clock, rising edges after 3 ns. The figures before the change come from two runs of 34e2ca8's bench and netlists, the second with the same lag probe on the bench's SR clock net.
 
 These runs cover the registers only. The lane's lowest Vce (lane.npn_vce_min_v) also takes in the HBT divider, the reset synchroniser and the mux block, which are not part of this change.
+
+## In the lane
+
+bench/cmlcore_vce.py read the cells and counts of the CML core bench as it stood on b74400f. Once that bench took its clocks from two copies of the clock path and started from a supply ramp, the script no longer fitted it, and it was removed. The registers' lowest Vce now comes from the lane bench, which prints each block's lowest figure: 0.515 V at typ, 0.464 V at slow, 0.513 V at slow_cold and 0.552 V at fast (see the note on the lane's lowest Vce).
