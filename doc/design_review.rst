@@ -195,7 +195,9 @@ built yet stays open here and in signoff/pending.
      - 8-bit DAC with a step of at most 0.375 ps at slow, two 8-step searches, budget re-made.
      - DAC sweep at slow, logic bench trip-between-codes case, clock-path bench
      - met: the DAC of 255 equal elements steps by at most 0.367 ps at slow and reaches
-       -29.0 and +28.8 ps at fast (bench/dac_sweep.py, doc/notes/clock-dac-8bit-range.md); the
+       -29.0 and +28.8 ps at fast (bench/dac_sweep.py, doc/notes/clock-dac-8bit-range.md), and
+       by at most 0.324 ps at slow once its elements had a bias of their own (747a4af,
+       doc/notes/clock-dac-reach-spread.md); the
        trip-between-codes case passes (bench logic); the budget is measured term by term in
        doc/clockpath.md, where quantisation is 0.34 to 0.35 ps a code at slow
    * - T5

@@ -148,7 +148,7 @@ The worst nominal point is slow_cold at 45%, with 0.49 ps at the main output. Th
 | residual term | budget (worst corner) | measured | from |
 |---|---|---|---|
 | detector error after the two searches | 2.0 ps (row), 1.5 ps target | the detector's zero lies 0.20 to 0.85 ps of tap mismatch on the side of the duty error at every corner, in both searches alike, and with mismatch the searches split by up to 24 codes, which the mean removes | decision traces of the nominal runs, and the detector bench's detector_error of 0.14 ps at most over its 8 samples at typ |
-| quantisation, one code at slow | 0.375 ps | 0.25 ps a code at fast near the balance (codes 184 to 188), 0.32 to 0.34 ps at slow (codes 178 to 180 and 76 to 78) | decision traces, and a largest step of 0.367 ps at slow from bench/dac_sweep.py, both before the DAC's elements got a bias of their own (f9b1e68), which narrowed the slow range from 71.56 to 68.94 ps; the step has not been swept since (finding_dac_step_slow) |
+| quantisation, one code at slow | 0.375 ps | 0.25 ps a code at fast near the balance (codes 184 to 188), 0.32 to 0.34 ps at slow (codes 178 to 180 and 76 to 78) | decision traces from before the DAC's elements got a bias of their own (f9b1e68), and a largest step of 0.324 ps at slow from bench/dac_sweep.py on that DAC (747a4af, every code, carries again at 1.5 ns a code, doc/notes/clock-dac-reach-spread.md) |
 | ripple at the strobe | 0.1 ps | 0.001 to 0.008 ps at typ, slow and slow_cold, 0.022 to 0.023 ps at fast | ripple_ps of every run |
 | main mux clock-pair offset, 3 sigma | 0.5 ps | 0.25 to 0.69 ps over 8 samples against the nominal run of the same duty, above 0.5 ps in samples 1 and 2 at both duties | main less the mirrored tap in each sample, which holds the rest of the mux block's mismatch after the tap as well |
 | mux block drawing after the tap | 0.3 ps (row mux_ui_mismatch) | 0.10 to 0.40 ps between the tap's mirror image and main over the eight nominal runs, extracted | main less the mirrored tap in each nominal run |

@@ -55,7 +55,7 @@ Every CMOS side and CML core run passes. The SR load's centre figures at the cro
 
 The CML core's smallest sample fell from 263 to 302 mV on the schematic mux block of b2a2c41 to 117 to 176 mV on the extracted block, with no wrong bit. The skew sweep on the extracted block shows the same fall at fast and slow_cold (doc/skew_sweep.md). The bench samples the mux outputs at a fixed phase of the mux clock (1,590 ps plus whole UI), which was set on the first mux block. We have not checked where that phase falls in the mended block's eye, so the smallest sample says little about the eye's opening.
 
-With the lane's clock load and its elements on a bias of their own (f9b1e68), the DAC reaches 25 ps either way at every locked corner and crossing, from 27.41 ps at slowmos_fastpass_hot to 50.00 ps at fastmos_slowpass_cold. The old rows, with the copy of the mux block's clock buffer from before its mend, gave 23.57 ps at slowmos_fastpass_hot. The reach is still smallest with bcs resistors and capacitors and ss MOS at 85 C, but slow now reaches 1.25 times as far as slowmos_fastpass_hot, against 1.46 with the elements on vbn (doc/notes/clock-dac-reach-spread.md). The reach now grows with vcc and with cap_cmim, and fastmos_slowpass_cold, which has both high, reaches furthest. The range at slow is 68.94 ps, against 71.56 ps in the last sweep of every code at slow, whose largest step was 0.367 ps. No sweep has run on these cells, so the step at slow is not shown.
+With the lane's clock load and its elements on a bias of their own (f9b1e68), the DAC reaches 25 ps either way at every locked corner and crossing, from 27.41 ps at slowmos_fastpass_hot to 50.00 ps at fastmos_slowpass_cold. The old rows, with the copy of the mux block's clock buffer from before its mend, gave 23.57 ps at slowmos_fastpass_hot. The reach is still smallest with bcs resistors and capacitors and ss MOS at 85 C, but slow now reaches 1.25 times as far as slowmos_fastpass_hot, against 1.46 with the elements on vbn (doc/notes/clock-dac-reach-spread.md). The reach now grows with vcc and with cap_cmim, and fastmos_slowpass_cold, which has both high, reaches furthest. The range at slow is 68.94 ps, against 71.56 ps in the sweep of every code at slow before the change, whose largest step was 0.367 ps. A sweep of every code at slow on these cells (747a4af) gives a largest step of 0.324 ps, monotonic (doc/notes/clock-dac-reach-spread.md).
 
 ## Bias and start-up
 

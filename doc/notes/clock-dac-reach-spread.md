@@ -25,3 +25,23 @@ The loop's codes move with the DAC, so we ran the clock-path bench once at typ w
 | elements on their own bias, f9b1e68 | 180 | 180 | 181 | 0.29 | 3 |
 
 The loop settles one code lower and stays well inside the 3 ps of dcc_ui_mismatch. The other corners and the 55% clock were not run.
+
+## Every code at slow on the DAC's own bias
+
+With the elements on their own bias the slow range narrowed, so the step there was swept again on 747a4af (schematic, mux block extracted), the same way as before. The sweep with 0.5 ns at each code (`python3 bench/dac_sweep.py sweep build/hand/dac_slow slow --dwell 500p`, two runs side by side, 4,077 CPU s) runs from -35.90 to +35.55 ps and is monotonic. Twelve codes did not settle within their dwell (the first code of each run and the carries at 15, 31, 47, 63, 79, 95, 111, 127, 160, 192 and 224). Between the other codes every step rises by 0.261 to 0.321 ps (median 0.276 ps). Each carry was run again as three codes with 1.5 ns each (`bench/clockpath.sp` through bench/dac_sweep.py's run writer with sweep_codes=0, code_a to code_c the codes around the carry and dwell=1.5n, on 894f42b with the same cells, folders build/hand/carry_slow/codesN, eleven runs four at a time, 3,227 CPU s). Every reading settled within 0.004 ps, and the steps are:
+
+| carry | steps (ps) |
+|---|---|
+| 14 to 16 | 0.258, 0.257 |
+| 30 to 32 | 0.257, 0.257 |
+| 46 to 48 | 0.256, 0.258 |
+| 62 to 64 | 0.259, 0.255 |
+| 78 to 80 | 0.258, 0.258 |
+| 94 to 96 | 0.260, 0.260 |
+| 110 to 112 | 0.263, 0.264 |
+| 126 to 128 | 0.267, 0.267 |
+| 158 to 160 | 0.279, 0.278 |
+| 190 to 192 | 0.295, 0.292 |
+| 222 to 224 | 0.324, 0.318 |
+
+The DAC is monotonic at slow with a largest step of 0.324 ps (222 to 223) against 0.375 ps, from the schematic.
