@@ -233,6 +233,7 @@ def prepare(folder, header, netlist, codes, stop=None):
     print(f"lane cells: {folded} MOS fingers folded into parallel instances")
     write_codes(folder, codes)
     write_length(folder, stop)
+    write_vce_saves(folder)
     subprocess.run(["sh", str(ROOT / "tools" / "build_vvp.sh"), str(folder / IMAGE)], check=True)
 
 
@@ -291,7 +292,6 @@ def prepare_by_hand(folder, corner_name):
     model = model_bench(folder, folder / "header.spice", folder / "cells.spice", vdd, vcc, corner_name, jobs=2)
     report_model(model)
     prepare(folder, folder / "header.spice", folder / "cells.spice", model["codes"])
-    write_vce_saves(folder)
     record_run(folder, corner_name, vdd, vcc)
 
 
@@ -523,7 +523,6 @@ def lane_bench(folder, header, netlist, vdd, vcc, corner, model, model_cpu, stop
     """The transistor lane at the codes of the model bench, measured against the model. earlier_cpu
     is the CPU time of a model bench that ran in another process."""
     prepare(folder, header, netlist, model["codes"], stop)
-    write_vce_saves(folder)
     record_run(folder, corner, vdd, vcc)
     log, cpu = simulate(folder)
     try:

@@ -63,11 +63,14 @@ X2 vss g t vss sg13_lv_nmos ad=3p pd=8u as=5p ps=10u w=4u l=0.5u
 def test_the_deck_takes_folded_cells_and_leaves_the_netlist_alone(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     monkeypatch.setattr(lane.subprocess, "run", lambda *arguments, **options: None)
+    saved = []
+    monkeypatch.setattr(lane, "write_vce_saves", saved.append)
     signoff = tmp_path / "signoff" / "cells.spice"
     signoff.parent.mkdir()
     signoff.write_text(TAILS)
     folder = tmp_path / "run"
     lane.prepare(folder, tmp_path / "header.spice", signoff, {"dcc_code": 180, "ffe_pre": 5, "ffe_post": 43, "tx_en": 1})
+    assert saved == [folder], "every prepared run folder needs the deck's list of saved Vce nets"
     assert signoff.read_text() == TAILS
     assert "lane cells: 1 MOS fingers folded" in capsys.readouterr().out
     folded = (folder / "cells_folded.spice").read_text()
