@@ -1,11 +1,35 @@
 .subckt cml_to_cmos inp inn out outb vbn vcc vdd vss
 
+* CML DELAY
+* Two HBT buffers delay ck16 by about 35 ps to centre the SR load window. Their delay follows
+* the rppd loads and the npn, not the MOS corner, so it moves little while the rest of the
+* path from c16 to the streams spreads with the MOS. They keep C level and 300 mV, so the
+* level shift sees the inputs that the divider gave it before.
+xrd1p vcc delay1p vss rppd w=1u l=5.64u   $ 1.5 kohm, 300 mV at 0.2 mA
+xrd1n vcc delay1n vss rppd w=1u l=5.64u   $ 1.5 kohm
+xqd1p delay1n inp delay1e vss npn13G2 Nx=1   $ 0.2 mA, Vce is one Vbe less the swing
+xqd1n delay1p inn delay1e vss npn13G2 Nx=1   $ 0.2 mA
+xrd1e delay1e delay1t vss rppd w=1u l=15.5u   $ 4 kohm keeps the lv tail drain under 1 V
+xmd1t delay1t vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2   $ 0.2 mA tail
+xcd1 delay1p delay1n cap_cmim w=1.2u l=1.2u   $ 2.4 fF across the outputs, about 16 ps a stage
+cwd1p delay1p vss 3f   $ wire estimate
+cwd1n delay1n vss 3f   $ wire estimate
+xrd2p vcc delay2p vss rppd w=1u l=5.64u   $ 1.5 kohm, 300 mV at 0.2 mA
+xrd2n vcc delay2n vss rppd w=1u l=5.64u   $ 1.5 kohm
+xqd2p delay2n delay1p delay2e vss npn13G2 Nx=1   $ 0.2 mA
+xqd2n delay2p delay1n delay2e vss npn13G2 Nx=1   $ 0.2 mA
+xrd2e delay2e delay2t vss rppd w=1u l=15.5u   $ 4 kohm keeps the lv tail drain under 1 V
+xmd2t delay2t vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2   $ 0.2 mA tail
+xcd2 delay2p delay2n cap_cmim w=1.2u l=1.2u   $ 2.4 fF, same as the first stage
+cwd2p delay2p vss 3f   $ wire estimate
+cwd2n delay2n vss 3f   $ wire estimate
+
 * LEVEL SHIFT
 * A follower and a 1.7 kohm drop bring the C-level pair to about 0.95 V common mode at typ, which
 * keeps the comparator tails out of triode at slow_cold.
 * The bypass capacitors carry the edges past the drop resistors.
-xqfp vcc inp ep vss npn13G2 Nx=1   $ 0.3 mA follower
-xqfn vcc inn en vss npn13G2 Nx=1   $ 0.3 mA follower
+xqfp vcc delay2p ep vss npn13G2 Nx=1   $ 0.3 mA follower
+xqfn vcc delay2n en vss npn13G2 Nx=1   $ 0.3 mA follower
 xrsp ep xp vss rppd w=1u l=6.43u   $ 1.7 kohm, 0.51 V drop at 0.3 mA
 xrsn en xn vss rppd w=1u l=6.43u   $ 1.7 kohm
 xcsp ep xp cap_cmim w=6u l=6u   $ 55 fF against about 8 fF at the pair gates
