@@ -351,14 +351,13 @@ built yet stays open here and in signoff/pending.
        of at most 5, disparity span 6), the highest among the pairs at least 0.45 UI wide. A code
        at either end of its range is flagged in the bench's output, in code_choice.json and in
        the training trace, and a pair that leaves the eye shut goes through to an eye width of 0.
-     - ``make code-scan`` started on 840c54e (doc/code_scan.md); ``signoff sim
-       signoff/casel.toml lane --corner slow_cold`` and ``--corner fast`` on 3c14d77;
-       tests/test_model_traffic.py
-     - open (signoff/pending finding_model_post_choice): at typ the model's post 33 is the lane's
-       best scanned (141.3 mVppd); at slow its post 31 gives 146.8 mVppd, 94.5% of the best
-       scanned (155.3 at post 35) against 95% (doc/notes/model-code-scan-slow.md). slow_cold
-       (pre 6, post 32) and fast (pre 3, post 36) carry PRBS7 with no error at 128.1 and
-       124.9 mVppd. All extracted mux block, the rest schematic
+     - ``make code-scan`` started on 840c54e and run again on 6773e4a (doc/code_scan.md);
+       ``signoff sim signoff/casel.toml lane --corner slow_cold`` and ``--corner fast`` on
+       3c14d77; tests/test_model_traffic.py
+     - open (signoff/pending finding_model_post_choice): on 6773e4a the model's post 33 at typ
+       gives 99.6% of the lane's best scanned (138.7 against 139.3 mVppd at post 37), and at
+       slow its post 30 gives 144.1 mVppd, 94.3% of the best scanned (152.8 at post 34) against
+       95% (doc/notes/model-code-scan-slow.md). All extracted mux block, the rest schematic
    * - V8
      - minor
      - Found in the review of the landed design. model_agreement (9 to 11%) measured the model's
@@ -366,13 +365,14 @@ built yet stays open here and in signoff/pending.
      - The lane bench gives the model the bits its driver sent before the compared ones: the
        side the pads held before the first load edge, taken as a run of that bit, and every
        word loaded before. The code scan compares the model at every scanned code.
-     - lane.model_error_pct; ``make code-scan`` started on 840c54e; tests/test_model_link.py
-       and tests/test_lane_bench.py
+     - lane.model_error_pct; ``make code-scan`` started on 840c54e and run again on 6773e4a;
+       tests/test_model_link.py and tests/test_lane_bench.py
      - open (signoff/pending finding_model_scan_agreement): model_error_pct 4.16% at slow_cold
        and 1.46% at fast (bench lane on 3c14d77); on the slow run of d637bda at post 44 the
        lane's history takes the model from 114.8 to 125.54 mV against the lane's 125.57
-       (doc/notes/model-prbs-history.md). Over the scan the model is within 9.77% of the lane
-       at every typ code, and within 9.13% at slow except post 23, where it is 10.11% above
+       (doc/notes/model-prbs-history.md). Over the scan of 6773e4a the model is within 7.46% of
+       the lane at every typ code, and within 7.12% at slow except posts 34 and 38, where it is
+       10.35 and 10.15% below
    * - V9
      - minor
      - Found in the review of the landed design. The tap pulses stopped 78 UI after the peak with

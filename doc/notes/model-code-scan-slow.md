@@ -9,3 +9,7 @@ The model's eye rises more slowly than the lane's below its best post code and f
 ## Fix
 
 Not made yet. The model's 8b/10b eye at slow is 146.8 mV at post 31 and 136.4 mV at post 35, 7% lower, where the lane's eye is 6% higher, so the gap lies in the pulses rather than in the choice rule. Ways to close it are pulses taken at a post code near the chosen ones rather than at 22, or a large-signal model of the driver's settling. Until then the choice is within 5.5% of the lane's best at slow, and finding_model_post_choice and finding_model_scan_agreement in signoff/pending hold it.
+
+## Second scan
+
+`make code-scan` ran again on 6773e4a, after the shift registers, divider, detector and DAC bias had changed and the model parameters were remade (mux block extracted, the rest schematic, ten lanes five at a time, 8,203 CPU s). At slow the model now chooses pre 7, post 30, where the lane gives 144.1 mVppd, 94.3% of the best scanned (152.8 mVppd at post 34). The model's PRBS7 height is 7.1% above the lane at post 22, within 3.0% at posts 26 and 30, and 10.4 and 10.2% below it at posts 34 and 38. At typ the model's post 33 gives 138.7 mVppd, 99.6% of the best scanned (139.3 at post 37), and the model is within 7.5% at every scanned code. The shape is the same as in the first scan, so the cause above still holds and the fix is still not made.
