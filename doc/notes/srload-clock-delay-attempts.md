@@ -102,4 +102,4 @@ div5_hbt, cml_sr5 and bench/srload.sp changed between the runs of the previous t
 
 Without the buffers the hold side is shorter than in the previous table (71 and 65 ps against 78 and 73 ps), and the buffers move it by 35 and 43 ps. The setup side at slowmos_fastpass_hot loses 37 ps. Every centre run loaded every bit right. The load enable now falls 4 to 10 ps after the load edge, against 15 to 23 ps in the previous table, on either commit, so that change comes from the divider and the bench.
 
-We keep the buffers. The lane at fast did not run, because the model's clock block found no operating point at fast on 747a4af as well (see the note on the model clock deck at fast), so the lane's errors, eye, lowest Vce and energy with the buffers are not known at any corner.
+We keep the buffers. The lane at fast first did not run, because the model's clock block found no operating point at fast on 747a4af as well (see the note on the model clock deck at fast). With that deck mended, `make lane CORNER=fast` and `make lane CORNER=slow` in clean clones of e003bfa (mux block extracted, the rest schematic) carried PRBS7 with no error in 274 and 276 bits, with eyes of 124.7 and 145.2 mVppd, 21.35 and 17.30 pJ/bit (21.28 and 17.24 without the buffers, on cb8d8f4 and 747a4af) and lane.npn_vce_min_v of 0.500 and 0.417 V, still set in the mux block. The buffers' own lowest Vce in the lane is 0.539 V at fast and 0.431 V at slow (xtoclk.xqd2p).
