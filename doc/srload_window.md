@@ -10,21 +10,21 @@ Each corner runs `python3 bench/srload.py search CORNER` (folders build/srload/C
 
 Every run starts from zero with trapezoidal integration, a 2 ps largest step and a 100 ps supply ramp. A run that stops with "timestep too small" is repeated with gear, then with gear and a 1 ns ramp, and the result column names any run that needed a retry. A run that does not finish after all three is a miss, and its row gives each attempt.
 
-Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, spice/div5_hbt.sp 7ff961699b, spice/cml_to_cmos.sp a97b5efa23, spice/div5_cmos.sp f7852aa774, spice/div2_cmos.sp a4359fed4f, spice/tspc_sr5.sp 939bac71d4, spice/cmos_to_cml.sp a8ccc28d11, spice/cml_sr5.sp f32c131d10, spice/mux_block.sp 5ac9b27b2c, bench/srload.sp 4368ae6caa. These are the files of commit f1e3d84, and the mux block is its layout's extraction (build/extracted/mux_block.spice).
+Schematics (git blob names at the time of the runs): spice/bias.sp 5285f83f1d, spice/div5_hbt.sp 7ff961699b, spice/cml_to_cmos.sp a97b5efa23, spice/div5_cmos.sp f7852aa774, spice/div2_cmos.sp a4359fed4f, spice/tspc_sr5.sp 939bac71d4, spice/cmos_to_cml.sp a8ccc28d11, spice/cml_sr5.sp f32c131d10, spice/mux_block.sp 5ac9b27b2c, bench/srload.sp 4368ae6caa. These are the files of commit e003bfa, and the mux block is its layout's extraction (build/extracted/mux_block.spice).
 
 | corner | setup margin (ps) | hold margin (ps) | c16 to ck16 (ps) | ck16 to stream at the SR, earliest and latest (ps) | raw distance before and after the load edge (ps) | ld before and after the load edge (ps) | bits compared at the centre | SOA warnings | shifts run (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
+| typ | at least 313 | at least 194 | 295 | 295 to 353 | 343 and 224 | 118 and 7 | 70 (0 wrong) | 0 | 0, -313, +194 | pass |
 | slow | not swept | not swept | 358 | 396 to 484 | 143 and 394 | 115 and 10 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
+| slow_cold | at least 124 | at least 353 | 347 | 398 to 486 | 154 and 383 | 117 and 8 | 70 (0 wrong) | 0 | 0, -124, +353 | pass |
 | fast | at least 447 | at least 100 | 256 | 219 to 261 | 477 and 106 | 121 and 4 | 70 (0 wrong) | 0 | 0, -447, +100 | pass |
+| slow_cold_high | not swept | not swept | 302 | 315 to 378 | 307 and 256 | 117 and 8 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
+| fast_hot_low | not swept | not swept | 286 | 269 to 318 | 389 and 188 | 119 and 5 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
 | fastmos_slowpass_cold | not swept | at least 100 | 247 | 222 to 263 | 476 and 108 | 117 and 8 | 70 (0 wrong) | 0 | 0, +100 | pass; setup not swept, raw distance 130 ps or more |
+| fastmos_slowpass_hot | not swept | not swept | 280 | 273 to 321 | 384 and 193 | 115 and 10 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
 | slowmos_fastpass_hot | not swept | not swept | 371 | 390 to 479 | 143 and 391 | 119 and 5 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
-| typ | | | | | | | | | | not run on these schematics |
-| slow_cold | | | | | | | | | | not run on these schematics |
-| slow_cold_high | | | | | | | | | | not run on these schematics |
-| fast_hot_low | | | | | | | | | | not run on these schematics |
-| fastmos_slowpass_hot | | | | | | | | | | not run on these schematics |
-| slowmos_fastpass_cold | | | | | | | | | | not run on these schematics |
+| slowmos_fastpass_cold | not swept | not swept | 323 | 311 to 375 | 297 and 265 | 121 and 4 | 70 (0 wrong) | 0 | 0 | pass; setup not swept, raw distance 130 ps or more, hold not swept, raw distance 130 ps or more |
 
-The converter plus TSPC delay (ck16 at half supply to the converted stream's crossing at the SR input) spreads by 265 ps from the earliest edge at fast to the latest at slow, against 300 ps. With cml_to_cmos (c16 to ck16) the path from c16 to the stream spreads by 381 ps of the 625 ps stream bit, from fastmos_slowpass_cold to slowmos_fastpass_hot.
+The converter plus TSPC delay (ck16 at half supply to the converted stream's crossing at the SR input) spreads by 267 ps from the earliest edge at fast to the latest at slow_cold, against 300 ps. With cml_to_cmos (c16 to ck16) the path from c16 to the stream spreads by 381 ps of the 625 ps stream bit, from fastmos_slowpass_cold to slowmos_fastpass_hot.
 
-Misses: typ (not run on these schematics), slow_cold (not run on these schematics), slow_cold_high (not run on these schematics), fast_hot_low (not run on these schematics), fastmos_slowpass_hot (not run on these schematics), slowmos_fastpass_cold (not run on these schematics).
+No row misses its target.

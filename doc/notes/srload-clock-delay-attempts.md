@@ -103,3 +103,20 @@ div5_hbt, cml_sr5 and bench/srload.sp changed between the runs of the previous t
 Without the buffers the hold side is shorter than in the previous table (71 and 65 ps against 78 and 73 ps), and the buffers move it by 35 and 43 ps. The setup side at slowmos_fastpass_hot loses 37 ps. Every centre run loaded every bit right. The load enable now falls 4 to 10 ps after the load edge, against 15 to 23 ps in the previous table, on either commit, so that change comes from the divider and the bench.
 
 We keep the buffers. The lane at fast first did not run, because the model's clock block found no operating point at fast on 747a4af as well (see the note on the model clock deck at fast). With that deck mended, `make lane CORNER=fast` and `make lane CORNER=slow` in clean clones of e003bfa (mux block extracted, the rest schematic) carried PRBS7 with no error in 274 and 276 bits, with eyes of 124.7 and 145.2 mVppd, 21.35 and 17.30 pJ/bit (21.28 and 17.24 without the buffers, on cb8d8f4 and 747a4af) and lane.npn_vce_min_v of 0.500 and 0.417 V, still set in the mux block. The buffers' own lowest Vce in the lane is 0.539 V at fast and 0.431 V at slow (xtoclk.xqd2p).
+
+### The other six corners
+
+The remaining corners were searched on e003bfa, whose cells for this bench are those of f1e3d84. typ and slow_cold ran with one probe a side (`SRLOAD_STEPS=1 python3 bench/srload.py search CORNER`), and the four crossed corners ran their centre only, because both raw distances there are 188 ps or more. Five of them ran at once, one ngspice thread each, which took about 12 minutes a centre run.
+
+| corner | shifts (ps) | raw distance before and after the load edge (ps) | figures |
+|---|---|---|---|
+| typ | 0, -313, +194 | 343 and 224 | setup at least 313 ps, hold at least 194 ps |
+| slow_cold | 0, -124, +353 | 154 and 383 | setup at least 124 ps, hold at least 353 ps |
+| slow_cold_high | 0 | 307 and 256 | neither side swept |
+| fast_hot_low | 0 | 389 and 188 | neither side swept |
+| fastmos_slowpass_hot | 0 | 384 and 193 | neither side swept |
+| slowmos_fastpass_cold | 0 | 297 and 265 | neither side swept |
+
+`make srload` then wrote doc/srload_window.md with all ten corners, and every row passes: a swept side holds 100 ps or more, and an unswept side has 130 ps or more of raw distance. The smallest raw distances are 143 ps before the load edge at slow and slowmos_fastpass_hot, neither swept, and the smallest swept hold is the +100 ps probe at fast and fastmos_slowpass_cold.
+
+The load enable falls only 4 to 10 ps after the load edge at every corner (15 to 23 ps in the table before the registers' own clock followers and ld lines). No bench moves ld against the SR clock, so that hold margin is not known, and it stays on the pending list.
