@@ -399,10 +399,10 @@ built yet stays open here and in signoff/pending.
      - 75% utilisation and density 0.80, layer adjustment 0.9 on Metal2, 0.5 on Metal3 and 0.1
        on Metal4 and Metal5, antenna repair with a 30% margin after global routing, least input
        delays of 0.15 ns, every step on up to 8 threads.
-     - flow bench in the clean-clone CI run of f8c646b; doc/flow.md; doc/ci_cost.md
-     - open (signoff/pending finding_flow_cost): 11.0 minutes of wall time and 41.3 CPU minutes in
-       that run against 10 minutes, with setup slack 0.385 ns and hold slack 0.078 ns at slow and
-       no route or antenna violation; it starts last of the benches
+     - flow bench in the clean-clone CI runs of f8c646b and 95d0e3a; doc/flow.md; doc/ci_cost.md
+     - done: 8.1 minutes of wall time and 35.9 CPU minutes in the run of 95d0e3a against 10
+       minutes (11.0 and 41.3 in that of f8c646b), with setup slack 0.385 ns and hold slack
+       0.078 ns at slow and no route or antenna violation
    * - V11
      - major
      - Found in the review of the landed design. CI took 93 minutes of its 120-minute stop at the
@@ -412,9 +412,10 @@ built yet stays open here and in signoff/pending.
        corner needs, cheaper driver and detector benches, model block runs at 2.5 ps steps with
        folded cells, the lane's clock stopped one flight time before the end, the flow on threads,
        and CPU printed by every simulating bench and tabled by tools/ci_cost.py.
-     - clean-clone CI run of f8c646b; doc/ci_cost.md; doc/notes/clockpath-bench-cost.md
-     - open (signoff/pending finding_clockpath_cost, finding_lane_cost): that run took 65.1
-       minutes and 426.5 CPU minutes against 35 and 240. A clock-path run costs 690 to 1,042
-       CPU s (211 CPU minutes for the 16), a lane 776 to 1,088 CPU s of ngspice, the model's
-       block runs 211 to 249 CPU s a corner, a driver run 36 to 42 and a detector run 100 to
-       113 CPU s
+     - clean-clone CI runs of f8c646b and 95d0e3a; doc/ci_cost.md;
+       doc/notes/clockpath-bench-cost.md
+     - open (signoff/pending finding_clockpath_cost, finding_lane_cost): the run of 95d0e3a took
+       47.1 minutes and 334.7 CPU minutes against 35 and 240 (65.1 and 426.5 for f8c646b). A
+       clock-path run costs 503 to 973 CPU s (174 CPU minutes for the 16), a lane 666 to 865 CPU s
+       of ngspice, the model's block runs 166 to 193 CPU s a corner, a driver run 24 to 28 and a
+       detector run 54 to 81 CPU s

@@ -49,9 +49,9 @@ Every bench runs at the typical, slow, slow_cold and fast corners of the specifi
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run on commit f8c646b (2026-12-21, 8
-cores, nothing else on the machine): `signoff run signoff/mux_block.toml` ended SIGNOFF PASS and
-`signoff run signoff/casel.toml` SIGNOFF OPEN with only npn_vce_floor failing, which is pending. The source column says what made each figure.
+Every figure below comes from one clean-clone run of .ci/run on commit 95d0e3a (2026-12-22, 8
+cores, nothing else on the machine): `signoff run signoff/mux_block.toml` and
+`signoff run signoff/casel.toml` both ended SIGNOFF PASS. The source column says what made each figure.
 "Extracted" means the mux block's netlist as Magic extracted it from the drawn layout in the same
 run (capacitance only), with every other block as its schematic. The model is the NumPy link
 model built from transistor block runs of the same run.
@@ -59,47 +59,49 @@ model built from transistor block runs of the same run.
 | row | limit | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at the receiver pins | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
-| PRBS7 bits compared | at least 254 | 276 | 276 | 276 | 277 | extracted, bench lane |
-| far-end eye height (mVppd) | at least 70 at slow | 141.4 | 147.0 | 128.1 | 124.9 | extracted, bench lane |
-| far-end eye width (UI) | at least 0.45 at slow | 0.784 | 0.760 | 0.792 | 0.792 | extracted, bench lane |
-| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.585 | 0.442 | 0.457 | 0.679 | extracted, bench lane |
-| energy (pJ/bit) | at most 25 at typ (stretch 15) | 18.47 | 16.55 | 16.09 | 20.36 | extracted, bench lane |
+| PRBS7 bits compared | at least 254 | 274 | 276 | 274 | 274 | extracted, bench lane |
+| far-end eye height (mVppd) | at least 70 at slow | 139.0 | 145.2 | 125.6 | 124.7 | extracted, bench lane |
+| far-end eye width (UI) | at least 0.45 at slow | 0.776 | 0.752 | 0.768 | 0.800 | extracted, bench lane |
+| first bit after the clk320 load edge (ns) | at most 2.0 (stretch 1.5) | 0.532 | 0.375 | 0.390 | 0.636 | extracted, bench lane |
+| energy (pJ/bit) | at most 25 at typ (stretch 15) | 19.33 | 17.30 | 16.80 | 21.35 | extracted, bench lane |
 | lane operating-area warnings after the supply ramp | 0 | 0 | 0 | 0 | 0 | extracted, bench lane |
-| lowest npn Vce of the lane (V) | at least 0.4 | not printed yet | | | | pending, bench lane |
-| codes at ready: dcc_code, ffe_pre, ffe_post | | 180, 7, 33 | 176, 5, 31 | 174, 6, 32 | 183, 3, 36 | logic around the model, bench lane |
-| model eye width at 1e-12, independent bits (UI) | at least 0.3 | 0.588 | 0.552 | 0.566 | 0.613 | model, bench model |
+| lowest npn Vce of the lane (V) | at least 0.4 | 0.471 | 0.417 | 0.513 | 0.500 | extracted, bench lane |
+| codes at ready: dcc_code, ffe_pre, ffe_post | | 177, 6, 33 | 184, 7, 30 | 183, 6, 32 | 173, 3, 36 | logic around the model, bench lane |
+| model eye width at 1e-12, independent bits (UI) | at least 0.3 | 0.582 | 0.549 | 0.567 | 0.611 | model, bench model |
 | latency spread over 20 resets (UI) | 0 | 0 | 0 | 0 | 0 | logic around the model, bench model |
-| model against transistor PRBS7 eye height (%) | at most 20 | 6.5 | 0.6 | 4.2 | 1.5 | model and extracted, bench lane |
-| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.20, 0.20 | 0.45, 0.27 | 0.49, 0.05 | 0.27, 0.29 | extracted, bench clockpath |
-| the same over the 4 mismatch samples, 45% and 55% (ps) | at most 3 | 0.08 to 0.55, 0.12 to 0.93 | | | | extracted, bench clockpath |
-| frozen dcc_code at 45% and 55% (nominal) | | 182, 75 | 179, 78 | 176, 82 | 186, 70 | logic on transistors, bench clockpath |
+| model against transistor PRBS7 eye height (%) | at most 20 | 3.8 | 0.1 | 2.0 | 1.2 | model and extracted, bench lane |
+| even/odd UI at main after the loop, 45% and 55% bench clock (ps) | at most 3 | 0.32, 0.17 | 0.36, 0.22 | 0.30, 0.17 | 0.30, 0.08 | extracted, bench clockpath |
+| the same over the 4 mismatch samples, 45% and 55% (ps) | at most 3 | 0.02 to 1.09, 0.04 to 1.45 | | | | extracted, bench clockpath |
+| frozen dcc_code at 45% and 55% (nominal) | | 180, 77 | 187, 70 | 186, 71 | 175, 82 | logic on transistors, bench clockpath |
 | detector error over 8 samples (ps) | at most 2 | 0.02 to 0.10 | | | | schematic, bench detector |
-| mux block alone, even/odd UI at main (ps) | at most 0.3 | 0.181 | 0.149 | 0.164 | 0.181 | extracted, bench mux |
-| mux block clock slope at main's clock bases (mV/ps) | at least 20 | 25.1 | 21.5 | 21.7 | 28.7 | extracted, bench mux |
+| mux block alone, even/odd UI at main (ps) | at most 0.3 | 0.179 | 0.150 | 0.162 | 0.179 | extracted, bench mux |
+| mux block clock slope at main's clock bases (mV/ps) | at least 20 | 25.1 | 21.5 | 21.7 | 28.6 | extracted, bench mux |
 | mux block supply (mA) | 20 at typ (budget) | 19.76 | 18.90 | 17.92 | 20.61 | extracted, bench mux |
-| mux block npn Vce, lowest and highest (V) | 0.4 to 1.6 | 0.477, 1.240 | 0.414, 1.206 | 0.528, 1.293 | 0.523, 1.269 | extracted, bench mux |
+| mux block npn Vce, lowest and highest (V) | 0.4 to 1.6 | 0.477, 1.240 | 0.424, 1.206 | 0.529, 1.293 | 0.523, 1.269 | extracted, bench mux |
 | launch swing, FFE off (mVppd) | at least 650 | 830 | 898 | 766 | 743 | schematic, bench driver |
 | de-emphasis at post code 44 (dB) | at least 9 | 10.13 | 10.12 | 10.12 | 10.14 | schematic, bench driver |
 | largest de-emphasis step (dB) | at most 1.0 | 0.424 | 0.423 | 0.424 | 0.425 | schematic, bench driver |
-| swing with tx_en low (mVppd) | | -1.5 | -1.7 | -1.4 | -1.3 | schematic, bench driver |
+| swing with tx_en low (mVppd) | | -1.5 | -1.8 | -1.4 | -1.3 | schematic, bench driver |
 | twinax loss at 8 GHz (dB) | 13.8 to 14.2 | 14.00 | | | | macromodel, bench channel |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic in Icarus, bench logic |
 | flow setup and hold slack, worst of slow and fast (ns) | at least 0, 0 | 0.385, 0.078 | | | | routed logic, bench flow |
 
 The duty-cycle loop closes on transistors at every corner: the real logic runs its two searches
 around the clock input, DCC buffer, clock tree, extracted mux block and detector, and leaves at
-most 0.49 ps of even/odd mismatch at main without mismatch (slow_cold, 45%) and 0.93 ps over the
+most 0.36 ps of even/odd mismatch at main without mismatch (slow, 45%) and 1.45 ps over the
 kit's mismatch samples at typ (55%), against the 3 ps row. With mismatch the two searches end up
-to 24 codes apart (sample 3 at 55%: 56 and 80), and their mean removes the detector's offset.
+to 28 codes apart (sample 1 at 55%: 53 and 81), and their mean removes the detector's offset.
 
 The FFE codes are chosen on the model's eye of 8b/10b traffic at 1e-12, the highest eye at
-least 0.45 UI wide (doc/notes/model-code-choice.md). At slow the lane at the model's post 31
-gives 146.8 mVppd, 94.5% of the best of the code scan (155.3 at post 35, `make code-scan`,
-doc/code_scan.md, extracted), against the 95% aimed for; at typ the model's post 33 is the best
-scanned. The model, given the bits the lane sent before the compared ones, is within 0.6 to
-6.5% of the transistor eye at the chosen codes.
+least 0.45 UI wide (doc/notes/model-code-choice.md). At slow the lane at the model's post 30
+gives 144.1 mVppd, 94.3% of the best of the code scan (152.8 at post 34, `make code-scan` on
+6773e4a, doc/code_scan.md, extracted), against the 95% aimed for; at typ the model's post 33
+gives 99.6% of the best scanned. The model, given the bits the lane sent before the compared
+ones, is within 0.1 to 3.8% of the transistor eye at the chosen codes.
 
-The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. The mux
+The energy row is met at typ, where it is bound, and the 15 pJ/bit stretch is missed. Every npn
+of the lane keeps 0.4 V of Vce or more at every corner, the lowest the main mux's data pair at
+slow (0.417 V). The mux
 block passes the kit's DRC and LVS (signoff/mux_block.toml). The logic goes through the kit's
 stock OpenROAD flow with no route or antenna violation (doc/flow.md).
 
@@ -109,9 +111,9 @@ check of their configuration: the post4 group's tap switch drawn on the main tai
 of ffe_post dropped at the logic's output (logic_bench) and lckn detoured over the main mux in
 the layout (mux_ui_mismatch, with DRC and LVS clean).
 
-The whole .ci/run took 65.1 minutes of wall time and 426.5 CPU minutes on 8 cores, against the
-35 minutes and 240 CPU minutes that CI is given, most of it the 16 clock-path runs (690 to
-1,042 CPU s each, 211 CPU minutes) and the four lanes (1,137 to 1,440 CPU s each with their
+The whole .ci/run took 47.1 minutes of wall time and 334.7 CPU minutes on 8 cores, against the
+35 minutes and 240 CPU minutes that CI is given, most of it the 16 clock-path runs (503 to
+973 CPU s each, 174 CPU minutes) and the four lanes (909 to 1,120 CPU s each with their
 block runs). doc/ci_cost.md tables every run.
 
 Longer runs are make targets outside CI (doc/long_runs.md). They, the bathtub (doc/bathtub.md)

@@ -130,6 +130,8 @@ Every point reaches ready without error or dac_saturated, no decision changed af
 
 The kit draws each mismatch value as the netlist is read, instance by instance, so the folded tails, which draw fewer values, give every instance after them other values from the same seed. The samples are therefore four new draws of the same statistics and are not comparable one by one with the samples before. Over the eight samples main is left with 0.08 to 0.93 ps (typ, 55%, sample 3), against 0.12 to 0.69 ps over the eight before, so dcc_ui_mismatch_samples is met at typ on the extracted block. The searches split by up to 24 codes (sample 3), which the mean removes, against 12 codes before. The tap's mid level lies between -10.1 and +13.5 mV, and the sample with the largest offset (sample 2, +10.8 and +13.5 mV) leaves the tap 1.2 and 1.4 ps short of its nominal high less low time, while the mux block after the tap moves main about half as far the other way.
 
+In the clean-clone CI run of 95d0e3a (shift registers with their own clock followers, the DAC on its own bias, the clock tree's SR trim at 14 fF, extracted mux block) the nominal runs leave 0.08 to 0.36 ps at main and freeze codes 175 to 187 at 45% and 70 to 82 at 55%. The four samples leave 0.02 to 1.09 ps at 45% and 0.04 to 1.45 ps at 55%, the largest with sample 1, whose searches end 28 codes apart (53 and 81). That is inside the 2.78 ps of the budget below, but above the 0.93 ps of the samples before, and the terms of sample 1 were not split.
+
 ## Senses
 
 Each run prints its decision trace: the code and swap the detector saw, the raw decision at the four strobe edges, the tap's high less low time over the nanosecond before the strobe, and the code the search moves to. The nominal typ runs of the results table follow the logic note step by step:
@@ -153,7 +155,7 @@ The worst nominal point is slow_cold at 45%, with 0.49 ps at the main output. Th
 | main mux clock-pair offset, 3 sigma | 0.5 ps | 0.25 to 0.69 ps over 8 samples against the nominal run of the same duty, above 0.5 ps in samples 1 and 2 at both duties | main less the mirrored tap in each sample, which holds the rest of the mux block's mismatch after the tap as well |
 | mux block drawing after the tap | 0.3 ps (row mux_ui_mismatch) | 0.10 to 0.40 ps between the tap's mirror image and main over the eight nominal runs, extracted | main less the mirrored tap in each nominal run |
 | tap level offset ahead of the swap | no term | mid levels from -10.1 to +13.5 mV over 8 samples, and against the nominal run the loop leaves the tap 0.2 to 1.4 ps off, the most in sample 2 at +10.8 and +13.5 mV | the tap's mid level and high less low time at the end of each sample |
-| total | 2.78 ps against the 3 ps row | 0.49 ps without mismatch (slow_cold, 45%), 0.93 ps with mismatch (typ, 55%, sample 3) | main output, ui_mismatch_ps |
+| total | 2.78 ps against the 3 ps row | 0.49 ps without mismatch (slow_cold, 45%), 0.93 ps with mismatch (typ, 55%, sample 3); 0.36 and 1.45 ps in the CI run of 95d0e3a (slow, 45%; typ, 55%, sample 1) | main output, ui_mismatch_ps |
 
 The detector bench drives the tap from a trapezoid whose crossings and area agree, so its figure holds the offsets behind the swap and those of the input pairs, but not the 0.20 to 0.85 ps by which the detector's zero on the mux block's real tap differs from the tap's crossings. That part has the sign of the bench's duty error at every corner, so it acts like a gain error rather than an offset, and it is most of the tap's 0.84 ps at slow_cold.
 

@@ -194,6 +194,11 @@ each run, took 414 of them, and the router's three full passes 950. That split a
 tried against it, none kept, are in doc/notes/flow-route-cost.md. Padding the cells cut the run to
 1,424 CPU s but left 45 ps of hold slack, under the 50 ps margin.
 
+In the clean-clone CI run of 95d0e3a the flow bench started at minute 34.1, beside the last
+model and logic runs, and took 8.1 minutes of wall time and 2,156 CPU s on up to eight threads,
+under the 10 minutes aimed for, with the same slack (0.3854 and 0.0775 ns) and no route
+violation. In the CI run of f8c646b it had taken 11.0 minutes and 2,478 CPU s.
+
 ## Timing faults found by the flow
 
 The first run missed setup by 2.4 ns after global routing at slow, over 226 endpoints. Two paths
