@@ -289,8 +289,8 @@ built yet stays open here and in signoff/pending.
        (doc/notes/sr-floorplan.md), and the HBT divider's ld followers are npn13G2 Nx=2 at 2 mA
        for the 103 fF and ten select bases a side (doc/notes/ld-follower.md); the SR clock lags
        the mux latch clock by 14.8 to 23.0 ps along the rows at the four locked corners (make
-       sr-lead on 5d0e925, schematic with the mux block extracted), the lane at slow_cold by hand
-       carried 276 bits with no error (doc/notes/sr-clock-lead.md)
+       sr-lag on 5d0e925, schematic with the mux block extracted), the lane at slow_cold by hand
+       carried 276 bits with no error (doc/notes/sr-clock-lag.md)
    * - V4
      - major
      - Found in the review of the landed design. The skew sweep moved the SR clock 15 ps either
@@ -415,7 +415,7 @@ built yet stays open here and in signoff/pending.
      - clean-clone CI runs of f8c646b and 95d0e3a; doc/ci_cost.md;
        doc/notes/clockpath-bench-cost.md
      - open (signoff/pending finding_clockpath_cost, finding_lane_cost): the run of 95d0e3a took
-       47.1 minutes and 334.7 CPU minutes against 35 and 240 (65.1 and 426.5 for f8c646b). A
+       47.1 minutes and 334.7 CPU minutes against 35 and 240. A
        clock-path run costs 503 to 973 CPU s (174 CPU minutes for the 16), a lane 666 to 865 CPU s
        of ngspice, the model's block runs 166 to 193 CPU s a corner, a driver run 24 to 28 and a
        detector run 54 to 81 CPU s

@@ -25,7 +25,7 @@ xrae at as vss rppd w=2u l=4.92u   $ 670 ohm
 xmat as vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12   $ 1.2 mA tail, twelve 4 um fingers
 
 * SHIFT REGISTER BRANCH TRIM
-* This load sets how far the mux block's latch clock leads the SR clock at the latches. The lead
+* This load sets how far the SR clock lags the mux block's latch clock at the latches. The lag
 * sits in the middle third of the window in which E0 and O0 reach the mux block's latches at
 * every corner (doc/skew_sweep.md). Each fF moves it by 0.14 ps at fast and 0.19 ps at slow.
 xtap ap vcc cap_cmim w=3u l=3u   $ 14 fF

@@ -1,4 +1,4 @@
-* SR clock lead probe, for bench/srlead.sp
+* SR clock lag probe, for bench/srlag.sp
 .control
 save xlane.tap_p xlane.tap_n xlane.ckmux_p xlane.ckmux_n xlane.xsreven.clk0p xlane.xsreven.clk0n xlane.xsreven.clk2p xlane.xsreven.clk2n xlane.xsreven.clk4p xlane.xsreven.clk4n
 tran 1p 3n 0 2p uic

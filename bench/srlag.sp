@@ -1,6 +1,6 @@
-* CASEL SR clock lead bench
+* CASEL SR clock lag bench
 * The run folder's wrapper includes the corner header, the cells and the lane, and names the
-* SR clock nets to read in srlead_probe.spice.
+* SR clock nets to read in srlag_probe.spice.
 .option warn=1
 .param ramp=100p period=125p edge=25p stop=3n
 
@@ -55,5 +55,5 @@ xlane ckinp ckinn rst_n w w w w w w w w w w w w w w w w w w w w w w w w w w w w 
 rpadp padp vcc 50
 rpadn padn vcc 50
 
-.include srlead_probe.spice
+.include srlag_probe.spice
 .end

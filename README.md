@@ -13,7 +13,7 @@ every bench simulates its extracted netlist.
 ```
  tx_data ──► LOGIC: 8b/10b, PRBS7/15, gearbox ──word50──► 10 x TSPC 5:1 ──► 10 x CMOS-to-CML ──► 2 x CML SR5 ──E0,O0,En──► MUX BLOCK ──pre/main/post──► 3 predrivers ──► DRIVER ──► pad ► 1 nH ► twinax ► 1 nH ► RX
   (clk160, clk320, reg_clk)        ▲ dcc_code, ffe_pre/post, tx_en     1.6 Gb/s, 1.2 V      2.5 V       8 Gb/s                 5 latches, 3 muxes              128 x 0.125 mA, rsil 55 ohm
-            ▲ clk320, clk160                      ▲ ck16, ld320                           ▲ ld, ck8 (SR)         ▲ ck8 (mux, leads by 13 ps)
+            ▲ clk320, clk160                      ▲ ck16, ld320                           ▲ ld, ck8 (SR)         ▲ ck8 (mux, 13 ps early)
  CMOS ÷2 ◄── CMOS ÷5 ◄── CML-to-CMOS ◄── HBT ÷5 ◄────── CLOCK TREE ◄── DCC skew buffer + 8-bit DAC ◄── clock input ◄── ckin 8 GHz
                   reset chain: rst_n released on 8 GHz, then 1.6 GHz, then 320 MHz (rst_lane_n)
 ```

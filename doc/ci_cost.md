@@ -14,8 +14,7 @@ configurations.
 | whole .ci/run | 47.1 | 334.7 (332.6 user, 2.1 system, every process that .ci/run started) |
 
 That is 1.35 times the 35 minutes and 1.39 times the 240 CPU minutes of the budget. On a machine
-of 2 cores the same work would take at least 167 minutes, past the 120-minute stop. The run of
-f8c646b before it took 65.1 minutes and 426.5 CPU minutes.
+of 2 cores the same work would take at least 167 minutes, past the 120-minute stop.
 
 ## Where the time goes
 

@@ -28,7 +28,7 @@ Every line is taken over dense metal3 of the cells along its whole length, the l
 | ld feed, one side, per register | metal4, 0.3 um | 40 um | 11.7 ohm | 5.4 fF | 0.6 fF, left out | one pi section in spice/lane.sp |
 | slave k to select k + 1 | metal3, 0.4 um | about 29 um | 6 ohm, left out | 4 fF | | one capacitor |
 
-Each pi section puts half its capacitance at either end, and the ladder's nodes are the points where the bases tap the line. An 85.8 um section alone has an RC product of 0.29 ps. With the bases on it, the clock at flops 0 and 4 lags the clock at the followers by 2.3 ps at typ (make sr-lead CORNER=typ on b74400f).
+Each pi section puts half its capacitance at either end, and the ladder's nodes are the points where the bases tap the line. An 85.8 um section alone has an RC product of 0.29 ps. With the bases on it, the clock at flops 0 and 4 lags the clock at the followers by 2.3 ps at typ (make sr-lag CORNER=typ on b74400f).
 
 Flop 0's shift pair used to take q, a ring that would run the row's whole length and put about 55 fF on q, where the mux block takes E0 or O0. Flop 0 now takes d4 on both of its select pairs. The bit it shifts in was always overwritten by the next load before it reached q.
 
@@ -64,10 +64,10 @@ Every run below used the schematic of every block but the mux block, which was e
 | CML core, before | python3 bench/cmlcore_vce.py on the bench and netlists of 34e2ca8 | 34e2ca8 | typ | 170 | lowest SR Vce 0.295 V, no wrong bit, smallest sample 155 mV |
 | CML core lag, before | bench/cmlcore.sp of 34e2ca8 by hand with a lag probe on its SR clock net | 34e2ca8 | typ | 154 | SR clock 18.7 ps behind the mux latch clock |
 | CML core | python3 bench/cmlcore_vce.py FOLDER CORNER | b74400f | typ, slow, slow_cold, fast | 324, 241, 243, 360 | lowest SR Vce 0.510, 0.461, 0.555 and 0.548 V, no wrong bit (note on the Vce floor) |
-| SR lead, before | bench/srlead.sp by hand on 34e2ca8's lane, clock tree and registers, probes on cksr, twice | 34e2ca8 | typ | 223, 223 | 17.9 ps, 22.6 mV/ps |
-| SR lead, 75 fF trim | make sr-lead CORNER=typ | b74400f with the trim caps of 34e2ca8 | typ | 226 | 22.3, 20.0 and 22.3 ps at flops 0, 2 and 4 |
-| SR lead | make sr-lead CORNER=typ | b74400f | typ | 211 | 19.8, 17.5 and 19.8 ps, 19.4 mV/ps at flop 4 |
-| SR lead at slow, slow_cold and fast, before and after | make sr-lead CORNER=..., and bench/srlead.sp by hand on 34e2ca8 | 5d0e925 and 34e2ca8 | slow, slow_cold, fast | 192, 192, 252 and 151, 209, 226 | 14.8 to 23.0 ps after, 15.4 to 20.7 ps before (note on the SR clock lead) |
+| SR lag, before | bench/srlag.sp by hand on 34e2ca8's lane, clock tree and registers, probes on cksr, twice | 34e2ca8 | typ | 223, 223 | 17.9 ps, 22.6 mV/ps |
+| SR lag, 75 fF trim | make sr-lag CORNER=typ | b74400f with the trim caps of 34e2ca8 | typ | 226 | 22.3, 20.0 and 22.3 ps at flops 0, 2 and 4 |
+| SR lag | make sr-lag CORNER=typ | b74400f | typ | 211 | 19.8, 17.5 and 19.8 ps, 19.4 mV/ps at flop 4 |
+| SR lag at slow, slow_cold and fast, before and after | make sr-lag CORNER=..., and bench/srlag.sp by hand on 34e2ca8 | 5d0e925 and 34e2ca8 | slow, slow_cold, fast | 192, 192, 252 and 151, 209, 226 | 14.8 to 23.0 ps after, 15.4 to 20.7 ps before (note on the SR clock lag) |
 | clock path, first load copy | make clockpath CORNER=typ DUTY=0.45 (signoff sim, nominal) | b74400f | typ, 45% | 578 | codes 181, 181, 182, ui_mismatch_ps 0.432, 64 operating-area warnings in the bench's load copy |
 | clock path | make clockpath CORNER=typ DUTY=0.45 (signoff sim, nominal) | 9563472 | typ, 45% | 604 | codes 181, 181, 182, ui_mismatch_ps 0.377, no warning, 130.5 ns simulated |
 | start-up | make startup CORNER=slow (rst_n held) | b74400f | slow | 259 | every probed tail within 2% by 1.815 ns (the SR clock followers' sink by 1.739 ns), no operating-area warning, 111.8 mA from vcc |
